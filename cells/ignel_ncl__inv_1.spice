@@ -1,0 +1,6 @@
+* ignel_ncl__inv_1: written by ignel.threshold (python -m ignel threshold --all); do not edit
+* inverter: Y = !A
+.subckt ignel_ncl__inv_1 A Y VPWR VGND
+XP1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XN1 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends

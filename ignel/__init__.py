@@ -1,0 +1,1 @@
+"""Ignel: dual-rail NCL leaf cells and adder macro for sky130A."""

@@ -1,0 +1,151 @@
+"""Netlist step: read a leaf's SPICE subcircuit into transistor graphs."""
+from __future__ import annotations
+
+import dataclasses
+import re
+from pathlib import Path
+
+import networkx as nx
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+RAILS = ("VPWR", "VGND")
+_NUMBER = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)(u|n)?$", re.IGNORECASE)
+
+
+class NetlistError(ValueError):
+    """A SPICE file that cannot be read; the message names the file and line."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    """One transistor: kind 'n' or 'p', drain, gate, source, width and length in um."""
+
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    w: float
+    l: float
+
+    @property
+    def ends(self) -> tuple[str, str]:
+        """The two diffusion terminals."""
+        return (self.drain, self.source)
+
+
+@dataclasses.dataclass
+class Cell:
+    """A leaf subcircuit: name, ports in order, transistors."""
+
+    name: str
+    ports: list[str]
+    devices: list[Device]
+
+    def row(self, kind: str) -> list[Device]:
+        """The devices of one diffusion row ('p' or 'n')."""
+        return [d for d in self.devices if d.kind == kind]
+
+    def graph(self, kind: str) -> nx.MultiGraph:
+        """Transistor graph of one row: nets are nodes, devices are edges keyed by name."""
+        g = nx.MultiGraph()
+        for d in self.row(kind):
+            g.add_edge(d.drain, d.source, key=d.name, gate=d.gate, w=d.w)
+        return g
+
+    def nets(self) -> set[str]:
+        """Every net named by a port or a device terminal."""
+        found = set(self.ports)
+        for d in self.devices:
+            found |= {d.drain, d.gate, d.source}
+        return found
+
+
+def _microns(text: str, where: str) -> float:
+    m = _NUMBER.match(text)
+    if not m:
+        raise NetlistError(f"{where}: cannot read size '{text}'")
+    value = float(m.group(1))
+    return value * 1e-3 if (m.group(2) or "").lower() == "n" else value
+
+
+def _lines(path: Path) -> list[tuple[int, str]]:
+    """Logical lines with their first physical line number; '+' continues a line."""
+    out: list[tuple[int, str]] = []
+    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not out:
+                raise NetlistError(f"{path}:{number}: continuation line with nothing before it")
+            out[-1] = (out[-1][0], out[-1][1] + " " + line.lstrip()[1:])
+        else:
+            out.append((number, line.strip()))
+    return out
+
+
+def _device(words: list[str], where: str) -> Device:
+    params = {}
+    nodes = []
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            params[key.lower()] = value
+        else:
+            nodes.append(word)
+    if len(nodes) != 5:
+        raise NetlistError(f"{where}: a transistor needs drain gate source bulk model, got {' '.join(words)}")
+    drain, gate, source, _bulk, model = nodes
+    kinds = {NFET: "n", PFET: "p"}
+    if model not in kinds:
+        raise NetlistError(f"{where}: unknown model '{model}' (expected {NFET} or {PFET})")
+    if "w" not in params or "l" not in params:
+        raise NetlistError(f"{where}: transistor {words[0]} has no w= or l=")
+    return Device(words[0], kinds[model], drain, gate, source, _microns(params["w"], where), _microns(params["l"], where))
+
+
+def read(path: Path | str, name: str | None = None) -> Cell:
+    """Read the subcircuit `name` (default: the first) from a SPICE file."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such SPICE file")
+    cell: Cell | None = None
+    done: Cell | None = None
+    for number, line in _lines(path):
+        where = f"{path}:{number}"
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if cell is not None:
+                raise NetlistError(f"{where}: .subckt inside .subckt {cell.name}")
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .subckt without a name")
+            cell = Cell(words[1], words[2:], [])
+        elif head == ".ends":
+            if cell is None:
+                raise NetlistError(f"{where}: .ends without .subckt")
+            if done is None and (name is None or cell.name == name):
+                done = cell
+            cell = None
+        elif head.startswith("."):
+            continue
+        elif cell is None:
+            raise NetlistError(f"{where}: device outside a .subckt: {line}")
+        elif head[0] in "xm":
+            cell.devices.append(_device(words, where))
+        else:
+            raise NetlistError(f"{where}: cannot read line: {line}")
+    if cell is not None:
+        raise NetlistError(f"{path}: .subckt {cell.name} has no .ends")
+    if done is None:
+        raise NetlistError(f"{path}: no subcircuit {name or ''}".rstrip())
+    if not done.devices:
+        raise NetlistError(f"{path}: subcircuit {done.name} has no transistors")
+    return done
+
+
+def cell_path(cell: str, root: Path | str = ".") -> Path:
+    """The committed SPICE file of a leaf."""
+    return Path(root) / "cells" / f"{cell}.spice"

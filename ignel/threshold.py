@@ -1,0 +1,180 @@
+"""Threshold step: write a leaf's static CMOS subcircuit from its threshold function."""
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import itertools
+from pathlib import Path
+
+from ignel.netlist import NFET, PFET
+
+L_UM = 0.15
+W_N_UM = 0.42   # every nfet: one row height for the whole n row
+W_P_UM = 0.63   # every pfet: one row height for the whole p row
+
+
+@dataclasses.dataclass(frozen=True)
+class Gate:
+    """A threshold gate THmn with input weights; hysteresis adds hold0 and hold1 networks."""
+
+    cell: str
+    inputs: tuple[str, ...]
+    threshold: int
+    weights: tuple[int, ...] = ()
+    hysteresis: bool = True
+
+    def weight(self, pin: str) -> int:
+        """Weight of one input (1 unless given)."""
+        return self.weights[self.inputs.index(pin)] if self.weights else 1
+
+    def terms(self) -> list[tuple[str, ...]]:
+        """Minimal input sets whose weight sum reaches the threshold (the set function)."""
+        found: list[tuple[str, ...]] = []
+        for size in range(1, len(self.inputs) + 1):
+            for combo in itertools.combinations(self.inputs, size):
+                if sum(self.weight(p) for p in combo) < self.threshold:
+                    continue
+                if not any(set(t) <= set(combo) for t in found):
+                    found.append(combo)
+        return found
+
+    def value(self, levels: dict[str, int], held: int) -> int:
+        """Output for input levels and the previous output (the threshold semantics)."""
+        if sum(self.weight(p) * levels[p] for p in self.inputs) >= self.threshold:
+            return 1
+        if not self.hysteresis or not any(levels[p] for p in self.inputs):
+            return 0
+        return held
+
+
+GATES = {
+    g.cell: g
+    for g in [
+        Gate("ignel_ncl__th12_1", ("A", "B"), 1, hysteresis=False),
+        Gate("ignel_ncl__th22_1", ("A", "B"), 2),
+        Gate("ignel_ncl__th23_1", ("A", "B", "C"), 2),
+        Gate("ignel_ncl__th34w2_1", ("A", "B", "C", "D"), 3, weights=(2, 1, 1, 1)),
+    ]
+}
+INVERTERS = ("ignel_ncl__inv_1",)
+FIRST_LEAVES = ("ignel_ncl__inv_1", "ignel_ncl__th12_1", "ignel_ncl__th22_1",
+                "ignel_ncl__th23_1", "ignel_ncl__th34w2_1")
+
+# A network is ("dev", pin) | ("ser", [networks]) | ("par", [networks]).
+Network = tuple
+
+
+def factor(terms: list[tuple[str, ...]], order: tuple[str, ...]) -> Network:
+    """Series-parallel network that conducts exactly when one of the terms is all 1."""
+    if len(terms) == 1:
+        pins = [p for p in order if p in terms[0]]
+        return ("dev", pins[0]) if len(pins) == 1 else ("ser", [("dev", p) for p in pins])
+    counts = {p: sum(p in t for t in terms) for p in order}
+    pin = max(order, key=lambda p: (counts[p], -order.index(p)))
+    rest = [tuple(q for q in t if q != pin) for t in terms if pin in t]
+    without = [t for t in terms if pin not in t]
+    branch = ("dev", pin) if any(not t for t in rest) else ("ser", [("dev", pin), factor(rest, order)])
+    if not without:
+        return branch
+    other = factor(without, order)
+    parts = [branch] + (other[1] if other[0] == "par" else [other])
+    return ("par", parts)
+
+
+def dual(net: Network) -> Network:
+    """The complementary network: series and parallel exchanged."""
+    if net[0] == "dev":
+        return net
+    return ("par" if net[0] == "ser" else "ser", [dual(n) for n in net[1]])
+
+
+class _Writer:
+    """Turns networks into transistor lines with fresh internal node names."""
+
+    def __init__(self) -> None:
+        self.lines: list[str] = []
+        self.count = {"n": 0, "p": 0}
+        self.nodes = 0
+
+    def node(self, kind: str) -> str:
+        self.nodes += 1
+        return f"{kind}{self.nodes}"
+
+    def device(self, kind: str, drain: str, gate: str, source: str) -> None:
+        self.count[kind] += 1
+        model, w, bulk = (NFET, W_N_UM, "VGND") if kind == "n" else (PFET, W_P_UM, "VPWR")
+        self.lines.append(f"X{kind.upper()}{self.count[kind]} {drain} {gate} {source} {bulk} {model} w={w:g} l={L_UM:g}")
+
+    def network(self, kind: str, net: Network, top: str, bottom: str) -> None:
+        """Place a network between top (output side) and bottom (rail side)."""
+        if net[0] == "dev":
+            self.device(kind, top, net[1], bottom)
+        elif net[0] == "par":
+            for part in net[1]:
+                self.network(kind, part, top, bottom)
+        else:
+            parts = net[1]
+            for i, part in enumerate(parts):
+                below = bottom if i == len(parts) - 1 else self.node(kind)
+                self.network(kind, part, top, below)
+                top = below
+
+
+def networks(gate: Gate) -> tuple[Network, Network]:
+    """(pull-down nfet network, pull-up pfet network) of the internal node Z."""
+    pins = gate.inputs
+    set_net = factor(gate.terms(), pins)
+    if not gate.hysteresis:
+        return set_net, dual(set_net)
+    any_in = ("par", [("dev", p) for p in pins])
+    hold1 = ("ser", [any_in, ("dev", "Y")])
+    reset = ("ser", [("dev", p) for p in pins])
+    hold0 = ("ser", [dual(set_net), ("dev", "Y")])
+    return ("par", [set_net, hold1]), ("par", [reset, hold0])
+
+
+def subckt(cell: str) -> str:
+    """The SPICE text of one leaf, with a header naming its generator."""
+    w = _Writer()
+    head = [f"* {cell}: written by ignel.threshold (python -m ignel threshold --all); do not edit"]
+    if cell in INVERTERS:
+        pins = ["A"]
+        head.append("* inverter: Y = !A")
+        w.device("p", "Y", "A", "VPWR")
+        w.device("n", "Y", "A", "VGND")
+    else:
+        gate = GATES[cell]
+        pins = list(gate.inputs)
+        terms = " | ".join("&".join(t) for t in gate.terms())
+        kind = "hysteresis: set, reset, hold0, hold1" if gate.hysteresis else "no hysteresis (OR)"
+        head.append(f"* threshold {gate.threshold}, weights {dict((p, gate.weight(p)) for p in pins)}; set = {terms}; {kind}")
+        down, up = networks(gate)
+        w.network("n", down, "Z", "VGND")
+        w.network("p", up, "Z", "VPWR")
+        w.device("p", "Y", "Z", "VPWR")
+        w.device("n", "Y", "Z", "VGND")
+    body = [f".subckt {cell} {' '.join(pins)} Y VPWR VGND", *w.lines, ".ends"]
+    return "\n".join(head + body) + "\n"
+
+
+def write(cell: str, root: Path | str = ".") -> Path:
+    """Write cells/<cell>.spice."""
+    path = Path(root) / "cells" / f"{cell}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(subckt(cell))
+    return path
+
+
+def main(argv: list[str]) -> int:
+    """python -m ignel threshold (--all | CELL ...) [--root DIR]."""
+    parser = argparse.ArgumentParser(prog="python -m ignel threshold")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--all", action="store_true")
+    parser.add_argument("--root", default=".")
+    args = parser.parse_args(argv)
+    chosen = list(FIRST_LEAVES) if args.all else args.cells
+    if not chosen:
+        parser.error("name a cell or --all")
+    for cell in chosen:
+        print(write(cell, args.root))
+    return 0

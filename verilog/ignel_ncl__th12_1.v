@@ -1,0 +1,22 @@
+// ignel_ncl__th12_1: written by ignel.views.verilog (python -m ignel views verilog); do not edit
+// threshold 1, weights A=1, B=1; no hysteresis: Y = (weighted sum >= 1)
+// Behaviour from the threshold function, not from the transistor networks.
+// No specify block yet: delays come later from the typical Liberty.
+// Supplies are ports only (under USE_POWER_PINS); the model does not look at them.
+
+`timescale 1ns/1ps
+`default_nettype none
+
+module ignel_ncl__th12_1 (
+    input  wire A,
+    input  wire B,
+    output wire Y
+`ifdef USE_POWER_PINS
+  , inout  wire VPWR
+  , inout  wire VGND
+`endif
+);
+    assign Y = A | B;
+endmodule
+
+`default_nettype wire
