@@ -13,10 +13,13 @@ from ignel.order import Order
 
 RAILS = {"VGND": 0, "VPWR": None}  # track of each rail; VPWR's is the top track
 SEED = 7
-DETERMINISTIC_LIMIT = 60.0  # CP-SAT deterministic time units (a count, not seconds); TH22 needs about 3
+DETERMINISTIC_LIMIT = 10.0  # CP-SAT deterministic time of the all-nets model (a count, not seconds)
+MARGIN = 2  # half columns a net may stray past its terminals
+ROUNDS = 60  # rounds of the negotiated start
 LI1, MET1 = "li1", "met1"
-# Costs: li1 length counts twice met1 length (li1 is the resistive layer); a via is cheap but not free.
-COST = {("h", LI1): 46, ("v", LI1): 68, ("h", MET1): 23, ("v", MET1): 34, "via": 10}
+# Costs per grid step (length in 10 nm, scaled by direction): li1 runs up and down, met1 runs along the
+# tracks, as the lecture's Manhattan rule has it; a step against a layer's direction costs three times its length.
+COST = {("h", LI1): 69, ("v", LI1): 34, ("h", MET1): 23, ("v", MET1): 102, "via": 20}
 
 Node = tuple[int, int, str]  # (half column, track, layer)
 
@@ -83,7 +86,11 @@ def boundary_nets(order: Order) -> dict[tuple[str, int], str]:
 
 
 def terminals(cell: netlist.Cell, order: Order, frame: Frame) -> tuple[dict[str, list], list[tuple[str, int, int]]]:
-    """Per net, its terminals: ('sd', node) diffusion contacts, ('gate', column) poly lines, ('rail', name)."""
+    """Per signal net, its terminals: ('sd', node) diffusion contacts and ('gate', column) poly lines.
+
+    Rail nets are not routed: each of their contacts drops straight onto its rail (a fixed stub).
+    Returns (nets, contacts) where contacts lists every diffusion contact (net, half column, track).
+    """
     at = boundary_nets(order)
     places: dict[str, int] = defaultdict(int)
     for net in at.values():
@@ -100,31 +107,51 @@ def terminals(cell: netlist.Cell, order: Order, frame: Frame) -> tuple[dict[str,
             continue  # a node between two series devices only: no contact
         track = frame.n_track if row == "n" else frame.p_track
         node = (frame.boundary_x(b), track, LI1)
-        nets[net].append(("sd", node))
         contacts.append((net, node[0], node[1]))
+        if not rail:
+            nets[net].append(("sd", node))
     for c, column in enumerate(order.columns):
         if column.gate:
+            if column.gate in RAILS:
+                raise RouteError(f"{order.cell}: a gate on rail {column.gate} is not drawn")
             nets[column.gate].append(("gate", c))
-    for rail in RAILS:
-        if rail in nets:
-            nets[rail].insert(0, ("rail", rail))
     return dict(nets), contacts
 
 
-class _Model:
-    """The CP-SAT model: per net a flow from its first terminal to every other."""
+def stubs(frame: Frame, contacts: list[tuple[str, int, int]]) -> dict[Node, str]:
+    """The li1 nodes of each rail contact's straight drop onto its rail."""
+    fixed: dict[Node, str] = {}
+    for net, hx, t in contacts:
+        if net == "VGND":
+            fixed.update({(hx, y, LI1): net for y in range(1, t + 1)})
+        elif net == "VPWR":
+            fixed.update({(hx, y, LI1): net for y in range(t, frame.tracks)})
+        else:
+            fixed[(hx, t, LI1)] = net
+    return fixed
 
-    def __init__(self, frame: Frame, nets: dict[str, list], fixed: dict[Node, str]) -> None:
+
+class _Model:
+    """The CP-SAT model: per signal net a flow from its first terminal to every other, on the net's own window."""
+
+    def __init__(self, frame: Frame, nets: dict[str, list], fixed: dict[Node, str], margin: int,
+                 pads: set[Node] = frozenset(), fixed_pc: dict[int, int] | None = None,
+                 fixed_vias: set[tuple[int, int]] = frozenset()) -> None:
         self.f = frame
+        self.pads = set(pads) | {n for n in fixed if n[2] == LI1 and n[1] in (frame.n_track, frame.p_track)}
+        self.fixed_pc = fixed_pc or {}
+        self.fixed_vias = set(fixed_vias)
         self.m = cp_model.CpModel()
         self.nets = sorted(nets)
         self.terms = nets
         self.fixed = fixed
         self.nodes = self._nodes()
+        self.allowed = {net: self._window(net, margin) for net in self.nets}
         self.arcs = self._arcs()
         self.u: dict[tuple[Node, str], cp_model.IntVar] = {}
         self.x: dict[tuple[tuple, str], cp_model.IntVar] = {}
         self.pc: dict[tuple[int, int], cp_model.IntVar] = {}
+        self.flows: dict[tuple, cp_model.IntVar] = {}
 
     def _nodes(self) -> list[Node]:
         nodes = []
@@ -135,101 +162,138 @@ class _Model:
                 nodes.append((hx, t, MET1))
         return nodes
 
-    def _arcs(self) -> list[tuple[Node, Node, int, str]]:
-        """Undirected edges (a, b, cost, kind)."""
+    def _window(self, net: str, margin: int) -> set[Node]:
+        """Nodes a net may use: its terminals' span widened by margin half columns, less other nets' fixed nodes."""
+        xs = [what[0] if kind == "sd" else self.f.gate_x(what) for kind, what in self.terms[net]]
+        lo, hi = min(xs) - margin, max(xs) + margin
+        return {n for n in self.nodes if lo <= n[0] <= hi and self.fixed.get(n, net) == net}
+
+    def _arcs(self) -> list[tuple[Node, Node]]:
+        """Undirected grid edges: li1 and met1 along tracks and columns, mcon between them."""
         have = set(self.nodes)
         edges = []
         for hx, t, layer in self.nodes:
-            for b, kind in (((hx + 1, t, layer), "h"), ((hx, t + 1, layer), "v")):
+            for b in ((hx + 1, t, layer), (hx, t + 1, layer)):
                 if b in have:
-                    edges.append(((hx, t, layer), b, COST[(kind, layer)], kind))
+                    edges.append(((hx, t, layer), b))
             if layer == LI1 and (hx, t, MET1) in have:
-                edges.append(((hx, t, LI1), (hx, t, MET1), COST["via"], "via"))
+                edges.append(((hx, t, LI1), (hx, t, MET1)))
         return edges
+
+    def var(self, node: Node, net: str):
+        """u[node, net], or None where the net may not go."""
+        return self.u.get((node, net))
+
+    def pc_columns(self) -> list[int]:
+        return sorted({c for c, _ in self.pc})
 
     def build(self, gate_columns: dict[int, str]) -> None:
         m = self.m
+        self.terms_gate = dict(gate_columns)
+        for net in self.nets:
+            for node in self.allowed[net]:
+                self.u[node, net] = m.NewBoolVar("")
         for node in self.nodes:
-            for net in self.nets:
-                self.u[node, net] = m.NewBoolVar(f"u{node}{net}")
-            m.AddAtMostOne(self.u[node, net] for net in self.nets)
-            if node in self.fixed:
+            here = [self.u[node, net] for net in self.nets if (node, net) in self.u]
+            if len(here) > 1:
+                m.AddAtMostOne(here)
+            if node in self.fixed and self.fixed[node] in self.nets:
                 m.Add(self.u[node, self.fixed[node]] == 1)
-        for a, b, _, kind in self.arcs:
+        for a, b in self.arcs:
             for net in self.nets:
-                x = m.NewBoolVar(f"x{a}{b}{net}")
-                self.x[(a, b), net] = x
-                m.AddImplication(x, self.u[a, net])
-                m.AddImplication(x, self.u[b, net])
+                if (a, net) in self.u and (b, net) in self.u:
+                    x = m.NewBoolVar("")
+                    self.x[(a, b), net] = x
+                    m.AddImplication(x, self.u[a, net])
+                    m.AddImplication(x, self.u[b, net])
         for c, gate in gate_columns.items():
             hx = self.f.gate_x(c)
             choices = []
             for t in self.f.gate_tracks:
-                v = m.NewBoolVar(f"pc{c}_{t}")
+                v = m.NewBoolVar("")
                 self.pc[c, t] = v
-                m.AddImplication(v, self.u[(hx, t, LI1), gate])
+                if ((hx, t, LI1), gate) in self.u:
+                    m.AddImplication(v, self.u[(hx, t, LI1), gate])
+                else:
+                    m.Add(v == 0)
                 choices.append(v)
             m.AddExactlyOne(choices)
         self._spacing(gate_columns)
         for net in self.nets:
-            self._flow(net, gate_columns)
+            self._flow(net)
         m.Minimize(sum(self._cost(edge) * x for (edge, _), x in self.x.items()))
 
-    def _cost(self, edge: tuple[Node, Node]) -> int:
+    @staticmethod
+    def _cost(edge: tuple[Node, Node]) -> int:
         a, b = edge
-        if a[0] == "rail":
-            return COST[("v", LI1)]
         if a[2] != b[2]:
             return COST["via"]
-        kind = "h" if a[1] == b[1] else "v"
-        return COST[(kind, a[2])]
+        return COST[("h" if a[1] == b[1] else "v", a[2])]
 
     def _differ(self, a: Node, b: Node) -> None:
-        """Nodes a and b may not hold two different nets."""
-        if a not in self.f_nodes or b not in self.f_nodes:
-            return
-        for net in self.nets:
-            others = [self.u[b, n] for n in self.nets if n != net]
-            self.m.Add(self.u[a, net] + sum(others) <= 1)
+        """Nodes a and b may not hold two different nets (a fixed node holds its net)."""
+        nets_a = [n for n in self.nets if (a, n) in self.u]
+        nets_b = [n for n in self.nets if (b, n) in self.u]
+        fa, fb = self.fixed.get(a), self.fixed.get(b)
+        for net in nets_a:
+            others = [self.u[b, n] for n in nets_b if n != net]
+            if fb is not None and fb != net:
+                self.m.Add(self.u[a, net] == 0)
+            elif others:
+                self.m.Add(self.u[a, net] + sum(others) <= 1)
+        if fa is not None:
+            for net in nets_b:
+                if net != fa:
+                    self.m.Add(self.u[b, net] == 0)
 
     def _spacing(self, gate_columns: dict[int, str]) -> None:
-        """Exclusions from the rule table, on the 0.23 x 0.34 grid (see the module's notes)."""
-        self.f_nodes = set(self.nodes)
+        """Exclusions from the rule table on the 0.23 x 0.34 grid.
+
+        li1 and met1 nodes of one track on adjacent half columns are too close (li.3, m1.2); a
+        licon1 pad runs li.5 past its licon up and down, so it also keeps other nets off the
+        nodes above and below it and their neighbours; poly pads of adjacent columns stand two
+        tracks apart (poly.2, npc.2); mcons keep ct.2 from each other.
+        """
+        have = set(self.nodes)
         for hx, t, layer in self.nodes:
-            # same layer, same track, adjacent half columns: li1 gap 0.06 < li.3, met1 gap 0.09 < m1.2
-            self._differ((hx, t, layer), (hx + 1, t, layer))
-        pads = [node for node in self.fixed if node[2] == LI1 and node[1] not in (0, self.f.tracks)]
-        for hx, t, _ in pads:
-            # a diffusion contact's li1 pad runs 0.08 past the licon up and down (li.5)
+            if (hx + 1, t, layer) in have:
+                self._differ((hx, t, layer), (hx + 1, t, layer))
+        for hx, t, _ in sorted(self.pads):
             for dx in (-1, 0, 1):
                 for dt in (-1, 1):
-                    self._differ((hx, t, LI1), (hx + dx, t + dt, LI1))
+                    if (hx + dx, t + dt, LI1) in have:
+                        self._differ((hx, t, LI1), (hx + dx, t + dt, LI1))
         for (c, t), v in self.pc.items():
             hx, gate = self.f.gate_x(c), gate_columns[c]
             for dx in (-1, 0, 1):
                 for dt in (-1, 1):
                     node = (hx + dx, t + dt, LI1)
-                    if node in self.f_nodes:
-                        for net in self.nets:
-                            if net != gate:
-                                self.m.AddImplication(v, self.u[node, net].Not())
-            # poly pads of adjacent columns two tracks apart at least (poly.2, npc.2)
+                    if self.fixed.get(node, gate) != gate:
+                        self.m.Add(v == 0)
+                    for net in self.nets:
+                        if net != gate and (node, net) in self.u:
+                            self.m.AddImplication(v, self.u[node, net].Not())
             for (c2, t2), v2 in self.pc.items():
                 if c2 == c + 1 and abs(t2 - t) < 2:
                     self.m.AddBoolOr([v.Not(), v2.Not()])
-        # mcon to mcon (ct.2): no two vias on vertically or diagonally adjacent nodes
-        via = {}
-        for (edge, net), x in self.x.items():
+            for c2, t2 in self.fixed_pc.items():
+                if abs(c2 - c) == 1 and abs(t2 - t) < 2:
+                    self.m.Add(v == 0)
+        via: dict[tuple[int, int], list] = defaultdict(list)
+        for (edge, _), x in self.x.items():
             a, b = edge
             if a[2] != b[2]:
-                via.setdefault((a[0], a[1]), []).append(x)
+                via[a[0], a[1]].append(x)
         for (hx, t), xs in via.items():
-            for dx in (-1, 0, 1):
-                other = via.get((hx + dx, t + 1))
+            for dx, dt in ((-1, 1), (0, 1), (1, 1), (1, 0)):
+                other = via.get((hx + dx, t + dt))
                 if other:
                     self.m.Add(sum(xs) + sum(other) <= 1)
+                if any((hx + dx, t + dt) in self.fixed_vias for dt in (-1, 1)) or (hx + dx, t) in self.fixed_vias - {(hx, t)}:
+                    for x in xs:
+                        self.m.Add(x == 0)
 
-    def _flow(self, net: str, gate_columns: dict[int, str]) -> None:
+    def _flow(self, net: str) -> None:
         """Single-commodity flow from the net's first terminal; each other terminal takes one unit."""
         m, terms = self.m, self.terms[net]
         sinks = len(terms) - 1
@@ -243,6 +307,7 @@ class _Model:
             m.Add(f <= sinks * x)
             outflow[a].append(f)
             inflow[b].append(f)
+            self.flows[a, b, net] = f
 
         for (edge, n), x in self.x.items():
             if n == net:
@@ -255,68 +320,323 @@ class _Model:
                     v = self.pc[what, t]
                     arc(("gate", what), (hx, t, LI1), v)
                     arc((hx, t, LI1), ("gate", what), v)
-            elif kind == "rail":
-                track = 0 if what == "VGND" else self.f.tracks
-                step = 1 if what == "VGND" else -1
-                for hx in range(1, self.f.half_columns):
-                    # the li1 rail is the net's root: entering the grid at the track next to it
-                    node = (hx, track + step, LI1)
-                    x = m.NewBoolVar("")
-                    m.AddImplication(x, self.u[node, net])
-                    self.x[(("rail", what, hx), node), net] = x
-                    arc(("rail", what), node, x)
-        root = self._key(terms[0])
-        points = {root} | {self._key(t) for t in terms[1:]}
-        everything = set(inflow) | set(outflow) | points
-        for point in everything:
-            net_in = sum(inflow[point]) if inflow[point] else 0
-            net_out = sum(outflow[point]) if outflow[point] else 0
-            if point == root:
-                m.Add(net_out - net_in == sinks)
-            elif point in points:
-                m.Add(net_in - net_out == 1)
-            else:
-                m.Add(net_in - net_out == 0)
-
-    @staticmethod
-    def _key(term):
-        kind, what = term
-        return what if kind == "sd" else (kind, what)
+        keys = [what if kind == "sd" else (kind, what) for kind, what in terms]
+        root, points = keys[0], set(keys)
+        for point in set(inflow) | set(outflow) | points:
+            balance = sum(inflow[point]) - sum(outflow[point])
+            m.Add(balance == (-sinks if point == root else 1 if point in points else 0))
 
 
-def solve(cell: netlist.Cell, order: Order, tracks: int = 12, limit: float = DETERMINISTIC_LIMIT) -> Route:
-    """Route one leaf; raises RouteError when no wiring is found within the limit."""
-    frame = frame_for(order, tracks)
-    nets, contacts = terminals(cell, order, frame)
-    fixed = {(hx, t, LI1): net for net, hx, t in contacts}
-    gate_columns = {c: col.gate for c, col in enumerate(order.columns) if col.gate}
-    model = _Model(frame, nets, fixed)
-    model.build(gate_columns)
+@dataclasses.dataclass
+class _Wiring:
+    """One solution: per net the grid edges it uses, and each column's poly contact track."""
+
+    edges: dict[str, set[tuple[Node, Node]]]
+    pcs: dict[int, int]
+
+    def nodes(self, gate_columns: dict[int, str], frame: Frame) -> dict[Node, str]:
+        """Every grid node a net holds: the ends of its edges and its poly contacts."""
+        held: dict[Node, str] = {}
+        for net, edges in self.edges.items():
+            for a, b in edges:
+                held[a] = held[b] = net
+        for c, t in self.pcs.items():
+            held[(frame.gate_x(c), t, LI1)] = gate_columns[c]
+        return held
+
+    def vias(self) -> set[tuple[int, int]]:
+        return {(a[0], a[1]) for edges in self.edges.values() for a, b in edges if a[2] != b[2]}
+
+
+def _run(model: _Model, limit: float, hint: _Wiring | None = None) -> tuple[cp_model.CpSolver, int]:
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = SEED
     solver.parameters.max_deterministic_time = limit
-    status = solver.Solve(model.m)
+    if hint is not None:
+        _hint(model, hint)
+    return solver, solver.Solve(model.m)
+
+
+def _hint(model: _Model, hint: _Wiring) -> None:
+    """Give the model the whole start: edges, poly contacts, node use and the flow on each arc."""
+    m, f = model.m, model.f
+    gates = {c: model.terms_gate[c] for c in model.pc_columns()}
+    held = hint.nodes(gates, f)
+    for (node, net), u in model.u.items():
+        m.AddHint(u, int(held.get(node) == net))
+    for (edge, net), x in model.x.items():
+        m.AddHint(x, int(edge in hint.edges.get(net, ())))
+    for (c, t), v in model.pc.items():
+        m.AddHint(v, int(hint.pcs.get(c) == t))
+    flow: dict[tuple, int] = {}
+    for net, terms in model.terms.items():
+        keys = [what if kind == "sd" else (kind, what) for kind, what in terms]
+        adj: dict = defaultdict(set)
+        for a, b in hint.edges.get(net, ()):
+            adj[a].add(b)
+            adj[b].add(a)
+        for kind, what in terms:
+            if kind == "gate" and what in hint.pcs:
+                node = (f.gate_x(what), hint.pcs[what], LI1)
+                adj[("gate", what)].add(node)
+                adj[node].add(("gate", what))
+        sinks = set(keys[1:])
+
+        def down(point, parent) -> int:
+            total = int(point in sinks)
+            for nxt in adj[point]:
+                if nxt != parent:
+                    below = down(nxt, point)
+                    flow[point, nxt, net] = below
+                    total += below
+            return total
+
+        down(keys[0], None)
+    for key, var in model.flows.items():
+        m.AddHint(var, flow.get(key, 0))
+
+
+def _wiring(model: _Model, solver: cp_model.CpSolver) -> _Wiring:
+    edges: dict[str, set] = defaultdict(set)
+    for (edge, net), x in model.x.items():
+        if solver.Value(x):
+            edges[net].add(edge)
+    return _Wiring(dict(edges), {c: t for (c, t), v in model.pc.items() if solver.Value(v)})
+
+
+def _span(frame: Frame, terms: list) -> int:
+    xs = [what[0] if kind == "sd" else frame.gate_x(what) for kind, what in terms]
+    return max(xs) - min(xs)
+
+
+class _Maze:
+    """Negotiated maze routing (Dijkstra on the grid, rip-up and reroute with rising costs on shared places).
+
+    Its exclusions are the model's; it gives the CP-SAT model a legal start.
+    """
+
+    def __init__(self, frame: Frame, fixed: dict[Node, str], gate_columns: dict[int, str],
+                 windows: dict[str, set[Node]]) -> None:
+        self.f = frame
+        self.fixed = dict(fixed)
+        self.gates = gate_columns
+        self.windows = windows
+        self.occ: dict[Node, set[str]] = defaultdict(set)
+        for node, net in fixed.items():
+            self.occ[node].add(net)
+        self.pads: dict[Node, str] = {n: net for n, net in fixed.items()
+                                      if n[2] == LI1 and n[1] in (frame.n_track, frame.p_track)}
+        self.vias: dict[tuple[int, int], set[str]] = defaultdict(set)
+        self.pcs: dict[int, int] = {}
+        self.edges: dict[str, set] = defaultdict(set)
+        self.hist: dict[Node, int] = defaultdict(int)
+        self.pres = 1.0
+
+    def others(self, node: Node, net: str) -> int:
+        return len(self.occ.get(node, set()) - {net})
+
+    def clash(self, node: Node, net: str) -> int | None:
+        """Places where net on node would meet another net; None where it may never go."""
+        if self.fixed.get(node, net) != net:
+            return None
+        if self.fixed.get(node) != net and node not in self.windows.get(net, ()):
+            return None
+        hx, t, layer = node
+        n = self.others(node, net) + self.others((hx - 1, t, layer), net) + self.others((hx + 1, t, layer), net)
+        if layer == LI1:
+            for dx in (-1, 0, 1):
+                for dt in (-1, 1):
+                    other = (hx + dx, t + dt, LI1)
+                    if self.pads.get(other, net) != net:
+                        n += 1
+        return n
+
+    def via_clash(self, hx: int, t: int) -> int:
+        """Vias closer than ct.2 to a via at (hx, t): the eight grid neighbours."""
+        return sum(len(self.vias.get((hx + dx, t + dt), ())) for dx in (-1, 0, 1) for dt in (-1, 0, 1) if dx or dt)
+
+    def pad_clash(self, c: int, t: int, net: str) -> int | None:
+        """What a poly contact of column c on track t would meet."""
+        hx = self.f.gate_x(c)
+        n = self.clash((hx, t, LI1), net)
+        if n is None:
+            return None
+        for dx in (-1, 0, 1):
+            for dt in (-1, 1):
+                other = (hx + dx, t + dt, LI1)
+                if self.fixed.get(other, net) != net:
+                    return None
+                n += self.others(other, net)
+        return n + sum(1 for c2, t2 in self.pcs.items() if abs(c2 - c) == 1 and abs(t2 - t) < 2)
+
+    def price(self, node: Node, step: int, clash: int) -> float:
+        return (step + self.hist[node]) * (1 + self.pres * clash)
+
+    def targets(self, term: tuple, net: str) -> dict[Node, tuple[int | None, float]]:
+        """Grid nodes that reach a terminal, each with the column whose poly contact it fixes and its price."""
+        kind, what = term
+        if kind == "sd":
+            return {what: (None, 0.0)}
+        hx, found = self.f.gate_x(what), {}
+        for t in self.f.gate_tracks:
+            n = self.pad_clash(what, t, net)
+            if n is not None:
+                found[(hx, t, LI1)] = (what, self.price((hx, t, LI1), 10, n))
+        return found
+
+    def steps(self, node: Node, net: str):
+        hx, t, layer = node
+        for dx, dt in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            other = (hx + dx, t + dt, layer)
+            n = self.clash(other, net)
+            if n is not None:
+                yield other, self.price(other, COST[("h" if dt == 0 else "v", layer)], n)
+        other = (hx, t, MET1 if layer == LI1 else LI1)
+        n = self.clash(other, net)
+        if n is not None:
+            yield other, self.price(other, COST["via"], n + self.via_clash(hx, t))
+
+    def path(self, sources: dict[Node, float], goals: dict, net: str) -> list[Node] | None:
+        import heapq
+        best = dict(sources)
+        back: dict[Node, Node] = {}
+        heap = [(cost, n) for n, cost in sorted(sources.items())]
+        heapq.heapify(heap)
+        done = set()
+        while heap:
+            cost, node = heapq.heappop(heap)
+            if node in done:
+                continue
+            done.add(node)
+            if node in goals:
+                way = [node]
+                while way[-1] in back:
+                    way.append(back[way[-1]])
+                return way[::-1]
+            for other, step in self.steps(node, net):
+                total = cost + step + (goals[other][1] if other in goals else 0)
+                if total < best.get(other, float("inf")):
+                    best[other] = total
+                    back[other] = node
+                    heapq.heappush(heap, (total, other))
+        return None
+
+    def rip(self, net: str) -> None:
+        for node in list(self.occ):
+            if net in self.occ[node] and self.fixed.get(node) != net:
+                self.occ[node].discard(net)
+        for key in list(self.vias):
+            self.vias[key].discard(net)
+        for c in [c for c in self.pcs if self.gates[c] == net]:
+            node = (self.f.gate_x(c), self.pcs.pop(c), LI1)
+            self.pads.pop(node, None)
+        self.edges[net] = set()
+
+    def fix_pc(self, node: Node, c: int, net: str) -> None:
+        self.pcs[c] = node[1]
+        self.pads[node] = net
+        self.occ[node].add(net)
+
+    def route(self, net: str, terms: list) -> bool:
+        """Connect a net's terminals one at a time; False when one cannot be reached at any price."""
+        self.rip(net)
+        terms = sorted(terms, key=lambda term: term[0] != "sd")
+        first = self.targets(terms[0], net)
+        if not first:
+            return False
+        sources = {n: price for n, (_, price) in first.items()}
+        open_first = {n: c for n, (c, _) in first.items() if c is not None}
+        for term in terms[1:]:
+            goals = self.targets(term, net)
+            way = self.path(sources, goals, net) if goals else None
+            if way is None:
+                return False
+            if open_first:
+                self.fix_pc(way[0], open_first[way[0]], net)
+                sources, open_first = {way[0]: 0.0}, {}
+            if goals[way[-1]][0] is not None:
+                self.fix_pc(way[-1], goals[way[-1]][0], net)
+            for a, b in zip(way, way[1:]):
+                self.edges[net].add(tuple(sorted((a, b))))
+                if a[2] != b[2]:
+                    self.vias[a[0], a[1]].add(net)
+            for n in way:
+                self.occ[n].add(net)
+                sources[n] = 0.0
+        if open_first:  # a net of one poly contact only: its cheapest track
+            node = min(open_first, key=lambda n: (first[n][1], n))
+            self.fix_pc(node, open_first[node], net)
+        return True
+
+    def clashes(self) -> list[Node]:
+        """Every node where the wiring breaks an exclusion."""
+        bad = []
+        for node, nets in self.occ.items():
+            for net in nets:
+                n = self.clash(node, net)
+                if n is None or n > 0 or len(nets) > 1:
+                    bad.append(node)
+        for (hx, t), nets in self.vias.items():
+            if nets and (len(nets) > 1 or self.via_clash(hx, t) > 0):
+                bad.append((hx, t, MET1))
+        for c, t in self.pcs.items():
+            if self.pad_clash(c, t, self.gates[c]) != 0:
+                bad.append((self.f.gate_x(c), t, LI1))
+        return bad
+
+
+def sequential(frame: Frame, nets: dict[str, list], fixed: dict[Node, str], gate_columns: dict[int, str],
+               margin: int = MARGIN, rounds: int = ROUNDS) -> tuple[_Wiring, int]:
+    """Negotiated routing: every round reroutes each net; places still shared get dearer; at most `rounds` rounds."""
+    queue = sorted(nets, key=lambda n: (-_span(frame, nets[n]), -len(nets[n]), n))
+    windows = _Model(frame, nets, fixed, margin).allowed
+    maze = _Maze(frame, fixed, gate_columns, windows)
+    for number in range(1, rounds + 1):
+        for net in queue:
+            if not maze.route(net, nets[net]):
+                raise RouteError(f"net {net} cannot reach all its terminals on this grid")
+        bad = maze.clashes()
+        if not bad:
+            return _Wiring({k: v for k, v in maze.edges.items() if v}, dict(maze.pcs)), number
+        for node in set(bad):
+            maze.hist[node] += 20
+        maze.pres *= 1.6
+    raise RouteError(f"negotiated routing still has {len(set(bad))} clashes after {rounds} rounds")
+
+
+def solve(cell: netlist.Cell, order: Order, tracks: int = 12, limit: float = DETERMINISTIC_LIMIT,
+          margin: int = MARGIN) -> Route:
+    """Route one leaf: net by net for a start, then all nets in one model from that start."""
+    frame = frame_for(order, tracks)
+    nets, contacts = terminals(cell, order, frame)
+    fixed = stubs(frame, contacts)
+    gate_columns = {c: col.gate for c, col in enumerate(order.columns) if col.gate}
+    start, passes = sequential(frame, nets, fixed, gate_columns, margin)
+    model = _Model(frame, nets, fixed, margin)
+    model.build(gate_columns)
+    solver, status = _run(model, limit, start)
     name = solver.StatusName(status)
     stats = {"variables": len(model.m.Proto().variables), "constraints": len(model.m.Proto().constraints),
-             "deterministic_time": round(solver.deterministic_time, 3), "branches": solver.num_branches}
+             "deterministic_time": round(solver.deterministic_time, 3), "branches": solver.num_branches,
+             "start_passes": passes}
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise RouteError(f"{cell.name}: router status {name} at {tracks} tracks; model {stats}")
+        raise RouteError(f"{cell.name}: router status {name} at {tracks} tracks from a legal start; model {stats}")
+    wiring = _wiring(model, solver)
     segments: dict[str, list] = defaultdict(list)
     vias: dict[str, list] = defaultdict(list)
-    for (edge, net), x in model.x.items():
-        if not solver.Value(x) or not isinstance(edge[0][0], int) or not isinstance(edge[1][0], int):
-            if solver.Value(x) and edge[0][0] == "rail":
-                segments[net].append(((edge[1][0], 0 if net == "VGND" else tracks, LI1), edge[1]))
-            continue
-        a, b = edge
-        if a[2] != b[2]:
-            vias[net].append((a[0], a[1]))
-        else:
-            segments[net].append((a, b))
-    pcs = {c: t for (c, t), v in model.pc.items() if solver.Value(v)}
+    for net, edges in wiring.edges.items():
+        for a, b in sorted(edges):
+            if a[2] != b[2]:
+                vias[net].append((a[0], a[1]))
+            else:
+                segments[net].append((a, b))
+    for net, hx, t in contacts:
+        if net in RAILS:
+            rail = 0 if net == "VGND" else tracks
+            segments[net].append(((hx, min(rail, t), LI1), (hx, max(rail, t), LI1)))
     rails = [(net, hx, t) for net, hx, t in contacts if net in RAILS]
-    return Route(cell.name, frame, dict(segments), dict(vias), pcs, contacts, rails, name,
+    return Route(cell.name, frame, dict(segments), dict(vias), wiring.pcs, contacts, rails, name,
                  int(solver.ObjectiveValue()), stats)
 
 

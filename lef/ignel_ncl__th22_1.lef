@@ -1,0 +1,128 @@
+# ignel_ncl__th22_1: written by python -m ignel views lef; do not edit
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO ignel_ncl__th22_1
+  CLASS CORE ;
+  FOREIGN ignel_ncl__th22_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.600 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ignel_ncl ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.525 1.535 1.695 1.865 ;
+        RECT 1.695 1.615 1.925 1.865 ;
+        RECT 1.755 1.865 1.925 2.465 ;
+        RECT 3.825 2.215 3.995 2.545 ;
+      LAYER met1 ;
+        RECT 1.695 2.265 1.985 2.310 ;
+        RECT 1.695 2.310 3.765 2.450 ;
+        RECT 1.695 2.450 1.985 2.495 ;
+        RECT 3.765 2.265 4.055 2.495 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 1.615 1.235 2.545 ;
+        RECT 3.365 1.195 3.535 1.525 ;
+      LAYER met1 ;
+        RECT 1.005 1.585 1.295 1.630 ;
+        RECT 1.005 1.630 1.295 1.815 ;
+        RECT 1.295 1.630 3.380 1.770 ;
+        RECT 3.305 1.245 3.595 1.475 ;
+        RECT 3.380 1.475 3.520 1.770 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 1.195 0.775 2.805 ;
+        RECT 2.675 0.515 2.845 1.445 ;
+        RECT 2.675 2.635 2.845 3.565 ;
+      LAYER met1 ;
+        RECT 0.545 1.245 0.835 1.290 ;
+        RECT 0.545 1.290 2.615 1.430 ;
+        RECT 0.545 1.430 0.835 1.475 ;
+        RECT 0.545 2.605 0.835 2.650 ;
+        RECT 0.545 2.650 2.615 2.790 ;
+        RECT 0.545 2.790 0.835 2.835 ;
+        RECT 2.615 1.245 2.905 1.475 ;
+        RECT 2.615 2.605 2.905 2.835 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 4.600 4.165 ;
+        RECT 0.375 3.235 0.545 3.995 ;
+        RECT 3.135 3.235 3.305 3.995 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 4.600 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 4.600 0.085 ;
+        RECT 0.375 0.085 0.545 0.845 ;
+        RECT 3.135 0.085 3.305 0.845 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.600 0.240 ;
+    END
+  END VGND
+  OBS
+    LAYER li1 ;
+      RECT 0.835 0.515 1.005 0.845 ;
+      RECT 0.835 3.235 1.005 3.565 ;
+      RECT 1.295 0.515 1.465 0.845 ;
+      RECT 1.295 2.975 1.465 3.565 ;
+      RECT 1.755 0.515 1.925 1.105 ;
+      RECT 1.755 3.235 1.925 3.565 ;
+      RECT 2.215 0.595 2.385 3.145 ;
+      RECT 2.905 1.875 3.075 2.205 ;
+      RECT 4.055 0.515 4.225 0.845 ;
+      RECT 4.055 2.975 4.225 3.565 ;
+    LAYER met1 ;
+      RECT 0.775 0.565 1.065 0.795 ;
+      RECT 0.775 3.285 1.065 3.330 ;
+      RECT 0.775 3.330 1.695 3.470 ;
+      RECT 0.775 3.470 1.065 3.515 ;
+      RECT 0.850 0.795 0.990 0.950 ;
+      RECT 0.850 0.950 1.695 1.090 ;
+      RECT 1.235 0.565 1.525 0.610 ;
+      RECT 1.235 0.610 3.995 0.750 ;
+      RECT 1.235 0.750 1.525 0.795 ;
+      RECT 1.235 2.945 1.525 2.990 ;
+      RECT 1.235 2.990 3.995 3.130 ;
+      RECT 1.235 3.130 1.525 3.175 ;
+      RECT 1.695 0.905 1.985 1.135 ;
+      RECT 1.695 3.285 1.985 3.515 ;
+      RECT 2.155 0.565 2.445 0.610 ;
+      RECT 2.155 0.750 2.445 0.795 ;
+      RECT 2.155 1.925 2.445 1.970 ;
+      RECT 2.155 1.970 2.845 2.110 ;
+      RECT 2.155 2.110 2.445 2.155 ;
+      RECT 2.155 2.945 2.445 2.990 ;
+      RECT 2.155 3.130 2.445 3.175 ;
+      RECT 2.845 1.925 3.135 2.155 ;
+      RECT 3.995 0.565 4.285 0.795 ;
+      RECT 3.995 2.945 4.285 3.175 ;
+  END
+END ignel_ncl__th22_1
+
+END LIBRARY

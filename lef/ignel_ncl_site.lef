@@ -1,0 +1,9 @@
+# ignel_ncl site: written by python -m ignel views site; do not edit
+VERSION 5.7 ;
+SITE ignel_ncl
+  SYMMETRY X Y ;
+  CLASS CORE ;
+  SIZE 0.460 BY 4.080 ;
+END ignel_ncl
+
+END LIBRARY
