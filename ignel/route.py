@@ -16,6 +16,7 @@ SEED = 7
 DETERMINISTIC_LIMIT = 10.0  # CP-SAT deterministic time of the all-nets model (a count, not seconds)
 MARGIN = 2  # half columns a net may stray past its terminals
 ROUNDS = 60  # rounds of the negotiated start
+STUDY_LIMIT = 1.0  # deterministic time of the CP-SAT stage in the height study
 LI1, MET1 = "li1", "met1"
 # Costs per grid step (length in 10 nm, scaled by direction): li1 runs up and down, met1 runs along the
 # tracks, as the lecture's Manhattan rule has it; a step against a layer's direction costs three times its length.
@@ -134,13 +135,9 @@ def stubs(frame: Frame, contacts: list[tuple[str, int, int]]) -> dict[Node, str]
 class _Model:
     """The CP-SAT model: per signal net a flow from its first terminal to every other, on the net's own window."""
 
-    def __init__(self, frame: Frame, nets: dict[str, list], fixed: dict[Node, str], margin: int,
-                 pads: set[Node] = frozenset(), fixed_pc: dict[int, int] | None = None,
-                 fixed_vias: set[tuple[int, int]] = frozenset()) -> None:
+    def __init__(self, frame: Frame, nets: dict[str, list], fixed: dict[Node, str], margin: int) -> None:
         self.f = frame
-        self.pads = set(pads) | {n for n in fixed if n[2] == LI1 and n[1] in (frame.n_track, frame.p_track)}
-        self.fixed_pc = fixed_pc or {}
-        self.fixed_vias = set(fixed_vias)
+        self.pads = {n for n in fixed if n[2] == LI1 and n[1] in (frame.n_track, frame.p_track)}
         self.m = cp_model.CpModel()
         self.nets = sorted(nets)
         self.terms = nets
@@ -276,9 +273,6 @@ class _Model:
             for (c2, t2), v2 in self.pc.items():
                 if c2 == c + 1 and abs(t2 - t) < 2:
                     self.m.AddBoolOr([v.Not(), v2.Not()])
-            for c2, t2 in self.fixed_pc.items():
-                if abs(c2 - c) == 1 and abs(t2 - t) < 2:
-                    self.m.Add(v == 0)
         via: dict[tuple[int, int], list] = defaultdict(list)
         for (edge, _), x in self.x.items():
             a, b = edge
@@ -289,9 +283,6 @@ class _Model:
                 other = via.get((hx + dx, t + dt))
                 if other:
                     self.m.Add(sum(xs) + sum(other) <= 1)
-                if any((hx + dx, t + dt) in self.fixed_vias for dt in (-1, 1)) or (hx + dx, t) in self.fixed_vias - {(hx, t)}:
-                    for x in xs:
-                        self.m.Add(x == 0)
 
     def _flow(self, net: str) -> None:
         """Single-commodity flow from the net's first terminal; each other terminal takes one unit."""
@@ -403,6 +394,11 @@ def _wiring(model: _Model, solver: cp_model.CpSolver) -> _Wiring:
         if solver.Value(x):
             edges[net].add(edge)
     return _Wiring(dict(edges), {c: t for (c, t), v in model.pc.items() if solver.Value(v)})
+
+
+def _cost_of(wiring: _Wiring) -> int:
+    """The model's objective for a wiring."""
+    return sum(_Model._cost(edge) for edges in wiring.edges.values() for edge in edges)
 
 
 def _span(frame: Frame, terms: list) -> int:
@@ -619,10 +615,13 @@ def solve(cell: netlist.Cell, order: Order, tracks: int = 12, limit: float = DET
     name = solver.StatusName(status)
     stats = {"variables": len(model.m.Proto().variables), "constraints": len(model.m.Proto().constraints),
              "deterministic_time": round(solver.deterministic_time, 3), "branches": solver.num_branches,
-             "start_passes": passes}
-    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+             "start_passes": passes, "start_cost": _cost_of(start)}
+    if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        wiring, cost = _wiring(model, solver), int(solver.ObjectiveValue())
+    elif status == cp_model.UNKNOWN:
+        wiring, cost, name = start, _cost_of(start), "START"  # the model found nothing within its limit
+    else:
         raise RouteError(f"{cell.name}: router status {name} at {tracks} tracks from a legal start; model {stats}")
-    wiring = _wiring(model, solver)
     segments: dict[str, list] = defaultdict(list)
     vias: dict[str, list] = defaultdict(list)
     for net, edges in wiring.edges.items():
@@ -636,27 +635,176 @@ def solve(cell: netlist.Cell, order: Order, tracks: int = 12, limit: float = DET
             rail = 0 if net == "VGND" else tracks
             segments[net].append(((hx, min(rail, t), LI1), (hx, max(rail, t), LI1)))
     rails = [(net, hx, t) for net, hx, t in contacts if net in RAILS]
-    return Route(cell.name, frame, dict(segments), dict(vias), wiring.pcs, contacts, rails, name,
-                 int(solver.ObjectiveValue()), stats)
+    done = Route(cell.name, frame, dict(segments), dict(vias), wiring.pcs, contacts, rails, name, cost, stats)
+    problems = check(done, order)
+    if problems:
+        raise RouteError(f"{cell.name}: the route breaks its own exclusions: {problems[:5]}")
+    return done
+
+
+def _held(rt: Route, gates: dict[int, str]) -> dict[Node, set[str]]:
+    """Every grid node each net's wiring covers (segments expanded step by step, vias, contacts)."""
+    held: dict[Node, set[str]] = defaultdict(set)
+    for net, segments in rt.segments.items():
+        for a, b in segments:
+            for hx in range(min(a[0], b[0]), max(a[0], b[0]) + 1):
+                for t in range(min(a[1], b[1]), max(a[1], b[1]) + 1):
+                    held[(hx, t, a[2])].add(net)
+    for net, vias in rt.vias.items():
+        for hx, t in vias:
+            held[(hx, t, LI1)].add(net)
+            held[(hx, t, MET1)].add(net)
+    for net, hx, t in rt.sd_contacts:
+        held[(hx, t, LI1)].add(net)
+    for c, t in rt.poly_contacts.items():
+        held[(rt.frame.gate_x(c), t, LI1)].add(gates[c])
+    return held
+
+
+def _connected(rt: Route, net: str, gates: dict[int, str]) -> bool:
+    """Whether a net's contacts, poly contacts (and rail, for a rail net) form one piece."""
+    import networkx as nx
+    g = nx.Graph()
+    for a, b in rt.segments.get(net, []):
+        cells = [(hx, t, a[2]) for hx in range(min(a[0], b[0]), max(a[0], b[0]) + 1)
+                 for t in range(min(a[1], b[1]), max(a[1], b[1]) + 1)]
+        g.add_nodes_from(cells)
+        g.add_edges_from(zip(cells, cells[1:]))
+    for hx, t in rt.vias.get(net, []):
+        g.add_edge((hx, t, LI1), (hx, t, MET1))
+    ends = [(hx, t, LI1) for n, hx, t in rt.sd_contacts if n == net]
+    ends += [(rt.frame.gate_x(c), t, LI1) for c, t in rt.poly_contacts.items() if gates[c] == net]
+    if net in RAILS:
+        rail = 0 if net == "VGND" else rt.frame.tracks
+        g.add_edges_from(((hx, rail, LI1), "rail") for hx in range(0, rt.frame.half_columns + 1))
+        ends.append("rail")
+    g.add_nodes_from(ends)
+    return len(ends) < 2 or all(nx.has_path(g, ends[0], e) for e in ends[1:])
+
+
+def check(rt: Route, order: Order) -> list[str]:
+    """Problems of a finished route: opens, shorts and the grid exclusions of the model. Empty when legal."""
+    gates = {c: col.gate for c, col in enumerate(order.columns) if col.gate}
+    problems = []
+    missing = sorted(set(gates) - set(rt.poly_contacts))
+    if missing:
+        problems.append(f"columns without a poly contact: {missing}")
+    gates = {c: gates.get(c, "?") for c in rt.poly_contacts} | gates
+    held = _held(rt, gates)
+    nets = sorted({n for ns in held.values() for n in ns})
+    for net in nets:
+        if not _connected(rt, net, gates):
+            problems.append(f"net {net} is open")
+    for node, ns in sorted(held.items()):
+        if len(ns) > 1:
+            problems.append(f"short: {sorted(ns)} share {node}")
+        hx, t, layer = node
+        right = held.get((hx + 1, t, layer), set())
+        if right and len(right | ns) > 1:
+            problems.append(f"spacing: {sorted(ns)} at {node} beside {sorted(right)}")
+    pads = {(hx, t, LI1): net for net, hx, t in rt.sd_contacts}
+    pads |= {(rt.frame.gate_x(c), t, LI1): gates[c] for c, t in rt.poly_contacts.items()}
+    for (hx, t, _), net in sorted(pads.items()):
+        for dx in (-1, 0, 1):
+            for dt in (-1, 1):
+                other = held.get((hx + dx, t + dt, LI1), set()) - {net}
+                if other:
+                    problems.append(f"li.5 pad of {net} at {(hx, t)} meets {sorted(other)} at {(hx + dx, t + dt)}")
+    for c, t in rt.poly_contacts.items():
+        if abs(rt.poly_contacts.get(c + 1, -9) - t) < 2:
+            problems.append(f"poly contacts of columns {c} and {c + 1} on tracks {t} and {rt.poly_contacts[c + 1]}")
+    vias = sorted({v for vs in rt.vias.values() for v in vs})
+    for i, (hx, t) in enumerate(vias):
+        for hx2, t2 in vias[i + 1:]:
+            if abs(hx2 - hx) <= 1 and abs(t2 - t) <= 1:
+                problems.append(f"ct.2 vias at {(hx, t)} and {(hx2, t2)}")
+    return problems
 
 
 def report_line(route: Route) -> str:
-    """One line of reports/route.md."""
+    """One row of reports/route.md."""
     wires = sum(len(s) for s in route.segments.values())
     vias = sum(len(v) for v in route.vias.values())
     return (f"| {route.cell} | {route.frame.tracks} | {route.frame.half_columns // 2} | {wires} | {vias} | "
-            f"{route.objective} | {route.status} | {route.stats['variables']} | {route.stats['deterministic_time']} |")
+            f"{route.objective} | {route.status} | {route.stats.get('start_passes', '-')} | "
+            f"{route.stats['variables']} | {route.stats['deterministic_time']} |")
+
+
+def report(routes: list[Route]) -> str:
+    """reports/route.md: one row a leaf."""
+    head = ["<!-- generated by `python -m ignel route --report reports/route.md CELL ...` (ignel.route); do not edit -->",
+            "# Route step: in-cell wiring of the drawn leaves", "",
+            f"Grid: half columns of {0.23} um by tracks of {0.34} um; li1 runs up and down, met1 along the tracks, "
+            "mcon between them. A negotiated maze start (Dijkstra, rip-up and reroute, at most "
+            f"{ROUNDS} rounds) gives the CP-SAT model (one worker, seed {SEED}, max_deterministic_time "
+            f"{DETERMINISTIC_LIMIT:g}) a legal start; the model minimises one cost over all nets at once: grid steps weighted by layer and direction, plus vias. "
+            "FEASIBLE means the limit ended the search before a proof of the least cost.", "",
+            "| cell | tracks | sites | wire steps | vias | cost | status | start rounds | variables | det_time |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    return "\n".join(head + [report_line(r) for r in routes]) + "\n"
+
+
+def study(names: list[str], heights: list[int], limit: float = STUDY_LIMIT) -> list[tuple[str, int, str]]:
+    """Route each leaf at each height: (cell, tracks, outcome) where outcome is 'routed, cost N' or the reason it failed."""
+    from ignel import order as order_mod
+    rows = []
+    for name in names:
+        cell = netlist.read(netlist.cell_path(name))
+        order = order_mod.solve(cell)
+        for tracks in heights:
+            try:
+                rt = solve(cell, order, tracks, limit)
+                rows.append((name, tracks, f"routed, cost {rt.objective}, start rounds {rt.stats['start_passes']}"))
+            except RouteError as error:
+                rows.append((name, tracks, f"not routed: {str(error).split(': ', 1)[-1]}"))
+    return rows
+
+
+def study_report(rows: list[tuple[str, int, str]], heights: list[int]) -> str:
+    """reports/height.md: the leaf height study."""
+    cells = list(dict.fromkeys(r[0] for r in rows))
+    got = {(c, t): o for c, t, o in rows}
+    lines = ["<!-- generated by `python -m ignel route --study "
+             + ",".join(map(str, heights)) + " --report reports/height.md CELL ...` (ignel.route); do not edit -->",
+             "# Leaf height study", "",
+             "Each leaf's order routed at each height (tracks of 0.34 um) by the route step "
+             f"(CP-SAT stage limited to {STUDY_LIMIT:g}); routed means a wiring that passes the route step's own check, "
+             "not yet drawn or signed off at that height.", "",
+             "| cell | " + " | ".join(f"{t} tracks ({t * 0.34:.2f} um)" for t in heights) + " |",
+             "|---|" + "---|" * len(heights)]
+    lines += [f"| {c} | " + " | ".join(got[c, t] for t in heights) + " |" for c in cells]
+    return "\n".join(lines) + "\n"
 
 
 def main(argv: list[str]) -> int:
-    """python -m ignel route CELL ... : route and print one line per leaf."""
-    from ignel import order as order_mod
+    """python -m ignel route CELL ... [--report FILE] [--study 10,12]: tabulate saved routes, route afresh, or study heights."""
+    from ignel import draw, order as order_mod
     parser = argparse.ArgumentParser(prog="python -m ignel route")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--tracks", type=int, default=12)
+    parser.add_argument("--report")
+    parser.add_argument("--study", help="comma-separated heights in tracks")
     args = parser.parse_args(argv)
+    if args.study:
+        heights = [int(t) for t in args.study.split(",")]
+        rows = study(args.cells, heights)
+        for name, tracks, outcome in rows:
+            print(f"{name} tracks={tracks} {outcome}")
+        if args.report:
+            Path(args.report).write_text(study_report(rows, heights))
+        return 0
+    if args.report:
+        routes = [draw.load_plan(draw.plan_path(name))[1] for name in args.cells]
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(report(routes))
+        print(args.report)
+        return 0
+    failed = 0
     for name in args.cells:
         cell = netlist.read(netlist.cell_path(name))
-        route = solve(cell, order_mod.solve(cell), args.tracks)
-        print(report_line(route))
-    return 0
+        try:
+            print(report_line(solve(cell, order_mod.solve(cell), args.tracks)))
+        except RouteError as error:
+            print(f"{name} tracks={args.tracks} FAIL {error}")
+            failed += 1
+    return 1 if failed else 0

@@ -1,4 +1,4 @@
-"""Views step: write lef/, cdl/, verilog/ and the site LEF from a drawn leaf."""
+"""Views step: write LEF, CDL, Verilog and the site LEF of the leaves (into build/ by default)."""
 from __future__ import annotations
 
 import argparse
@@ -10,27 +10,41 @@ from ignel.views import cdl, lef, verilog
 GENERATOR = "python -m ignel views"
 
 
+def site(out: Path) -> Path:
+    """Write OUT/lef/ignel_ncl_site.lef."""
+    r = rules.load()
+    path = out / "lef" / f"{lef.SITE}_site.lef"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(lef.site(12 * r.grid("track_um"), r.grid("column_um"), f"{GENERATOR} site"))
+    return path
+
+
+def one(view: str, name: str, root: Path, out: Path) -> Path:
+    """Write one view of one leaf: sources are read under root, the view written under out."""
+    if view == "lef":
+        return lef.write(draw.redraw(name, root), out, f"{GENERATOR} lef")
+    if view == "cdl":
+        return cdl.write(netlist.read(netlist.cell_path(name, root)), out, f"{GENERATOR} cdl")
+    path = out / "verilog" / f"{name}.v"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(verilog.module(name, root))
+    return path
+
+
 def main(argv: list[str]) -> int:
-    """python -m ignel views {lef,cdl,verilog,site} CELL ... [--root DIR]."""
+    """python -m ignel views {lef,cdl,verilog,site} CELL ... [--root DIR] [--out DIR]."""
     parser = argparse.ArgumentParser(prog="python -m ignel views")
     parser.add_argument("view", choices=["lef", "cdl", "verilog", "site"])
     parser.add_argument("cells", nargs="*")
-    parser.add_argument("--root", default=".")
+    parser.add_argument("--root", default=".", help="where cells/ and build/plan/ are read")
+    parser.add_argument("--out", default="build", help="where lef/, cdl/, verilog/ are written")
     args = parser.parse_args(argv)
+    out = Path(args.out)
     if args.view == "site":
-        r = rules.load()
-        path = Path(args.root) / "lef" / f"{lef.SITE}_site.lef"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(lef.site(12 * r.grid("track_um"), r.grid("column_um"), f"{GENERATOR} site"))
-        print(path)
+        print(site(out))
         return 0
     if not args.cells:
         parser.error("name at least one cell")
     for name in args.cells:
-        if args.view == "lef":
-            print(lef.write(draw.redraw(name, args.root), args.root, f"{GENERATOR} lef"))
-        elif args.view == "cdl":
-            print(cdl.write(netlist.read(netlist.cell_path(name, args.root)), args.root, f"{GENERATOR} cdl"))
-        else:
-            print(verilog.write(name, args.root))
+        print(one(args.view, name, Path(args.root), out))
     return 0

@@ -1,0 +1,84 @@
+# Ignel: every view of the leaves is a target; each leaf has its own targets (build/gds/X.gds ...).
+# `make` builds the views into build/ and `make views` copies them into the committed folders;
+# `make test` runs pytest, the plug check, signoff on each configuration, and prints signoff/pending.
+
+PYTHON ?= python3
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+FIRST := ignel_ncl__inv_1 ignel_ncl__th12_1 ignel_ncl__th22_1 ignel_ncl__th23_1 ignel_ncl__th34w2_1
+# leaves drawn so far; the others stand in signoff/pending
+DRAWN := ignel_ncl__inv_1 ignel_ncl__th22_1
+CONFIGS := signoff/leaves.toml
+
+GDS := $(DRAWN:%=build/gds/%.gds)
+MAG := $(DRAWN:%=build/mag/%.mag)
+LEF := $(DRAWN:%=build/lef/%.lef) build/lef/ignel_ncl_site.lef
+CDL := $(DRAWN:%=build/cdl/%.cdl)
+VERILOG := $(FIRST:%=build/verilog/%.v)
+
+.PHONY: all leaves views cells order reports plugs signoff test extracted clean
+.SECONDARY:
+
+all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) reports
+
+leaves: $(GDS)
+
+# one plan (order + route) and one GDS a leaf
+build/plan/%.json build/gds/%.gds: cells/%.spice rules/sky130A.toml
+	$(PYTHON) -m ignel draw $* --out build/gds/$*.gds
+
+build/mag/%.mag: build/gds/%.gds magic/mag.tcl
+	@mkdir -p build/mag
+	CELL=$* GDS=$< MAG=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) magic/mag.tcl > build/mag/$*.log 2>&1 || (cat build/mag/$*.log; exit 1)
+
+build/lef/ignel_ncl_site.lef: rules/sky130A.toml
+	$(PYTHON) -m ignel views site --out build
+
+build/lef/%.lef: build/plan/%.json
+	$(PYTHON) -m ignel views lef $* --out build
+
+build/cdl/%.cdl: cells/%.spice
+	$(PYTHON) -m ignel views cdl $* --out build
+
+build/verilog/%.v: cells/%.spice
+	$(PYTHON) -m ignel views verilog $* --out build
+
+# the netlist signoff simulates (architecture, section 5)
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	signoff extract signoff/leaves.toml $*
+
+extracted: $(DRAWN:%=build/extracted/%.spice)
+
+# committed views: copies of the built ones (signoff's rebuilt check compares them)
+views: $(LEF) $(CDL) $(VERILOG)
+	@mkdir -p lef cdl verilog
+	cp $(LEF) lef/
+	cp $(CDL) cdl/
+	cp $(VERILOG) verilog/
+
+cells:
+	$(PYTHON) -m ignel threshold --all
+
+reports: reports/order.md reports/route.md
+
+reports/order.md: $(FIRST:%=cells/%.spice) ignel/order.py ignel/enumerate.py
+	$(PYTHON) -m ignel order --all --report $@
+
+reports/route.md: $(DRAWN:%=build/plan/%.json)
+	$(PYTHON) -m ignel route --report $@ $(DRAWN)
+
+plugs: $(GDS) $(CDL)
+	@for c in $(DRAWN); do $(PYTHON) -m ignel plugs $$c --gds build/gds/$$c.gds --cdl build/cdl/$$c.cdl || exit 1; done
+
+signoff: $(GDS) $(LEF) $(CDL) $(VERILOG)
+	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+
+test: $(GDS) $(LEF) $(CDL) $(VERILOG)
+	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory plugs
+	$(PYTHON) -m ignel order --all
+	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+	@echo "== signoff/pending: open items (no release while it holds a row)"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+
+clean:
+	rm -rf build
