@@ -6,7 +6,7 @@ PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 FIRST := ignel_ncl__inv_1 ignel_ncl__th12_1 ignel_ncl__th22_1 ignel_ncl__th23_1 ignel_ncl__th34w2_1
 # leaves drawn so far; the others stand in signoff/pending
-DRAWN := ignel_ncl__inv_1 ignel_ncl__th22_1
+DRAWN := $(FIRST)
 CONFIGS := signoff/leaves.toml
 
 GDS := $(DRAWN:%=build/gds/%.gds)
@@ -15,7 +15,7 @@ LEF := $(DRAWN:%=build/lef/%.lef) build/lef/ignel_ncl_site.lef
 CDL := $(DRAWN:%=build/cdl/%.cdl)
 VERILOG := $(FIRST:%=build/verilog/%.v)
 
-.PHONY: all leaves views cells order reports plugs signoff test extracted clean
+.PHONY: all leaves views cells order reports height plugs signoff test extracted clean
 .SECONDARY:
 
 all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) reports
@@ -60,8 +60,12 @@ cells:
 
 reports: reports/order.md reports/route.md
 
-reports/order.md: $(FIRST:%=cells/%.spice) ignel/order.py ignel/enumerate.py
-	$(PYTHON) -m ignel order --all --report $@
+reports/order.md: $(FIRST:%=cells/%.spice) ignel/order.py ignel/enumerate.py reports/height.md
+	$(PYTHON) -m ignel order --all --report $@ --height reports/height.md
+
+# the leaf height study (10 against 12 tracks); slow, so not part of `all`
+height:
+	$(PYTHON) -m ignel route --study 10,12 --report reports/height.md $(FIRST)
 
 reports/route.md: $(DRAWN:%=build/plan/%.json)
 	$(PYTHON) -m ignel route --report $@ $(DRAWN)

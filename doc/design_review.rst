@@ -3,7 +3,7 @@ Ignel: cases of the second plan review
 ======================================
 
 Four cases raised against the plan ("Ignel: architecture") in a second review
-(issue 4). Each holds for the plan as written. None of the parts they concern is
+of the plan. Each holds for the plan as written. None of the parts they concern is
 built yet, so none could be simulated; each stands on the pending list, and its
 rule below is what the part must follow when it is built.
 

@@ -15,7 +15,7 @@ RAILS = {"VGND": 0, "VPWR": None}  # track of each rail; VPWR's is the top track
 SEED = 7
 DETERMINISTIC_LIMIT = 10.0  # CP-SAT deterministic time of the all-nets model (a count, not seconds)
 MARGIN = 2  # half columns a net may stray past its terminals
-ROUNDS = 60  # rounds of the negotiated start
+ROUNDS = 300  # rounds of the negotiated start (a count; TH34w2 with its weight swap needs 73)
 STUDY_LIMIT = 1.0  # deterministic time of the CP-SAT stage in the height study
 LI1, MET1 = "li1", "met1"
 # Costs per grid step (length in 10 nm, scaled by direction): li1 runs up and down, met1 runs along the
@@ -726,7 +726,7 @@ def report_line(route: Route) -> str:
     wires = sum(len(s) for s in route.segments.values())
     vias = sum(len(v) for v in route.vias.values())
     return (f"| {route.cell} | {route.frame.tracks} | {route.frame.half_columns // 2} | {wires} | {vias} | "
-            f"{route.objective} | {route.status} | {route.stats.get('start_passes', '-')} | "
+            f"{route.stats.get('start_cost', '-')} | {route.objective} | {route.status} | {route.stats.get('start_passes', '-')} | "
             f"{route.stats['variables']} | {route.stats['deterministic_time']} |")
 
 
@@ -739,8 +739,8 @@ def report(routes: list[Route]) -> str:
             f"{ROUNDS} rounds) gives the CP-SAT model (one worker, seed {SEED}, max_deterministic_time "
             f"{DETERMINISTIC_LIMIT:g}) a legal start; the model minimises one cost over all nets at once: grid steps weighted by layer and direction, plus vias. "
             "FEASIBLE means the limit ended the search before a proof of the least cost.", "",
-            "| cell | tracks | sites | wire steps | vias | cost | status | start rounds | variables | det_time |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+            "| cell | tracks | sites | wire steps | vias | start cost | cost | status | start rounds | variables | det_time |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
     return "\n".join(head + [report_line(r) for r in routes]) + "\n"
 
 

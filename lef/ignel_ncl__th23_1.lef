@@ -1,0 +1,165 @@
+# ignel_ncl__th23_1: written by python -m ignel views lef; do not edit
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO ignel_ncl__th23_1
+  CLASS CORE ;
+  FOREIGN ignel_ncl__th23_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.440 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ignel_ncl ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 2.215 2.155 2.545 ;
+        RECT 4.285 2.215 4.455 2.545 ;
+      LAYER met1 ;
+        RECT 1.925 2.265 2.215 2.310 ;
+        RECT 1.925 2.310 4.225 2.450 ;
+        RECT 1.925 2.450 2.215 2.495 ;
+        RECT 4.225 2.265 4.515 2.495 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 1.535 2.615 1.865 ;
+        RECT 4.515 1.615 4.745 1.785 ;
+        RECT 4.745 1.535 4.915 1.865 ;
+        RECT 5.665 1.535 5.835 1.865 ;
+      LAYER met1 ;
+        RECT 2.385 1.585 2.675 1.630 ;
+        RECT 2.385 1.630 5.605 1.770 ;
+        RECT 2.385 1.770 2.675 1.815 ;
+        RECT 4.455 1.585 4.745 1.630 ;
+        RECT 4.455 1.770 4.745 1.815 ;
+        RECT 5.605 1.585 5.895 1.815 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.905 1.275 3.825 1.445 ;
+        RECT 2.905 1.445 3.075 2.885 ;
+        RECT 3.825 1.195 3.995 2.125 ;
+        RECT 5.205 2.215 5.375 2.545 ;
+      LAYER met1 ;
+        RECT 3.765 1.925 4.055 2.110 ;
+        RECT 3.765 2.110 4.055 2.155 ;
+        RECT 4.055 1.970 5.220 2.110 ;
+        RECT 5.145 2.265 5.435 2.495 ;
+        RECT 5.220 1.970 5.360 2.265 ;
+    END
+  END C
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.835 0.515 1.005 0.845 ;
+        RECT 0.835 3.235 1.005 3.565 ;
+        RECT 1.005 0.595 1.235 0.845 ;
+        RECT 1.005 3.235 1.235 3.485 ;
+        RECT 1.065 0.845 1.235 3.235 ;
+        RECT 3.365 1.875 3.535 2.205 ;
+      LAYER met1 ;
+        RECT 1.005 1.925 1.295 1.970 ;
+        RECT 1.005 1.970 3.305 2.110 ;
+        RECT 1.005 2.110 1.295 2.155 ;
+        RECT 3.305 1.925 3.595 2.155 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 6.440 4.165 ;
+        RECT 0.375 3.235 0.545 3.995 ;
+        RECT 3.135 3.235 3.305 3.995 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 6.440 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 6.440 0.085 ;
+        RECT 0.375 0.085 0.545 0.845 ;
+        RECT 3.595 0.085 3.765 0.845 ;
+        RECT 5.435 0.085 5.605 0.845 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
+    END
+  END VGND
+  OBS
+    LAYER li1 ;
+      RECT 0.605 1.535 0.775 1.865 ;
+      RECT 1.525 1.615 1.925 1.785 ;
+      RECT 1.525 1.785 1.695 3.235 ;
+      RECT 1.525 3.235 1.925 3.485 ;
+      RECT 1.755 0.515 1.925 1.615 ;
+      RECT 1.755 3.485 1.925 3.565 ;
+      RECT 2.215 0.515 2.385 1.105 ;
+      RECT 2.675 0.515 2.845 0.845 ;
+      RECT 3.135 0.515 3.305 1.105 ;
+      RECT 3.595 3.235 3.765 3.565 ;
+      RECT 4.055 0.515 4.225 0.845 ;
+      RECT 4.055 2.975 4.225 3.565 ;
+      RECT 4.515 0.515 4.685 0.845 ;
+      RECT 4.515 3.235 4.685 3.565 ;
+      RECT 4.685 0.595 4.915 0.845 ;
+      RECT 4.685 3.235 4.915 3.485 ;
+      RECT 4.745 0.845 4.915 1.105 ;
+      RECT 4.745 2.635 4.915 3.235 ;
+      RECT 5.435 2.975 5.605 3.565 ;
+      RECT 5.895 0.515 6.065 0.845 ;
+      RECT 5.895 3.235 6.065 3.565 ;
+    LAYER met1 ;
+      RECT 0.545 1.585 0.835 1.630 ;
+      RECT 0.545 1.630 1.465 1.770 ;
+      RECT 0.545 1.770 0.835 1.815 ;
+      RECT 1.465 1.585 1.755 1.815 ;
+      RECT 1.465 2.605 1.755 2.650 ;
+      RECT 1.465 2.650 4.685 2.790 ;
+      RECT 1.465 2.790 1.755 2.835 ;
+      RECT 1.695 0.565 1.985 0.610 ;
+      RECT 1.695 0.610 3.610 0.750 ;
+      RECT 1.695 0.750 1.985 0.795 ;
+      RECT 2.155 0.905 2.445 0.950 ;
+      RECT 2.155 0.950 3.075 1.090 ;
+      RECT 2.155 1.090 2.445 1.135 ;
+      RECT 2.615 0.565 2.905 0.610 ;
+      RECT 2.615 0.750 2.905 0.795 ;
+      RECT 3.075 0.905 3.365 1.135 ;
+      RECT 3.535 3.285 3.825 3.330 ;
+      RECT 3.535 3.330 5.835 3.470 ;
+      RECT 3.535 3.470 3.825 3.515 ;
+      RECT 3.610 0.610 3.750 0.950 ;
+      RECT 3.610 0.950 4.685 1.090 ;
+      RECT 3.995 0.565 4.285 0.610 ;
+      RECT 3.995 0.610 5.835 0.750 ;
+      RECT 3.995 0.750 4.285 0.795 ;
+      RECT 3.995 2.945 4.285 2.990 ;
+      RECT 3.995 2.990 5.375 3.130 ;
+      RECT 3.995 3.130 4.285 3.175 ;
+      RECT 4.685 0.905 4.975 1.135 ;
+      RECT 4.685 2.605 4.975 2.835 ;
+      RECT 5.375 2.945 5.665 3.175 ;
+      RECT 5.835 0.565 6.125 0.795 ;
+      RECT 5.835 3.285 6.125 3.515 ;
+  END
+END ignel_ncl__th23_1
+
+END LIBRARY

@@ -1,0 +1,201 @@
+# ignel_ncl__th34w2_1: written by python -m ignel views lef; do not edit
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO ignel_ncl__th34w2_1
+  CLASS CORE ;
+  FOREIGN ignel_ncl__th34w2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.820 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ignel_ncl ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 2.555 2.615 2.885 ;
+        RECT 5.205 2.555 5.375 2.885 ;
+      LAYER met1 ;
+        RECT 2.385 2.605 2.675 2.650 ;
+        RECT 2.385 2.650 5.145 2.790 ;
+        RECT 2.385 2.790 2.675 2.835 ;
+        RECT 5.145 2.605 5.435 2.835 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 1.875 2.155 2.205 ;
+        RECT 4.745 1.535 4.915 1.865 ;
+        RECT 4.915 1.615 5.145 1.865 ;
+        RECT 4.975 1.865 5.145 2.125 ;
+        RECT 5.435 1.615 5.605 2.125 ;
+        RECT 5.605 1.615 5.835 1.865 ;
+        RECT 5.665 1.535 5.835 1.615 ;
+      LAYER met1 ;
+        RECT 1.925 1.925 2.215 1.970 ;
+        RECT 1.925 1.970 5.375 2.110 ;
+        RECT 1.925 2.110 2.215 2.155 ;
+        RECT 4.915 1.925 5.205 1.970 ;
+        RECT 4.915 2.110 5.205 2.155 ;
+        RECT 5.375 1.925 5.665 2.155 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.525 2.555 1.695 3.145 ;
+        RECT 4.055 2.295 4.455 2.545 ;
+        RECT 4.055 2.545 4.225 3.145 ;
+        RECT 4.285 2.215 4.455 2.295 ;
+        RECT 6.125 2.215 6.295 2.545 ;
+      LAYER met1 ;
+        RECT 1.465 2.945 1.755 2.990 ;
+        RECT 1.465 2.990 3.995 3.130 ;
+        RECT 1.465 3.130 1.755 3.175 ;
+        RECT 3.995 2.945 4.285 3.175 ;
+        RECT 4.225 2.265 4.515 2.310 ;
+        RECT 4.225 2.310 6.065 2.450 ;
+        RECT 4.225 2.450 4.515 2.495 ;
+        RECT 6.065 2.265 6.355 2.495 ;
+    END
+  END C
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 1.535 1.235 1.865 ;
+        RECT 3.825 1.535 3.995 1.865 ;
+        RECT 6.585 1.535 6.755 1.865 ;
+      LAYER met1 ;
+        RECT 1.005 1.585 1.295 1.630 ;
+        RECT 1.005 1.630 6.525 1.770 ;
+        RECT 1.005 1.770 1.295 1.815 ;
+        RECT 3.765 1.585 4.055 1.630 ;
+        RECT 3.765 1.770 4.055 1.815 ;
+        RECT 6.525 1.585 6.815 1.815 ;
+    END
+  END D
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.615 0.545 1.785 ;
+        RECT 0.145 1.785 0.315 3.235 ;
+        RECT 0.145 3.235 0.545 3.485 ;
+        RECT 0.375 0.515 0.545 1.615 ;
+        RECT 0.375 3.485 0.545 3.565 ;
+        RECT 7.045 2.215 7.215 2.545 ;
+        RECT 7.215 2.215 7.445 2.465 ;
+        RECT 7.275 1.275 7.445 2.215 ;
+      LAYER met1 ;
+        RECT 0.315 1.245 0.605 1.290 ;
+        RECT 0.315 1.290 7.215 1.430 ;
+        RECT 0.315 1.430 0.605 1.475 ;
+        RECT 7.215 1.245 7.505 1.475 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 7.820 4.165 ;
+        RECT 0.835 3.235 1.005 3.995 ;
+        RECT 7.275 3.235 7.445 3.995 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 7.820 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 7.820 0.085 ;
+        RECT 0.835 0.085 1.005 0.845 ;
+        RECT 5.895 0.085 6.065 0.845 ;
+        RECT 6.815 0.085 6.985 0.845 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.820 0.240 ;
+    END
+  END VGND
+  OBS
+    LAYER li1 ;
+      RECT 0.605 2.215 0.775 2.545 ;
+      RECT 2.215 0.515 2.385 1.105 ;
+      RECT 2.675 0.515 2.845 0.845 ;
+      RECT 2.675 3.235 2.845 3.565 ;
+      RECT 3.135 0.935 3.305 3.485 ;
+      RECT 3.595 0.515 3.765 0.845 ;
+      RECT 3.595 3.235 3.765 3.315 ;
+      RECT 3.595 3.315 3.765 3.565 ;
+      RECT 3.765 3.315 4.515 3.485 ;
+      RECT 4.055 0.515 4.225 1.105 ;
+      RECT 4.515 0.515 4.685 0.845 ;
+      RECT 4.515 2.975 4.685 3.485 ;
+      RECT 4.975 0.515 5.145 1.105 ;
+      RECT 4.975 3.235 5.145 3.565 ;
+      RECT 5.435 0.515 5.605 1.105 ;
+      RECT 5.435 3.235 5.605 3.565 ;
+      RECT 5.895 2.975 6.065 3.565 ;
+      RECT 6.355 0.515 6.525 1.105 ;
+      RECT 6.355 3.235 6.525 3.565 ;
+      RECT 6.815 2.975 6.985 3.565 ;
+      RECT 7.275 0.515 7.445 0.845 ;
+    LAYER met1 ;
+      RECT 0.545 2.265 0.835 2.310 ;
+      RECT 0.545 2.310 3.075 2.450 ;
+      RECT 0.545 2.450 0.835 2.495 ;
+      RECT 2.155 0.905 2.445 0.950 ;
+      RECT 2.155 0.950 4.915 1.090 ;
+      RECT 2.155 1.090 2.445 1.135 ;
+      RECT 2.615 0.565 2.905 0.610 ;
+      RECT 2.615 0.610 7.215 0.750 ;
+      RECT 2.615 0.750 2.905 0.795 ;
+      RECT 2.615 3.285 2.905 3.330 ;
+      RECT 2.615 3.330 4.915 3.470 ;
+      RECT 2.615 3.470 2.905 3.515 ;
+      RECT 3.075 0.905 3.365 0.950 ;
+      RECT 3.075 1.090 3.365 1.135 ;
+      RECT 3.075 2.265 3.365 2.495 ;
+      RECT 3.075 3.285 3.365 3.330 ;
+      RECT 3.075 3.470 3.365 3.515 ;
+      RECT 3.535 0.565 3.825 0.610 ;
+      RECT 3.535 0.750 3.825 0.795 ;
+      RECT 3.995 0.905 4.285 0.950 ;
+      RECT 3.995 1.090 4.285 1.135 ;
+      RECT 4.455 0.565 4.745 0.610 ;
+      RECT 4.455 0.750 4.745 0.795 ;
+      RECT 4.455 2.945 4.745 3.130 ;
+      RECT 4.455 3.130 4.745 3.175 ;
+      RECT 4.745 2.990 5.450 3.130 ;
+      RECT 4.915 0.905 5.205 1.135 ;
+      RECT 4.915 3.285 5.205 3.515 ;
+      RECT 5.375 0.905 5.665 0.950 ;
+      RECT 5.375 0.950 6.295 1.090 ;
+      RECT 5.375 1.090 5.665 1.135 ;
+      RECT 5.375 3.285 5.665 3.330 ;
+      RECT 5.375 3.330 6.295 3.470 ;
+      RECT 5.375 3.470 5.665 3.515 ;
+      RECT 5.450 2.990 5.590 3.285 ;
+      RECT 5.835 2.945 6.125 2.990 ;
+      RECT 5.835 2.990 6.755 3.130 ;
+      RECT 5.835 3.130 6.125 3.175 ;
+      RECT 6.295 0.905 6.585 1.135 ;
+      RECT 6.295 3.285 6.585 3.515 ;
+      RECT 6.755 2.945 7.045 3.175 ;
+      RECT 7.215 0.565 7.505 0.795 ;
+  END
+END ignel_ncl__th34w2_1
+
+END LIBRARY

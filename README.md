@@ -2,16 +2,22 @@
 
 Ignel draws a pitch-matched dual-rail NULL Convention Logic (NCL) adder macro for sky130A
 from its own leaf cells: static threshold gates whose transistor order, in-cell wiring and
-placement come from solvers. This release holds the leaf flow and its first two signed-off
-leaves; everything the plan holds that is not built yet is listed in `signoff/pending`.
+placement come from solvers. This release holds the leaf flow and its first five leaves;
+everything the plan holds that is not built yet is listed in `signoff/pending`.
 
-| leaf | function | drawn | size (um) | area (um2) |
-|---|---|---|---|---|
-| `ignel_ncl__inv_1` | Y = !A | yes | 1.38 x 4.08 | 5.63 |
-| `ignel_ncl__th22_1` | TH22 (C-element): set A&B, reset !A&!B, hold otherwise | yes | 4.60 x 4.08 | 18.77 |
-| `ignel_ncl__th12_1`, `th23_1`, `th34w2_1` | TH12 (OR), TH23, TH34w2 | netlist and order only | | |
+| leaf | function | size (um) | area (um2) | breaks | columns |
+|---|---|---|---|---|---|
+| `ignel_ncl__inv_1` | Y = !A | 1.38 x 4.08 | 5.63 | 0 | 1 |
+| `ignel_ncl__th12_1` | TH12: Y = A or B | 2.30 x 4.08 | 9.38 | 0 | 3 |
+| `ignel_ncl__th22_1` | TH22 (C-element): rises at A and B, falls at neither, holds otherwise | 4.60 x 4.08 | 18.77 | 1 | 8 |
+| `ignel_ncl__th23_1` | TH23: rises at two of A, B, C, falls at none, holds otherwise | 6.44 x 4.08 | 26.28 | 1 | 12 |
+| `ignel_ncl__th34w2_1` | TH34w2: A weighs 2; rises at weight 3, falls at none, holds otherwise | 7.82 x 4.08 | 31.91 | 1 | 15 |
 
-Sizes are the LEF `SIZE` lines, written by `make views`; areas are signoff's `area_um2` figures.
+All five pass signoff's drc, lvs, pex, lef, original, abutment and logic checks in
+`signoff run signoff/leaves.toml`; the verdict is SIGNOFF OPEN while the rows of
+`signoff/pending` stand (the four leaves of stage 1b, Liberty, the routed block, ...).
+Sizes are the LEF `SIZE` lines (`make views`); areas are signoff's `area_um2` figures of `signoff run
+signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` (reports/order.md).
 
 ## Tools this project needs
 

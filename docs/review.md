@@ -3,11 +3,12 @@
 One row per finding of "Ignel: design review of the architecture" (R1..R11). "Fix" is
 where the plan ("Ignel: architecture") now answers it. "Shown by" names the test or run
 that shows the fix holds; "open" names the part not built yet and its row on the pending
-list (key `ignel:...`). Cases of the second review (issue 4) are entered in "Ignel: cases
+list (key `ignel:...`). Cases of the second review of the plan are entered in "Ignel: cases
 of the second plan review", not here.
 
-Built so far: the package, the ordering solver and exhaustive cross-check (five first
-leaves), INV and TH22 through layout and sign-off, the plug check.
+Built so far: the package, the ordering solver and exhaustive cross-check, the router,
+drawing and views for the five first leaves (INV, TH12, TH22, TH23, TH34w2), each through
+drc, lvs, pex, lef, original, abutment and logic in signoff, and the plug check.
 
 | id | finding | fix in the plan | shown by |
 |---|---|---|---|
@@ -21,6 +22,6 @@ leaves), INV and TH22 through layout and sign-off, the plug check.
 | R8 | One ngspice process per point: 2,900 processes, 217 CPU-min | One process per cell, corner and arc, points stepped with `alterparam` in `.control`; about 45 CPU-min (section 5) | open: characterisation, Liberty tt/ss (`ignel:char`, `ignel:liberty`) |
 | R9 | 64 ss cases in one run: about 34 min, over the 30 min run limit; reference not budgeted | 8 runs of 8 cases per corner, each from reset, in parallel; reference budgeted the same (sections 7, 11) | open: proof bench, reference adder (`ignel:proof`, `ignel:reference`) |
 | R10 | Six proof runs keeping every vector: about 14 GB | `.save` pins and supply current only, no raw file; runs scheduled by memory (sections 7, 11) | open: proof bench (`ignel:proof`) |
-| R11 | One `make lib` per fault: 3 faults x 45 CPU-min | Per-cell Make targets for layout, extraction, Liberty fragment; a fault rebuilds what it touches (sections 5, 10) | Makefile per-cell pattern targets build/gds/%.gds and build/mag/%.mag; extraction and Liberty fragment targets: open until characterisation and Liberty exist (`ignel:char`, `ignel:liberty`) |
+| R11 | One `make lib` per fault: 3 faults x 45 CPU-min | Per-cell Make targets for layout, extraction, Liberty fragment; a fault rebuilds what it touches (sections 5, 10) | Makefile per-cell pattern targets build/gds/%.gds, build/mag/%.mag, build/lef/%.lef and build/extracted/%.spice; the fault th34w2_weight_swap rebuilds only TH34w2 (`make build/gds/ignel_ncl__th34w2_1.gds build/lef/ignel_ncl__th34w2_1.lef`); Liberty fragment targets: open until characterisation and Liberty exist (`ignel:char`, `ignel:liberty`) |
 
 Sections are those of "Ignel: architecture".

@@ -7,6 +7,6 @@ Each leaf's order routed at each height (tracks of 0.34 um) by the route step (C
 |---|---|---|
 | ignel_ncl__inv_1 | routed, cost 342, start rounds 5 | routed, cost 410, start rounds 7 |
 | ignel_ncl__th12_1 | routed, cost 1038, start rounds 4 | routed, cost 1154, start rounds 7 |
-| ignel_ncl__th22_1 | routed, cost 3910, start rounds 26 | routed, cost 3077, start rounds 8 |
-| ignel_ncl__th23_1 | not routed: negotiated routing still has 24 clashes after 60 rounds | routed, cost 4706, start rounds 10 |
-| ignel_ncl__th34w2_1 | not routed: negotiated routing still has 18 clashes after 60 rounds | routed, cost 6413, start rounds 25 |
+| ignel_ncl__th22_1 | routed, cost 3933, start rounds 26 | routed, cost 3077, start rounds 8 |
+| ignel_ncl__th23_1 | not routed: negotiated routing still has 19 clashes after 300 rounds | routed, cost 4706, start rounds 10 |
+| ignel_ncl__th34w2_1 | not routed: negotiated routing still has 28 clashes after 300 rounds | routed, cost 6413, start rounds 25 |

@@ -6,4 +6,7 @@ Grid: half columns of 0.23 um by tracks of 0.34 um; li1 runs up and down, met1 a
 | cell | tracks | sites | wire steps | vias | cost | status | start rounds | variables | det_time |
 |---|---|---|---|---|---|---|---|---|---|
 | ignel_ncl__inv_1 | 12 | 3 | 12 | 0 | 410 | OPTIMAL | 7 | 840 | 0.011 |
+| ignel_ncl__th12_1 | 12 | 5 | 29 | 4 | 992 | FEASIBLE | 7 | 2448 | 10.0 |
 | ignel_ncl__th22_1 | 12 | 10 | 101 | 20 | 3077 | FEASIBLE | 8 | 11432 | 10.001 |
+| ignel_ncl__th23_1 | 12 | 14 | 146 | 24 | 4706 | FEASIBLE | 10 | 19468 | 10.0 |
+| ignel_ncl__th34w2_1 | 12 | 17 | 216 | 34 | 6413 | FEASIBLE | 25 | 30874 | 10.001 |
