@@ -4,16 +4,17 @@
 
 PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-FIRST := ignel_ncl__inv_1 ignel_ncl__th12_1 ignel_ncl__th22_1 ignel_ncl__th23_1 ignel_ncl__th34w2_1
-# leaves drawn so far; the others stand in signoff/pending
-DRAWN := $(FIRST)
+LEAVES := ignel_ncl__inv_1 ignel_ncl__th12_1 ignel_ncl__th22_1 ignel_ncl__th23_1 ignel_ncl__th34w2_1 \
+  ignel_ncl__th33_1 ignel_ncl__th44_1 ignel_ncl__th22n_1 ignel_ncl__inv_4
+# leaves drawn (all of the specification's nine)
+DRAWN := $(LEAVES)
 CONFIGS := signoff/leaves.toml
 
 GDS := $(DRAWN:%=build/gds/%.gds)
 MAG := $(DRAWN:%=build/mag/%.mag)
 LEF := $(DRAWN:%=build/lef/%.lef) build/lef/ignel_ncl_site.lef
 CDL := $(DRAWN:%=build/cdl/%.cdl)
-VERILOG := $(FIRST:%=build/verilog/%.v)
+VERILOG := $(LEAVES:%=build/verilog/%.v)
 
 .PHONY: all leaves views cells order reports height plugs signoff test extracted clean
 .SECONDARY:
@@ -60,12 +61,12 @@ cells:
 
 reports: reports/order.md reports/route.md
 
-reports/order.md: $(FIRST:%=cells/%.spice) ignel/order.py ignel/enumerate.py reports/height.md
+reports/order.md: $(LEAVES:%=cells/%.spice) ignel/order.py ignel/enumerate.py reports/height.md
 	$(PYTHON) -m ignel order --all --report $@ --height reports/height.md
 
 # the leaf height study (10 against 12 tracks); slow, so not part of `all`
 height:
-	$(PYTHON) -m ignel route --study 10,12 --report reports/height.md $(FIRST)
+	$(PYTHON) -m ignel route --study 10,12 --report reports/height.md $(LEAVES)
 
 reports/route.md: $(DRAWN:%=build/plan/%.json)
 	$(PYTHON) -m ignel route --report $@ $(DRAWN)

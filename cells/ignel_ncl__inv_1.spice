@@ -1,5 +1,5 @@
 * ignel_ncl__inv_1: written by ignel.threshold (python -m ignel threshold --all); do not edit
-* inverter: Y = !A
+* inverter: Y = !A, 1 finger(s) of each kind in parallel
 .subckt ignel_ncl__inv_1 A Y VPWR VGND
 XP1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 XN1 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

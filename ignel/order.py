@@ -415,7 +415,7 @@ def run(name: str, root: Path) -> tuple[netlist.Cell, Order, int, int]:
 def main(argv: list[str]) -> int:
     """python -m ignel order (--all | CELL ...) [--report FILE] [--root DIR]."""
     from ignel import enumerate as search
-    from ignel.threshold import FIRST_LEAVES
+    from ignel.threshold import LEAVES
 
     parser = argparse.ArgumentParser(prog="python -m ignel order")
     parser.add_argument("cells", nargs="*")
@@ -425,7 +425,7 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--root", default=".")
     args = parser.parse_args(argv)
     height = Path(args.height).read_text() if args.height else ""
-    chosen = list(FIRST_LEAVES) if args.all else args.cells
+    chosen = list(LEAVES) if args.all else args.cells
     if not chosen:
         parser.error("name a cell or --all")
     rows, failed = [], False

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
+import random
 from collections import defaultdict
 from pathlib import Path
 
@@ -15,7 +16,8 @@ RAILS = {"VGND": 0, "VPWR": None}  # track of each rail; VPWR's is the top track
 SEED = 7
 DETERMINISTIC_LIMIT = 10.0  # CP-SAT deterministic time of the all-nets model (a count, not seconds)
 MARGIN = 2  # half columns a net may stray past its terminals
-ROUNDS = 300  # rounds of the negotiated start (a count; TH34w2 with its weight swap needs 73)
+ROUNDS = 300  # rounds of the negotiated start (a count)
+HISTORY, PRESENT_GROWTH, PRESENT_CAP = 15, 1.1, 1e4  # negotiation: cost added to a clashing place each round; growth and cap of the sharing price (chosen by a sweep over the nine leaves and the weight-swap fault: at most 67 rounds)
 STUDY_LIMIT = 1.0  # deterministic time of the CP-SAT stage in the height study
 LI1, MET1 = "li1", "met1"
 # Costs per grid step (length in 10 nm, scaled by direction): li1 runs up and down, met1 runs along the
@@ -535,22 +537,25 @@ class _Maze:
         self.occ[node].add(net)
 
     def route(self, net: str, terms: list) -> bool:
-        """Connect a net's terminals one at a time; False when one cannot be reached at any price."""
+        """Connect a net's terminals one at a time; False when one cannot be reached at any price.
+
+        A net of poly contacts only takes its first contact on the cheapest track first, so that the
+        others see it (adjacent columns keep their poly contacts two tracks apart).
+        """
         self.rip(net)
         terms = sorted(terms, key=lambda term: term[0] != "sd")
         first = self.targets(terms[0], net)
         if not first:
             return False
-        sources = {n: price for n, (_, price) in first.items()}
-        open_first = {n: c for n, (c, _) in first.items() if c is not None}
+        node = min(first, key=lambda n: (first[n][1], n))
+        if first[node][0] is not None:
+            self.fix_pc(node, first[node][0], net)
+        sources = {node: 0.0}
         for term in terms[1:]:
             goals = self.targets(term, net)
             way = self.path(sources, goals, net) if goals else None
             if way is None:
                 return False
-            if open_first:
-                self.fix_pc(way[0], open_first[way[0]], net)
-                sources, open_first = {way[0]: 0.0}, {}
             if goals[way[-1]][0] is not None:
                 self.fix_pc(way[-1], goals[way[-1]][0], net)
             for a, b in zip(way, way[1:]):
@@ -560,9 +565,6 @@ class _Maze:
             for n in way:
                 self.occ[n].add(net)
                 sources[n] = 0.0
-        if open_first:  # a net of one poly contact only: its cheapest track
-            node = min(open_first, key=lambda n: (first[n][1], n))
-            self.fix_pc(node, open_first[node], net)
         return True
 
     def clashes(self) -> list[Node]:
@@ -588,6 +590,7 @@ def sequential(frame: Frame, nets: dict[str, list], fixed: dict[Node, str], gate
     queue = sorted(nets, key=lambda n: (-_span(frame, nets[n]), -len(nets[n]), n))
     windows = _Model(frame, nets, fixed, margin).allowed
     maze = _Maze(frame, fixed, gate_columns, windows)
+    shuffle = random.Random(SEED)
     for number in range(1, rounds + 1):
         for net in queue:
             if not maze.route(net, nets[net]):
@@ -596,8 +599,9 @@ def sequential(frame: Frame, nets: dict[str, list], fixed: dict[Node, str], gate
         if not bad:
             return _Wiring({k: v for k, v in maze.edges.items() if v}, dict(maze.pcs)), number
         for node in set(bad):
-            maze.hist[node] += 20
-        maze.pres *= 1.6
+            maze.hist[node] += HISTORY
+        maze.pres = min(maze.pres * PRESENT_GROWTH, PRESENT_CAP)
+        shuffle.shuffle(queue)  # a fixed seed: the same rounds every run
     raise RouteError(f"negotiated routing still has {len(set(bad))} clashes after {rounds} rounds")
 
 

@@ -22,6 +22,12 @@ class Gate:
     threshold: int
     weights: tuple[int, ...] = ()
     hysteresis: bool = True
+    reset: bool = False  # input RST (active high) forces the output to 0 (NULL)
+
+    @property
+    def pins(self) -> tuple[str, ...]:
+        """Input pins in port order: the threshold inputs, then RST where the gate has it."""
+        return self.inputs + (("RST",) if self.reset else ())
 
     def weight(self, pin: str) -> int:
         """Weight of one input (1 unless given)."""
@@ -40,6 +46,8 @@ class Gate:
 
     def value(self, levels: dict[str, int], held: int) -> int:
         """Output for input levels and the previous output (the threshold semantics)."""
+        if self.reset and levels["RST"]:
+            return 0
         if sum(self.weight(p) * levels[p] for p in self.inputs) >= self.threshold:
             return 1
         if not self.hysteresis or not any(levels[p] for p in self.inputs):
@@ -54,11 +62,16 @@ GATES = {
         Gate("ignel_ncl__th22_1", ("A", "B"), 2),
         Gate("ignel_ncl__th23_1", ("A", "B", "C"), 2),
         Gate("ignel_ncl__th34w2_1", ("A", "B", "C", "D"), 3, weights=(2, 1, 1, 1)),
+        Gate("ignel_ncl__th33_1", ("A", "B", "C"), 3),
+        Gate("ignel_ncl__th44_1", ("A", "B", "C", "D"), 4),
+        Gate("ignel_ncl__th22n_1", ("A", "B"), 2, reset=True),
     ]
 }
-INVERTERS = ("ignel_ncl__inv_1",)
+INVERTERS = {"ignel_ncl__inv_1": 1, "ignel_ncl__inv_4": 4}  # leaf -> fingers (parallel devices of each kind)
 FIRST_LEAVES = ("ignel_ncl__inv_1", "ignel_ncl__th12_1", "ignel_ncl__th22_1",
                 "ignel_ncl__th23_1", "ignel_ncl__th34w2_1")
+LEAVES = FIRST_LEAVES + ("ignel_ncl__th33_1", "ignel_ncl__th44_1", "ignel_ncl__th22n_1", "ignel_ncl__inv_4")
+RESET_BAR = "RB"  # internal net: RST inverted, for the reset devices
 
 # A network is ("dev", pin) | ("ser", [networks]) | ("par", [networks]).
 Network = tuple
@@ -121,7 +134,11 @@ class _Writer:
 
 
 def networks(gate: Gate) -> tuple[Network, Network]:
-    """(pull-down nfet network, pull-up pfet network) of the internal node Z."""
+    """(pull-down nfet network, pull-up pfet network) of the internal node Z.
+
+    With RST, the pull-down gets an nfet on RST inverted in series (off while RST is high) and the
+    pull-up a pfet on RST inverted in parallel (on while RST is high), so Z rises and Y falls to NULL.
+    """
     pins = gate.inputs
     set_net = factor(gate.terms(), pins)
     if not gate.hysteresis:
@@ -130,7 +147,11 @@ def networks(gate: Gate) -> tuple[Network, Network]:
     hold1 = ("ser", [any_in, ("dev", "Y")])
     reset = ("ser", [("dev", p) for p in pins])
     hold0 = ("ser", [dual(set_net), ("dev", "Y")])
-    return ("par", [set_net, hold1]), ("par", [reset, hold0])
+    down, up = ("par", [set_net, hold1]), ("par", [reset, hold0])
+    if gate.reset:
+        down = ("ser", [down, ("dev", RESET_BAR)])
+        up = ("par", [up, ("dev", RESET_BAR)])
+    return down, up
 
 
 def subckt(cell: str) -> str:
@@ -139,15 +160,22 @@ def subckt(cell: str) -> str:
     head = [f"* {cell}: written by ignel.threshold (python -m ignel threshold --all); do not edit"]
     if cell in INVERTERS:
         pins = ["A"]
-        head.append("* inverter: Y = !A")
-        w.device("p", "Y", "A", "VPWR")
-        w.device("n", "Y", "A", "VGND")
+        fingers = INVERTERS[cell]
+        head.append(f"* inverter: Y = !A, {fingers} finger(s) of each kind in parallel")
+        for _ in range(fingers):
+            w.device("p", "Y", "A", "VPWR")
+            w.device("n", "Y", "A", "VGND")
     else:
         gate = GATES[cell]
-        pins = list(gate.inputs)
+        pins = list(gate.pins)
         terms = " | ".join("&".join(t) for t in gate.terms())
         kind = "hysteresis: set, reset, hold0, hold1" if gate.hysteresis else "no hysteresis (OR)"
-        head.append(f"* threshold {gate.threshold}, weights {dict((p, gate.weight(p)) for p in pins)}; set = {terms}; {kind}")
+        weights = dict((p, gate.weight(p)) for p in gate.inputs)
+        head.append(f"* threshold {gate.threshold}, weights {weights}; set = {terms}; {kind}")
+        if gate.reset:
+            head.append(f"* RST high forces Y to 0 (NULL); {RESET_BAR} = !RST drives the reset devices")
+            w.device("p", RESET_BAR, "RST", "VPWR")
+            w.device("n", RESET_BAR, "RST", "VGND")
         down, up = networks(gate)
         w.network("n", down, "Z", "VGND")
         w.network("p", up, "Z", "VPWR")
@@ -172,7 +200,7 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--all", action="store_true")
     parser.add_argument("--root", default=".")
     args = parser.parse_args(argv)
-    chosen = list(FIRST_LEAVES) if args.all else args.cells
+    chosen = list(LEAVES) if args.all else args.cells
     if not chosen:
         parser.error("name a cell or --all")
     for cell in chosen:

@@ -15,14 +15,12 @@ MACRO ignel_ncl__th22_1
     PORT
       LAYER li1 ;
         RECT 1.525 1.535 1.695 1.865 ;
-        RECT 1.695 1.615 1.925 1.865 ;
-        RECT 1.755 1.865 1.925 2.465 ;
-        RECT 3.825 2.215 3.995 2.545 ;
+        RECT 3.825 1.535 3.995 1.865 ;
       LAYER met1 ;
-        RECT 1.695 2.265 1.985 2.310 ;
-        RECT 1.695 2.310 3.765 2.450 ;
-        RECT 1.695 2.450 1.985 2.495 ;
-        RECT 3.765 2.265 4.055 2.495 ;
+        RECT 1.465 1.585 1.755 1.630 ;
+        RECT 1.465 1.630 3.765 1.770 ;
+        RECT 1.465 1.770 1.755 1.815 ;
+        RECT 3.765 1.585 4.055 1.815 ;
     END
   END A
   PIN B
@@ -30,14 +28,13 @@ MACRO ignel_ncl__th22_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.615 1.235 2.545 ;
-        RECT 3.365 1.195 3.535 1.525 ;
+        RECT 1.065 2.215 1.235 2.545 ;
+        RECT 3.365 2.215 3.535 2.545 ;
       LAYER met1 ;
-        RECT 1.005 1.585 1.295 1.630 ;
-        RECT 1.005 1.630 1.295 1.815 ;
-        RECT 1.295 1.630 3.380 1.770 ;
-        RECT 3.305 1.245 3.595 1.475 ;
-        RECT 3.380 1.475 3.520 1.770 ;
+        RECT 1.005 2.265 1.295 2.310 ;
+        RECT 1.005 2.310 3.305 2.450 ;
+        RECT 1.005 2.450 1.295 2.495 ;
+        RECT 3.305 2.265 3.595 2.495 ;
     END
   END B
   PIN Y
@@ -45,18 +42,17 @@ MACRO ignel_ncl__th22_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.195 0.775 2.805 ;
-        RECT 2.675 0.515 2.845 1.445 ;
-        RECT 2.675 2.635 2.845 3.565 ;
+        RECT 0.605 1.195 0.775 1.525 ;
+        RECT 2.445 0.595 2.845 0.845 ;
+        RECT 2.445 0.845 2.615 3.235 ;
+        RECT 2.445 3.235 2.845 3.485 ;
+        RECT 2.675 0.515 2.845 0.595 ;
+        RECT 2.675 3.485 2.845 3.565 ;
       LAYER met1 ;
         RECT 0.545 1.245 0.835 1.290 ;
-        RECT 0.545 1.290 2.615 1.430 ;
+        RECT 0.545 1.290 2.385 1.430 ;
         RECT 0.545 1.430 0.835 1.475 ;
-        RECT 0.545 2.605 0.835 2.650 ;
-        RECT 0.545 2.650 2.615 2.790 ;
-        RECT 0.545 2.790 0.835 2.835 ;
-        RECT 2.615 1.245 2.905 1.475 ;
-        RECT 2.615 2.605 2.905 2.835 ;
+        RECT 2.385 1.245 2.675 1.475 ;
     END
   END Y
   PIN VPWR
@@ -93,10 +89,12 @@ MACRO ignel_ncl__th22_1
       RECT 1.295 2.975 1.465 3.565 ;
       RECT 1.755 0.515 1.925 1.105 ;
       RECT 1.755 3.235 1.925 3.565 ;
-      RECT 2.215 0.595 2.385 3.145 ;
-      RECT 2.905 1.875 3.075 2.205 ;
-      RECT 4.055 0.515 4.225 0.845 ;
-      RECT 4.055 2.975 4.225 3.565 ;
+      RECT 2.905 1.195 3.075 1.525 ;
+      RECT 4.055 0.515 4.225 0.935 ;
+      RECT 4.055 0.935 4.455 1.105 ;
+      RECT 4.055 3.235 4.225 3.565 ;
+      RECT 4.225 3.235 4.455 3.485 ;
+      RECT 4.285 1.105 4.455 3.235 ;
     LAYER met1 ;
       RECT 0.775 0.565 1.065 0.795 ;
       RECT 0.775 3.285 1.065 3.330 ;
@@ -108,20 +106,16 @@ MACRO ignel_ncl__th22_1
       RECT 1.235 0.610 3.995 0.750 ;
       RECT 1.235 0.750 1.525 0.795 ;
       RECT 1.235 2.945 1.525 2.990 ;
-      RECT 1.235 2.990 3.995 3.130 ;
+      RECT 1.235 2.990 4.225 3.130 ;
       RECT 1.235 3.130 1.525 3.175 ;
       RECT 1.695 0.905 1.985 1.135 ;
       RECT 1.695 3.285 1.985 3.515 ;
-      RECT 2.155 0.565 2.445 0.610 ;
-      RECT 2.155 0.750 2.445 0.795 ;
-      RECT 2.155 1.925 2.445 1.970 ;
-      RECT 2.155 1.970 2.845 2.110 ;
-      RECT 2.155 2.110 2.445 2.155 ;
-      RECT 2.155 2.945 2.445 2.990 ;
-      RECT 2.155 3.130 2.445 3.175 ;
-      RECT 2.845 1.925 3.135 2.155 ;
+      RECT 2.845 1.245 3.135 1.290 ;
+      RECT 2.845 1.290 4.225 1.430 ;
+      RECT 2.845 1.430 3.135 1.475 ;
       RECT 3.995 0.565 4.285 0.795 ;
-      RECT 3.995 2.945 4.285 3.175 ;
+      RECT 4.225 1.245 4.515 1.475 ;
+      RECT 4.225 2.945 4.515 3.175 ;
   END
 END ignel_ncl__th22_1
 

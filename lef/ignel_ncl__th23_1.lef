@@ -14,13 +14,15 @@ MACRO ignel_ncl__th23_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 2.215 2.155 2.545 ;
-        RECT 4.285 2.215 4.455 2.545 ;
+        RECT 1.985 1.535 2.155 1.865 ;
+        RECT 4.285 1.195 4.455 1.525 ;
+        RECT 4.455 1.275 4.685 1.525 ;
+        RECT 4.515 1.525 4.685 1.785 ;
       LAYER met1 ;
-        RECT 1.925 2.265 2.215 2.310 ;
-        RECT 1.925 2.310 4.225 2.450 ;
-        RECT 1.925 2.450 2.215 2.495 ;
-        RECT 4.225 2.265 4.515 2.495 ;
+        RECT 1.925 1.585 2.215 1.630 ;
+        RECT 1.925 1.630 4.455 1.770 ;
+        RECT 1.925 1.770 2.215 1.815 ;
+        RECT 4.455 1.585 4.745 1.815 ;
     END
   END A
   PIN B
@@ -28,17 +30,17 @@ MACRO ignel_ncl__th23_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.445 1.535 2.615 1.865 ;
-        RECT 4.515 1.615 4.745 1.785 ;
-        RECT 4.745 1.535 4.915 1.865 ;
-        RECT 5.665 1.535 5.835 1.865 ;
+        RECT 2.445 2.295 2.615 2.885 ;
+        RECT 4.745 2.215 4.915 2.545 ;
+        RECT 5.665 1.875 5.835 2.205 ;
       LAYER met1 ;
-        RECT 2.385 1.585 2.675 1.630 ;
-        RECT 2.385 1.630 5.605 1.770 ;
-        RECT 2.385 1.770 2.675 1.815 ;
-        RECT 4.455 1.585 4.745 1.630 ;
-        RECT 4.455 1.770 4.745 1.815 ;
-        RECT 5.605 1.585 5.895 1.815 ;
+        RECT 2.385 2.265 2.675 2.310 ;
+        RECT 2.385 2.310 4.685 2.450 ;
+        RECT 2.385 2.450 2.675 2.495 ;
+        RECT 4.685 2.265 4.975 2.495 ;
+        RECT 4.760 1.970 5.605 2.110 ;
+        RECT 4.760 2.110 4.900 2.265 ;
+        RECT 5.605 1.925 5.895 2.155 ;
     END
   END B
   PIN C
@@ -46,16 +48,20 @@ MACRO ignel_ncl__th23_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.905 1.275 3.825 1.445 ;
-        RECT 2.905 1.445 3.075 2.885 ;
-        RECT 3.825 1.195 3.995 2.125 ;
-        RECT 5.205 2.215 5.375 2.545 ;
+        RECT 2.905 1.535 3.075 2.125 ;
+        RECT 3.595 1.275 3.765 1.875 ;
+        RECT 3.595 1.875 3.995 2.125 ;
+        RECT 3.825 2.125 3.995 2.205 ;
+        RECT 5.205 1.195 5.375 1.525 ;
       LAYER met1 ;
-        RECT 3.765 1.925 4.055 2.110 ;
-        RECT 3.765 2.110 4.055 2.155 ;
-        RECT 4.055 1.970 5.220 2.110 ;
-        RECT 5.145 2.265 5.435 2.495 ;
-        RECT 5.220 1.970 5.360 2.265 ;
+        RECT 2.845 1.925 3.135 1.970 ;
+        RECT 2.845 1.970 3.765 2.110 ;
+        RECT 2.845 2.110 3.135 2.155 ;
+        RECT 3.535 1.245 3.825 1.290 ;
+        RECT 3.535 1.290 5.145 1.430 ;
+        RECT 3.535 1.430 3.825 1.475 ;
+        RECT 3.765 1.925 4.055 2.155 ;
+        RECT 5.145 1.245 5.435 1.475 ;
     END
   END C
   PIN Y
@@ -68,12 +74,12 @@ MACRO ignel_ncl__th23_1
         RECT 1.005 0.595 1.235 0.845 ;
         RECT 1.005 3.235 1.235 3.485 ;
         RECT 1.065 0.845 1.235 3.235 ;
-        RECT 3.365 1.875 3.535 2.205 ;
+        RECT 3.365 2.555 3.535 2.885 ;
       LAYER met1 ;
-        RECT 1.005 1.925 1.295 1.970 ;
-        RECT 1.005 1.970 3.305 2.110 ;
-        RECT 1.005 2.110 1.295 2.155 ;
-        RECT 3.305 1.925 3.595 2.155 ;
+        RECT 1.005 2.605 1.295 2.650 ;
+        RECT 1.005 2.650 3.305 2.790 ;
+        RECT 1.005 2.790 1.295 2.835 ;
+        RECT 3.305 2.605 3.595 2.835 ;
     END
   END Y
   PIN VPWR
@@ -106,24 +112,22 @@ MACRO ignel_ncl__th23_1
   OBS
     LAYER li1 ;
       RECT 0.605 1.535 0.775 1.865 ;
-      RECT 1.525 1.615 1.925 1.785 ;
-      RECT 1.525 1.785 1.695 3.235 ;
-      RECT 1.525 3.235 1.925 3.485 ;
-      RECT 1.755 0.515 1.925 1.615 ;
+      RECT 1.525 0.935 1.925 1.105 ;
+      RECT 1.525 1.105 1.695 2.975 ;
+      RECT 1.525 2.975 1.925 3.485 ;
+      RECT 1.755 0.515 1.925 0.935 ;
       RECT 1.755 3.485 1.925 3.565 ;
       RECT 2.215 0.515 2.385 1.105 ;
       RECT 2.675 0.515 2.845 0.845 ;
       RECT 3.135 0.515 3.305 1.105 ;
       RECT 3.595 3.235 3.765 3.565 ;
       RECT 4.055 0.515 4.225 0.845 ;
-      RECT 4.055 2.975 4.225 3.565 ;
+      RECT 4.055 2.635 4.225 3.565 ;
       RECT 4.515 0.515 4.685 0.845 ;
-      RECT 4.515 3.235 4.685 3.565 ;
+      RECT 4.515 2.975 4.685 3.565 ;
       RECT 4.685 0.595 4.915 0.845 ;
-      RECT 4.685 3.235 4.915 3.485 ;
       RECT 4.745 0.845 4.915 1.105 ;
-      RECT 4.745 2.635 4.915 3.235 ;
-      RECT 5.435 2.975 5.605 3.565 ;
+      RECT 5.435 2.635 5.605 3.565 ;
       RECT 5.895 0.515 6.065 0.845 ;
       RECT 5.895 3.235 6.065 3.565 ;
     LAYER met1 ;
@@ -131,12 +135,12 @@ MACRO ignel_ncl__th23_1
       RECT 0.545 1.630 1.465 1.770 ;
       RECT 0.545 1.770 0.835 1.815 ;
       RECT 1.465 1.585 1.755 1.815 ;
-      RECT 1.465 2.605 1.755 2.650 ;
-      RECT 1.465 2.650 4.685 2.790 ;
-      RECT 1.465 2.790 1.755 2.835 ;
       RECT 1.695 0.565 1.985 0.610 ;
       RECT 1.695 0.610 3.610 0.750 ;
       RECT 1.695 0.750 1.985 0.795 ;
+      RECT 1.695 2.945 1.985 2.990 ;
+      RECT 1.695 2.990 4.455 3.130 ;
+      RECT 1.695 3.130 1.985 3.175 ;
       RECT 2.155 0.905 2.445 0.950 ;
       RECT 2.155 0.950 3.075 1.090 ;
       RECT 2.155 1.090 2.445 1.135 ;
@@ -151,12 +155,12 @@ MACRO ignel_ncl__th23_1
       RECT 3.995 0.565 4.285 0.610 ;
       RECT 3.995 0.610 5.835 0.750 ;
       RECT 3.995 0.750 4.285 0.795 ;
-      RECT 3.995 2.945 4.285 2.990 ;
-      RECT 3.995 2.990 5.375 3.130 ;
-      RECT 3.995 3.130 4.285 3.175 ;
+      RECT 3.995 2.605 4.285 2.650 ;
+      RECT 3.995 2.650 5.375 2.790 ;
+      RECT 3.995 2.790 4.285 2.835 ;
+      RECT 4.455 2.945 4.745 3.175 ;
       RECT 4.685 0.905 4.975 1.135 ;
-      RECT 4.685 2.605 4.975 2.835 ;
-      RECT 5.375 2.945 5.665 3.175 ;
+      RECT 5.375 2.605 5.665 2.835 ;
       RECT 5.835 0.565 6.125 0.795 ;
       RECT 5.835 3.285 6.125 3.515 ;
   END

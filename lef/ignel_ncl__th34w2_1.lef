@@ -14,13 +14,13 @@ MACRO ignel_ncl__th34w2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.445 2.555 2.615 2.885 ;
-        RECT 5.205 2.555 5.375 2.885 ;
+        RECT 2.445 1.535 2.615 2.465 ;
+        RECT 5.205 2.215 5.375 2.545 ;
       LAYER met1 ;
-        RECT 2.385 2.605 2.675 2.650 ;
-        RECT 2.385 2.650 5.145 2.790 ;
-        RECT 2.385 2.790 2.675 2.835 ;
-        RECT 5.145 2.605 5.435 2.835 ;
+        RECT 2.385 2.265 2.675 2.310 ;
+        RECT 2.385 2.310 5.145 2.450 ;
+        RECT 2.385 2.450 2.675 2.495 ;
+        RECT 5.145 2.265 5.435 2.495 ;
     END
   END A
   PIN B
@@ -28,20 +28,17 @@ MACRO ignel_ncl__th34w2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 1.875 2.155 2.205 ;
-        RECT 4.745 1.535 4.915 1.865 ;
-        RECT 4.915 1.615 5.145 1.865 ;
-        RECT 4.975 1.865 5.145 2.125 ;
-        RECT 5.435 1.615 5.605 2.125 ;
-        RECT 5.605 1.615 5.835 1.865 ;
-        RECT 5.665 1.535 5.835 1.615 ;
+        RECT 1.985 2.555 2.155 2.885 ;
+        RECT 4.745 1.535 4.915 1.615 ;
+        RECT 4.745 1.615 5.665 1.785 ;
+        RECT 4.745 1.785 4.915 1.865 ;
+        RECT 5.665 1.535 5.835 2.465 ;
       LAYER met1 ;
-        RECT 1.925 1.925 2.215 1.970 ;
-        RECT 1.925 1.970 5.375 2.110 ;
-        RECT 1.925 2.110 2.215 2.155 ;
-        RECT 4.915 1.925 5.205 1.970 ;
-        RECT 4.915 2.110 5.205 2.155 ;
-        RECT 5.375 1.925 5.665 2.155 ;
+        RECT 1.925 2.605 2.215 2.650 ;
+        RECT 1.925 2.650 2.215 2.835 ;
+        RECT 2.215 2.650 5.680 2.790 ;
+        RECT 5.605 2.265 5.895 2.495 ;
+        RECT 5.680 2.495 5.820 2.790 ;
     END
   END B
   PIN C
@@ -49,20 +46,19 @@ MACRO ignel_ncl__th34w2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 2.555 1.695 3.145 ;
-        RECT 4.055 2.295 4.455 2.545 ;
-        RECT 4.055 2.545 4.225 3.145 ;
-        RECT 4.285 2.215 4.455 2.295 ;
+        RECT 1.525 1.875 1.695 2.205 ;
+        RECT 3.365 1.955 3.535 2.635 ;
+        RECT 3.365 2.635 4.285 2.805 ;
+        RECT 4.285 2.555 4.455 2.885 ;
         RECT 6.125 2.215 6.295 2.545 ;
       LAYER met1 ;
-        RECT 1.465 2.945 1.755 2.990 ;
-        RECT 1.465 2.990 3.995 3.130 ;
-        RECT 1.465 3.130 1.755 3.175 ;
-        RECT 3.995 2.945 4.285 3.175 ;
-        RECT 4.225 2.265 4.515 2.310 ;
-        RECT 4.225 2.310 6.065 2.450 ;
-        RECT 4.225 2.450 4.515 2.495 ;
+        RECT 1.465 1.925 1.755 1.970 ;
+        RECT 1.465 1.970 6.140 2.110 ;
+        RECT 1.465 2.110 1.755 2.155 ;
+        RECT 3.305 1.925 3.595 1.970 ;
+        RECT 3.305 2.110 3.595 2.155 ;
         RECT 6.065 2.265 6.355 2.495 ;
+        RECT 6.140 1.970 6.280 2.265 ;
     END
   END C
   PIN D
@@ -70,7 +66,7 @@ MACRO ignel_ncl__th34w2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.535 1.235 1.865 ;
+        RECT 1.065 1.195 1.235 1.785 ;
         RECT 3.825 1.535 3.995 1.865 ;
         RECT 6.585 1.535 6.755 1.865 ;
       LAYER met1 ;
@@ -131,20 +127,20 @@ MACRO ignel_ncl__th34w2_1
   END VGND
   OBS
     LAYER li1 ;
-      RECT 0.605 2.215 0.775 2.545 ;
+      RECT 0.605 2.555 0.775 2.885 ;
       RECT 2.215 0.515 2.385 1.105 ;
       RECT 2.675 0.515 2.845 0.845 ;
       RECT 2.675 3.235 2.845 3.565 ;
-      RECT 3.135 0.935 3.305 3.485 ;
+      RECT 2.845 3.235 3.075 3.485 ;
+      RECT 2.905 1.615 3.305 1.785 ;
+      RECT 2.905 1.785 3.075 3.235 ;
+      RECT 3.135 0.935 3.305 1.615 ;
       RECT 3.595 0.515 3.765 0.845 ;
-      RECT 3.595 3.235 3.765 3.315 ;
-      RECT 3.595 3.315 3.765 3.565 ;
-      RECT 3.765 3.315 4.515 3.485 ;
+      RECT 3.595 3.235 3.765 3.565 ;
       RECT 4.055 0.515 4.225 1.105 ;
       RECT 4.515 0.515 4.685 0.845 ;
-      RECT 4.515 2.975 4.685 3.485 ;
       RECT 4.975 0.515 5.145 1.105 ;
-      RECT 4.975 3.235 5.145 3.565 ;
+      RECT 4.975 2.975 5.145 3.565 ;
       RECT 5.435 0.515 5.605 1.105 ;
       RECT 5.435 3.235 5.605 3.565 ;
       RECT 5.895 2.975 6.065 3.565 ;
@@ -153,41 +149,35 @@ MACRO ignel_ncl__th34w2_1
       RECT 6.815 2.975 6.985 3.565 ;
       RECT 7.275 0.515 7.445 0.845 ;
     LAYER met1 ;
-      RECT 0.545 2.265 0.835 2.310 ;
-      RECT 0.545 2.310 3.075 2.450 ;
-      RECT 0.545 2.450 0.835 2.495 ;
+      RECT 0.545 2.605 0.835 2.835 ;
+      RECT 0.620 2.835 0.760 2.990 ;
+      RECT 0.620 2.990 4.915 3.130 ;
       RECT 2.155 0.905 2.445 0.950 ;
       RECT 2.155 0.950 4.915 1.090 ;
       RECT 2.155 1.090 2.445 1.135 ;
       RECT 2.615 0.565 2.905 0.610 ;
       RECT 2.615 0.610 7.215 0.750 ;
       RECT 2.615 0.750 2.905 0.795 ;
-      RECT 2.615 3.285 2.905 3.330 ;
-      RECT 2.615 3.330 4.915 3.470 ;
-      RECT 2.615 3.470 2.905 3.515 ;
+      RECT 2.845 2.945 3.135 2.990 ;
+      RECT 2.845 3.130 3.135 3.175 ;
       RECT 3.075 0.905 3.365 0.950 ;
       RECT 3.075 1.090 3.365 1.135 ;
-      RECT 3.075 2.265 3.365 2.495 ;
-      RECT 3.075 3.285 3.365 3.330 ;
-      RECT 3.075 3.470 3.365 3.515 ;
       RECT 3.535 0.565 3.825 0.610 ;
       RECT 3.535 0.750 3.825 0.795 ;
+      RECT 3.535 3.285 3.825 3.330 ;
+      RECT 3.535 3.330 6.295 3.470 ;
+      RECT 3.535 3.470 3.825 3.515 ;
       RECT 3.995 0.905 4.285 0.950 ;
       RECT 3.995 1.090 4.285 1.135 ;
       RECT 4.455 0.565 4.745 0.610 ;
       RECT 4.455 0.750 4.745 0.795 ;
-      RECT 4.455 2.945 4.745 3.130 ;
-      RECT 4.455 3.130 4.745 3.175 ;
-      RECT 4.745 2.990 5.450 3.130 ;
       RECT 4.915 0.905 5.205 1.135 ;
-      RECT 4.915 3.285 5.205 3.515 ;
+      RECT 4.915 2.945 5.205 3.175 ;
       RECT 5.375 0.905 5.665 0.950 ;
       RECT 5.375 0.950 6.295 1.090 ;
       RECT 5.375 1.090 5.665 1.135 ;
       RECT 5.375 3.285 5.665 3.330 ;
-      RECT 5.375 3.330 6.295 3.470 ;
       RECT 5.375 3.470 5.665 3.515 ;
-      RECT 5.450 2.990 5.590 3.285 ;
       RECT 5.835 2.945 6.125 2.990 ;
       RECT 5.835 2.990 6.755 3.130 ;
       RECT 5.835 3.130 6.125 3.175 ;

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from ignel import netlist
-from ignel.threshold import FIRST_LEAVES, GATES, INVERTERS
+from ignel.threshold import GATES, INVERTERS, LEAVES
 from ignel.views import verilog
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -121,7 +121,7 @@ def compare(expected: list[str], printed: list[str]) -> list[str]:
 
 
 @pytest.mark.parametrize("power", [False, True], ids=["logic", "power_pins"])
-@pytest.mark.parametrize("cell", FIRST_LEAVES)
+@pytest.mark.parametrize("cell", LEAVES)
 def test_leaf_matches_threshold_function(cell, power, tmp_path):
     steps, pairs = sequence(cell)
     pins = verilog.inputs(cell)
@@ -176,7 +176,7 @@ def test_garbled_module_fails_to_compile(tmp_path):
         simulate(garbled, "ignel_ncl__inv_1", [({"A": 0}, "1")], tmp_path, False)
 
 
-@pytest.mark.parametrize("cell", FIRST_LEAVES)
+@pytest.mark.parametrize("cell", LEAVES)
 def test_committed_view_is_generated(cell):
     committed = (ROOT / "verilog" / f"{cell}.v").read_text()
     assert committed == verilog.module(cell, ROOT)
@@ -184,7 +184,7 @@ def test_committed_view_is_generated(cell):
     assert "specify" not in committed.replace("No specify block", "")
 
 
-@pytest.mark.parametrize("cell", FIRST_LEAVES)
+@pytest.mark.parametrize("cell", LEAVES)
 def test_ports_in_spice_order(cell):
     text = (ROOT / "verilog" / f"{cell}.v").read_text()
     start = text.index(f"module {cell} (")

@@ -1,5 +1,5 @@
 // ignel_ncl__inv_1: written by ignel.views.verilog (python -m ignel views verilog); do not edit
-// inverter: Y = ~A
+// inverter: Y = ~A (1 finger(s))
 // Behaviour from the threshold function, not from the transistor networks.
 // No specify block yet: delays come later from the typical Liberty.
 // Supplies are ports only (under USE_POWER_PINS); the model does not look at them.

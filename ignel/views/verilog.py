@@ -22,7 +22,7 @@ def inputs(cell: str) -> tuple[str, ...]:
         return ("A",)
     if cell not in GATES:
         raise ViewError(f"{cell}: no threshold function for this leaf")
-    return GATES[cell].inputs
+    return GATES[cell].pins
 
 
 def ports(cell: str, root: Path | str = ".") -> list[str]:
@@ -56,6 +56,8 @@ def _body(cell: str) -> list[str]:
             return [f"    assign Y = {' | '.join(pins)};"]
         return [f"    wire [{_width(gate) - 1}:0] sum = {_sum(gate)};",
                 f"    assign Y = (sum >= {gate.threshold});"]
+    clear = ["        if (RST === 1'b1)", "            Y = 1'b0;   // RST forces NULL",
+             "        else if (RST !== 1'b0)", "            Y = 1'bx;"] if gate.reset else []
     return [
         f"    wire [{_width(gate) - 1}:0] sum = {_sum(gate)};",
         f"    wire rise = (sum >= {gate.threshold});   // weighted sum reaches the threshold",
@@ -64,7 +66,8 @@ def _body(cell: str) -> list[str]:
         "    // Initial value: Y starts at x and stays x until the inputs first set or reset it",
         "    // (the drawn cell powers up holding either value). An unknown rise or fall gives x.",
         "    always @* begin",
-        "        if (rise === 1'b1)",
+        *clear,
+        f"        {'else if' if gate.reset else 'if'} (rise === 1'b1)",
         "            Y = 1'b1;",
         "        else if (fall === 1'b1)",
         "            Y = 1'b0;",
@@ -78,14 +81,15 @@ def _body(cell: str) -> list[str]:
 def _function(cell: str) -> str:
     """One comment line naming the function."""
     if cell in INVERTERS:
-        return "inverter: Y = ~A"
+        return f"inverter: Y = ~A ({INVERTERS[cell]} finger(s))"
     gate = GATES[cell]
     weights = ", ".join(f"{p}={gate.weight(p)}" for p in gate.inputs)
     head = f"threshold {gate.threshold}, weights {weights}"
     if not gate.hysteresis:
         return f"{head}; no hysteresis: Y = (weighted sum >= {gate.threshold})"
+    clear = "; RST high forces Y to 0" if gate.reset else ""
     return (f"{head}; Y rises when the weighted sum >= {gate.threshold}, "
-            "falls when every input is 0, holds otherwise")
+            f"falls when every input is 0, holds otherwise{clear}")
 
 
 def module(cell: str, root: Path | str = ".") -> str:

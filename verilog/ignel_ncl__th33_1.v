@@ -1,0 +1,37 @@
+// ignel_ncl__th33_1: written by ignel.views.verilog (python -m ignel views verilog); do not edit
+// threshold 3, weights A=1, B=1, C=1; Y rises when the weighted sum >= 3, falls when every input is 0, holds otherwise
+// Behaviour from the threshold function, not from the transistor networks.
+// No specify block yet: delays come later from the typical Liberty.
+// Supplies are ports only (under USE_POWER_PINS); the model does not look at them.
+
+`timescale 1ns/1ps
+`default_nettype none
+
+module ignel_ncl__th33_1 (
+    input  wire A,
+    input  wire B,
+    input  wire C,
+    output reg  Y
+`ifdef USE_POWER_PINS
+  , inout  wire VPWR
+  , inout  wire VGND
+`endif
+);
+    wire [1:0] sum = A + B + C;
+    wire rise = (sum >= 3);   // weighted sum reaches the threshold
+    wire fall = ~(A | B | C);   // every input 0 (NULL)
+
+    // Initial value: Y starts at x and stays x until the inputs first set or reset it
+    // (the drawn cell powers up holding either value). An unknown rise or fall gives x.
+    always @* begin
+        if (rise === 1'b1)
+            Y = 1'b1;
+        else if (fall === 1'b1)
+            Y = 1'b0;
+        else if (rise !== 1'b0 || fall !== 1'b0)
+            Y = 1'bx;
+        // else hold
+    end
+endmodule
+
+`default_nettype wire
