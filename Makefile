@@ -6,8 +6,9 @@ PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := ignel_ncl__inv_1 ignel_ncl__th12_1 ignel_ncl__th22_1 ignel_ncl__th23_1 ignel_ncl__th34w2_1 \
   ignel_ncl__th33_1 ignel_ncl__th44_1 ignel_ncl__th22n_1 ignel_ncl__inv_4
-# leaves drawn (all of the specification's nine)
-DRAWN := $(LEAVES)
+FILLS := ignel_ncl__fill_1 ignel_ncl__fill_2 ignel_ncl__fill_4
+# leaves drawn: the specification's nine and the fill leaves
+DRAWN := $(LEAVES) $(FILLS)
 CONFIGS := signoff/leaves.toml
 
 GDS := $(DRAWN:%=build/gds/%.gds)
@@ -23,9 +24,18 @@ all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) reports
 
 leaves: $(GDS)
 
+FLOW := ignel/netlist.py ignel/rules.py ignel/order.py ignel/route.py ignel/draw.py
+
 # one plan (order + route) and one GDS a leaf
-build/plan/%.json build/gds/%.gds: cells/%.spice rules/sky130A.toml
+build/plan/%.json build/gds/%.gds: cells/%.spice rules/sky130A.toml $(FLOW)
 	$(PYTHON) -m ignel draw $* --out build/gds/$*.gds
+
+# fill leaves: no devices, so no plan
+build/gds/ignel_ncl__fill_%.gds: cells/ignel_ncl__fill_%.spice rules/sky130A.toml ignel/draw.py
+	$(PYTHON) -m ignel draw ignel_ncl__fill_$* --out $@
+
+build/lef/ignel_ncl__fill_%.lef: build/gds/ignel_ncl__fill_%.gds
+	$(PYTHON) -m ignel views lef ignel_ncl__fill_$* --out build
 
 build/mag/%.mag: build/gds/%.gds magic/mag.tcl
 	@mkdir -p build/mag
@@ -34,13 +44,13 @@ build/mag/%.mag: build/gds/%.gds magic/mag.tcl
 build/lef/ignel_ncl_site.lef: rules/sky130A.toml
 	$(PYTHON) -m ignel views site --out build
 
-build/lef/%.lef: build/plan/%.json
+build/lef/%.lef: build/plan/%.json ignel/views/lef.py
 	$(PYTHON) -m ignel views lef $* --out build
 
-build/cdl/%.cdl: cells/%.spice
+build/cdl/%.cdl: cells/%.spice ignel/views/cdl.py
 	$(PYTHON) -m ignel views cdl $* --out build
 
-build/verilog/%.v: cells/%.spice
+build/verilog/%.v: cells/%.spice ignel/views/verilog.py
 	$(PYTHON) -m ignel views verilog $* --out build
 
 # the netlist signoff simulates (architecture, section 5)
@@ -68,8 +78,8 @@ reports/order.md: $(LEAVES:%=cells/%.spice) ignel/order.py ignel/enumerate.py re
 height:
 	$(PYTHON) -m ignel route --study 10,12 --report reports/height.md $(LEAVES)
 
-reports/route.md: $(DRAWN:%=build/plan/%.json)
-	$(PYTHON) -m ignel route --report $@ $(DRAWN)
+reports/route.md: $(LEAVES:%=build/plan/%.json)
+	$(PYTHON) -m ignel route --report $@ $(LEAVES)
 
 plugs: $(GDS) $(CDL)
 	@for c in $(DRAWN); do $(PYTHON) -m ignel plugs $$c --gds build/gds/$$c.gds --cdl build/cdl/$$c.cdl || exit 1; done

@@ -131,9 +131,15 @@ def draw_devices(c: Canvas, g: Geometry, frame: route_mod.Frame, order: order_mo
         lo = (g.ndiff[0] if column.n else g.pdiff[0]) - end_cap
         hi = (g.pdiff[1] if column.p else g.ndiff[1]) + end_cap
         c.add("poly", x - poly_w // 2, lo, x + poly_w // 2, hi)
+    draw_wells(c, g, r)
+
+
+def draw_wells(c: Canvas, g: Geometry, r: Rules) -> None:
+    """Taps under the rails (where the leaf is wide enough for a plug), implant stripes and the n-well."""
     imp = nm(r.value("nsd.5a"))
-    c.add("tap", g.tap_inset, -g.tap_half, g.width - g.tap_inset, g.tap_half)
-    c.add("tap", g.tap_inset, g.height - g.tap_half, g.width - g.tap_inset, g.height + g.tap_half)
+    if g.width - 2 * g.tap_inset >= nm(r.value("licon.1")) + 2 * nm(r.value("licon.7")):
+        c.add("tap", g.tap_inset, -g.tap_half, g.width - g.tap_inset, g.tap_half)
+        c.add("tap", g.tap_inset, g.height - g.tap_half, g.width - g.tap_inset, g.height + g.tap_half)
     c.add("psdm", 0, -g.tap_half - imp, g.width, g.tap_half + imp)
     c.add("nsdm", 0, g.height - g.tap_half - imp, g.width, g.height + g.tap_half + imp)
     c.add("nsdm", 0, g.ndiff[0] - imp, g.width, g.ndiff[1] + imp)
@@ -147,12 +153,16 @@ def draw_rails(c: Canvas, g: Geometry, r: Rules) -> int:
     li = nm(r.value("li.1"))
     plugs = 0
     for y, rail in ((0, "VGND"), (g.height, "VPWR")):
-        c.add("li1", 0, y - li // 2, g.width, y + li - li // 2, rail)
+        # plugs and mcons stand on the column boundaries, a grid every row shares, so that
+        # rows that meet on a rail put their mcons on the same places (ct.2)
+        places = range(g.column, g.width - g.column + 1, g.column)
+        if places:  # a one-column leaf has no plug, so no li1 rail either: its met1 rail carries the supply
+            c.add("li1", 0, y - li // 2, g.width, y + li - li // 2, rail)
         c.add("met1", 0, y - RAIL_WIDTH_NM // 2, g.width, y + RAIL_WIDTH_NM // 2, rail)
-        for x in range(g.column, g.width - g.column + 1, g.column):
+        for x in places:
             c.box("licon1", x, y, licon, licon)
             c.box("mcon", x, y, mcon, mcon)
-        plugs = len(range(g.column, g.width - g.column + 1, g.column))
+        plugs = len(places)
     c.add("met1.pin", 0, -RAIL_WIDTH_NM // 2, g.width, RAIL_WIDTH_NM // 2)
     c.add("met1.pin", 0, g.height - RAIL_WIDTH_NM // 2, g.width, g.height + RAIL_WIDTH_NM // 2)
     c.labels.append(("met1.label", "VGND", g.width // 2, 0))
@@ -292,15 +302,36 @@ def draw(cell: netlist.Cell, order: order_mod.Order | None = None, route: route_
     return Drawn(cell, order, route, g, c, plugs)
 
 
+def draw_fill(name: str, columns: int, r: Rules | None = None) -> Drawn:
+    """A fill leaf: rails, plugs where there is room, implant stripes and n-well, no device."""
+    from ignel.threshold import W_N_UM, W_P_UM
+    r = r or load()
+    frame = route_mod.Frame(half_columns=2 * columns, tracks=12, n_track=2, p_track=10,
+                            gate_tracks=(), met1_tracks=())
+    g = geometry(frame, r, W_N_UM, W_P_UM)
+    c = Canvas()
+    c.add("prBoundary", 0, 0, g.width, g.height)
+    draw_wells(c, g, r)
+    plugs = draw_rails(c, g, r)
+    cell = netlist.Cell(name, ["VPWR", "VGND"], [])
+    return Drawn(cell, None, None, g, c, plugs)
+
+
 def main(argv: list[str]) -> int:
     """python -m ignel draw CELL [--out build/gds/CELL.gds]."""
     parser = argparse.ArgumentParser(prog="python -m ignel draw")
     parser.add_argument("cell")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
+    from ignel.threshold import FILLS
+    out = Path(args.out or f"build/gds/{args.cell}.gds")
+    if args.cell in FILLS:
+        drawn = draw_fill(args.cell, FILLS[args.cell])
+        write_gds(drawn.canvas, args.cell, out)
+        print(f"{args.cell}: {drawn.geometry.width / 1000:g} x {drawn.geometry.height / 1000:g} um fill, written {out}")
+        return 0
     cell = netlist.read(netlist.cell_path(args.cell))
     drawn = draw(cell)
-    out = Path(args.out or f"build/gds/{args.cell}.gds")
     write_gds(drawn.canvas, args.cell, out)
     save_plan(drawn.order, drawn.route, plan_path(args.cell))
     print(f"{args.cell}: {drawn.geometry.width / 1000:g} x {drawn.geometry.height / 1000:g} um, "
@@ -355,7 +386,10 @@ def plan_path(cell: str, root: Path | str = ".") -> Path:
 
 
 def redraw(cell_name: str, root: Path | str = ".") -> Drawn:
-    """Draw a leaf again from its saved plan (no solver runs)."""
+    """Draw a leaf again from its saved plan (no solver runs); a fill leaf needs no plan."""
+    from ignel.threshold import FILLS
+    if cell_name in FILLS:
+        return draw_fill(cell_name, FILLS[cell_name])
     cell = netlist.read(netlist.cell_path(cell_name, root))
     order, rt = load_plan(plan_path(cell_name, root))
     return draw(cell, order, rt)

@@ -360,8 +360,8 @@ HEIGHT = """## Leaf height
 
 The leaves are 12 tracks of 0.34 um (4.08 um) high: the plan's default (Ignel: architecture,
 section 3), kept unless a smaller height routes INV and TH22. The study below (reports/height.md,
-`python -m ignel route --study 10,12`) routes INV, TH12 and TH22 at 10 tracks but not TH23 or
-TH34w2, and a library has one height, so the first five leaves take 12. 'not routed' means the
+`python -m ignel route --study 10,12`) routes INV and TH22 at 10 tracks but not every leaf (see
+the table), and a library has one height, so every leaf takes 12. 'not routed' means the
 route step's negotiated start still clashed at its round limit: a finding of this router, not a
 proof that no wiring exists at that height. The 10-track routes were not drawn or signed off.
 """

@@ -190,7 +190,7 @@ class _Model:
         m = self.m
         self.terms_gate = dict(gate_columns)
         for net in self.nets:
-            for node in self.allowed[net]:
+            for node in sorted(self.allowed[net]):
                 self.u[node, net] = m.NewBoolVar("")
         for node in self.nodes:
             here = [self.u[node, net] for net in self.nets if (node, net) in self.u]
@@ -315,7 +315,7 @@ class _Model:
                     arc((hx, t, LI1), ("gate", what), v)
         keys = [what if kind == "sd" else (kind, what) for kind, what in terms]
         root, points = keys[0], set(keys)
-        for point in set(inflow) | set(outflow) | points:
+        for point in sorted(set(inflow) | set(outflow) | points, key=str):
             balance = sum(inflow[point]) - sum(outflow[point])
             m.Add(balance == (-sinks if point == root else 1 if point in points else 0))
 
@@ -591,6 +591,9 @@ def sequential(frame: Frame, nets: dict[str, list], fixed: dict[Node, str], gate
     windows = _Model(frame, nets, fixed, margin).allowed
     maze = _Maze(frame, fixed, gate_columns, windows)
     shuffle = random.Random(SEED)
+    if rounds < 1:
+        raise RouteError(f"negotiated routing needs at least one round, got {rounds}")
+    bad: list[Node] = []
     for number in range(1, rounds + 1):
         for net in queue:
             if not maze.route(net, nets[net]):
@@ -686,6 +689,25 @@ def _connected(rt: Route, net: str, gates: dict[int, str]) -> bool:
     return len(ends) < 2 or all(nx.has_path(g, ends[0], e) for e in ends[1:])
 
 
+def _contacts_missing(rt: Route, order: Order) -> list[str]:
+    """Diffusion nodes that need a contact (a rail, or a net met in two places or more) but have none."""
+    at = boundary_nets(order)
+    places: dict[str, int] = defaultdict(int)
+    for net in at.values():
+        places[net] += 1
+    for column in order.columns:
+        if column.gate:
+            places[column.gate] += 1
+    have = {(hx, t): net for net, hx, t in rt.sd_contacts}
+    found = []
+    for (row, b), net in sorted(at.items()):
+        if net in RAILS or places[net] > 1:
+            spot = (rt.frame.boundary_x(b), rt.frame.n_track if row == "n" else rt.frame.p_track)
+            if have.get(spot) != net:
+                found.append(f"no {net} contact at {row} boundary {b} {spot}")
+    return found
+
+
 def check(rt: Route, order: Order) -> list[str]:
     """Problems of a finished route: opens, shorts and the grid exclusions of the model. Empty when legal."""
     gates = {c: col.gate for c, col in enumerate(order.columns) if col.gate}
@@ -693,8 +715,18 @@ def check(rt: Route, order: Order) -> list[str]:
     missing = sorted(set(gates) - set(rt.poly_contacts))
     if missing:
         problems.append(f"columns without a poly contact: {missing}")
+    stray = sorted(set(rt.poly_contacts) - set(gates))
+    if stray:
+        problems.append(f"poly contacts on columns without a gate: {stray}")
     gates = {c: gates.get(c, "?") for c in rt.poly_contacts} | gates
+    problems += _contacts_missing(rt, order)
     held = _held(rt, gates)
+    f = rt.frame
+    for (hx, t, layer), ns in sorted(held.items()):
+        inside = 1 <= hx < f.half_columns and 1 <= t < f.tracks
+        on_rail = layer == LI1 and ((t == 0 and ns <= {"VGND"}) or (t == f.tracks and ns <= {"VPWR"}))
+        if not inside and not on_rail:
+            problems.append(f"wire of {sorted(ns)} at {(hx, t, layer)} outside the cell's grid")
     nets = sorted({n for ns in held.values() for n in ns})
     for net in nets:
         if not _connected(rt, net, gates):

@@ -71,6 +71,7 @@ INVERTERS = {"ignel_ncl__inv_1": 1, "ignel_ncl__inv_4": 4}  # leaf -> fingers (p
 FIRST_LEAVES = ("ignel_ncl__inv_1", "ignel_ncl__th12_1", "ignel_ncl__th22_1",
                 "ignel_ncl__th23_1", "ignel_ncl__th34w2_1")
 LEAVES = FIRST_LEAVES + ("ignel_ncl__th33_1", "ignel_ncl__th44_1", "ignel_ncl__th22n_1", "ignel_ncl__inv_4")
+FILLS = {"ignel_ncl__fill_1": 1, "ignel_ncl__fill_2": 2, "ignel_ncl__fill_4": 4}  # leaf -> columns
 RESET_BAR = "RB"  # internal net: RST inverted, for the reset devices
 
 # A network is ("dev", pin) | ("ser", [networks]) | ("par", [networks]).
@@ -158,6 +159,9 @@ def subckt(cell: str) -> str:
     """The SPICE text of one leaf, with a header naming its generator."""
     w = _Writer()
     head = [f"* {cell}: written by ignel.threshold (python -m ignel threshold --all); do not edit"]
+    if cell in FILLS:
+        head.append(f"* fill leaf of {FILLS[cell]} column(s): rails, n-well and plugs, no device")
+        return "\n".join(head + [f".subckt {cell} VPWR VGND", ".ends"]) + "\n"
     if cell in INVERTERS:
         pins = ["A"]
         fingers = INVERTERS[cell]
@@ -200,7 +204,7 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--all", action="store_true")
     parser.add_argument("--root", default=".")
     args = parser.parse_args(argv)
-    chosen = list(LEAVES) if args.all else args.cells
+    chosen = list(LEAVES) + list(FILLS) if args.all else args.cells
     if not chosen:
         parser.error("name a cell or --all")
     for cell in chosen:

@@ -22,7 +22,7 @@ MACRO ignel_ncl__th12_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.195 1.235 1.525 ;
+        RECT 1.065 2.555 1.235 2.885 ;
     END
   END B
   PIN Y
@@ -64,19 +64,18 @@ MACRO ignel_ncl__th12_1
   END VGND
   OBS
     LAYER li1 ;
-      RECT 0.375 2.635 0.545 3.565 ;
-      RECT 0.835 0.515 1.005 0.845 ;
-      RECT 1.525 1.275 1.695 2.805 ;
+      RECT 0.375 3.235 0.545 3.565 ;
+      RECT 0.545 3.235 0.775 3.485 ;
+      RECT 0.605 2.635 0.775 3.235 ;
+      RECT 0.835 0.515 1.005 1.445 ;
+      RECT 1.525 1.195 1.695 2.805 ;
     LAYER met1 ;
-      RECT 0.315 2.605 0.605 2.650 ;
-      RECT 0.315 2.650 1.465 2.790 ;
-      RECT 0.315 2.790 0.605 2.835 ;
-      RECT 0.775 0.565 1.065 0.610 ;
-      RECT 0.775 0.610 1.080 0.795 ;
-      RECT 1.080 0.610 1.220 0.950 ;
-      RECT 1.080 0.950 1.310 1.090 ;
-      RECT 1.310 0.950 1.450 1.245 ;
-      RECT 1.310 1.245 1.465 1.430 ;
+      RECT 0.545 2.605 0.835 2.650 ;
+      RECT 0.545 2.650 1.465 2.790 ;
+      RECT 0.545 2.790 0.835 2.835 ;
+      RECT 0.775 1.245 1.065 1.290 ;
+      RECT 0.775 1.290 1.465 1.430 ;
+      RECT 0.775 1.430 1.065 1.475 ;
       RECT 1.465 1.245 1.755 1.475 ;
       RECT 1.465 2.605 1.755 2.835 ;
   END

@@ -38,7 +38,8 @@ def vectors(cell: str) -> list[dict[str, int]]:
 def sequence(cell: str) -> tuple[list[Step], set[tuple[tuple[int, ...], str]]]:
     """Steps that reach every (vector, previous Y) pair, and the pairs they reach.
 
-    Each vector is applied once after all inputs 0 (Y held 0) and once after all inputs 1 (Y held 1).
+    Each vector is applied once after all inputs 0 (Y held 0) and once after all inputs 1 (Y held 1);
+    RST, where the leaf has it, stays 0 in those starting vectors, since RST high forces Y to 0.
     """
     pins = verilog.inputs(cell)
     steps: list[Step] = []
@@ -46,7 +47,7 @@ def sequence(cell: str) -> tuple[list[Step], set[tuple[tuple[int, ...], str]]]:
     held = "x"
     for start in (0, 1):
         for vector in vectors(cell):
-            for levels in ({p: start for p in pins}, vector):
+            for levels in ({p: 0 if p == "RST" else start for p in pins}, vector):
                 pairs.add((tuple(levels[p] for p in pins), held))
                 held = expect(cell, levels, held)
                 steps.append((levels, held))

@@ -8,7 +8,7 @@ from ignel import netlist
 
 def text(cell: netlist.Cell, generator: str) -> str:
     """CDL text of one leaf, with a header naming its generator."""
-    inputs = cell.ports[: cell.ports.index("Y")]
+    inputs = cell.ports[: cell.ports.index("Y")] if "Y" in cell.ports else []
     kinds = {p: "I" for p in inputs} | {"Y": "O", "VPWR": "P", "VGND": "G"}
     lines = [f"* {cell.name}: written by {generator} from cells/{cell.name}.spice; do not edit",
              f".SUBCKT {cell.name} {' '.join(cell.ports)}",

@@ -22,9 +22,9 @@ def macro(drawn: Drawn, generator: str) -> str:
     """LEF text of one leaf macro, with a header naming its generator."""
     cell, g, c = drawn.cell, drawn.geometry, drawn.canvas
     name = cell.name
-    inputs = cell.ports[: cell.ports.index("Y")]
+    inputs = cell.ports[: cell.ports.index("Y")] if "Y" in cell.ports else []
     lines = [f"# {name}: written by {generator}; do not edit", "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;',
-             'DIVIDERCHAR "/" ;', f"MACRO {name}", "  CLASS CORE ;", f"  FOREIGN {name} ;", "  ORIGIN 0.000 0.000 ;",
+             'DIVIDERCHAR "/" ;', f"MACRO {name}", f"  CLASS CORE{' SPACER' if not cell.devices else ''} ;", f"  FOREIGN {name} ;", "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {_um(g.width)} BY {_um(g.height)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
     for port in cell.ports:
         if port in RAILS:

@@ -24,7 +24,9 @@ def one(view: str, name: str, root: Path, out: Path) -> Path:
     if view == "lef":
         return lef.write(draw.redraw(name, root), out, f"{GENERATOR} lef")
     if view == "cdl":
-        return cdl.write(netlist.read(netlist.cell_path(name, root)), out, f"{GENERATOR} cdl")
+        from ignel.threshold import FILLS
+        cell = netlist.Cell(name, ["VPWR", "VGND"], []) if name in FILLS else netlist.read(netlist.cell_path(name, root))
+        return cdl.write(cell, out, f"{GENERATOR} cdl")
     path = out / "verilog" / f"{name}.v"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(verilog.module(name, root))

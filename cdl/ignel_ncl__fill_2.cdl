@@ -1,0 +1,4 @@
+* ignel_ncl__fill_2: written by python -m ignel views cdl from cells/ignel_ncl__fill_2.spice; do not edit
+.SUBCKT ignel_ncl__fill_2 VPWR VGND
+*.PININFO VPWR:P VGND:G
+.ENDS ignel_ncl__fill_2

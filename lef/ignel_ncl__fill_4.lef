@@ -1,0 +1,36 @@
+# ignel_ncl__fill_4: written by python -m ignel views lef; do not edit
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO ignel_ncl__fill_4
+  CLASS CORE SPACER ;
+  FOREIGN ignel_ncl__fill_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ignel_ncl ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 1.840 4.165 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 1.840 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+END ignel_ncl__fill_4
+
+END LIBRARY

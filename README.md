@@ -2,7 +2,7 @@
 
 Ignel draws a pitch-matched dual-rail NULL Convention Logic (NCL) adder macro for sky130A
 from its own leaf cells: static threshold gates whose transistor order, in-cell wiring and
-placement come from solvers. This release holds the leaf flow and its first five leaves;
+placement come from solvers. This release holds the leaf flow and the nine leaves of the specification;
 everything the plan holds that is not built yet is listed in `signoff/pending`.
 
 | leaf | function | size (um) | area (um2) | breaks | columns |
@@ -12,10 +12,14 @@ everything the plan holds that is not built yet is listed in `signoff/pending`.
 | `ignel_ncl__th22_1` | TH22 (C-element): rises at A and B, falls at neither, holds otherwise | 4.60 x 4.08 | 18.77 | 1 | 8 |
 | `ignel_ncl__th23_1` | TH23: rises at two of A, B, C, falls at none, holds otherwise | 6.44 x 4.08 | 26.28 | 1 | 12 |
 | `ignel_ncl__th34w2_1` | TH34w2: A weighs 2; rises at weight 3, falls at none, holds otherwise | 7.82 x 4.08 | 31.91 | 1 | 15 |
+| `ignel_ncl__th33_1` | TH33: rises at A, B and C, falls at none, holds otherwise | 4.60 x 4.08 | 18.77 | 0 | 8 |
+| `ignel_ncl__th44_1` | TH44: rises at all four inputs, falls at none, holds otherwise | 6.44 x 4.08 | 26.28 | 1 | 12 |
+| `ignel_ncl__th22n_1` | TH22 with RST: RST high forces Y to 0 (NULL) | 6.44 x 4.08 | 26.28 | 2 | 12 |
+| `ignel_ncl__inv_4` | Y = !A, four fingers (the ack driver) | 2.76 x 4.08 | 11.26 | 0 | 4 |
 
-All five pass signoff's drc, lvs, pex, lef, original, abutment and logic checks in
+All nine pass signoff's drc, lvs, pex, lef, original, abutment, logic and rebuilt checks in
 `signoff run signoff/leaves.toml`; the verdict is SIGNOFF OPEN while the rows of
-`signoff/pending` stand (the four leaves of stage 1b, Liberty, the routed block, ...).
+`signoff/pending` stand (Liberty and its arcs, the routed block, the slices and macro, ...).
 Sizes are the LEF `SIZE` lines (`make views`); areas are signoff's `area_um2` figures of `signoff run
 signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` (reports/order.md).
 
@@ -56,7 +60,7 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
 
 Rules come from `rules/sky130A.toml`, keyed by the kit's rule names; no rule value is typed
 in the code. The leaf height is 12 tracks of 0.34 um (4.08 um); `reports/height.md` holds the
-study of 10 against 12 tracks.
+study of 10 against 12 tracks (`make height`), quoted in `reports/order.md`.
 
 ## Repository
 

@@ -7,8 +7,9 @@ list (key `ignel:...`). Cases of the second review of the plan are entered in "I
 of the second plan review", not here.
 
 Built so far: the package, the ordering solver and exhaustive cross-check, the router,
-drawing and views for the five first leaves (INV, TH12, TH22, TH23, TH34w2), each through
-drc, lvs, pex, lef, original, abutment and logic in signoff, and the plug check.
+drawing and views for the nine leaves (INV, TH12, TH22, TH23, TH34w2, TH33, TH44, TH22N,
+INVX4), each through drc, lvs, pex, lef, original, abutment and logic in signoff, and the
+plug check.
 
 | id | finding | fix in the plan | shown by |
 |---|---|---|---|

@@ -157,15 +157,19 @@ status OPTIMAL; model 86 variables, 130 constraints; breaks 0; columns 4; crossi
 
 The leaves are 12 tracks of 0.34 um (4.08 um) high: the plan's default (Ignel: architecture,
 section 3), kept unless a smaller height routes INV and TH22. The study below (reports/height.md,
-`python -m ignel route --study 10,12`) routes INV, TH12 and TH22 at 10 tracks but not TH23 or
-TH34w2, and a library has one height, so the first five leaves take 12. 'not routed' means the
+`python -m ignel route --study 10,12`) routes INV and TH22 at 10 tracks but not every leaf (see
+the table), and a library has one height, so every leaf takes 12. 'not routed' means the
 route step's negotiated start still clashed at its round limit: a finding of this router, not a
 proof that no wiring exists at that height. The 10-track routes were not drawn or signed off.
 
 | cell | 10 tracks (3.40 um) | 12 tracks (4.08 um) |
 |---|---|---|
 | ignel_ncl__inv_1 | routed, cost 342, start rounds 5 | routed, cost 410, start rounds 7 |
-| ignel_ncl__th12_1 | routed, cost 1038, start rounds 4 | routed, cost 1154, start rounds 7 |
-| ignel_ncl__th22_1 | routed, cost 3933, start rounds 26 | routed, cost 3077, start rounds 8 |
-| ignel_ncl__th23_1 | not routed: negotiated routing still has 19 clashes after 300 rounds | routed, cost 4706, start rounds 10 |
-| ignel_ncl__th34w2_1 | not routed: negotiated routing still has 28 clashes after 300 rounds | routed, cost 6413, start rounds 25 |
+| ignel_ncl__th12_1 | routed, cost 1038, start rounds 7 | routed, cost 1174, start rounds 7 |
+| ignel_ncl__th22_1 | routed, cost 3410, start rounds 19 | routed, cost 2851, start rounds 12 |
+| ignel_ncl__th23_1 | not routed: negotiated routing still has 20 clashes after 300 rounds | routed, cost 4596, start rounds 67 |
+| ignel_ncl__th34w2_1 | not routed: negotiated routing still has 27 clashes after 300 rounds | routed, cost 6904, start rounds 58 |
+| ignel_ncl__th33_1 | not routed: negotiated routing still has 10 clashes after 300 rounds | routed, cost 2924, start rounds 21 |
+| ignel_ncl__th44_1 | not routed: negotiated routing still has 10 clashes after 300 rounds | routed, cost 4420, start rounds 26 |
+| ignel_ncl__th22n_1 | not routed: negotiated routing still has 8 clashes after 300 rounds | routed, cost 5306, start rounds 39 |
+| ignel_ncl__inv_4 | routed, cost 1397, start rounds 21 | routed, cost 1452, start rounds 21 |
