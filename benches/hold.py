@@ -121,23 +121,45 @@ def _subckts(text: str) -> dict[str, tuple[list[str], str]]:
     return found
 
 
+def z_net(cell: str, ports: list[str], body: str) -> str:
+    """Z: the one gate net of the transistors with a source or drain on Y (the output inverter's input).
+
+    Found by structure, since under a layout fault the extracted netlist names only the labelled nets;
+    where the netlist does name a net Z (schematic names carried), it must be this one.
+    """
+    output = next((port for port in ports if port.upper() == "Y"), None)
+    if output is None:
+        raise HoldError(f"{cell} has no port Y")
+    gates = set()
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xXmM" and re.search(r"fet", line, re.IGNORECASE):
+            drain, gate, source = words[1:4]
+            if output.lower() in (drain.lower(), source.lower()):
+                gates.add(gate)
+    if len(gates) != 1 or {net.lower() for net in gates} & {port.lower() for port in ports}:
+        raise HoldError(f"{cell}: no single internal net Z drives the transistors on Y (found {sorted(gates) or 'none'})")
+    z = gates.pop()
+    named = re.search(r"(?<=\s)z(?=\s)", body, re.IGNORECASE)
+    if named and z.lower() != "z":
+        raise HoldError(f"{cell}: the net named Z is not the one that drives Y's transistors ({z})")
+    return z
+
+
 def with_z_port(text: str, cells: list[str]) -> tuple[str, dict[str, list[str]]]:
     """The netlist with each cell's internal net Z appended to its .subckt port list, and the new port lists.
 
-    The extracted netlist keeps the schematic's net names, so Z is a net inside the flat subcircuit;
-    as a port it can take the test current source.
+    As a port, Z can take the test current source; the cell is otherwise unchanged.
     """
     found, ports = _subckts(text), {}
     for cell in cells:
         if cell.lower() not in found:
             raise HoldError(f"the netlist has no .subckt {cell}")
         old, body = found[cell.lower()]
-        if any(port.lower() == "z" for port in old):
+        if any(port.upper() == "Z" for port in old):
             raise HoldError(f"{cell} already has a port Z")
-        if not re.search(r"(?<=\s)z(?=\s)", body, re.IGNORECASE):
-            raise HoldError(f"{cell}: the netlist has no internal net Z")
-        z = "z"  # ngspice's names are case-insensitive
-        ports[cell] = old + [z]
+        z = z_net(cell, old, body)
+        ports[cell] = old + ["Z"]
         line = re.compile(rf"(?im)^(\.subckt[ \t]+{re.escape(cell)}[ \t][^\n]*?)[ \t]*$")
         text, count = line.subn(lambda match: f"{match[1]} {z}", text, count=1)
         if count != 1:

@@ -3,9 +3,10 @@ Ignel: cases of the second plan review
 ======================================
 
 Four cases raised against the plan ("Ignel: architecture") in a second review
-of the plan. Each holds for the plan as written. None of the parts they concern is
-built yet, so none could be simulated; each stands on the pending list, and its
-rule below is what the part must follow when it is built.
+of the plan. Each holds for the plan as written. Cases 1 to 3 concern parts not
+built yet (macro, proof, slices), so none of them could be simulated; each stands
+on the pending list, and its rule below is what the part must follow when it is
+built. Case 4 is fixed: the hold bench now visits every held state.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +29,8 @@ rule below is what the part must follow when it is built.
      - ``ignel:review2:completion-lanes``
    * - 4
      - hold bench states
-     - not built yet
-     - ``ignel:review2:hold-states``
+     - fixed
+     - (none: spec rows ``held_*`` of the leaves' sign-off)
 
 
 1. Slice supply rails are not joined in the macro
@@ -153,4 +154,10 @@ and thresholds as above). AB, AC, AD of TH34w2 reach 3 and set the output; they
 are not held states.
 
 Status
-   Not built yet; listed in the pending list under ``ignel:review2:hold-states``.
+   Fixed. ``benches/hold.py`` derives the held states from the threshold
+   functions and enters each from DATA and from NULL, with 1 uA drawn from and
+   pushed into Z for 1 us; the leaves' sign-off has one spec row per state and
+   origin (24 rows for TH22, TH23, TH34w2), all met at tt and ss in
+   ``signoff run signoff/leaves.toml``. The planted fault ``th22_hold_drop``
+   (TH22 without its hold1 nfet on A) is seen to fail exactly the row
+   ``held_th22_A_data``, the state this case names; figures in benches/README.md.

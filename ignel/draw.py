@@ -127,10 +127,10 @@ def draw_devices(c: Canvas, g: Geometry, frame: route_mod.Frame, order: order_mo
     for i, column in enumerate(order.columns):
         if not column.gate:
             continue
+        # one poly line through both rows, also where a column holds one device: its poly contact
+        # sits between the rows (the order puts diffusion breaks around such a column)
         x = frame.gate_x(i) * g.half
-        lo = (g.ndiff[0] if column.n else g.pdiff[0]) - end_cap
-        hi = (g.pdiff[1] if column.p else g.ndiff[1]) + end_cap
-        c.add("poly", x - poly_w // 2, lo, x + poly_w // 2, hi)
+        c.add("poly", x - poly_w // 2, g.ndiff[0] - end_cap, x + poly_w // 2, g.pdiff[1] + end_cap)
     draw_wells(c, g, r)
 
 

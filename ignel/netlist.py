@@ -106,8 +106,8 @@ def _device(words: list[str], where: str) -> Device:
     return Device(words[0], kinds[model], drain, gate, source, _microns(params["w"], where), _microns(params["l"], where))
 
 
-def read(path: Path | str, name: str | None = None) -> Cell:
-    """Read the subcircuit `name` (default: the first) from a SPICE file."""
+def read(path: Path | str, name: str | None = None, empty: bool = False) -> Cell:
+    """Read the subcircuit `name` (default: the first) from a SPICE file; empty=True admits one with no device (a fill leaf)."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such SPICE file")
@@ -141,7 +141,7 @@ def read(path: Path | str, name: str | None = None) -> Cell:
         raise NetlistError(f"{path}: .subckt {cell.name} has no .ends")
     if done is None:
         raise NetlistError(f"{path}: no subcircuit {name or ''}".rstrip())
-    if not done.devices:
+    if not done.devices and not empty:
         raise NetlistError(f"{path}: subcircuit {done.name} has no transistors")
     return done
 

@@ -166,7 +166,7 @@ def plugs(gds: Path | str, cell: str) -> dict[str, tuple[int, list[str]]]:
 def check(cell: str, gds: Path | str, cdl: Path | str) -> list[Rail]:
     """Plugs under each rail of the drawn leaf against the sources tied to it in the schematic."""
     try:
-        schematic = netlist.read(cdl, cell)
+        schematic = netlist.read(cdl, cell, empty=True)
     except netlist.NetlistError as err:
         raise PlugError(str(err)) from err
     tied = sources(schematic)

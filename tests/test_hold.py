@@ -53,12 +53,21 @@ def _th22_netlist() -> str:
 
 def test_z_becomes_a_port() -> None:
     text, ports = hold.with_z_port(_th22_netlist(), [TH22])
-    assert ports[TH22] == ["A", "B", "Y", "VPWR", "VGND", "z"]
-    assert f".subckt {TH22} A B Y VPWR VGND z" in text
+    assert ports[TH22] == ["A", "B", "Y", "VPWR", "VGND", "Z"]
+    assert f".subckt {TH22} A B Y VPWR VGND Z\n" in text
+
+
+def test_z_is_found_without_its_name() -> None:
+    """Under a layout fault the extracted nets bear positions, not the schematic's names."""
+    text = _th22_netlist().replace(" Z ", " net_0_765_3_055 ")
+    text, ports = hold.with_z_port(text, [TH22])
+    assert ports[TH22][-1] == "Z" and f".subckt {TH22} A B Y VPWR VGND net_0_765_3_055\n" in text
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda text: text.replace(" Z ", " W "), "no internal net Z"),
+    (lambda text: text.replace("XN6 Y Z VGND", "XN6 Y A VGND"), "no single internal net Z"),
+    (lambda text: text.replace("XN6 Y Z VGND", "XN6 Y n9 VGND").replace("XP6 Y Z VPWR", "XP6 Y n9 VPWR"), "not the one"),
+    (lambda text: text.replace(" Y ", " W "), "no port Y"),
     (lambda text: text.replace(TH22, "ignel_ncl__other_1"), "no .subckt"),
     (lambda text: "", "no .subckt"),
 ])
@@ -182,7 +191,7 @@ def test_script_prints_figures(tmp_path: Path) -> None:
                                             "held_th22_B_data = 1", "held_th22_B_null = 1"]
     assert "worst_droop_mv = 0.1000" in done.stdout
     assert (tmp_path / "hold.sp").read_text().startswith("* ignel hold bench")
-    assert " z\n" in (tmp_path / "hold_cells.spice").read_text()
+    assert f"{TH22} A B Y VPWR VGND Z\n" in (tmp_path / "hold_cells.spice").read_text()
 
 
 @pytest.mark.parametrize("case", ["missing measure", "unparsed line", "ngspice fails", "no netlist", "no vdd"])

@@ -62,3 +62,13 @@ def test_missing_ends_names_the_file(tmp_path: Path) -> None:
     path = write(tmp_path, GOOD.replace(".ends\n", ""))
     with pytest.raises(netlist.NetlistError, match=re.escape(f"{path}: .subckt t has no .ends")):
         netlist.read(path)
+
+
+def test_empty_subcircuit_only_when_asked(tmp_path: Path) -> None:
+    """A fill leaf has no device: read() refuses it unless empty=True (the plug check reads fills so)."""
+    path = tmp_path / "fill.spice"
+    path.write_text(".subckt ignel_ncl__fill_1 VPWR VGND\n.ends\n")
+    with pytest.raises(netlist.NetlistError, match="no transistors"):
+        netlist.read(path)
+    cell = netlist.read(path, empty=True)
+    assert cell.ports == ["VPWR", "VGND"] and cell.devices == []

@@ -1,0 +1,106 @@
+# Routed block of Ignel's leaves (architecture, section 8): ncl_bit placed and routed by OpenROAD on the leaf LEFs,
+# in rows of the ignel_ncl site, gaps closed by Ignel's own fill leaves (no kit tap or fill cell).
+# Run from the repository's root:  openroad -no_init -exit block/route.tcl
+# Reads:  $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef (technology LEF, where it lies),
+#         lef/ignel_ncl_site.lef, lef/ignel_ncl__*.lef, block/ncl_bit.v
+# Writes: build/block/6_final.odb, 6_final.def, 6_final.v, 5_route_drc.rpt, figures.txt
+
+set top ncl_bit
+set out build/block
+set seed 42
+# the router's limit is its iteration count, never a time
+set drt_iterations 64
+file mkdir $out
+
+# --- technology, site and leaves
+read_lef $::env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+read_lef lef/ignel_ncl_site.lef
+foreach lef [lsort [glob lef/ignel_ncl__*.lef]] {
+    read_lef $lef
+}
+read_verilog block/ncl_bit.v
+link_design $top
+
+# --- floorplan: rows of the ignel_ncl site (4.08 um), every second row flipped, about 50% of the core in leaves
+initialize_floorplan -site ignel_ncl -utilization 50 -aspect_ratio 1 -core_space 2.04
+make_tracks
+place_pins -hor_layers met3 -ver_layers met2 -min_distance 2 -corner_avoidance 2
+
+# --- supply: the rails join along a row by abutment; met1 follow-pins over the rails and met4 straps join the rows,
+# so VPWR and VGND are one net each; the straps are the block's supply pins
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+global_connect
+set_voltage_domain -power VPWR -ground VGND
+define_pdn_grid -name rows -pins met4
+add_pdn_stripe -grid rows -layer met1 -width 0.48 -followpins
+add_pdn_stripe -grid rows -layer met4 -width 1.20 -pitch 11.04 -offset 2.76
+add_pdn_connect -grid rows -layers {met1 met4}
+pdngen
+
+# --- placement
+global_placement -density 0.60 -skip_io
+detailed_placement
+filler_placement {ignel_ncl__fill_4 ignel_ncl__fill_2 ignel_ncl__fill_1}
+check_placement -verbose
+global_connect
+
+# --- routing: signal wires on li1 .. met3 (li1 leads out of pins that a met1 landing cannot reach), met4 left to the straps
+set_routing_layers -signal li1-met3
+global_route
+detailed_route -or_seed $seed \
+    -droute_end_iter $drt_iterations -output_drc $out/5_route_drc.rpt -verbose 1
+
+# --- figures of the run
+set block [ord::get_db_block]
+set violations 0
+if {[file exists $out/5_route_drc.rpt]} {
+    set report [open $out/5_route_drc.rpt]
+    set violations [regexp -all -line {^\s*violation type:} [read $report]]
+    close $report
+}
+set cells 0
+set fills 0
+set leaf_area 0.0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    set area [expr {[$master getWidth] * [$master getHeight] / 1.0e6}]
+    if {[string match ignel_ncl__fill_* [$master getName]]} {
+        incr fills
+    } else {
+        incr cells
+        set leaf_area [expr {$leaf_area + $area}]
+    }
+}
+set core [$block getCoreArea]
+set core_area [expr {[$core dx] * [$core dy] / 1.0e6}]
+set die [$block getDieArea]
+set wire_um 0.0
+foreach net [$block getNets] {
+    set wire [$net getWire]
+    if {$wire ne "NULL"} {
+        set wire_um [expr {$wire_um + [$wire getLength] / 1000.0}]
+    }
+}
+set figures [open $out/figures.txt w]
+puts $figures "# figures of block/route.tcl (openroad -no_init -exit block/route.tcl)"
+puts $figures "leaves = $cells"
+puts $figures "fill_leaves = $fills"
+puts $figures "rows = [llength [$block getRows]]"
+puts $figures [format "die_um = %.2f x %.2f" [expr {[$die dx] / 1000.0}] [expr {[$die dy] / 1000.0}]]
+puts $figures [format "core_um = %.2f x %.2f" [expr {[$core dx] / 1000.0}] [expr {[$core dy] / 1000.0}]]
+puts $figures [format "core_area_um2 = %.2f" $core_area]
+puts $figures [format "leaf_area_um2 = %.2f" $leaf_area]
+puts $figures [format "utilisation_pct = %.1f" [expr {100.0 * $leaf_area / $core_area}]]
+puts $figures [format "wire_length_um = %.1f" $wire_um]
+puts $figures "router_violations = $violations"
+close $figures
+puts [exec cat $out/figures.txt]
+
+write_db $out/6_final.odb
+write_def $out/6_final.def
+write_verilog $out/6_final.v
+if {$violations != 0} {
+    puts "route.tcl: $violations router violations after detailed_route"
+    exit 1
+}
