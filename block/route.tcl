@@ -48,8 +48,19 @@ global_connect
 # --- routing: signal wires on li1 .. met3 (li1 leads out of pins that a met1 landing cannot reach), met4 left to the straps
 set_routing_layers -signal li1-met3
 global_route
+# The router gives a core cell's li1 pin via access only (mcon up to met1). TH12's B and TH22N's RST lie under
+# an in-cell met1 wire, so no mcon lands on them; as CLASS BLOCK masters for the detailed router alone, their
+# pins also get planar (li1) access. The class is set back before the database is written.
+set planar_masters {ignel_ncl__th12_1 ignel_ncl__th22n_1}
+foreach name $planar_masters {
+    [[ord::get_db] findMaster $name] setType BLOCK
+}
 detailed_route -or_seed $seed \
     -droute_end_iter $drt_iterations -output_drc $out/5_route_drc.rpt -verbose 1
+
+foreach name $planar_masters {
+    [[ord::get_db] findMaster $name] setType CORE
+}
 
 # --- figures of the run
 set block [ord::get_db_block]

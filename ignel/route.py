@@ -88,6 +88,17 @@ def boundary_nets(order: Order) -> dict[tuple[str, int], str]:
     return found
 
 
+def count_places(order: Order, at: dict[tuple[str, int], str]) -> dict[str, int]:
+    """How many diffusion boundaries and gate columns each net meets (one place: no contact needed)."""
+    places: dict[str, int] = defaultdict(int)
+    for net in at.values():
+        places[net] += 1
+    for column in order.columns:
+        if column.gate:
+            places[column.gate] += 1
+    return places
+
+
 def terminals(cell: netlist.Cell, order: Order, frame: Frame) -> tuple[dict[str, list], list[tuple[str, int, int]]]:
     """Per signal net, its terminals: ('sd', node) diffusion contacts and ('gate', column) poly lines.
 
@@ -95,12 +106,7 @@ def terminals(cell: netlist.Cell, order: Order, frame: Frame) -> tuple[dict[str,
     Returns (nets, contacts) where contacts lists every diffusion contact (net, half column, track).
     """
     at = boundary_nets(order)
-    places: dict[str, int] = defaultdict(int)
-    for net in at.values():
-        places[net] += 1
-    for column in order.columns:
-        if column.gate:
-            places[column.gate] += 1
+    places = count_places(order, at)
     ports = set(cell.ports)
     nets: dict[str, list] = defaultdict(list)
     contacts = []
@@ -692,12 +698,7 @@ def _connected(rt: Route, net: str, gates: dict[int, str]) -> bool:
 def _contacts_missing(rt: Route, order: Order) -> list[str]:
     """Diffusion nodes that need a contact (a rail, or a net met in two places or more) but have none."""
     at = boundary_nets(order)
-    places: dict[str, int] = defaultdict(int)
-    for net in at.values():
-        places[net] += 1
-    for column in order.columns:
-        if column.gate:
-            places[column.gate] += 1
+    places = count_places(order, at)
     have = {(hx, t): net for net, hx, t in rt.sd_contacts}
     found = []
     for (row, b), net in sorted(at.items()):

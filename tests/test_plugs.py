@@ -258,3 +258,15 @@ def test_licon_partly_outside_tap_does_not_count(tmp_path, capsys):
     assert code == 1
     assert lines[1] == f"{CELL} VGND plugs=1 sources=2 SHORT"
     assert "partly outside tap" in err
+
+
+@pytest.mark.parametrize("columns", [1, 2, 4])
+def test_drawn_fill_plug_count_by_hand(tmp_path, columns):
+    """Hand count: plugs stand on the inner column boundaries, so a leaf of N columns has N - 1 a rail."""
+    from ignel import draw
+    name = f"ignel_ncl__fill_{columns}"
+    drawn = draw.draw_fill(name, columns)
+    gds = draw.write_gds(drawn.canvas, name, tmp_path / f"{name}.gds")
+    found = plugs.plugs(gds, name)
+    assert {rail: count for rail, (count, _) in found.items()} == {"VPWR": columns - 1, "VGND": columns - 1}
+    assert drawn.plugs == columns - 1

@@ -16,9 +16,12 @@ everything the plan holds that is not built yet is listed in `signoff/pending`.
 | `ignel_ncl__th44_1` | TH44: rises at all four inputs, falls at none, holds otherwise | 6.44 x 4.08 | 26.28 | 1 | 12 |
 | `ignel_ncl__th22n_1` | TH22 with RST: RST high forces Y to 0 (NULL) | 6.44 x 4.08 | 26.28 | 2 | 12 |
 | `ignel_ncl__inv_4` | Y = !A, four fingers (the ack driver) | 2.76 x 4.08 | 11.26 | 0 | 4 |
+| `ignel_ncl__fill_1`, `_2`, `_4` | fill: rails, n-well, plugs where there is room | 0.46, 0.92, 1.84 x 4.08 | 1.88, 3.75, 7.51 | | |
 
 All nine pass signoff's drc, lvs, pex, lef, original, abutment, logic and rebuilt checks in
-`signoff run signoff/leaves.toml`; the verdict is SIGNOFF OPEN while the rows of
+`signoff run signoff/leaves.toml` (the fill leaves: drc, lvs, pex, lef, abutment); the hold bench
+(`benches/hold.py`, figures in `benches/README.md`) holds every held state of TH22, TH23 and TH34w2
+under 1 uA on the internal node at tt and ss; the verdict is SIGNOFF OPEN while the rows of
 `signoff/pending` stand (Liberty and its arcs, the routed block, the slices and macro, ...).
 Sizes are the LEF `SIZE` lines (`make views`); areas are signoff's `area_um2` figures of `signoff run
 signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` (reports/order.md).
@@ -56,7 +59,8 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
 | route | `ignel.route` | `python -m ignel route --report reports/route.md CELL ...` | `reports/route.md` |
 | draw | `ignel.draw` | `python -m ignel draw CELL` | `build/gds/CELL.gds`, `build/plan/CELL.json` |
 | views | `ignel.views` | `python -m ignel views {lef,cdl,verilog,site} CELL` | `build/{lef,cdl,verilog}/` |
-| plugs | `ignel.plugs` | `python -m ignel plugs CELL` | one line per rail |
+| plugs | `ignel.plugs` | `python -m ignel plugs CELL` | one line per rail: tap licons under it against the sources tied to it |
+| hold bench | `benches/hold.py` | run by signoff as the bench `hold` | `held_*` and `worst_droop_mv` |
 
 Rules come from `rules/sky130A.toml`, keyed by the kit's rule names; no rule value is typed
 in the code. The leaf height is 12 tracks of 0.34 um (4.08 um); `reports/height.md` holds the
@@ -68,6 +72,7 @@ study of 10 against 12 tracks (`make height`), quoted in `reports/order.md`.
     ignel/                             the package, one module a step
     lef/ cdl/ verilog/ reports/        committed views and reports (generated; headers say by what)
     magic/                             Magic Tcl
+    benches/                           ngspice benches run by signoff (hold)
     signoff/                           configurations, the locked limits, the open items (pending)
     docs/review.md                     the design review's findings and what shows each fixed
     doc/design_review.rst              cases of the second review of the plan
