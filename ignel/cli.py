@@ -9,6 +9,7 @@ STEPS = {
     "draw": "ignel.draw",
     "views": "ignel.views.write",
     "plugs": "ignel.plugs",
+    "spec": "ignel.spec",
 }
 
 

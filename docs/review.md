@@ -17,9 +17,9 @@ plug check.
 | R2 | Diffusion break had no width; 0.95 um gate to gate does not fit one 0.46 um boundary | A break is two empty columns, from the rule table, counted in the width objective and in the cross-check (section 4) | tests/test_order.py: break width from the rule table, 2 empty columns, and the column count of an order with a break; reports/order.md: breaks and columns per leaf |
 | R3 | Routed block rows left 1-2 site gaps; nwell.2a; kit fill and tap cells 2.72 um high | Own fill leaves of 1, 2, 4 columns (rails, n-well, plugs); rows of the `ignel_ncl` site; no kit tap or fill cell (sections 1, 8) | fill leaves ignel_ncl__fill_1, _2, _4 pass drc, lvs, lef and abutment in `signoff run signoff/leaves.toml` (abutment lays them beside every leaf); the routed block itself: open (`leaves:routed`, `ignel:routed-block`) |
 | R4 | Proof sampled sums at the input register's ack; `req` never lowered | One four-phase script for bring-up and proof; sample at `done` rising; every wait bounded by a step count (section 7) | open: handshake script, proof bench (`ignel:handshake`, `ignel:proof`) |
-| R5 | Dropped-hold fault survives: charge holds the floating node through a level-only bench | Hold bench draws 1 uA from the internal node in each held state, both polarities, 1 us at ss, 100 C; fault entry names only the check it fails (sections 7, 9) | open: hold bench, fault th22_hold_drop (`ignel:hold`, `ignel:fault:th22_hold_drop`) |
+| R5 | Dropped-hold fault survives: charge holds the floating node through a level-only bench | Hold bench draws 1 uA from the internal node in each held state, both polarities, 1 us at ss, 100 C; fault entry names only the check it fails (sections 7, 9) | `signoff run signoff/leaves.toml`: bench `hold` (benches/hold.py) with 24 spec rows `held_*` (every held state of TH22, TH23, TH34w2, from DATA and from NULL, tt and ss) and `worst_droop_mv`; the fault `th22_hold_drop` (XN3 deleted) is caught by `spec:held_th22_A_data` alone (faults check); figures in benches/README.md |
 | R6 | Cross-check over device subsets: about 4e9 states for TH34w2, cannot finish | One column model for solver and search; devices paired by gate; Euler bound; iterative deepening; merged devices; about 1.2e7 states (sections 4, 11) | `python -m ignel order --all`: breaks_solver = breaks_enum on the five leaves, TH34w2 search state count in reports/order.md; tests/test_enumerate.py: state limit one below the needed count raises |
-| R7 | `rows = 3` puts VPWR on the next slice's VGND | Spec reader rejects odd `rows`, carry x off the 0.46 um grid, fields out of range, naming the field (section 6) | open: slice spec and its reader (`ignel:spec`) |
+| R7 | `rows = 3` puts VPWR on the next slice's VGND | Spec reader rejects odd `rows`, carry x off the 0.46 um grid, fields out of range, naming the field (section 6) | tests/test_spec.py: `ignel.spec` rejects rows = 3 and 5 with "field rows = 3 must be even", a carry x of 0.925 um (off the column grid), two nets on one x, and each field just past its limit, while the values at each limit read; `python -m ignel spec` exits 1 on such a file |
 | R8 | One ngspice process per point: 2,900 processes, 217 CPU-min | One process per cell, corner and arc, points stepped with `alterparam` in `.control`; about 45 CPU-min (section 5) | open: characterisation, Liberty tt/ss (`ignel:char`, `ignel:liberty`) |
 | R9 | 64 ss cases in one run: about 34 min, over the 30 min run limit; reference not budgeted | 8 runs of 8 cases per corner, each from reset, in parallel; reference budgeted the same (sections 7, 11) | open: proof bench, reference adder (`ignel:proof`, `ignel:reference`) |
 | R10 | Six proof runs keeping every vector: about 14 GB | `.save` pins and supply current only, no raw file; runs scheduled by memory (sections 7, 11) | open: proof bench (`ignel:proof`) |
