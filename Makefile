@@ -16,11 +16,12 @@ MAG := $(DRAWN:%=build/mag/%.mag)
 LEF := $(DRAWN:%=build/lef/%.lef) build/lef/ignel_ncl_site.lef
 CDL := $(DRAWN:%=build/cdl/%.cdl)
 VERILOG := $(LEAVES:%=build/verilog/%.v)
+SHEETS := $(DRAWN:%=build/datasheets/%.md)
 
 .PHONY: all leaves views cells order reports height plugs signoff test extracted clean
 .SECONDARY:
 
-all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) reports
+all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) $(SHEETS) reports
 
 leaves: $(GDS)
 
@@ -50,6 +51,9 @@ build/lef/%.lef: build/plan/%.json ignel/views/lef.py
 build/cdl/%.cdl: cells/%.spice ignel/views/cdl.py
 	$(PYTHON) -m ignel views cdl $* --out build
 
+build/datasheets/%.md: build/gds/%.gds ignel/views/datasheet.py
+	$(PYTHON) -m ignel views datasheet $* --out build
+
 build/verilog/%.v: cells/%.spice ignel/views/verilog.py
 	$(PYTHON) -m ignel views verilog $* --out build
 
@@ -60,11 +64,12 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 extracted: $(DRAWN:%=build/extracted/%.spice)
 
 # committed views: copies of the built ones (signoff's rebuilt check compares them)
-views: $(LEF) $(CDL) $(VERILOG)
-	@mkdir -p lef cdl verilog
+views: $(LEF) $(CDL) $(VERILOG) $(SHEETS)
+	@mkdir -p lef cdl verilog datasheets
 	cp $(LEF) lef/
 	cp $(CDL) cdl/
 	cp $(VERILOG) verilog/
+	cp $(SHEETS) datasheets/
 
 cells:
 	$(PYTHON) -m ignel threshold --all
@@ -87,7 +92,7 @@ plugs: $(GDS) $(CDL)
 signoff: $(GDS) $(LEF) $(CDL) $(VERILOG)
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
-test: $(GDS) $(LEF) $(CDL) $(VERILOG)
+test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS)
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory plugs
 	$(PYTHON) -m ignel order --all

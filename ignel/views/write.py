@@ -5,7 +5,7 @@ import argparse
 from pathlib import Path
 
 from ignel import draw, netlist, rules
-from ignel.views import cdl, lef, verilog
+from ignel.views import cdl, datasheet, lef, verilog
 
 GENERATOR = "python -m ignel views"
 
@@ -23,6 +23,9 @@ def one(view: str, name: str, root: Path, out: Path) -> Path:
     """Write one view of one leaf: sources are read under root, the view written under out."""
     if view == "lef":
         return lef.write(draw.redraw(name, root), out, f"{GENERATOR} lef")
+    if view == "datasheet":
+        gds = root / "build" / "gds" / f"{name}.gds"
+        return datasheet.write(draw.redraw(name, root), gds if gds.is_file() else None, out, f"{GENERATOR} datasheet")
     if view == "cdl":
         from ignel.threshold import FILLS
         cell = netlist.Cell(name, ["VPWR", "VGND"], []) if name in FILLS else netlist.read(netlist.cell_path(name, root))
@@ -34,9 +37,9 @@ def one(view: str, name: str, root: Path, out: Path) -> Path:
 
 
 def main(argv: list[str]) -> int:
-    """python -m ignel views {lef,cdl,verilog,site} CELL ... [--root DIR] [--out DIR]."""
+    """python -m ignel views {lef,cdl,verilog,site,datasheet} CELL ... [--root DIR] [--out DIR]."""
     parser = argparse.ArgumentParser(prog="python -m ignel views")
-    parser.add_argument("view", choices=["lef", "cdl", "verilog", "site"])
+    parser.add_argument("view", choices=["lef", "cdl", "verilog", "site", "datasheet"])
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--root", default=".", help="where cells/ and build/plan/ are read")
     parser.add_argument("--out", default="build", help="where lef/, cdl/, verilog/ are written")

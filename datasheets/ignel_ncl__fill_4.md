@@ -1,0 +1,25 @@
+<!-- ignel_ncl__fill_4: written by python -m ignel views datasheet; do not edit -->
+# ignel_ncl__fill_4
+
+Function: fill of 4 column(s): rails, n-well and plugs where there is room; no device.
+
+| figure | value | made by |
+|---|---|---|
+| size_um | 1.84 x 4.08 | draw (columns x 0.46 um, 12 tracks x 0.34 um) |
+| area_um2 | 7.5072 | draw (width x height) |
+| nfets | 0 | cells/ignel_ncl__fill_4.spice |
+| pfets | 0 | cells/ignel_ncl__fill_4.spice |
+| plugs_vpwr | 3 (sources 0) | `python -m ignel plugs ignel_ncl__fill_4` |
+| plugs_vgnd | 3 (sources 0) | `python -m ignel plugs ignel_ncl__fill_4` |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| VPWR | supply | met1 rail (li1 rail under it) |
+| VGND | supply | met1 rail (li1 rail under it) |
+
+## Timing and energy
+
+Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
+the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).

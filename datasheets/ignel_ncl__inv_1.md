@@ -1,0 +1,46 @@
+<!-- ignel_ncl__inv_1: written by python -m ignel views datasheet; do not edit -->
+# ignel_ncl__inv_1
+
+Function: Y = !A (1 finger(s) of each kind).
+
+| figure | value | made by |
+|---|---|---|
+| size_um | 1.38 x 4.08 | draw (columns x 0.46 um, 12 tracks x 0.34 um) |
+| area_um2 | 5.6304 | draw (width x height) |
+| nfets | 1 | cells/ignel_ncl__inv_1.spice |
+| pfets | 1 | cells/ignel_ncl__inv_1.spice |
+| columns | 1 | order (CP-SAT, proved optimal) |
+| diffusion_breaks | 0 | order |
+| route_wire_steps | 12 | route (OPTIMAL) |
+| route_vias | 0 | route |
+| plugs_vpwr | 2 (sources 1) | `python -m ignel plugs ignel_ncl__inv_1` |
+| plugs_vgnd | 2 (sources 1) | `python -m ignel plugs ignel_ncl__inv_1` |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| A | input | li1 |
+| Y | output | li1 |
+| VPWR | supply | met1 rail (li1 rail under it) |
+| VGND | supply | met1 rail (li1 rail under it) |
+
+## Transistors
+
+| device | model | drain | gate | source | W (um) | L (um) |
+|---|---|---|---|---|---|---|
+| XP1 | sky130_fd_pr__pfet_01v8 | Y | A | VPWR | 0.63 | 0.15 |
+| XN1 | sky130_fd_pr__nfet_01v8 | Y | A | VGND | 0.42 | 0.15 |
+
+## Order
+
+Columns left to right; a slot is device left\|right net.
+
+| column | gate | p row | n row |
+|---|---|---|---|
+| 0 | A | XP1 Y\|VPWR | XN1 Y\|VGND |
+
+## Timing and energy
+
+Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
+the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).

@@ -1,0 +1,55 @@
+<!-- ignel_ncl__inv_4: written by python -m ignel views datasheet; do not edit -->
+# ignel_ncl__inv_4
+
+Function: Y = !A (4 finger(s) of each kind).
+
+| figure | value | made by |
+|---|---|---|
+| size_um | 2.76 x 4.08 | draw (columns x 0.46 um, 12 tracks x 0.34 um) |
+| area_um2 | 11.2608 | draw (width x height) |
+| nfets | 4 | cells/ignel_ncl__inv_4.spice |
+| pfets | 4 | cells/ignel_ncl__inv_4.spice |
+| columns | 4 | order (CP-SAT, proved optimal) |
+| diffusion_breaks | 0 | order |
+| route_wire_steps | 38 | route (FEASIBLE) |
+| route_vias | 11 | route |
+| plugs_vpwr | 5 (sources 4) | `python -m ignel plugs ignel_ncl__inv_4` |
+| plugs_vgnd | 5 (sources 4) | `python -m ignel plugs ignel_ncl__inv_4` |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| A | input | li1 |
+| Y | output | li1 |
+| VPWR | supply | met1 rail (li1 rail under it) |
+| VGND | supply | met1 rail (li1 rail under it) |
+
+## Transistors
+
+| device | model | drain | gate | source | W (um) | L (um) |
+|---|---|---|---|---|---|---|
+| XP1 | sky130_fd_pr__pfet_01v8 | Y | A | VPWR | 0.63 | 0.15 |
+| XN1 | sky130_fd_pr__nfet_01v8 | Y | A | VGND | 0.42 | 0.15 |
+| XP2 | sky130_fd_pr__pfet_01v8 | Y | A | VPWR | 0.63 | 0.15 |
+| XN2 | sky130_fd_pr__nfet_01v8 | Y | A | VGND | 0.42 | 0.15 |
+| XP3 | sky130_fd_pr__pfet_01v8 | Y | A | VPWR | 0.63 | 0.15 |
+| XN3 | sky130_fd_pr__nfet_01v8 | Y | A | VGND | 0.42 | 0.15 |
+| XP4 | sky130_fd_pr__pfet_01v8 | Y | A | VPWR | 0.63 | 0.15 |
+| XN4 | sky130_fd_pr__nfet_01v8 | Y | A | VGND | 0.42 | 0.15 |
+
+## Order
+
+Columns left to right; a slot is device left\|right net.
+
+| column | gate | p row | n row |
+|---|---|---|---|
+| 0 | A | XP2 VPWR\|Y | XN4 VGND\|Y |
+| 1 | A | XP4 Y\|VPWR | XN1 Y\|VGND |
+| 2 | A | XP3 VPWR\|Y | XN2 VGND\|Y |
+| 3 | A | XP1 Y\|VPWR | XN3 Y\|VGND |
+
+## Timing and energy
+
+Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
+the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).

@@ -1,0 +1,53 @@
+<!-- ignel_ncl__th12_1: written by python -m ignel views datasheet; do not edit -->
+# ignel_ncl__th12_1
+
+Function: threshold 1 over 2 inputs (weights A = 1, B = 1): Y = 1 when the weighted sum reaches 1, else 0.
+
+| figure | value | made by |
+|---|---|---|
+| size_um | 2.30 x 4.08 | draw (columns x 0.46 um, 12 tracks x 0.34 um) |
+| area_um2 | 9.3840 | draw (width x height) |
+| nfets | 3 | cells/ignel_ncl__th12_1.spice |
+| pfets | 3 | cells/ignel_ncl__th12_1.spice |
+| columns | 3 | order (CP-SAT, proved optimal) |
+| diffusion_breaks | 0 | order |
+| route_wire_steps | 29 | route (FEASIBLE) |
+| route_vias | 4 | route |
+| plugs_vpwr | 4 (sources 2) | `python -m ignel plugs ignel_ncl__th12_1` |
+| plugs_vgnd | 4 (sources 3) | `python -m ignel plugs ignel_ncl__th12_1` |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| A | input | li1 |
+| B | input | li1 |
+| Y | output | li1 |
+| VPWR | supply | met1 rail (li1 rail under it) |
+| VGND | supply | met1 rail (li1 rail under it) |
+
+## Transistors
+
+| device | model | drain | gate | source | W (um) | L (um) |
+|---|---|---|---|---|---|---|
+| XN1 | sky130_fd_pr__nfet_01v8 | Z | A | VGND | 0.42 | 0.15 |
+| XN2 | sky130_fd_pr__nfet_01v8 | Z | B | VGND | 0.42 | 0.15 |
+| XP1 | sky130_fd_pr__pfet_01v8 | Z | A | p1 | 0.63 | 0.15 |
+| XP2 | sky130_fd_pr__pfet_01v8 | p1 | B | VPWR | 0.63 | 0.15 |
+| XP3 | sky130_fd_pr__pfet_01v8 | Y | Z | VPWR | 0.63 | 0.15 |
+| XN3 | sky130_fd_pr__nfet_01v8 | Y | Z | VGND | 0.42 | 0.15 |
+
+## Order
+
+Columns left to right; a slot is device left\|right net.
+
+| column | gate | p row | n row |
+|---|---|---|---|
+| 0 | A | XP1 Z\|p1 | XN1 VGND\|Z |
+| 1 | B | XP2 p1\|VPWR | XN2 Z\|VGND |
+| 2 | Z | XP3 VPWR\|Y | XN3 VGND\|Y |
+
+## Timing and energy
+
+Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
+the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).

@@ -1,0 +1,64 @@
+<!-- ignel_ncl__th22_1: written by python -m ignel views datasheet; do not edit -->
+# ignel_ncl__th22_1
+
+Function: threshold 2 over 2 inputs (weights A = 1, B = 1): Y rises when the weighted sum reaches 2, falls when every input is 0, holds otherwise (hysteresis).
+
+| figure | value | made by |
+|---|---|---|
+| size_um | 4.60 x 4.08 | draw (columns x 0.46 um, 12 tracks x 0.34 um) |
+| area_um2 | 18.7680 | draw (width x height) |
+| nfets | 6 | cells/ignel_ncl__th22_1.spice |
+| pfets | 6 | cells/ignel_ncl__th22_1.spice |
+| columns | 8 | order (CP-SAT, proved optimal) |
+| diffusion_breaks | 1 | order |
+| route_wire_steps | 94 | route (FEASIBLE) |
+| route_vias | 16 | route |
+| plugs_vpwr | 9 (sources 3) | `python -m ignel plugs ignel_ncl__th22_1` |
+| plugs_vgnd | 9 (sources 3) | `python -m ignel plugs ignel_ncl__th22_1` |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| A | input | li1 |
+| B | input | li1 |
+| Y | output | li1 |
+| VPWR | supply | met1 rail (li1 rail under it) |
+| VGND | supply | met1 rail (li1 rail under it) |
+
+## Transistors
+
+| device | model | drain | gate | source | W (um) | L (um) |
+|---|---|---|---|---|---|---|
+| XN1 | sky130_fd_pr__nfet_01v8 | Z | A | n1 | 0.42 | 0.15 |
+| XN2 | sky130_fd_pr__nfet_01v8 | n1 | B | VGND | 0.42 | 0.15 |
+| XN3 | sky130_fd_pr__nfet_01v8 | Z | A | n2 | 0.42 | 0.15 |
+| XN4 | sky130_fd_pr__nfet_01v8 | Z | B | n2 | 0.42 | 0.15 |
+| XN5 | sky130_fd_pr__nfet_01v8 | n2 | Y | VGND | 0.42 | 0.15 |
+| XP1 | sky130_fd_pr__pfet_01v8 | Z | A | p3 | 0.63 | 0.15 |
+| XP2 | sky130_fd_pr__pfet_01v8 | p3 | B | VPWR | 0.63 | 0.15 |
+| XP3 | sky130_fd_pr__pfet_01v8 | Z | A | p4 | 0.63 | 0.15 |
+| XP4 | sky130_fd_pr__pfet_01v8 | Z | B | p4 | 0.63 | 0.15 |
+| XP5 | sky130_fd_pr__pfet_01v8 | p4 | Y | VPWR | 0.63 | 0.15 |
+| XP6 | sky130_fd_pr__pfet_01v8 | Y | Z | VPWR | 0.63 | 0.15 |
+| XN6 | sky130_fd_pr__nfet_01v8 | Y | Z | VGND | 0.42 | 0.15 |
+
+## Order
+
+Columns left to right; a slot is device left\|right net.
+
+| column | gate | p row | n row |
+|---|---|---|---|
+| 0 | Y | XP5 VPWR\|p4 | XN5 VGND\|n2 |
+| 1 | B | XP4 p4\|Z | XN4 n2\|Z |
+| 2 | A | XP3 Z\|p4 | XN3 Z\|n2 |
+| 3 | (diffusion break) | - | - |
+| 4 | (diffusion break) | - | - |
+| 5 | Z | XP6 Y\|VPWR | XN6 Y\|VGND |
+| 6 | B | XP2 VPWR\|p3 | XN2 VGND\|n1 |
+| 7 | A | XP1 p3\|Z | XN1 n1\|Z |
+
+## Timing and energy
+
+Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
+the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).

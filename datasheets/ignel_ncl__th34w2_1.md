@@ -1,0 +1,87 @@
+<!-- ignel_ncl__th34w2_1: written by python -m ignel views datasheet; do not edit -->
+# ignel_ncl__th34w2_1
+
+Function: threshold 3 over 4 inputs (weights A = 2, B = 1, C = 1, D = 1): Y rises when the weighted sum reaches 3, falls when every input is 0, holds otherwise (hysteresis).
+
+| figure | value | made by |
+|---|---|---|
+| size_um | 7.82 x 4.08 | draw (columns x 0.46 um, 12 tracks x 0.34 um) |
+| area_um2 | 31.9056 | draw (width x height) |
+| nfets | 13 | cells/ignel_ncl__th34w2_1.spice |
+| pfets | 13 | cells/ignel_ncl__th34w2_1.spice |
+| columns | 15 | order (CP-SAT, proved optimal) |
+| diffusion_breaks | 1 | order |
+| route_wire_steps | 227 | route (FEASIBLE) |
+| route_vias | 30 | route |
+| plugs_vpwr | 16 (sources 3) | `python -m ignel plugs ignel_ncl__th34w2_1` |
+| plugs_vgnd | 16 (sources 6) | `python -m ignel plugs ignel_ncl__th34w2_1` |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| A | input | li1 |
+| B | input | li1 |
+| C | input | li1 |
+| D | input | li1 |
+| Y | output | li1 |
+| VPWR | supply | met1 rail (li1 rail under it) |
+| VGND | supply | met1 rail (li1 rail under it) |
+
+## Transistors
+
+| device | model | drain | gate | source | W (um) | L (um) |
+|---|---|---|---|---|---|---|
+| XN1 | sky130_fd_pr__nfet_01v8 | Z | A | n1 | 0.42 | 0.15 |
+| XN2 | sky130_fd_pr__nfet_01v8 | n1 | B | VGND | 0.42 | 0.15 |
+| XN3 | sky130_fd_pr__nfet_01v8 | n1 | C | VGND | 0.42 | 0.15 |
+| XN4 | sky130_fd_pr__nfet_01v8 | n1 | D | VGND | 0.42 | 0.15 |
+| XN5 | sky130_fd_pr__nfet_01v8 | Z | B | n2 | 0.42 | 0.15 |
+| XN6 | sky130_fd_pr__nfet_01v8 | n2 | C | n3 | 0.42 | 0.15 |
+| XN7 | sky130_fd_pr__nfet_01v8 | n3 | D | VGND | 0.42 | 0.15 |
+| XN8 | sky130_fd_pr__nfet_01v8 | Z | A | n4 | 0.42 | 0.15 |
+| XN9 | sky130_fd_pr__nfet_01v8 | Z | B | n4 | 0.42 | 0.15 |
+| XN10 | sky130_fd_pr__nfet_01v8 | Z | C | n4 | 0.42 | 0.15 |
+| XN11 | sky130_fd_pr__nfet_01v8 | Z | D | n4 | 0.42 | 0.15 |
+| XN12 | sky130_fd_pr__nfet_01v8 | n4 | Y | VGND | 0.42 | 0.15 |
+| XP1 | sky130_fd_pr__pfet_01v8 | Z | A | p5 | 0.63 | 0.15 |
+| XP2 | sky130_fd_pr__pfet_01v8 | p5 | B | p6 | 0.63 | 0.15 |
+| XP3 | sky130_fd_pr__pfet_01v8 | p6 | C | p7 | 0.63 | 0.15 |
+| XP4 | sky130_fd_pr__pfet_01v8 | p7 | D | VPWR | 0.63 | 0.15 |
+| XP5 | sky130_fd_pr__pfet_01v8 | Z | A | p9 | 0.63 | 0.15 |
+| XP6 | sky130_fd_pr__pfet_01v8 | Z | B | p10 | 0.63 | 0.15 |
+| XP7 | sky130_fd_pr__pfet_01v8 | p10 | C | p11 | 0.63 | 0.15 |
+| XP8 | sky130_fd_pr__pfet_01v8 | p11 | D | p9 | 0.63 | 0.15 |
+| XP9 | sky130_fd_pr__pfet_01v8 | p9 | B | p8 | 0.63 | 0.15 |
+| XP10 | sky130_fd_pr__pfet_01v8 | p9 | C | p8 | 0.63 | 0.15 |
+| XP11 | sky130_fd_pr__pfet_01v8 | p9 | D | p8 | 0.63 | 0.15 |
+| XP12 | sky130_fd_pr__pfet_01v8 | p8 | Y | VPWR | 0.63 | 0.15 |
+| XP13 | sky130_fd_pr__pfet_01v8 | Y | Z | VPWR | 0.63 | 0.15 |
+| XN13 | sky130_fd_pr__nfet_01v8 | Y | Z | VGND | 0.42 | 0.15 |
+
+## Order
+
+Columns left to right; a slot is device left\|right net.
+
+| column | gate | p row | n row |
+|---|---|---|---|
+| 0 | Z | XP13 Y\|VPWR | XN13 Y\|VGND |
+| 1 | D | XP4 VPWR\|p7 | XN7 VGND\|n3 |
+| 2 | C | XP3 p7\|p6 | XN6 n3\|n2 |
+| 3 | B | XP2 p6\|p5 | XN5 n2\|Z |
+| 4 | A | XP1 p5\|Z | XN8 Z\|n4 |
+| 5 | (diffusion break) | - | - |
+| 6 | (diffusion break) | - | - |
+| 7 | D | XP8 p9\|p11 | XN11 n4\|Z |
+| 8 | C | XP7 p11\|p10 | XN10 Z\|n4 |
+| 9 | B | XP6 p10\|Z | XN9 n4\|Z |
+| 10 | A | XP5 Z\|p9 | XN1 Z\|n1 |
+| 11 | B | XP9 p9\|p8 | XN2 n1\|VGND |
+| 12 | C | XP10 p8\|p9 | XN3 VGND\|n1 |
+| 13 | D | XP11 p9\|p8 | XN4 n1\|VGND |
+| 14 | Y | XP12 p8\|VPWR | XN12 VGND\|n4 |
+
+## Timing and energy
+
+Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
+the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).

@@ -1,0 +1,78 @@
+<!-- ignel_ncl__th44_1: written by python -m ignel views datasheet; do not edit -->
+# ignel_ncl__th44_1
+
+Function: threshold 4 over 4 inputs (weights A = 1, B = 1, C = 1, D = 1): Y rises when the weighted sum reaches 4, falls when every input is 0, holds otherwise (hysteresis).
+
+| figure | value | made by |
+|---|---|---|
+| size_um | 6.44 x 4.08 | draw (columns x 0.46 um, 12 tracks x 0.34 um) |
+| area_um2 | 26.2752 | draw (width x height) |
+| nfets | 10 | cells/ignel_ncl__th44_1.spice |
+| pfets | 10 | cells/ignel_ncl__th44_1.spice |
+| columns | 12 | order (CP-SAT, proved optimal) |
+| diffusion_breaks | 1 | order |
+| route_wire_steps | 142 | route (FEASIBLE) |
+| route_vias | 23 | route |
+| plugs_vpwr | 13 (sources 3) | `python -m ignel plugs ignel_ncl__th44_1` |
+| plugs_vgnd | 13 (sources 3) | `python -m ignel plugs ignel_ncl__th44_1` |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| A | input | li1 |
+| B | input | li1 |
+| C | input | li1 |
+| D | input | li1 |
+| Y | output | li1 |
+| VPWR | supply | met1 rail (li1 rail under it) |
+| VGND | supply | met1 rail (li1 rail under it) |
+
+## Transistors
+
+| device | model | drain | gate | source | W (um) | L (um) |
+|---|---|---|---|---|---|---|
+| XN1 | sky130_fd_pr__nfet_01v8 | Z | A | n1 | 0.42 | 0.15 |
+| XN2 | sky130_fd_pr__nfet_01v8 | n1 | B | n2 | 0.42 | 0.15 |
+| XN3 | sky130_fd_pr__nfet_01v8 | n2 | C | n3 | 0.42 | 0.15 |
+| XN4 | sky130_fd_pr__nfet_01v8 | n3 | D | VGND | 0.42 | 0.15 |
+| XN5 | sky130_fd_pr__nfet_01v8 | Z | A | n4 | 0.42 | 0.15 |
+| XN6 | sky130_fd_pr__nfet_01v8 | Z | B | n4 | 0.42 | 0.15 |
+| XN7 | sky130_fd_pr__nfet_01v8 | Z | C | n4 | 0.42 | 0.15 |
+| XN8 | sky130_fd_pr__nfet_01v8 | Z | D | n4 | 0.42 | 0.15 |
+| XN9 | sky130_fd_pr__nfet_01v8 | n4 | Y | VGND | 0.42 | 0.15 |
+| XP1 | sky130_fd_pr__pfet_01v8 | Z | A | p5 | 0.63 | 0.15 |
+| XP2 | sky130_fd_pr__pfet_01v8 | p5 | B | p6 | 0.63 | 0.15 |
+| XP3 | sky130_fd_pr__pfet_01v8 | p6 | C | p7 | 0.63 | 0.15 |
+| XP4 | sky130_fd_pr__pfet_01v8 | p7 | D | VPWR | 0.63 | 0.15 |
+| XP5 | sky130_fd_pr__pfet_01v8 | Z | A | p8 | 0.63 | 0.15 |
+| XP6 | sky130_fd_pr__pfet_01v8 | Z | B | p8 | 0.63 | 0.15 |
+| XP7 | sky130_fd_pr__pfet_01v8 | Z | C | p8 | 0.63 | 0.15 |
+| XP8 | sky130_fd_pr__pfet_01v8 | Z | D | p8 | 0.63 | 0.15 |
+| XP9 | sky130_fd_pr__pfet_01v8 | p8 | Y | VPWR | 0.63 | 0.15 |
+| XP10 | sky130_fd_pr__pfet_01v8 | Y | Z | VPWR | 0.63 | 0.15 |
+| XN10 | sky130_fd_pr__nfet_01v8 | Y | Z | VGND | 0.42 | 0.15 |
+
+## Order
+
+Columns left to right; a slot is device left\|right net.
+
+| column | gate | p row | n row |
+|---|---|---|---|
+| 0 | Z | XP10 VPWR\|Y | XN10 VGND\|Y |
+| 1 | (diffusion break) | - | - |
+| 2 | (diffusion break) | - | - |
+| 3 | Y | XP9 p8\|VPWR | XN9 n4\|VGND |
+| 4 | D | XP4 VPWR\|p7 | XN4 VGND\|n3 |
+| 5 | C | XP3 p7\|p6 | XN3 n3\|n2 |
+| 6 | B | XP2 p6\|p5 | XN2 n2\|n1 |
+| 7 | A | XP1 p5\|Z | XN1 n1\|Z |
+| 8 | A | XP5 Z\|p8 | XN5 Z\|n4 |
+| 9 | C | XP7 p8\|Z | XN7 n4\|Z |
+| 10 | B | XP6 Z\|p8 | XN6 Z\|n4 |
+| 11 | D | XP8 p8\|Z | XN8 n4\|Z |
+
+## Timing and energy
+
+Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
+the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).
