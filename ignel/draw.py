@@ -99,7 +99,7 @@ class Canvas:
         self.add(layer, x - w // 2, y - h // 2, x + w - w // 2, y + h - h // 2, net)
 
 
-def _rows(cell: netlist.Cell, order: order_mod.Order) -> tuple[float, float]:
+def _rows(cell: netlist.Cell) -> tuple[float, float]:
     """The one width of each row; a leaf with mixed widths in a row is not drawn."""
     widths = {kind: {d.w for d in cell.row(kind)} for kind in "np"}
     for kind, found in widths.items():
@@ -242,7 +242,7 @@ def close_gaps(c: Canvas, r: Rules) -> None:
             c.rects[layer].extend(rects)
 
 
-def pin_labels(c: Canvas, cell: netlist.Cell, li_net: dict[str, list[Rect]], gates: dict, order, g: Geometry) -> None:
+def pin_labels(c: Canvas, cell: netlist.Cell, li_net: dict[str, list[Rect]]) -> None:
     """A li1 pin shape and label for each signal port, on the net's poly contact pad or its first li1 shape."""
     for port in cell.ports:
         if port in ("VPWR", "VGND"):
@@ -290,15 +290,15 @@ def draw(cell: netlist.Cell, order: order_mod.Order | None = None, route: route_
     r = r or load()
     order = order or order_mod.solve(cell, r)
     route = route or route_mod.solve(cell, order)
-    wn, wp = _rows(cell, order)
+    wn, wp = _rows(cell)
     g = geometry(route.frame, r, wn, wp)
     c = Canvas()
     c.add("prBoundary", 0, 0, g.width, g.height)
     draw_devices(c, g, route.frame, order, r)
     plugs = draw_rails(c, g, r)
-    li_net, gates = draw_wires(c, g, route, order, r)
+    draw_wires(c, g, route, order, r)
     close_gaps(c, r)
-    pin_labels(c, cell, {net: rects for (layer, net), rects in c.nets.items() if layer == "li1"}, gates, order, g)
+    pin_labels(c, cell, {net: rects for (layer, net), rects in c.nets.items() if layer == "li1"})
     return Drawn(cell, order, route, g, c, plugs)
 
 

@@ -58,7 +58,8 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
 | order | `ignel.order`, `ignel.enumerate` | `python -m ignel order --all --report reports/order.md` | `reports/order.md` |
 | route | `ignel.route` | `python -m ignel route --report reports/route.md CELL ...` | `reports/route.md` |
 | draw | `ignel.draw` | `python -m ignel draw CELL` | `build/gds/CELL.gds`, `build/plan/CELL.json` |
-| views | `ignel.views` | `python -m ignel views {lef,cdl,verilog,site} CELL` | `build/{lef,cdl,verilog}/` |
+| views | `ignel.views` | `python -m ignel views {lef,cdl,verilog,site,datasheet} CELL` | `build/{lef,cdl,verilog,datasheets}/` |
+| spec | `ignel.spec` | `python -m ignel spec specs/add4.toml` | the slice spec, checked field by field |
 | plugs | `ignel.plugs` | `python -m ignel plugs CELL` | one line per rail: tap licons under it against the sources tied to it |
 | hold bench | `benches/hold.py` | run by signoff as the bench `hold` | `held_*` and `worst_droop_mv` |
 
@@ -70,7 +71,9 @@ study of 10 against 12 tracks (`make height`), quoted in `reports/order.md`.
 
     cells/ rules/                      inputs (cells/ written by ignel.threshold)
     ignel/                             the package, one module a step
-    lef/ cdl/ verilog/ reports/        committed views and reports (generated; headers say by what)
+    lef/ cdl/ verilog/ datasheets/     committed views, one a leaf (generated; headers say by what)
+    reports/                           order, route and leaf height reports (generated)
+    specs/                             the slice spec (add4.toml)
     magic/                             Magic Tcl
     benches/                           ngspice benches run by signoff (hold)
     signoff/                           configurations, the locked limits, the open items (pending)
