@@ -18,7 +18,7 @@ CDL := $(DRAWN:%=build/cdl/%.cdl)
 VERILOG := $(LEAVES:%=build/verilog/%.v)
 SHEETS := $(DRAWN:%=build/datasheets/%.md)
 
-.PHONY: all leaves views cells order reports height plugs signoff test extracted clean
+.PHONY: all leaves views cells order reports height plugs signoff test extracted clean routed
 .SECONDARY:
 
 all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) $(SHEETS) reports
@@ -57,6 +57,23 @@ build/datasheets/%.md: build/gds/%.gds ignel/views/datasheet.py
 build/verilog/%.v: cells/%.spice ignel/views/verilog.py
 	$(PYTHON) -m ignel views verilog $* --out build
 
+# The routed block of leaves (architecture, section 8).
+# OpenROAD on the committed leaf LEFs (lef/, so `make views` first when a leaf changes), then the leaves'
+# GDS merged under the DEF's wires. route.tcl exits 1 on any router violation, before writing 6_final.*.
+
+ROUTED := build/block/6_final.odb build/block/6_final.def build/block/6_final.v
+
+.PHONY: routed
+routed: build/block/6_final.gds
+
+$(ROUTED) &: block/route.tcl block/figures.tcl block/ncl_bit.v lef/ignel_ncl_site.lef $(DRAWN:%=lef/%.lef)
+	@mkdir -p build/block
+	openroad -no_init -exit block/route.tcl > build/block/route.log 2>&1 || (tail -30 build/block/route.log; exit 1)
+	@grep -v '^#' build/block/figures.txt
+
+build/block/6_final.gds: build/block/6_final.def block/merge_gds.py $(GDS)
+	$(PYTHON) block/merge_gds.py --def build/block/6_final.def --gds-folder build/gds --out $@
+
 # the netlist signoff simulates (architecture, section 5)
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	signoff extract signoff/leaves.toml $*
@@ -89,10 +106,10 @@ reports/route.md: $(LEAVES:%=build/plan/%.json)
 plugs: $(GDS) $(CDL)
 	@for c in $(DRAWN); do $(PYTHON) -m ignel plugs $$c --gds build/gds/$$c.gds --cdl build/cdl/$$c.cdl || exit 1; done
 
-signoff: $(GDS) $(LEF) $(CDL) $(VERILOG)
+signoff: $(GDS) $(LEF) $(CDL) $(VERILOG) build/block/6_final.odb build/block/6_final.gds
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
-test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS)
+test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS) build/block/6_final.odb build/block/6_final.gds
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory plugs
 	$(PYTHON) -m ignel order --all

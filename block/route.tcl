@@ -3,7 +3,8 @@
 # Run from the repository's root:  openroad -no_init -exit block/route.tcl
 # Reads:  $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef (technology LEF, where it lies),
 #         lef/ignel_ncl_site.lef, lef/ignel_ncl__*.lef, block/ncl_bit.v
-# Writes: build/block/6_final.odb, 6_final.def, 6_final.v, 5_route_drc.rpt, figures.txt
+# Writes: build/block/6_final.odb, 6_final.def, 6_final.v (only with 0 router violations),
+#         5_route_drc.rpt, wire_length.txt, figures.txt
 
 set top ncl_bit
 set out build/block
@@ -11,6 +12,8 @@ set seed 42
 # the router's limit is its iteration count, never a time
 set drt_iterations 64
 file mkdir $out
+# views of an earlier run go first, so a failed run leaves none behind
+file delete -force {*}[glob -nocomplain $out/6_final.* $out/5_route*]
 
 # --- technology, site and leaves
 read_lef $::env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
@@ -21,8 +24,9 @@ foreach lef [lsort [glob lef/ignel_ncl__*.lef]] {
 read_verilog block/ncl_bit.v
 link_design $top
 
-# --- floorplan: rows of the ignel_ncl site (4.08 um), every second row flipped, about 50% of the core in leaves
-initialize_floorplan -site ignel_ncl -utilization 50 -aspect_ratio 1 -core_space 2.04
+# --- floorplan: 8 rows of the ignel_ncl site (4.08 um), every second row flipped, 68 columns of 0.46 um:
+# 1,021 um2 of core for 507 um2 of leaves, about 50%; core and die edges on the column and row grid
+initialize_floorplan -site ignel_ncl -die_area {0 0 40.48 40.80} -core_area {4.60 4.08 35.88 36.72}
 make_tracks
 place_pins -hor_layers met3 -ver_layers met2 -min_distance 2 -corner_avoidance 2
 
@@ -45,31 +49,20 @@ filler_placement {ignel_ncl__fill_4 ignel_ncl__fill_2 ignel_ncl__fill_1}
 check_placement -verbose
 global_connect
 
-# --- routing: signal wires on li1 .. met3 (li1 leads out of pins that a met1 landing cannot reach), met4 left to the straps
-set_routing_layers -signal li1-met3
+# --- routing: signal wires on met1 .. met3 (li1 pins reached through mcon), met4 left to the straps
+set_routing_layers -signal met1-met3
 global_route
-# The router gives a core cell's li1 pin via access only (mcon up to met1). TH12's B and TH22N's RST lie under
-# an in-cell met1 wire, so no mcon lands on them; as CLASS BLOCK masters for the detailed router alone, their
-# pins also get planar (li1) access. The class is set back before the database is written.
-set planar_masters {ignel_ncl__th12_1 ignel_ncl__th22n_1}
-foreach name $planar_masters {
-    [[ord::get_db] findMaster $name] setType BLOCK
-}
 detailed_route -or_seed $seed \
     -droute_end_iter $drt_iterations -output_drc $out/5_route_drc.rpt -verbose 1
 
-foreach name $planar_masters {
-    [[ord::get_db] findMaster $name] setType CORE
-}
+# --- supply: each of VPWR and VGND one connected grid down to every leaf's rail (fails on a floating piece)
+check_power_grid -net VPWR
+check_power_grid -net VGND
 
 # --- figures of the run
+source block/figures.tcl
 set block [ord::get_db_block]
-set violations 0
-if {[file exists $out/5_route_drc.rpt]} {
-    set report [open $out/5_route_drc.rpt]
-    set violations [regexp -all -line {^\s*violation type:} [read $report]]
-    close $report
-}
+set violations [router_violations $out/5_route_drc.rpt]
 set cells 0
 set fills 0
 set leaf_area 0.0
@@ -86,13 +79,9 @@ foreach inst [$block getInsts] {
 set core [$block getCoreArea]
 set core_area [expr {[$core dx] * [$core dy] / 1.0e6}]
 set die [$block getDieArea]
-set wire_um 0.0
-foreach net [$block getNets] {
-    set wire [$net getWire]
-    if {$wire ne "NULL"} {
-        set wire_um [expr {$wire_um + [$wire getLength] / 1000.0}]
-    }
-}
+# signal wire length: the detailed router's length of each net, summed (supply nets not counted)
+report_wire_length -net * -detailed_route -file $out/wire_length.txt
+set wire_um [wire_length_um $out/wire_length.txt]
 set figures [open $out/figures.txt w]
 puts $figures "# figures of block/route.tcl (openroad -no_init -exit block/route.tcl)"
 puts $figures "leaves = $cells"
@@ -106,12 +95,16 @@ puts $figures [format "utilisation_pct = %.1f" [expr {100.0 * $leaf_area / $core
 puts $figures [format "wire_length_um = %.1f" $wire_um]
 puts $figures "router_violations = $violations"
 close $figures
-puts [exec cat $out/figures.txt]
+set figures [open $out/figures.txt]
+puts [read $figures]
+close $figures
 
+if {$violations != 0} {
+    # kept for a look in the GUI; the final views are not written
+    write_db $out/5_route_violations.odb
+    puts "route.tcl: $violations router violations after detailed_route (markers in $out/5_route_drc.rpt)"
+    exit 1
+}
 write_db $out/6_final.odb
 write_def $out/6_final.def
 write_verilog $out/6_final.v
-if {$violations != 0} {
-    puts "route.tcl: $violations router violations after detailed_route"
-    exit 1
-}

@@ -17,9 +17,10 @@ SEED = 7
 DETERMINISTIC_LIMIT = 10.0  # CP-SAT deterministic time of the all-nets model (a count, not seconds)
 MARGIN = 2  # half columns a net may stray past its terminals
 ROUNDS = 300  # rounds of the negotiated start (a count)
-HISTORY, PRESENT_GROWTH, PRESENT_CAP = 15, 1.1, 1e4  # negotiation: cost added to a clashing place each round; growth and cap of the sharing price (chosen by a sweep over the nine leaves and the weight-swap fault: at most 67 rounds)
+HISTORY, PRESENT_GROWTH, PRESENT_CAP = 15, 1.1, 1e4  # negotiation: cost added to a clashing place each round; growth and cap of the sharing price (chosen by a sweep over the nine leaves and the two faulted netlists: at most 147 rounds)
 STUDY_LIMIT = 1.0  # deterministic time of the CP-SAT stage in the height study
 LI1, MET1 = "li1", "met1"
+LANDING = ("land", None)  # terminal: the net holds at least one met1 step (via plus met1), its pin's access
 # Costs per grid step (length in 10 nm, scaled by direction): li1 runs up and down, met1 runs along the
 # tracks, as the lecture's Manhattan rule has it; a step against a layer's direction costs three times its length.
 COST = {("h", LI1): 69, ("v", LI1): 34, ("h", MET1): 23, ("v", MET1): 102, "via": 20}
@@ -124,6 +125,9 @@ def terminals(cell: netlist.Cell, order: Order, frame: Frame) -> tuple[dict[str,
             if column.gate in RAILS:
                 raise RouteError(f"{order.cell}: a gate on rail {column.gate} is not drawn")
             nets[column.gate].append(("gate", c))
+    for port in cell.ports:
+        if port in nets:
+            nets[port].append(LANDING)  # a met1 landing, so a block router reaches the li1 pin through an mcon
     return dict(nets), contacts
 
 
@@ -157,6 +161,7 @@ class _Model:
         self.x: dict[tuple[tuple, str], cp_model.IntVar] = {}
         self.pc: dict[tuple[int, int], cp_model.IntVar] = {}
         self.flows: dict[tuple, cp_model.IntVar] = {}
+        self.land: dict[tuple[Node, str], cp_model.IntVar] = {}
 
     def _nodes(self) -> list[Node]:
         nodes = []
@@ -169,7 +174,7 @@ class _Model:
 
     def _window(self, net: str, margin: int) -> set[Node]:
         """Nodes a net may use: its terminals' span widened by margin half columns, less other nets' fixed nodes."""
-        xs = [what[0] if kind == "sd" else self.f.gate_x(what) for kind, what in self.terms[net]]
+        xs = [what[0] if kind == "sd" else self.f.gate_x(what) for kind, what in self.terms[net] if kind != "land"]
         lo, hi = min(xs) - margin, max(xs) + margin
         return {n for n in self.nodes if lo <= n[0] <= hi and self.fixed.get(n, net) == net}
 
@@ -293,9 +298,14 @@ class _Model:
                     self.m.Add(sum(xs) + sum(other) <= 1)
 
     def _flow(self, net: str) -> None:
-        """Single-commodity flow from the net's first terminal; each other terminal takes one unit."""
-        m, terms = self.m, self.terms[net]
-        sinks = len(terms) - 1
+        """Single-commodity flow from the net's first terminal; each other terminal takes one unit.
+
+        A landing is a sink reached from any met1 node of the net that has a met1 step of the net.
+        """
+        m = self.m
+        landing = LANDING in self.terms[net]
+        terms = [t for t in self.terms[net] if t != LANDING]
+        sinks = len(terms) - 1 + int(landing)
         if sinks == 0:
             return
         inflow: dict = defaultdict(list)
@@ -320,6 +330,18 @@ class _Model:
                     arc(("gate", what), (hx, t, LI1), v)
                     arc((hx, t, LI1), ("gate", what), v)
         keys = [what if kind == "sd" else (kind, what) for kind, what in terms]
+        if landing:
+            steps: dict[Node, list] = defaultdict(list)
+            for (edge, n), x in self.x.items():
+                if n == net and edge[0][2] == MET1 and edge[1][2] == MET1:
+                    steps[edge[0]].append(x)
+                    steps[edge[1]].append(x)
+            for node, xs in sorted(steps.items()):
+                y = m.NewBoolVar("")
+                m.Add(y <= sum(xs))
+                self.land[node, net] = y
+                arc(node, ("land", net), y)
+            keys.append(("land", net))
         root, points = keys[0], set(keys)
         for point in sorted(set(inflow) | set(outflow) | points, key=str):
             balance = sum(inflow[point]) - sum(outflow[point])
@@ -370,11 +392,18 @@ def _hint(model: _Model, hint: _Wiring) -> None:
         m.AddHint(v, int(hint.pcs.get(c) == t))
     flow: dict[tuple, int] = {}
     for net, terms in model.terms.items():
-        keys = [what if kind == "sd" else (kind, what) for kind, what in terms]
+        keys = [what if kind == "sd" else (kind, what) for kind, what in terms if kind != "land"]
         adj: dict = defaultdict(set)
         for a, b in hint.edges.get(net, ()):
             adj[a].add(b)
             adj[b].add(a)
+        if LANDING in terms:
+            pad = min(n for e in hint.edges.get(net, ()) if e[0][2] == MET1 and e[1][2] == MET1 for n in e)
+            adj[pad].add(("land", net))
+            keys.append(("land", net))
+            for (node, n), y in model.land.items():
+                if n == net:
+                    m.AddHint(y, int(node == pad))
         for kind, what in terms:
             if kind == "gate" and what in hint.pcs:
                 node = (f.gate_x(what), hint.pcs[what], LI1)
@@ -410,7 +439,7 @@ def _cost_of(wiring: _Wiring) -> int:
 
 
 def _span(frame: Frame, terms: list) -> int:
-    xs = [what[0] if kind == "sd" else frame.gate_x(what) for kind, what in terms]
+    xs = [what[0] if kind == "sd" else frame.gate_x(what) for kind, what in terms if kind != "land"]
     return max(xs) - min(xs)
 
 
@@ -558,8 +587,14 @@ class _Maze:
             self.fix_pc(node, first[node][0], net)
         sources = {node: 0.0}
         for term in terms[1:]:
-            goals = self.targets(term, net)
-            way = self.path(sources, goals, net) if goals else None
+            if term == LANDING:
+                way = self.landing(sources, net)
+                if way is None:
+                    return False
+                goals = {way[-1]: (None, 0.0)}
+            else:
+                goals = self.targets(term, net)
+                way = self.path(sources, goals, net) if goals else None
             if way is None:
                 return False
             if goals[way[-1]][0] is not None:
@@ -572,6 +607,18 @@ class _Maze:
                 self.occ[n].add(net)
                 sources[n] = 0.0
         return True
+
+    def landing(self, sources: dict[Node, float], net: str) -> list[Node] | None:
+        """A way from the net's tree to a met1 node and one met1 step on; [] when the net has a met1 step already."""
+        if any(a[2] == MET1 and b[2] == MET1 for a, b in self.edges[net]):
+            return [min(sources)]
+        goals = {n: (None, 0.0) for n in sorted(self.windows.get(net, ())) if n[2] == MET1}
+        way = self.path(sources, goals, net)
+        if way is None:
+            return None
+        ahead = sorted((price, other) for other, price in self.steps(way[-1], net)
+                       if other[2] == MET1 and other not in way)
+        return way + [ahead[0][1]] if ahead else None
 
     def clashes(self) -> list[Node]:
         """Every node where the wiring breaks an exclusion."""
@@ -649,7 +696,7 @@ def solve(cell: netlist.Cell, order: Order, tracks: int = 12, limit: float = DET
             segments[net].append(((hx, min(rail, t), LI1), (hx, max(rail, t), LI1)))
     rails = [(net, hx, t) for net, hx, t in contacts if net in RAILS]
     done = Route(cell.name, frame, dict(segments), dict(vias), wiring.pcs, contacts, rails, name, cost, stats)
-    problems = check(done, order)
+    problems = check(done, order, tuple(p for p in cell.ports if p in nets))
     if problems:
         raise RouteError(f"{cell.name}: the route breaks its own exclusions: {problems[:5]}")
     return done
@@ -709,8 +756,8 @@ def _contacts_missing(rt: Route, order: Order) -> list[str]:
     return found
 
 
-def check(rt: Route, order: Order) -> list[str]:
-    """Problems of a finished route: opens, shorts and the grid exclusions of the model. Empty when legal."""
+def check(rt: Route, order: Order, pins: tuple[str, ...] = ()) -> list[str]:
+    """Problems of a finished route: opens, shorts, the grid exclusions of the model, pins without a met1 step."""
     gates = {c: col.gate for c, col in enumerate(order.columns) if col.gate}
     problems = []
     missing = sorted(set(gates) - set(rt.poly_contacts))
@@ -721,6 +768,9 @@ def check(rt: Route, order: Order) -> list[str]:
         problems.append(f"poly contacts on columns without a gate: {stray}")
     gates = {c: gates.get(c, "?") for c in rt.poly_contacts} | gates
     problems += _contacts_missing(rt, order)
+    for pin in pins:
+        if not any(a[2] == MET1 and b[2] == MET1 for a, b in rt.segments.get(pin, [])):
+            problems.append(f"pin {pin} has no met1 landing")
     held = _held(rt, gates)
     f = rt.frame
     for (hx, t, layer), ns in sorted(held.items()):

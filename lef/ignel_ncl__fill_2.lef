@@ -31,6 +31,11 @@ MACRO ignel_ncl__fill_2
         RECT 0.000 -0.240 0.920 0.240 ;
     END
   END VGND
+  OBS
+    LAYER mcon ;
+      RECT 0.375 -0.085 0.545 0.085 ;
+      RECT 0.375 3.995 0.545 4.165 ;
+  END
 END ignel_ncl__fill_2
 
 END LIBRARY

@@ -31,6 +31,15 @@ MACRO ignel_ncl__fill_4
         RECT 0.000 -0.240 1.840 0.240 ;
     END
   END VGND
+  OBS
+    LAYER mcon ;
+      RECT 0.375 -0.085 0.545 0.085 ;
+      RECT 0.375 3.995 0.545 4.165 ;
+      RECT 0.835 -0.085 1.005 0.085 ;
+      RECT 0.835 3.995 1.005 4.165 ;
+      RECT 1.295 -0.085 1.465 0.085 ;
+      RECT 1.295 3.995 1.465 4.165 ;
+  END
 END ignel_ncl__fill_4
 
 END LIBRARY

@@ -15,6 +15,9 @@ MACRO ignel_ncl__inv_1
     PORT
       LAYER li1 ;
         RECT 0.605 1.875 0.775 2.205 ;
+      LAYER met1 ;
+        RECT 0.545 1.925 0.835 2.155 ;
+        RECT 0.835 1.970 0.990 2.110 ;
     END
   END A
   PIN Y
@@ -27,6 +30,9 @@ MACRO ignel_ncl__inv_1
         RECT 0.145 3.235 0.545 3.485 ;
         RECT 0.375 0.515 0.545 0.595 ;
         RECT 0.375 3.485 0.545 3.565 ;
+      LAYER met1 ;
+        RECT 0.085 0.905 0.375 1.135 ;
+        RECT 0.375 0.950 0.530 1.090 ;
     END
   END Y
   PIN VPWR
@@ -53,6 +59,15 @@ MACRO ignel_ncl__inv_1
         RECT 0.000 -0.240 1.380 0.240 ;
     END
   END VGND
+  OBS
+    LAYER mcon ;
+      RECT 0.145 0.935 0.315 1.105 ;
+      RECT 0.375 -0.085 0.545 0.085 ;
+      RECT 0.375 3.995 0.545 4.165 ;
+      RECT 0.605 1.955 0.775 2.125 ;
+      RECT 0.835 -0.085 1.005 0.085 ;
+      RECT 0.835 3.995 1.005 4.165 ;
+  END
 END ignel_ncl__inv_1
 
 END LIBRARY

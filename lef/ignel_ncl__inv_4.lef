@@ -88,6 +88,30 @@ MACRO ignel_ncl__inv_4
         RECT 0.000 -0.240 2.760 0.240 ;
     END
   END VGND
+  OBS
+    LAYER mcon ;
+      RECT 0.375 -0.085 0.545 0.085 ;
+      RECT 0.375 3.995 0.545 4.165 ;
+      RECT 0.605 1.955 0.775 2.125 ;
+      RECT 0.605 2.635 0.775 2.805 ;
+      RECT 0.835 -0.085 1.005 0.085 ;
+      RECT 0.835 0.595 1.005 0.765 ;
+      RECT 0.835 3.315 1.005 3.485 ;
+      RECT 0.835 3.995 1.005 4.165 ;
+      RECT 1.065 2.635 1.235 2.805 ;
+      RECT 1.295 -0.085 1.465 0.085 ;
+      RECT 1.295 3.995 1.465 4.165 ;
+      RECT 1.525 1.955 1.695 2.125 ;
+      RECT 1.755 -0.085 1.925 0.085 ;
+      RECT 1.755 0.595 1.925 0.765 ;
+      RECT 1.755 2.635 1.925 2.805 ;
+      RECT 1.755 3.315 1.925 3.485 ;
+      RECT 1.755 3.995 1.925 4.165 ;
+      RECT 2.215 -0.085 2.385 0.085 ;
+      RECT 2.215 1.955 2.385 2.125 ;
+      RECT 2.215 2.635 2.385 2.805 ;
+      RECT 2.215 3.995 2.385 4.165 ;
+  END
 END ignel_ncl__inv_4
 
 END LIBRARY

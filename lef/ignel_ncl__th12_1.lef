@@ -14,7 +14,10 @@ MACRO ignel_ncl__th12_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.875 0.775 2.205 ;
+        RECT 0.605 2.555 0.775 2.885 ;
+      LAYER met1 ;
+        RECT 0.545 2.605 0.835 2.835 ;
+        RECT 0.835 2.650 0.990 2.790 ;
     END
   END A
   PIN B
@@ -22,7 +25,10 @@ MACRO ignel_ncl__th12_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 2.555 1.235 2.885 ;
+        RECT 1.065 1.195 1.235 1.525 ;
+      LAYER met1 ;
+        RECT 1.005 1.245 1.295 1.475 ;
+        RECT 1.295 1.290 1.450 1.430 ;
     END
   END B
   PIN Y
@@ -35,6 +41,9 @@ MACRO ignel_ncl__th12_1
         RECT 1.925 0.595 2.155 0.845 ;
         RECT 1.925 3.235 2.155 3.485 ;
         RECT 1.985 0.845 2.155 3.235 ;
+      LAYER met1 ;
+        RECT 1.770 0.950 1.925 1.090 ;
+        RECT 1.925 0.905 2.215 1.135 ;
     END
   END Y
   PIN VPWR
@@ -64,20 +73,36 @@ MACRO ignel_ncl__th12_1
   END VGND
   OBS
     LAYER li1 ;
-      RECT 0.375 3.235 0.545 3.565 ;
-      RECT 0.545 3.235 0.775 3.485 ;
-      RECT 0.605 2.635 0.775 3.235 ;
-      RECT 0.835 0.515 1.005 1.445 ;
-      RECT 1.525 1.195 1.695 2.805 ;
+      RECT 0.145 1.275 0.315 3.235 ;
+      RECT 0.145 3.235 0.545 3.485 ;
+      RECT 0.375 3.485 0.545 3.565 ;
+      RECT 0.835 0.515 1.005 0.845 ;
+      RECT 1.525 1.875 1.695 2.205 ;
     LAYER met1 ;
-      RECT 0.545 2.605 0.835 2.650 ;
-      RECT 0.545 2.650 1.465 2.790 ;
-      RECT 0.545 2.790 0.835 2.835 ;
-      RECT 0.775 1.245 1.065 1.290 ;
-      RECT 0.775 1.290 1.465 1.430 ;
-      RECT 0.775 1.430 1.065 1.475 ;
-      RECT 1.465 1.245 1.755 1.475 ;
-      RECT 1.465 2.605 1.755 2.835 ;
+      RECT 0.085 1.245 0.375 1.475 ;
+      RECT 0.085 1.925 0.375 1.970 ;
+      RECT 0.085 1.970 1.465 2.110 ;
+      RECT 0.085 2.110 0.375 2.155 ;
+      RECT 0.160 0.610 0.775 0.750 ;
+      RECT 0.160 0.750 0.300 1.245 ;
+      RECT 0.775 0.565 1.065 0.795 ;
+      RECT 1.465 1.925 1.755 2.155 ;
+    LAYER mcon ;
+      RECT 0.145 1.275 0.315 1.445 ;
+      RECT 0.145 1.955 0.315 2.125 ;
+      RECT 0.375 -0.085 0.545 0.085 ;
+      RECT 0.375 3.995 0.545 4.165 ;
+      RECT 0.605 2.635 0.775 2.805 ;
+      RECT 0.835 -0.085 1.005 0.085 ;
+      RECT 0.835 0.595 1.005 0.765 ;
+      RECT 0.835 3.995 1.005 4.165 ;
+      RECT 1.065 1.275 1.235 1.445 ;
+      RECT 1.295 -0.085 1.465 0.085 ;
+      RECT 1.295 3.995 1.465 4.165 ;
+      RECT 1.525 1.955 1.695 2.125 ;
+      RECT 1.755 -0.085 1.925 0.085 ;
+      RECT 1.755 3.995 1.925 4.165 ;
+      RECT 1.985 0.935 2.155 1.105 ;
   END
 END ignel_ncl__th12_1
 

@@ -116,6 +116,41 @@ MACRO ignel_ncl__th22_1
       RECT 3.995 0.565 4.285 0.795 ;
       RECT 4.225 1.245 4.515 1.475 ;
       RECT 4.225 2.945 4.515 3.175 ;
+    LAYER mcon ;
+      RECT 0.375 -0.085 0.545 0.085 ;
+      RECT 0.375 3.995 0.545 4.165 ;
+      RECT 0.605 1.275 0.775 1.445 ;
+      RECT 0.835 -0.085 1.005 0.085 ;
+      RECT 0.835 0.595 1.005 0.765 ;
+      RECT 0.835 3.315 1.005 3.485 ;
+      RECT 0.835 3.995 1.005 4.165 ;
+      RECT 1.065 2.295 1.235 2.465 ;
+      RECT 1.295 -0.085 1.465 0.085 ;
+      RECT 1.295 0.595 1.465 0.765 ;
+      RECT 1.295 2.975 1.465 3.145 ;
+      RECT 1.295 3.995 1.465 4.165 ;
+      RECT 1.525 1.615 1.695 1.785 ;
+      RECT 1.755 -0.085 1.925 0.085 ;
+      RECT 1.755 0.935 1.925 1.105 ;
+      RECT 1.755 3.315 1.925 3.485 ;
+      RECT 1.755 3.995 1.925 4.165 ;
+      RECT 2.215 -0.085 2.385 0.085 ;
+      RECT 2.215 3.995 2.385 4.165 ;
+      RECT 2.445 1.275 2.615 1.445 ;
+      RECT 2.675 -0.085 2.845 0.085 ;
+      RECT 2.675 3.995 2.845 4.165 ;
+      RECT 2.905 1.275 3.075 1.445 ;
+      RECT 3.135 -0.085 3.305 0.085 ;
+      RECT 3.135 3.995 3.305 4.165 ;
+      RECT 3.365 2.295 3.535 2.465 ;
+      RECT 3.595 -0.085 3.765 0.085 ;
+      RECT 3.595 3.995 3.765 4.165 ;
+      RECT 3.825 1.615 3.995 1.785 ;
+      RECT 4.055 -0.085 4.225 0.085 ;
+      RECT 4.055 0.595 4.225 0.765 ;
+      RECT 4.055 3.995 4.225 4.165 ;
+      RECT 4.285 1.275 4.455 1.445 ;
+      RECT 4.285 2.975 4.455 3.145 ;
   END
 END ignel_ncl__th22_1
 

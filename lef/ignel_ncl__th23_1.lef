@@ -163,6 +163,59 @@ MACRO ignel_ncl__th23_1
       RECT 5.375 2.605 5.665 2.835 ;
       RECT 5.835 0.565 6.125 0.795 ;
       RECT 5.835 3.285 6.125 3.515 ;
+    LAYER mcon ;
+      RECT 0.375 -0.085 0.545 0.085 ;
+      RECT 0.375 3.995 0.545 4.165 ;
+      RECT 0.605 1.615 0.775 1.785 ;
+      RECT 0.835 -0.085 1.005 0.085 ;
+      RECT 0.835 3.995 1.005 4.165 ;
+      RECT 1.065 2.635 1.235 2.805 ;
+      RECT 1.295 -0.085 1.465 0.085 ;
+      RECT 1.295 3.995 1.465 4.165 ;
+      RECT 1.525 1.615 1.695 1.785 ;
+      RECT 1.755 -0.085 1.925 0.085 ;
+      RECT 1.755 0.595 1.925 0.765 ;
+      RECT 1.755 2.975 1.925 3.145 ;
+      RECT 1.755 3.995 1.925 4.165 ;
+      RECT 1.985 1.615 2.155 1.785 ;
+      RECT 2.215 -0.085 2.385 0.085 ;
+      RECT 2.215 0.935 2.385 1.105 ;
+      RECT 2.215 3.995 2.385 4.165 ;
+      RECT 2.445 2.295 2.615 2.465 ;
+      RECT 2.675 -0.085 2.845 0.085 ;
+      RECT 2.675 0.595 2.845 0.765 ;
+      RECT 2.675 3.995 2.845 4.165 ;
+      RECT 2.905 1.955 3.075 2.125 ;
+      RECT 3.135 -0.085 3.305 0.085 ;
+      RECT 3.135 0.935 3.305 1.105 ;
+      RECT 3.135 3.995 3.305 4.165 ;
+      RECT 3.365 2.635 3.535 2.805 ;
+      RECT 3.595 -0.085 3.765 0.085 ;
+      RECT 3.595 1.275 3.765 1.445 ;
+      RECT 3.595 3.315 3.765 3.485 ;
+      RECT 3.595 3.995 3.765 4.165 ;
+      RECT 3.825 1.955 3.995 2.125 ;
+      RECT 4.055 -0.085 4.225 0.085 ;
+      RECT 4.055 0.595 4.225 0.765 ;
+      RECT 4.055 2.635 4.225 2.805 ;
+      RECT 4.055 3.995 4.225 4.165 ;
+      RECT 4.515 -0.085 4.685 0.085 ;
+      RECT 4.515 1.615 4.685 1.785 ;
+      RECT 4.515 2.975 4.685 3.145 ;
+      RECT 4.515 3.995 4.685 4.165 ;
+      RECT 4.745 0.935 4.915 1.105 ;
+      RECT 4.745 2.295 4.915 2.465 ;
+      RECT 4.975 -0.085 5.145 0.085 ;
+      RECT 4.975 3.995 5.145 4.165 ;
+      RECT 5.205 1.275 5.375 1.445 ;
+      RECT 5.435 -0.085 5.605 0.085 ;
+      RECT 5.435 2.635 5.605 2.805 ;
+      RECT 5.435 3.995 5.605 4.165 ;
+      RECT 5.665 1.955 5.835 2.125 ;
+      RECT 5.895 -0.085 6.065 0.085 ;
+      RECT 5.895 0.595 6.065 0.765 ;
+      RECT 5.895 3.315 6.065 3.485 ;
+      RECT 5.895 3.995 6.065 4.165 ;
   END
 END ignel_ncl__th23_1
 

@@ -19,6 +19,9 @@ MACRO ignel_ncl__th33_1
         RECT 2.675 1.525 2.845 2.215 ;
         RECT 2.675 2.215 3.075 2.465 ;
         RECT 2.905 2.465 3.075 2.545 ;
+      LAYER met1 ;
+        RECT 2.460 1.630 2.615 1.770 ;
+        RECT 2.615 1.585 2.905 1.815 ;
     END
   END A
   PIN B
@@ -130,6 +133,42 @@ MACRO ignel_ncl__th33_1
       RECT 2.615 0.565 2.905 0.795 ;
       RECT 2.615 3.285 2.905 3.515 ;
       RECT 2.690 0.795 2.830 1.090 ;
+    LAYER mcon ;
+      RECT 0.145 2.295 0.315 2.465 ;
+      RECT 0.375 -0.085 0.545 0.085 ;
+      RECT 0.375 3.995 0.545 4.165 ;
+      RECT 0.605 1.275 0.775 1.445 ;
+      RECT 0.605 2.635 0.775 2.805 ;
+      RECT 0.835 -0.085 1.005 0.085 ;
+      RECT 0.835 3.995 1.005 4.165 ;
+      RECT 1.065 2.295 1.235 2.465 ;
+      RECT 1.295 -0.085 1.465 0.085 ;
+      RECT 1.295 0.595 1.465 0.765 ;
+      RECT 1.295 2.975 1.465 3.145 ;
+      RECT 1.295 3.995 1.465 4.165 ;
+      RECT 1.525 2.295 1.695 2.465 ;
+      RECT 1.755 -0.085 1.925 0.085 ;
+      RECT 1.755 0.935 1.925 1.105 ;
+      RECT 1.755 3.315 1.925 3.485 ;
+      RECT 1.755 3.995 1.925 4.165 ;
+      RECT 2.215 -0.085 2.385 0.085 ;
+      RECT 2.215 0.595 2.385 0.765 ;
+      RECT 2.215 1.955 2.385 2.125 ;
+      RECT 2.215 2.975 2.385 3.145 ;
+      RECT 2.215 3.995 2.385 4.165 ;
+      RECT 2.675 -0.085 2.845 0.085 ;
+      RECT 2.675 0.595 2.845 0.765 ;
+      RECT 2.675 1.615 2.845 1.785 ;
+      RECT 2.675 3.315 2.845 3.485 ;
+      RECT 2.675 3.995 2.845 4.165 ;
+      RECT 3.135 -0.085 3.305 0.085 ;
+      RECT 3.135 3.995 3.305 4.165 ;
+      RECT 3.365 1.615 3.535 1.785 ;
+      RECT 3.595 -0.085 3.765 0.085 ;
+      RECT 3.595 3.995 3.765 4.165 ;
+      RECT 3.825 2.295 3.995 2.465 ;
+      RECT 4.055 -0.085 4.225 0.085 ;
+      RECT 4.055 3.995 4.225 4.165 ;
   END
 END ignel_ncl__th33_1
 

@@ -32,13 +32,12 @@ MACRO ignel_ncl__th34w2_1
         RECT 4.745 1.535 4.915 1.615 ;
         RECT 4.745 1.615 5.665 1.785 ;
         RECT 4.745 1.785 4.915 1.865 ;
-        RECT 5.665 1.535 5.835 2.465 ;
+        RECT 5.665 1.535 5.835 2.805 ;
       LAYER met1 ;
         RECT 1.925 2.605 2.215 2.650 ;
-        RECT 1.925 2.650 2.215 2.835 ;
-        RECT 2.215 2.650 5.680 2.790 ;
-        RECT 5.605 2.265 5.895 2.495 ;
-        RECT 5.680 2.495 5.820 2.790 ;
+        RECT 1.925 2.650 5.605 2.790 ;
+        RECT 1.925 2.790 2.215 2.835 ;
+        RECT 5.605 2.605 5.895 2.835 ;
     END
   END B
   PIN C
@@ -143,10 +142,10 @@ MACRO ignel_ncl__th34w2_1
       RECT 4.975 2.975 5.145 3.565 ;
       RECT 5.435 0.515 5.605 1.105 ;
       RECT 5.435 3.235 5.605 3.565 ;
-      RECT 5.895 2.975 6.065 3.565 ;
+      RECT 5.895 3.235 6.065 3.565 ;
       RECT 6.355 0.515 6.525 1.105 ;
-      RECT 6.355 3.235 6.525 3.565 ;
-      RECT 6.815 2.975 6.985 3.565 ;
+      RECT 6.355 2.975 6.525 3.565 ;
+      RECT 6.815 3.235 6.985 3.565 ;
       RECT 7.275 0.515 7.445 0.845 ;
     LAYER met1 ;
       RECT 0.545 2.605 0.835 2.835 ;
@@ -165,7 +164,7 @@ MACRO ignel_ncl__th34w2_1
       RECT 3.535 0.565 3.825 0.610 ;
       RECT 3.535 0.750 3.825 0.795 ;
       RECT 3.535 3.285 3.825 3.330 ;
-      RECT 3.535 3.330 6.295 3.470 ;
+      RECT 3.535 3.330 5.375 3.470 ;
       RECT 3.535 3.470 3.825 3.515 ;
       RECT 3.995 0.905 4.285 0.950 ;
       RECT 3.995 1.090 4.285 1.135 ;
@@ -176,15 +175,79 @@ MACRO ignel_ncl__th34w2_1
       RECT 5.375 0.905 5.665 0.950 ;
       RECT 5.375 0.950 6.295 1.090 ;
       RECT 5.375 1.090 5.665 1.135 ;
-      RECT 5.375 3.285 5.665 3.330 ;
-      RECT 5.375 3.470 5.665 3.515 ;
-      RECT 5.835 2.945 6.125 2.990 ;
-      RECT 5.835 2.990 6.755 3.130 ;
-      RECT 5.835 3.130 6.125 3.175 ;
+      RECT 5.375 3.285 5.665 3.515 ;
+      RECT 5.450 2.990 6.295 3.130 ;
+      RECT 5.450 3.130 5.590 3.285 ;
+      RECT 5.835 3.285 6.125 3.330 ;
+      RECT 5.835 3.330 6.755 3.470 ;
+      RECT 5.835 3.470 6.125 3.515 ;
       RECT 6.295 0.905 6.585 1.135 ;
-      RECT 6.295 3.285 6.585 3.515 ;
-      RECT 6.755 2.945 7.045 3.175 ;
+      RECT 6.295 2.945 6.585 3.175 ;
+      RECT 6.755 3.285 7.045 3.515 ;
       RECT 7.215 0.565 7.505 0.795 ;
+    LAYER mcon ;
+      RECT 0.375 -0.085 0.545 0.085 ;
+      RECT 0.375 1.275 0.545 1.445 ;
+      RECT 0.375 3.995 0.545 4.165 ;
+      RECT 0.605 2.635 0.775 2.805 ;
+      RECT 0.835 -0.085 1.005 0.085 ;
+      RECT 0.835 3.995 1.005 4.165 ;
+      RECT 1.065 1.615 1.235 1.785 ;
+      RECT 1.295 -0.085 1.465 0.085 ;
+      RECT 1.295 3.995 1.465 4.165 ;
+      RECT 1.525 1.955 1.695 2.125 ;
+      RECT 1.755 -0.085 1.925 0.085 ;
+      RECT 1.755 3.995 1.925 4.165 ;
+      RECT 1.985 2.635 2.155 2.805 ;
+      RECT 2.215 -0.085 2.385 0.085 ;
+      RECT 2.215 0.935 2.385 1.105 ;
+      RECT 2.215 3.995 2.385 4.165 ;
+      RECT 2.445 2.295 2.615 2.465 ;
+      RECT 2.675 -0.085 2.845 0.085 ;
+      RECT 2.675 0.595 2.845 0.765 ;
+      RECT 2.675 3.995 2.845 4.165 ;
+      RECT 2.905 2.975 3.075 3.145 ;
+      RECT 3.135 -0.085 3.305 0.085 ;
+      RECT 3.135 0.935 3.305 1.105 ;
+      RECT 3.135 3.995 3.305 4.165 ;
+      RECT 3.365 1.955 3.535 2.125 ;
+      RECT 3.595 -0.085 3.765 0.085 ;
+      RECT 3.595 0.595 3.765 0.765 ;
+      RECT 3.595 3.315 3.765 3.485 ;
+      RECT 3.595 3.995 3.765 4.165 ;
+      RECT 3.825 1.615 3.995 1.785 ;
+      RECT 4.055 -0.085 4.225 0.085 ;
+      RECT 4.055 0.935 4.225 1.105 ;
+      RECT 4.055 3.995 4.225 4.165 ;
+      RECT 4.515 -0.085 4.685 0.085 ;
+      RECT 4.515 0.595 4.685 0.765 ;
+      RECT 4.515 3.995 4.685 4.165 ;
+      RECT 4.975 -0.085 5.145 0.085 ;
+      RECT 4.975 0.935 5.145 1.105 ;
+      RECT 4.975 2.975 5.145 3.145 ;
+      RECT 4.975 3.995 5.145 4.165 ;
+      RECT 5.205 2.295 5.375 2.465 ;
+      RECT 5.435 -0.085 5.605 0.085 ;
+      RECT 5.435 0.935 5.605 1.105 ;
+      RECT 5.435 3.315 5.605 3.485 ;
+      RECT 5.435 3.995 5.605 4.165 ;
+      RECT 5.665 2.635 5.835 2.805 ;
+      RECT 5.895 -0.085 6.065 0.085 ;
+      RECT 5.895 3.315 6.065 3.485 ;
+      RECT 5.895 3.995 6.065 4.165 ;
+      RECT 6.125 2.295 6.295 2.465 ;
+      RECT 6.355 -0.085 6.525 0.085 ;
+      RECT 6.355 0.935 6.525 1.105 ;
+      RECT 6.355 2.975 6.525 3.145 ;
+      RECT 6.355 3.995 6.525 4.165 ;
+      RECT 6.585 1.615 6.755 1.785 ;
+      RECT 6.815 -0.085 6.985 0.085 ;
+      RECT 6.815 3.315 6.985 3.485 ;
+      RECT 6.815 3.995 6.985 4.165 ;
+      RECT 7.275 -0.085 7.445 0.085 ;
+      RECT 7.275 0.595 7.445 0.765 ;
+      RECT 7.275 1.275 7.445 1.445 ;
+      RECT 7.275 3.995 7.445 4.165 ;
   END
 END ignel_ncl__th34w2_1
 

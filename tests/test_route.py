@@ -220,7 +220,7 @@ def test_model_windows_keep_off_other_nets() -> None:
     frame, nets, fixed, _ = start_inputs(lf)
     model = route._Model(frame, nets, fixed, route.MARGIN)
     for net, window in model.allowed.items():
-        xs = [what[0] if kind == "sd" else frame.gate_x(what) for kind, what in nets[net]]
+        xs = [what[0] if kind == "sd" else frame.gate_x(what) for kind, what in nets[net] if kind != "land"]
         assert {n[0] for n in window} <= set(range(min(xs) - route.MARGIN, max(xs) + route.MARGIN + 1))
         assert all(fixed.get(n, net) == net for n in window)
         assert all(what in window for kind, what in nets[net] if kind == "sd")
@@ -395,8 +395,24 @@ def test_removed_segment_opens_its_net(legal: Leaf) -> None:
             is_open = f"net {net} is open" in route.check(cut, legal.order)
             assert is_open == (not joined(cut, legal.order, net)), (net, rt.segments[net][i])
             opened[net] += is_open
-    wired = [n for n in signal_nets(legal) if rt.segments.get(n)]
+    places = defaultdict(int)
+    for n, _, _ in rt.sd_contacts:
+        places[n] += 1
+    for c in rt.poly_contacts:
+        places[legal.order.columns[c].gate] += 1
+    wired = [n for n in signal_nets(legal) if rt.segments.get(n) and places[n] > 1]  # a lone pin's landing joins nothing
     assert wired and all(opened[n] for n in wired), dict(opened)
+
+
+@pytest.mark.parametrize("name", [INV, TH22])
+def test_pin_without_met1_landing_is_reported(name: str) -> None:
+    lf = leaf(name)
+    pins = tuple(p for p in lf.cell.ports if p not in ("VPWR", "VGND"))
+    assert route.check(lf.route, lf.order, pins) == []
+    for pin in pins:
+        cut = deepcopy(lf.route)
+        cut.segments[pin] = [(a, b) for a, b in cut.segments[pin] if not (a[2] == b[2] == "met1")]
+        assert f"pin {pin} has no met1 landing" in route.check(cut, lf.order, pins)
 
 
 def test_removed_via_opens_its_net() -> None:

@@ -42,6 +42,9 @@ def macro(drawn: Drawn, generator: str) -> str:
         rects = [r for (lay, net), rs in c.nets.items() if lay == layer and net not in cell.ports for r in rs]
         if rects:
             obs += [f"    LAYER {layer} ;", *_rects(rects, "      ")]
+    cuts = c.rects.get("mcon", [])
+    if cuts:  # the cuts too, so that a block router keeps its own mcons ct.2 away from them
+        obs += ["    LAYER mcon ;", *_rects(cuts, "      ")]
     if obs:
         lines += ["  OBS", *obs, "  END"]
     lines += [f"END {name}", "", "END LIBRARY", ""]

@@ -22,7 +22,9 @@ All nine pass signoff's drc, lvs, pex, lef, original, abutment, logic and rebuil
 `signoff run signoff/leaves.toml` (the fill leaves: drc, lvs, pex, lef, abutment); the hold bench
 (`benches/hold.py`, figures in `benches/README.md`) holds every held state of TH22, TH23 and TH34w2
 under 1 uA on the internal node at tt and ss; the verdict is SIGNOFF OPEN while the rows of
-`signoff/pending` stand (Liberty and its arcs, the routed block, the slices and macro, ...).
+`signoff/pending` stand (Liberty and its arcs, the slices and macro, ...). A full-adder bit of the
+leaves (block/ncl_bit.v), placed and routed by OpenROAD with the fill leaves in the gaps, passes
+signoff's routed check (LVS and both DRC decks; block/README.md).
 Sizes are the LEF `SIZE` lines (`make views`); areas are signoff's `area_um2` figures of `signoff run
 signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` (reports/order.md).
 
@@ -42,6 +44,7 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
     make views      # copy the built LEF, CDL and Verilog into lef/, cdl/, verilog/ (committed)
     make test       # pytest, the plug check, the order cross-check, signoff on each configuration,
                     # then the open items of signoff/pending
+    make routed     # the routed block of leaves (block/: OpenROAD on the leaf LEFs, fill leaves)
     make build/gds/ignel_ncl__th22_1.gds   # one leaf (each leaf has its own targets)
 
 `make test` is what `.ci/run` calls.
@@ -76,6 +79,7 @@ study of 10 against 12 tracks (`make height`), quoted in `reports/order.md`.
     specs/                             the slice spec (add4.toml)
     magic/                             Magic Tcl
     benches/                           ngspice benches run by signoff (hold)
+    block/                             the routed block of leaves (netlist, OpenROAD Tcl, GDS merge)
     signoff/                           configurations, the locked limits, the open items (pending)
     docs/review.md                     the design review's findings and what shows each fixed
     doc/design_review.rst              cases of the second review of the plan

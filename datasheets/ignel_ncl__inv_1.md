@@ -11,8 +11,8 @@ Function: Y = !A (1 finger(s) of each kind).
 | pfets | 1 | cells/ignel_ncl__inv_1.spice |
 | columns | 1 | order (CP-SAT, proved optimal) |
 | diffusion_breaks | 0 | order |
-| route_wire_steps | 12 | route (OPTIMAL) |
-| route_vias | 0 | route |
+| route_wire_steps | 14 | route (OPTIMAL) |
+| route_vias | 2 | route |
 | plugs_vpwr | 2 (sources 1) | `python -m ignel plugs ignel_ncl__inv_1` |
 | plugs_vgnd | 2 (sources 1) | `python -m ignel plugs ignel_ncl__inv_1` |
 

@@ -11,8 +11,8 @@ Function: threshold 1 over 2 inputs (weights A = 1, B = 1): Y = 1 when the weigh
 | pfets | 3 | cells/ignel_ncl__th12_1.spice |
 | columns | 3 | order (CP-SAT, proved optimal) |
 | diffusion_breaks | 0 | order |
-| route_wire_steps | 29 | route (FEASIBLE) |
-| route_vias | 4 | route |
+| route_wire_steps | 34 | route (FEASIBLE) |
+| route_vias | 7 | route |
 | plugs_vpwr | 4 (sources 2) | `python -m ignel plugs ignel_ncl__th12_1` |
 | plugs_vgnd | 4 (sources 3) | `python -m ignel plugs ignel_ncl__th12_1` |
 

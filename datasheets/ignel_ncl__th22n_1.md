@@ -11,8 +11,8 @@ Function: threshold 2 over 2 inputs (weights A = 1, B = 1): Y rises when the wei
 | pfets | 8 | cells/ignel_ncl__th22n_1.spice |
 | columns | 12 | order (CP-SAT, proved optimal) |
 | diffusion_breaks | 2 | order |
-| route_wire_steps | 172 | route (FEASIBLE) |
-| route_vias | 21 | route |
+| route_wire_steps | 178 | route (FEASIBLE) |
+| route_vias | 23 | route |
 | plugs_vpwr | 13 (sources 5) | `python -m ignel plugs ignel_ncl__th22n_1` |
 | plugs_vgnd | 13 (sources 3) | `python -m ignel plugs ignel_ncl__th22n_1` |
 

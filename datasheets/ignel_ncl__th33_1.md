@@ -11,8 +11,8 @@ Function: threshold 3 over 3 inputs (weights A = 1, B = 1, C = 1): Y rises when 
 | pfets | 8 | cells/ignel_ncl__th33_1.spice |
 | columns | 8 | order (CP-SAT, proved optimal) |
 | diffusion_breaks | 0 | order |
-| route_wire_steps | 80 | route (FEASIBLE) |
-| route_vias | 16 | route |
+| route_wire_steps | 81 | route (FEASIBLE) |
+| route_vias | 17 | route |
 | plugs_vpwr | 9 (sources 3) | `python -m ignel plugs ignel_ncl__th33_1` |
 | plugs_vgnd | 9 (sources 3) | `python -m ignel plugs ignel_ncl__th33_1` |
 

@@ -11,8 +11,8 @@ Function: threshold 4 over 4 inputs (weights A = 1, B = 1, C = 1, D = 1): Y rise
 | pfets | 10 | cells/ignel_ncl__th44_1.spice |
 | columns | 12 | order (CP-SAT, proved optimal) |
 | diffusion_breaks | 1 | order |
-| route_wire_steps | 142 | route (FEASIBLE) |
-| route_vias | 23 | route |
+| route_wire_steps | 141 | route (FEASIBLE) |
+| route_vias | 25 | route |
 | plugs_vpwr | 13 (sources 3) | `python -m ignel plugs ignel_ncl__th44_1` |
 | plugs_vgnd | 13 (sources 3) | `python -m ignel plugs ignel_ncl__th44_1` |
 

@@ -5,12 +5,12 @@ Grid: half columns of 0.23 um by tracks of 0.34 um; li1 runs up and down, met1 a
 
 | cell | tracks | sites | wire steps | vias | start cost | cost | status | start rounds | variables | det_time |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ignel_ncl__inv_1 | 12 | 3 | 12 | 0 | 410 | 410 | OPTIMAL | 7 | 840 | 0.011 |
-| ignel_ncl__th12_1 | 12 | 5 | 29 | 4 | 1174 | 992 | FEASIBLE | 7 | 2448 | 10.0 |
-| ignel_ncl__th22_1 | 12 | 10 | 94 | 16 | 2851 | 2851 | FEASIBLE | 12 | 11432 | 10.001 |
-| ignel_ncl__th23_1 | 12 | 14 | 147 | 26 | 4596 | 4596 | FEASIBLE | 67 | 19468 | 10.001 |
-| ignel_ncl__th34w2_1 | 12 | 17 | 227 | 30 | 6904 | 6904 | FEASIBLE | 58 | 30874 | 10.067 |
-| ignel_ncl__th33_1 | 12 | 10 | 80 | 16 | 2924 | 2924 | FEASIBLE | 21 | 10490 | 10.0 |
-| ignel_ncl__th44_1 | 12 | 14 | 142 | 23 | 4420 | 4420 | FEASIBLE | 26 | 19567 | 10.0 |
-| ignel_ncl__th22n_1 | 12 | 14 | 172 | 21 | 5306 | 5306 | FEASIBLE | 39 | 22668 | 10.003 |
-| ignel_ncl__inv_4 | 12 | 6 | 38 | 11 | 1452 | 1452 | FEASIBLE | 21 | 2844 | 10.0 |
+| ignel_ncl__inv_1 | 12 | 3 | 14 | 2 | 496 | 496 | OPTIMAL | 7 | 1394 | 9.43 |
+| ignel_ncl__th12_1 | 12 | 5 | 34 | 7 | 1303 | 1303 | FEASIBLE | 7 | 3508 | 10.0 |
+| ignel_ncl__th22_1 | 12 | 10 | 94 | 16 | 2851 | 2851 | FEASIBLE | 12 | 12224 | 10.013 |
+| ignel_ncl__th23_1 | 12 | 14 | 147 | 26 | 4596 | 4596 | FEASIBLE | 67 | 20638 | 10.001 |
+| ignel_ncl__th34w2_1 | 12 | 17 | 227 | 30 | 6904 | 6904 | FEASIBLE | 48 | 33124 | 10.0 |
+| ignel_ncl__th33_1 | 12 | 10 | 81 | 17 | 2967 | 2967 | FEASIBLE | 21 | 11210 | 10.046 |
+| ignel_ncl__th44_1 | 12 | 14 | 141 | 25 | 4302 | 4279 | FEASIBLE | 16 | 20683 | 10.0 |
+| ignel_ncl__th22n_1 | 12 | 14 | 178 | 23 | 5462 | 5462 | FEASIBLE | 12 | 24230 | 10.001 |
+| ignel_ncl__inv_4 | 12 | 6 | 38 | 11 | 1452 | 1452 | FEASIBLE | 21 | 3204 | 10.0 |

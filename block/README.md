@@ -1,0 +1,66 @@
+# Routed block of leaves
+
+`ncl_bit`: one dual-rail NCL full-adder bit of Ignel's leaves, placed and routed by OpenROAD on the leaf
+LEFs in rows of the `ignel_ncl` site, gaps closed by Ignel's own fill leaves (no kit tap or fill cell),
+for signoff's [routed] check (architecture, section 8).
+
+| file | what | run |
+|---|---|---|
+| `ncl_bit.v` | structural netlist, leaves only (written by hand) | — |
+| `route.tcl` | floorplan, pins, supply grid, placement, fill, global and detailed route, figures | `openroad -no_init -exit block/route.tcl` |
+| `figures.tcl` | router violations and wire length read from OpenROAD's reports | sourced by `route.tcl` |
+| `merge_gds.py` | `6_final.gds`: the DEF's wires, vias and pins over `build/gds/LEAF.gds` (KLayout) | `python3 block/merge_gds.py` |
+| `test_*.py` | pytest of `figures.tcl` and `merge_gds.py` | `python -m pytest -q block` |
+
+Outputs in `build/block/`: `6_final.odb`, `6_final.def`, `6_final.v`, `6_final.gds` (top cell `ncl_bit`,
+pins labelled on met3 and met4 in the top cell), `5_route_drc.rpt`, `wire_length.txt`, `figures.txt`.
+
+## Circuit
+
+| part | leaves | count |
+|---|---|---|
+| input register (a, b, ci; Ki from the output register's Ko) | TH22N | 6 |
+| carry | TH23 | 2 |
+| sum (opposite carry rail weighted 2) | TH34w2 | 2 |
+| output register (s, co; Ki = `req`) | TH22N | 4 |
+| completion per dual-rail signal | TH12 | 5 |
+| completion trees: input register, output register, whole bit (`done`) | TH33, TH22, TH44 | 3 |
+| `ack` driver (Ko of the input register); Ko of the output register | INVX4, INV | 2 |
+
+Ports: `a0 a1 b0 b1 ci0 ci1 req rst` in, `s0 s1 co0 co1 ack done` out; supply `VPWR`, `VGND`.
+
+## Floorplan and supply
+
+| item | value |
+|---|---|
+| die | 40.48 x 40.80 um |
+| core | 31.28 x 32.64 um: 8 rows of 4.08 um (every second one flipped), 68 columns of 0.46 um |
+| core area | 1,020.98 um2 |
+| leaf area | 506.74 um2 (24 leaves, LEF sizes) |
+| utilisation | 49.6% |
+| signal pins | met2/met3 on the die edge (`place_pins`) |
+| supply | met1 follow-pins over the leaves' rails, met4 straps 1.20 um wide, pitch 11.04 um, via stacks met1-met4; the straps are the `VPWR`/`VGND` pins; `check_power_grid` on each net |
+| routing | met1 .. met3 (li1 pins through mcon), met4 left to the straps; `detailed_route -or_seed 42 -droute_end_iter 64` |
+| fill | `filler_placement` with `ignel_ncl__fill_4`, `_2`, `_1` |
+
+Utilisation is the floorplan's (`IFP-0104 Effective utilization: 0.496`, `openroad -no_init -exit block/route.tcl`).
+
+## Run
+
+Figures of `make routed` (`openroad -no_init -exit block/route.tcl`, then `block/merge_gds.py`), from
+`build/block/figures.txt`, and of `signoff run signoff/leaves.toml --only routed -v`:
+
+| figure | value |
+|---|---|
+| leaves, fill leaves | 24, 85 |
+| wire length | 894.1 um |
+| router violations | 0 |
+| route and merge | 16 s on one core |
+| signoff routed: uses | every leaf, as now drawn |
+| signoff routed: lvs | 340 devices match |
+| signoff routed: drc (Magic, KLayout) | no violation |
+
+An earlier run stopped in the detailed router's pin access (DRT-0073 on TH12's B and TH22N's RST, whose
+li1 pins lay under in-cell met1 of other nets), and a trial on a substituted netlist showed KLayout's
+ct.1_b where the router's mcon met a leaf's own. The route step now gives every signal pin a met1
+landing of its own (a via and one met1 step), and the leaf LEFs carry their mcon cuts as OBS.
