@@ -1,4 +1,4 @@
-// ncl_bit: one dual-rail NCL full-adder bit built of Ignel's leaves only; written by hand for the routed block (block/route.tcl)
+// ncl_bit: one dual-rail NCL full-adder bit built of Ignel's leaves only; written directly (no generator) for the routed block (block/route.tcl)
 // Input register (TH22N on each rail of a, b and ci), carry (TH23 per rail), sum (TH34w2 per rail, the opposite
 // carry rail weighted 2, architecture, section 6), output register (TH22N on each sum and carry-out rail),
 // completion (TH12 per dual-rail signal; TH33 over the input register, TH22 over the output register, TH44 over

@@ -12,7 +12,7 @@ def test_fill_page_figures_match_the_drawing(tmp_path: Path) -> None:
     gds = draw.write_gds(drawn.canvas, "ignel_ncl__fill_2", tmp_path / "fill.gds")
     text = datasheet.page(drawn, gds, "test")
     assert "| size_um | 0.92 x 4.08 |" in text
-    assert "| area_um2 | 3.7536 |" in text  # 0.92 x 4.08 by hand
+    assert "| area_um2 | 3.7536 |" in text  # 0.92 x 4.08 = 3.7536
     assert "| plugs_vpwr | 1 (sources 0) |" in text and "| plugs_vgnd | 1 (sources 0) |" in text
     assert text.splitlines()[0].startswith("<!-- ignel_ncl__fill_2: written by test")
 

@@ -25,7 +25,7 @@ def make_cell(name: str, p: list[str], n: list[str]) -> netlist.Cell:
     return netlist.Cell(name, [], devices)
 
 
-# Least breaks worked out by hand:
+# Least breaks worked out in these comments, without the solver:
 # inv: one column, no boundary -> 0.
 # nand2: order A,B: p VPWR|Y, Y|VPWR; n Y|m, m|VGND; both rows share -> 0.
 # star: n row is a star c-x1, c-x2, c-x3: c has degree 3, x1..x3 degree 1, so 4 odd nodes

@@ -6,7 +6,7 @@ for signoff's [routed] check (architecture, section 8).
 
 | file | what | run |
 |---|---|---|
-| `ncl_bit.v` | structural netlist, leaves only (written by hand) | — |
+| `ncl_bit.v` | structural netlist, leaves only (written directly, no generator) | — |
 | `route.tcl` | floorplan, pins, supply grid, placement, fill, global and detailed route, figures | `openroad -no_init -exit block/route.tcl` |
 | `figures.tcl` | router violations and wire length read from OpenROAD's reports | sourced by `route.tcl` |
 | `merge_gds.py` | `6_final.gds`: the DEF's wires, vias and pins over `build/gds/LEAF.gds` (KLayout) | `python3 block/merge_gds.py` |
