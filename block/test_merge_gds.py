@@ -1,4 +1,4 @@
-"""Tests of block/merge_gds.py on a small DEF of one leaf, written in the test,, one wire and one pin."""
+"""Tests of block/merge_gds.py on a small DEF, written in the test, of one leaf, one wire and one pin."""
 
 from __future__ import annotations
 
