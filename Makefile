@@ -17,8 +17,9 @@ LEF := $(DRAWN:%=build/lef/%.lef) build/lef/ignel_ncl_site.lef
 CDL := $(DRAWN:%=build/cdl/%.cdl)
 VERILOG := $(LEAVES:%=build/verilog/%.v)
 SHEETS := $(DRAWN:%=build/datasheets/%.md)
+LIBS := build/lib/ignel_ncl__tt.lib build/lib/ignel_ncl__ss.lib
 
-.PHONY: all leaves views cells order reports height plugs signoff test extracted clean routed
+.PHONY: all leaves views cells order reports height plugs signoff test extracted clean routed lib
 .SECONDARY:
 
 all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) $(SHEETS) reports
@@ -51,10 +52,10 @@ build/lef/%.lef: build/plan/%.json ignel/views/lef.py
 build/cdl/%.cdl: cells/%.spice ignel/views/cdl.py
 	$(PYTHON) -m ignel views cdl $* --out build
 
-build/datasheets/%.md: build/gds/%.gds ignel/views/datasheet.py
+build/datasheets/%.md: build/gds/%.gds ignel/views/datasheet.py ignel/char.py lib/ignel_ncl__tt.lib lib/ignel_ncl__ss.lib
 	$(PYTHON) -m ignel views datasheet $* --out build
 
-build/verilog/%.v: cells/%.spice ignel/views/verilog.py
+build/verilog/%.v: cells/%.spice ignel/views/verilog.py ignel/char.py lib/ignel_ncl__tt.lib
 	$(PYTHON) -m ignel views verilog $* --out build
 
 # The routed block of leaves (architecture, section 8).
@@ -106,10 +107,10 @@ reports/route.md: $(LEAVES:%=build/plan/%.json)
 plugs: $(GDS) $(CDL)
 	@for c in $(DRAWN); do $(PYTHON) -m ignel plugs $$c --gds build/gds/$$c.gds --cdl build/cdl/$$c.cdl || exit 1; done
 
-signoff: $(GDS) $(LEF) $(CDL) $(VERILOG) build/block/6_final.odb build/block/6_final.gds
+signoff: $(GDS) $(LEF) $(CDL) $(VERILOG) build/block/6_final.odb build/block/6_final.gds $(LIBS)
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
-test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS) build/block/6_final.odb build/block/6_final.gds
+test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS) build/block/6_final.odb build/block/6_final.gds $(LIBS)
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory plugs
 	$(PYTHON) -m ignel order --all
@@ -119,3 +120,41 @@ test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS) build/block/6_final.odb build/bl
 
 clean:
 	rm -rf build
+
+# Characterisation and Liberty (architecture, section 5). One ngspice process per cell, corner and run (an arc, or the leakage states),
+# so `make -j8 lib` spreads the runs over the cores, and a change to one leaf remakes only its runs,
+# its two fragments and the two merged libraries (design review, finding R11).
+
+CORNERS := tt ss
+# CELL.RUN for every run of every leaf: ignel_ncl__th22_1.A_rise ... ignel_ncl__th22_1.leakage
+CHAR_RUNS := $(shell $(PYTHON) -m ignel char --list)
+CHAR_SRC := ignel/char.py ignel/threshold.py signoff/leaves.limits.toml
+# the cell of a run stem CELL/RUN, and the run files of cell $(1) at corner $(2)
+char_cell = $(patsubst %/,%,$(dir $(1)))
+char_runs = $(patsubst %,build/char/$(2)/%.json,$(subst .,/,$(filter $(1).%,$(CHAR_RUNS))))
+
+.SECONDEXPANSION:
+
+# one run: build/char/CORNER/CELL/RUN.json, beside its deck (.sp) and ngspice log (.log)
+build/char/tt/%.json: build/extracted/$$(call char_cell,$$*).spice $(CHAR_SRC)
+	$(PYTHON) -m ignel char $(call char_cell,$*) --corner tt --run $(notdir $*)
+
+build/char/ss/%.json: build/extracted/$$(call char_cell,$$*).spice $(CHAR_SRC)
+	$(PYTHON) -m ignel char $(call char_cell,$*) --corner ss --run $(notdir $*)
+
+# a leaf's Liberty fragment at each corner (its area from the built LEF)
+build/lib/%.tt.lib: $$(call char_runs,$$*,tt) build/lef/%.lef
+	$(PYTHON) -m ignel char $* --corner tt
+
+build/lib/%.ss.lib: $$(call char_runs,$$*,ss) build/lef/%.lef
+	$(PYTHON) -m ignel char $* --corner ss
+
+# one library per corner: the header and the nine fragments (a static pattern, so that it
+# cannot take a fragment build/lib/ignel_ncl__X.tt.lib for a library)
+$(CORNERS:%=build/lib/ignel_ncl__%.lib): build/lib/ignel_ncl__%.lib: $(LEAVES:%=build/lib/%.$$*.lib) ignel/char.py
+	$(PYTHON) -m ignel char --merge --corner $*
+
+# committed libraries: copies of the built ones (signoff's rebuilt check compares them)
+lib: $(CORNERS:%=build/lib/ignel_ncl__%.lib)
+	@mkdir -p lib
+	cp $^ lib/

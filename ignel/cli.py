@@ -10,6 +10,7 @@ STEPS = {
     "views": "ignel.views.write",
     "plugs": "ignel.plugs",
     "spec": "ignel.spec",
+    "char": "ignel.char",
 }
 
 

@@ -29,3 +29,25 @@ def test_function_words() -> None:
     assert "RST high forces Y to 0" in datasheet.function("ignel_ncl__th22n_1")
     assert "A = 2" in datasheet.function("ignel_ncl__th34w2_1")
     assert "hysteresis" not in datasheet.function("ignel_ncl__th12_1")
+
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBS = {c: ROOT / "lib" / f"ignel_ncl__{c}.lib" for c in ("tt", "ss")}
+
+
+def test_timing_rows_from_the_liberty() -> None:
+    lines = datasheet.timing("ignel_ncl__th22_1", LIBS)
+    rows = {line.split(" | ")[0][2:]: line for line in lines if line.startswith("| A |") or line.startswith("| B |")}
+    assert set(rows) == {"A", "B"}
+    for line in rows.values():
+        cells = [float(x) for x in line.strip("| ").split(" | ")[1:]]
+        cap_tt, rise_tt, fall_tt, cap_ss, rise_ss, fall_ss = cells
+        assert rise_ss > rise_tt and fall_ss > fall_tt  # ss (1.6 V, 100 C) is the slow corner
+        assert 1 < cap_tt < 10  # a few fF: two or three gates of 0.42 to 0.63 um
+
+
+def test_timing_fails_without_a_liberty(tmp_path: Path) -> None:
+    import pytest
+    from ignel import char
+    with pytest.raises(char.CharError, match="missing"):
+        datasheet.timing("ignel_ncl__th22_1", {"tt": tmp_path / "none.lib"})

@@ -182,7 +182,8 @@ def test_committed_view_is_generated(cell):
     committed = (ROOT / "verilog" / f"{cell}.v").read_text()
     assert committed == verilog.module(cell, ROOT)
     assert committed.splitlines()[0].startswith(f"// {cell}: written by ignel.views.verilog (python -m ignel views verilog)")
-    assert "specify" not in committed.replace("No specify block", "")
+    pins = verilog.inputs(cell)
+    assert all(f"({p} => Y) = (" in committed for p in pins)  # one specify path a pin, from the typical Liberty
 
 
 @pytest.mark.parametrize("cell", LEAVES)
@@ -199,6 +200,8 @@ def test_write_puts_module_under_root(tmp_path):
     cell = "ignel_ncl__th34w2_1"
     (tmp_path / "cells").mkdir()
     shutil.copy(netlist.cell_path(cell, ROOT), tmp_path / "cells")
+    (tmp_path / "lib").mkdir()
+    shutil.copy(ROOT / "lib" / "ignel_ncl__tt.lib", tmp_path / "lib")  # the specify block's source
     path = verilog.write(cell, tmp_path)
     assert path == tmp_path / "verilog" / f"{cell}.v"
     assert path.read_text() == (ROOT / "verilog" / f"{cell}.v").read_text()

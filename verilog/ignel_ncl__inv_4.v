@@ -1,7 +1,7 @@
 // ignel_ncl__inv_4: written by ignel.views.verilog (python -m ignel views verilog); do not edit
 // inverter: Y = ~A (4 finger(s))
 // Behaviour from the threshold function, not from the transistor networks.
-// No specify block yet: delays come later from the typical Liberty.
+// specify: delays from the typical Liberty (lib/ignel_ncl__tt.lib), the slowest side state of each arc.
 // Supplies are ports only (under USE_POWER_PINS); the model does not look at them.
 
 `timescale 1ns/1ps
@@ -16,6 +16,10 @@ module ignel_ncl__inv_4 (
 `endif
 );
     assign Y = ~A;
+    // (rise, fall) in ns at 0.03 ns input slew, 8 fF load, slowest side state: ignel_ncl__tt.lib
+    specify
+        (A => Y) = (0.041, 0.030);
+    endspecify
 endmodule
 
 `default_nettype wire

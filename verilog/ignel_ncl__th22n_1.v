@@ -1,7 +1,7 @@
 // ignel_ncl__th22n_1: written by ignel.views.verilog (python -m ignel views verilog); do not edit
 // threshold 2, weights A=1, B=1; Y rises when the weighted sum >= 2, falls when every input is 0, holds otherwise; RST high forces Y to 0
 // Behaviour from the threshold function, not from the transistor networks.
-// No specify block yet: delays come later from the typical Liberty.
+// specify: delays from the typical Liberty (lib/ignel_ncl__tt.lib), the slowest side state of each arc.
 // Supplies are ports only (under USE_POWER_PINS); the model does not look at them.
 
 `timescale 1ns/1ps
@@ -36,6 +36,12 @@ module ignel_ncl__th22n_1 (
             Y = 1'bx;
         // else hold
     end
+    // (rise, fall) in ns at 0.03 ns input slew, 2 fF load, slowest side state: ignel_ncl__tt.lib
+    specify
+        (A => Y) = (0.234, 0.263);
+        (B => Y) = (0.231, 0.264);
+        (RST => Y) = (0.291, 0.217);
+    endspecify
 endmodule
 
 `default_nettype wire

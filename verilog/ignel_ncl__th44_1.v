@@ -1,7 +1,7 @@
 // ignel_ncl__th44_1: written by ignel.views.verilog (python -m ignel views verilog); do not edit
 // threshold 4, weights A=1, B=1, C=1, D=1; Y rises when the weighted sum >= 4, falls when every input is 0, holds otherwise
 // Behaviour from the threshold function, not from the transistor networks.
-// No specify block yet: delays come later from the typical Liberty.
+// specify: delays from the typical Liberty (lib/ignel_ncl__tt.lib), the slowest side state of each arc.
 // Supplies are ports only (under USE_POWER_PINS); the model does not look at them.
 
 `timescale 1ns/1ps
@@ -33,6 +33,13 @@ module ignel_ncl__th44_1 (
             Y = 1'bx;
         // else hold
     end
+    // (rise, fall) in ns at 0.03 ns input slew, 2 fF load, slowest side state: ignel_ncl__tt.lib
+    specify
+        (A => Y) = (0.295, 0.434);
+        (B => Y) = (0.305, 0.480);
+        (C => Y) = (0.306, 0.491);
+        (D => Y) = (0.310, 0.502);
+    endspecify
 endmodule
 
 `default_nettype wire

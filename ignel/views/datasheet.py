@@ -30,7 +30,7 @@ def _slot(slot) -> str:
     return "-" if slot is None else f"{slot.device} {slot.left}\\|{slot.right}"
 
 
-def page(drawn: Drawn, gds: Path | None, generator: str) -> str:
+def page(drawn: Drawn, gds: Path | None, generator: str, libs: dict[str, Path] | None = None) -> str:
     """Markdown text of one leaf's datasheet."""
     cell, g = drawn.cell, drawn.geometry
     name = cell.name
@@ -73,15 +73,34 @@ def page(drawn: Drawn, gds: Path | None, generator: str) -> str:
                   "| column | gate | p row | n row |", "|---|---|---|---|"]
         for i, col in enumerate(drawn.order.columns):
             lines.append(f"| {i} | {col.gate or '(diffusion break)'} | {_slot(col.p)} | {_slot(col.n)} |")
-    lines += ["", "## Timing and energy", "",
-              "Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with",
-              "the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).", ""]
+    if libs:
+        lines += timing(name, libs)
     return "\n".join(lines)
 
 
-def write(drawn: Drawn, gds: Path | None, out: Path, generator: str) -> Path:
+def timing(name: str, libs: dict[str, Path]) -> list[str]:
+    """Pin capacitance and delays of the leaf at each corner's Liberty (`make lib`)."""
+    if name in FILLS:
+        return ["", "## Timing", "", "A fill leaf has no logic, so no Liberty cell.", ""]
+    from ignel import char
+    lines = ["", "## Timing", ""]
+    points = {corner: char.delays(name, lib) for corner, lib in libs.items()}
+    caps = {corner: char.pin_caps(name, lib) for corner, lib in libs.items()}
+    slew, load = next(iter(points.values()))[:2]
+    lines += [f"Delays to Y at {slew:g} ns input slew (20-80 %, as the Liberty states) and {load * 1e3:g} fF load, "
+              "the slowest side state of each arc; from " + ", ".join(f"{lib}" for lib in libs.values())
+              + " (`make lib`). Whole tables, slews, leakage and energy: the Liberty.", "",
+              "| pin | " + " | ".join(f"cap_{c}_ff | rise_{c}_ns | fall_{c}_ns" for c in libs) + " |",
+              "|---|" + "---|---|---|" * len(libs)]
+    for pin in points[next(iter(libs))][2]:
+        row = [f"{caps[c][pin] * 1e3:.2f} | {points[c][2][pin]['rise']:.3f} | {points[c][2][pin]['fall']:.3f}" for c in libs]
+        lines.append(f"| {pin} | " + " | ".join(row) + " |")
+    return lines + [""]
+
+
+def write(drawn: Drawn, gds: Path | None, out: Path, generator: str, libs: dict[str, Path] | None = None) -> Path:
     """Write OUT/datasheets/CELL.md."""
     path = out / "datasheets" / f"{drawn.cell.name}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(page(drawn, gds, generator))
+    path.write_text(page(drawn, gds, generator, libs))
     return path

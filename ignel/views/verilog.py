@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from ignel import netlist
+from ignel.char import specify
 from ignel.threshold import FIRST_LEAVES, GATES, INVERTERS, Gate
 
 SUPPLIES = ("VPWR", "VGND")
@@ -101,7 +102,7 @@ def module(cell: str, root: Path | str = ".") -> str:
         f"// {cell}: written by ignel.views.verilog (python -m ignel views verilog); do not edit",
         f"// {_function(cell)}",
         "// Behaviour from the threshold function, not from the transistor networks.",
-        "// No specify block yet: delays come later from the typical Liberty.",
+        "// specify: delays from the typical Liberty (lib/ignel_ncl__tt.lib), the slowest side state of each arc.",
         "// Supplies are ports only (under USE_POWER_PINS); the model does not look at them.",
         "",
         "`timescale 1ns/1ps",
@@ -115,6 +116,7 @@ def module(cell: str, root: Path | str = ".") -> str:
         "`endif",
         ");",
         *_body(cell),
+        *specify(cell, Path(root) / "lib" / "ignel_ncl__tt.lib"),
         "endmodule",
         "",
         "`default_nettype wire",

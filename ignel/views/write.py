@@ -25,7 +25,9 @@ def one(view: str, name: str, root: Path, out: Path) -> Path:
         return lef.write(draw.redraw(name, root), out, f"{GENERATOR} lef")
     if view == "datasheet":
         gds = root / "build" / "gds" / f"{name}.gds"
-        return datasheet.write(draw.redraw(name, root), gds if gds.is_file() else None, out, f"{GENERATOR} datasheet")
+        libs = {corner: root / "lib" / f"ignel_ncl__{corner}.lib" for corner in ("tt", "ss")}
+        return datasheet.write(draw.redraw(name, root), gds if gds.is_file() else None, out,
+                               f"{GENERATOR} datasheet", libs)
     if view == "cdl":
         from ignel.threshold import FILLS
         cell = netlist.Cell(name, ["VPWR", "VGND"], []) if name in FILLS else netlist.read(netlist.cell_path(name, root))

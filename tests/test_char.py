@@ -1,0 +1,264 @@
+"""Char step: arcs and their when, the runs that reach each state, ngspice measures, the worst-state merge."""
+from __future__ import annotations
+
+import itertools
+import json
+from pathlib import Path
+
+import pytest
+
+from ignel import char
+
+TH22, TH23, TH34W2, TH22N = "ignel_ncl__th22_1", "ignel_ncl__th23_1", "ignel_ncl__th34w2_1", "ignel_ncl__th22n_1"
+
+
+def arc(cell: str, name: str) -> char.Arc:
+    """One arc of a leaf by run name."""
+    return {a.name: a for a in char.arcs(cell)}[name]
+
+
+def on(a: char.Arc) -> set[tuple[int, ...]]:
+    """The side vectors on which the arc's when holds."""
+    return {v for v in itertools.product((0, 1), repeat=len(a.side)) if char.holds(a.when, dict(zip(a.side, v)))}
+
+
+def test_th22_when():
+    assert arc(TH22, "A_rise").when == "B" and arc(TH22, "A_fall").when == "!B"
+    assert arc(TH22, "B_rise").states == ((1,),) and arc(TH22, "B_fall").states == ((0,),)
+    assert {a.sense for a in char.arcs(TH22)} == {"positive_unate"}
+
+
+def test_th23_set_arc_needs_exactly_one_side_input():
+    a = arc(TH23, "A_rise")
+    assert a.side == ("B", "C") and set(a.states) == {(0, 1), (1, 0)} == on(a)
+    assert on(arc(TH23, "A_fall")) == {(0, 0)}
+
+
+def test_th34w2_set_arc_from_a_is_where_a_completes_the_sum():
+    a = arc(TH34W2, "A_rise")  # A weighs 2: B + C + D is 1 or 2 before it
+    wanted = {v for v in itertools.product((0, 1), repeat=3) if 1 <= sum(v) <= 2}
+    assert a.side == ("B", "C", "D") and set(a.states) == wanted == on(a)
+    b = arc(TH34W2, "B_rise")  # 2A + C + D is exactly 2 before B
+    assert b.side == ("A", "C", "D") and set(b.states) == {(1, 0, 0), (0, 1, 1)} == on(b)
+    assert on(arc(TH34W2, "B_fall")) == {(0, 0, 0)}
+
+
+def test_every_when_holds_exactly_on_its_states():
+    for cell in char.LEAVES:
+        for a in char.arcs(cell):
+            assert on(a) == set(a.states), (cell, a.name, a.when)
+
+
+def test_th22n_rst_is_a_clear_and_its_release_sets():
+    clear, release = arc(TH22N, "RST_fall"), arc(TH22N, "RST_rise")
+    assert (clear.kind, clear.sense, set(clear.states)) == ("clear", "negative_unate", {(0, 1), (1, 0), (1, 1)})
+    assert (release.kind, release.when) == ("combinational", "A&B")
+    assert arc(TH22N, "A_rise").when == "B&!RST"
+
+
+def test_arc_count():
+    assert sum(len(char.arcs(c)) for c in char.LEAVES) == 46
+
+
+def test_fill_has_no_function():
+    with pytest.raises(char.CharError):
+        char.arcs("ignel_ncl__fill_1")
+
+
+def test_path_reaches_held_states_from_a_forced_one():
+    assert char.path(TH22, (0, 1), 0) == [(0, 0), (0, 1)]
+    assert char.path(TH22, (1, 0), 1) == [(1, 1), (1, 0)]
+    assert char.path(TH22N, (1, 1, 1), 0) == [(1, 1, 1)]
+
+
+def test_garbled_when_fails():
+    with pytest.raises(char.CharError):
+        char.holds("A; import os", {"A": 1})
+
+
+GOOD = """delay_s_0_0_0       =  1.484036e-10 targ=  3.431739e-09 trig=  3.283335e-09
+slew_s_0_0_0        =  6.514568e-11 targ=  3.465857e-09 trig=  3.400712e-09
+"""
+
+
+def test_parse_reads_measures():
+    assert char.parse(GOOD, ["delay_s_0_0_0", "slew_s_0_0_0"]) == {"delay_s_0_0_0": 1.484036e-10, "slew_s_0_0_0": 6.514568e-11}
+
+
+def test_parse_missing_measure_fails():
+    with pytest.raises(char.CharError, match="no value"):
+        char.parse(GOOD, ["delay_s_0_0_0", "slew_s_0_0_0", "qdd_c_0_0_0"])
+
+
+def test_parse_failed_measure_fails():
+    with pytest.raises(char.CharError, match="failed"):
+        char.parse(GOOD + " meas tran qdd_c_0_0_0 integ i(vvpwr) from=1n to=2n failed!\n", ["delay_s_0_0_0"])
+
+
+def test_parse_garbled_value_fails():
+    with pytest.raises(char.CharError, match="no number"):
+        char.parse(GOOD.replace("1.484036e-10", "1.48x"), ["delay_s_0_0_0"])
+
+
+def test_parse_error_line_fails():
+    with pytest.raises(char.CharError):
+        char.parse("Error: no such vector y\n" + GOOD, ["delay_s_0_0_0"])
+
+
+def test_worst_takes_the_slower_state_in_either_order():
+    slow, fast = [[2.0, 1.0]], [[1.0, 3.0]]
+    assert char.worst([slow, fast]) == [[2.0, 3.0]] == char.worst([fast, slow])
+
+
+def test_worst_of_nothing_or_unequal_shapes_fails():
+    with pytest.raises(char.CharError):
+        char.worst([])
+    with pytest.raises(char.CharError):
+        char.worst([[[1.0, 2.0]], [[1.0]]])
+
+
+def values(a: char.Arc, corner: char.Corner, yend: float) -> dict[str, float]:
+    """Made-up measures of every point of an arc, with Y ending at yend volts."""
+    found = {}
+    for s, i, j in itertools.product(range(len(a.states)), range(len(char.SLEWS_NS)), range(len(char.LOADS_PF))):
+        key = f"{s}_{i}_{j}"
+        found |= {f"delay_s_{key}": 1e-10, f"slew_s_{key}": 5e-11, f"qdd_c_{key}": -1e-14, f"idd_a_{key}": 0.0,
+                  f"qin_c_{key}": -7e-15, f"iin_a_{key}": 0.0, f"yend_v_{key}": yend}
+    return found
+
+
+def test_output_just_off_its_rail_fails():
+    corner, a = char.Corner("tt", "tt", 1.8, 25.0), arc(TH22, "A_rise")
+    ok = char.figures(TH22, corner, a, values(a, corner, 1.8 - 0.019 * 1.8))
+    assert ok["delay_ns"][0][0][0] == pytest.approx(0.1)
+    assert ok["charge_fc"][0][0][0] == pytest.approx(7.0)
+    with pytest.raises(char.CharError, match="not at its rail"):
+        char.figures(TH22, corner, a, values(a, corner, 1.8 - 0.021 * 1.8))
+
+
+def test_energy_leaves_out_the_load_on_a_rise():
+    corner, a = char.Corner("tt", "tt", 1.8, 25.0), arc(TH22, "A_rise")
+    got = char.figures(TH22, corner, a, values(a, corner, 1.8))
+    load = char.loads_pf(TH22)[2]
+    assert got["energy_fj"][0][0][2] == pytest.approx(1.8 * 10.0 - load * 1e3 * 1.8 ** 2)
+
+
+def test_statetable_of_th22n():
+    rows = " ".join(char.statetable(TH22N))
+    assert '("A B RST", "IQ")' in rows and "- - H : - : L" in rows and "H H L : - : H" in rows
+    assert "H L L : - : N" in rows and "L L L : - : L" in rows
+
+
+def test_leakage_states_name_y_only_where_held():
+    assert char.rest_when(TH22, (0, 1), 1) == "!A&B&Y"
+    assert char.rest_when(TH22, (1, 1), 1) == "A&B"
+    assert len(char.rests(TH22)) == 6
+
+
+def test_corners_missing_or_garbled_fail(tmp_path: Path):
+    with pytest.raises(char.CharError, match="missing"):
+        char.corners(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / char.LIMITS).write_text("[[corner]]\nname = 'tt'\n")
+    with pytest.raises(char.CharError, match="cannot read"):
+        char.corners(tmp_path)
+
+
+def test_missing_or_garbled_run_fails(tmp_path: Path):
+    corner = char.Corner("tt", "tt", 1.8, 25.0)
+    with pytest.raises(char.CharError, match="missing"):
+        char.results_of(TH22, corner, tmp_path)
+    folder = char.run_dir(tmp_path, "tt", TH22)
+    folder.mkdir(parents=True)
+    for name in [a.name for a in char.arcs(TH22)] + ["leakage"]:
+        (folder / f"{name}.json").write_text(json.dumps({}))
+    (folder / "A_rise.json").write_text("{ not json")
+    with pytest.raises(char.CharError, match="not JSON"):
+        char.results_of(TH22, corner, tmp_path)
+
+
+def test_missing_netlist_fails(tmp_path: Path):
+    with pytest.raises(char.CharError, match="missing"):
+        char.deck(TH22, char.Corner("tt", "tt", 1.8, 25.0), arc(TH22, "A_rise"), tmp_path)
+
+
+def test_leakage_state_just_off_its_level_fails():
+    corner = char.Corner("tt", "tt", 1.8, 25.0)
+    states = char.rests(TH22)
+    values = {f"leak_w_{k}": 2e-10 for k in range(len(states))}
+    values |= {f"y_v_{k}": y * 1.8 + (0.09 * 1.8 if y == 0 else -0.09 * 1.8) for k, (_, y) in enumerate(states)}
+    assert char.leakage_figures(TH22, corner, values)["states"][0]["power_nw"] == pytest.approx(0.2)
+    k = next(k for k, (_, y) in enumerate(states) if y == 0)
+    with pytest.raises(char.CharError, match="loses"):
+        char.leakage_figures(TH22, corner, values | {f"y_v_{k}": 0.11 * 1.8})
+
+
+def test_timing_groups_share_a_when_only_where_it_is_one():
+    names = {c: {a.name: {} for a in char.arcs(c)} for c in ("ignel_ncl__th12_1", TH22, TH22N)}
+    assert len(char._groups("ignel_ncl__th12_1", names["ignel_ncl__th12_1"])) == 2
+    assert len(char._groups(TH22, names[TH22])) == 4
+    assert len(char._groups(TH22N, names[TH22N])) == 6
+    with pytest.raises(char.CharError, match="no run"):
+        char._groups(TH22, {"A_rise": {}})
+
+
+def library(rise: tuple[float, float]) -> str:
+    """A library written here, cut down: TH22 with two timing groups on A, one on B."""
+    def group(pin: str, edge: str, value: float) -> str:
+        rows = ", \\\n".join(f'"{value + 1}, {value + 2}"' if k else f'"{value - 1}, {value}"' for k in range(2))
+        return (f'      timing () {{\n        related_pin : "{pin}";\n        cell_{edge} (ignel_ncl_delay) {{\n'
+                f'          index_1 ("0.01, 0.03");\n          index_2 ("0.0005, 0.002");\n          values ( \\\n{rows});\n        }}\n      }}\n')
+    body = group("A", "rise", rise[0]) + group("A", "rise", rise[1]) + group("A", "fall", 5) + group("B", "rise", 6) + group("B", "fall", 7)
+    return f"library (x) {{\n  cell ({TH22}) {{\n    pin (Y) {{\n{body}    }}\n  }}\n}}\n"
+
+
+def test_specify_takes_the_slower_group_in_either_order(tmp_path: Path):
+    lib = tmp_path / "x.lib"
+    for rise in ((3.0, 4.0), (4.0, 3.0)):
+        lib.write_text(library(rise))
+        lines = char.specify(TH22, lib)
+        assert "(A => Y) = (6.000, 7.000);" in lines[2] and "(B => Y) = (8.000, 9.000);" in lines[3]
+        assert "0.03 ns input slew, 2 fF load" in lines[0]
+
+
+def test_specify_missing_or_garbled_fails(tmp_path: Path):
+    with pytest.raises(char.CharError, match="missing"):
+        char.specify(TH22, tmp_path / "none.lib")
+    lib = tmp_path / "x.lib"
+    lib.write_text(library((3.0, 4.0)).replace('"4.0, 5.0"', '"4.0"'))
+    with pytest.raises(char.CharError, match="cannot be read"):
+        char.specify(TH22, lib)
+    lib.write_text(library((3.0, 4.0)).replace('related_pin : "B"', 'related_pin : "A"'))
+    with pytest.raises(char.CharError, match="lacks"):
+        char.specify(TH22, lib)
+    with pytest.raises(char.CharError, match="no cell"):
+        char.specify("ignel_ncl__th23_1", lib)
+
+
+def run_files(tmp_path: Path, cell: str, corner: char.Corner) -> None:
+    """Made-up run files of every arc and the leakage of a leaf, as `char --run` writes them."""
+    folder = char.run_dir(tmp_path, corner.name, cell)
+    folder.mkdir(parents=True)
+    for a in char.arcs(cell):
+        data = char.figures(cell, corner, a, values(a, corner, corner.vdd * a.out_edge))
+        (folder / f"{a.name}.json").write_text(json.dumps(data))
+    leak = {f"leak_w_{k}": 1e-10 * (k + 1) for k in range(len(char.rests(cell)))}
+    leak |= {f"y_v_{k}": y * corner.vdd for k, (_, y) in enumerate(char.rests(cell))}
+    (folder / "leakage.json").write_text(json.dumps(char.leakage_figures(cell, corner, leak)))
+
+
+def test_fragment_and_merge(tmp_path: Path):
+    corner = char.Corner("tt", "tt", 1.8, 25.0)
+    (tmp_path / "build" / "lef").mkdir(parents=True)
+    (tmp_path / "build" / "lef" / f"{TH22N}.lef").write_text("MACRO x\n  SIZE 6.440 BY 4.080 ;\nEND x\n")
+    run_files(tmp_path, TH22N, corner)
+    text = char.write_fragment(TH22N, corner, tmp_path).read_text()
+    assert text.startswith("/*") and "written by ignel.char" in text.splitlines()[0]
+    assert "area : 26.2752;" in text and 'state_function : "IQ";' in text and "timing_type : clear;" in text
+    assert text.count("timing () {") == 6 and text.count("leakage_power () {") == len(char.rests(TH22N))
+    assert "capacitance : 0.00388889;" in text  # 7 fC over 1.8 V
+    whole = char.merge(corner, tmp_path, (TH22N,)).read_text()
+    assert whole.splitlines()[0].startswith("/* ignel_ncl__tt: written by ignel.char")
+    assert whole.count("cell (") == 1 and whole.rstrip().endswith("}")
+    with pytest.raises(char.CharError, match="missing"):
+        char.merge(corner, tmp_path, (TH22,))

@@ -19,7 +19,6 @@ Function: fill of 4 column(s): rails, n-well and plugs where there is room; no d
 | VPWR | supply | met1 rail (li1 rail under it) |
 | VGND | supply | met1 rail (li1 rail under it) |
 
-## Timing and energy
+## Timing
 
-Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
-the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).
+A fill leaf has no logic, so no Liberty cell.

@@ -40,7 +40,10 @@ Columns left to right; a slot is device left\|right net.
 |---|---|---|---|
 | 0 | A | XP1 Y\|VPWR | XN1 Y\|VGND |
 
-## Timing and energy
+## Timing
 
-Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
-the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
+|---|---|---|---|---|---|---|
+| A | 1.90 | 0.044 | 0.032 | 1.87 | 0.057 | 0.047 |

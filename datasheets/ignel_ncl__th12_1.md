@@ -47,7 +47,11 @@ Columns left to right; a slot is device left\|right net.
 | 1 | B | XP2 p1\|VPWR | XN2 Z\|VGND |
 | 2 | Z | XP3 VPWR\|Y | XN3 VGND\|Y |
 
-## Timing and energy
+## Timing
 
-Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
-the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
+|---|---|---|---|---|---|---|
+| A | 2.01 | 0.077 | 0.132 | 1.98 | 0.114 | 0.201 |
+| B | 2.14 | 0.083 | 0.148 | 2.11 | 0.126 | 0.224 |

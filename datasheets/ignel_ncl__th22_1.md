@@ -58,7 +58,11 @@ Columns left to right; a slot is device left\|right net.
 | 6 | B | XP2 VPWR\|p3 | XN2 VGND\|n1 |
 | 7 | A | XP1 p3\|Z | XN1 n1\|Z |
 
-## Timing and energy
+## Timing
 
-Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
-the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
+|---|---|---|---|---|---|---|
+| A | 4.31 | 0.171 | 0.228 | 4.24 | 0.276 | 0.358 |
+| B | 4.21 | 0.170 | 0.233 | 4.14 | 0.275 | 0.366 |

@@ -67,7 +67,12 @@ Columns left to right; a slot is device left\|right net.
 | 10 | B | XP5 p5\|Z | XN3 n2\|n1 |
 | 11 | RB | XP7 Z\|VPWR | XN7 n1\|VGND |
 
-## Timing and energy
+## Timing
 
-Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
-the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
+|---|---|---|---|---|---|---|
+| A | 4.87 | 0.234 | 0.263 | 4.80 | 0.394 | 0.414 |
+| B | 4.35 | 0.231 | 0.264 | 4.28 | 0.390 | 0.414 |
+| RST | 2.11 | 0.291 | 0.217 | 2.08 | 0.478 | 0.338 |

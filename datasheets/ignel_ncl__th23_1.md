@@ -71,7 +71,12 @@ Columns left to right; a slot is device left\|right net.
 | 10 | C | XP6 p8\|p7 | XN5 n2\|VGND |
 | 11 | B | XP7 p7\|p6 | XN2 VGND\|n1 |
 
-## Timing and energy
+## Timing
 
-Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
-the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
+|---|---|---|---|---|---|---|
+| A | 4.59 | 0.198 | 0.346 | 4.52 | 0.325 | 0.561 |
+| B | 6.25 | 0.224 | 0.380 | 6.15 | 0.374 | 0.616 |
+| C | 6.20 | 0.220 | 0.376 | 6.11 | 0.368 | 0.612 |

@@ -63,7 +63,12 @@ Columns left to right; a slot is device left\|right net.
 | 6 | B | XP2 p4\|p5 | XN2 n1\|n2 |
 | 7 | C | XP3 p5\|VPWR | XN3 n2\|VGND |
 
-## Timing and energy
+## Timing
 
-Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
-the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
+|---|---|---|---|---|---|---|
+| A | 3.87 | 0.213 | 0.310 | 3.80 | 0.355 | 0.500 |
+| B | 4.19 | 0.215 | 0.329 | 4.12 | 0.360 | 0.522 |
+| C | 4.06 | 0.216 | 0.335 | 4.00 | 0.362 | 0.536 |

@@ -81,7 +81,13 @@ Columns left to right; a slot is device left\|right net.
 | 13 | D | XP11 p9\|p8 | XN4 n1\|VGND |
 | 14 | Y | XP12 p8\|VPWR | XN12 VGND\|n4 |
 
-## Timing and energy
+## Timing
 
-Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
-the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
+|---|---|---|---|---|---|---|
+| A | 4.75 | 0.223 | 0.443 | 4.68 | 0.365 | 0.729 |
+| B | 7.10 | 0.322 | 0.515 | 7.00 | 0.556 | 0.847 |
+| C | 6.87 | 0.316 | 0.511 | 6.78 | 0.546 | 0.842 |
+| D | 6.20 | 0.317 | 0.520 | 6.11 | 0.548 | 0.863 |

@@ -72,7 +72,13 @@ Columns left to right; a slot is device left\|right net.
 | 10 | B | XP6 Z\|p8 | XN6 Z\|n4 |
 | 11 | D | XP8 p8\|Z | XN8 n4\|Z |
 
-## Timing and energy
+## Timing
 
-Not characterised yet: delays, slews, pin capacitance, leakage and energy at tt and ss come with
-the Liberty of the leaves (listed as open in signoff/pending under ignel:liberty and ignel:char).
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
+|---|---|---|---|---|---|---|
+| A | 3.81 | 0.295 | 0.434 | 3.74 | 0.503 | 0.714 |
+| B | 4.43 | 0.305 | 0.480 | 4.37 | 0.521 | 0.780 |
+| C | 4.50 | 0.306 | 0.491 | 4.43 | 0.523 | 0.798 |
+| D | 4.39 | 0.310 | 0.502 | 4.33 | 0.531 | 0.814 |
