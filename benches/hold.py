@@ -285,9 +285,22 @@ def judge(chosen: list[Window], values: dict[str, float], vdd: float) -> list[tu
     return figures
 
 
+ONE_THREAD = "ignel_hold_one_thread"  # echoed by the .spiceinit, so the log shows ngspice read it
+
+
+def one_thread(folder: Path) -> Path:
+    """A .spiceinit in the deck's folder that sets one thread (ngspice reads it before the deck); other lines kept."""
+    path = folder / ".spiceinit"
+    old = path.read_text() if path.is_file() else ""
+    if ONE_THREAD not in old:
+        path.write_text(old + ("" if not old or old.endswith("\n") else "\n") + f"set num_threads=1\necho {ONE_THREAD}\n")
+    return path
+
+
 def simulate(deck_path: Path) -> str:
     """Run ngspice once in batch mode, one thread, in the deck's folder; the log's text."""
     log, err = deck_path.with_suffix(".log"), deck_path.with_suffix(".err")
+    one_thread(deck_path.parent)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as out, open(err, "w") as errors:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=out, stderr=errors,
@@ -295,6 +308,8 @@ def simulate(deck_path: Path) -> str:
     text = log.read_text(errors="replace") + "\n" + err.read_text(errors="replace")
     if done.returncode != 0:
         raise HoldError(f"ngspice exited with {done.returncode}; see {log}")
+    if ONE_THREAD not in text:
+        raise HoldError(f"ngspice did not read {deck_path.parent / '.spiceinit'}, which sets one thread")
     return text
 
 

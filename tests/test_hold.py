@@ -167,12 +167,14 @@ def test_droop_counts_overshoot_past_the_rail() -> None:
 
 
 def _script(tmp_path: Path, log: str, code: int = 0, netlist_text: str | None = None,
-            drop: str = "") -> subprocess.CompletedProcess:
-    """Run benches/hold.py for TH22 with a stand-in ngspice that prints a given log."""
+            drop: str = "", reads_init: bool = True) -> subprocess.CompletedProcess:
+    """Run benches/hold.py for TH22 with a stand-in ngspice that prints a given log (and, as ngspice does,
+    what the .spiceinit of its folder echoes)."""
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir(exist_ok=True)
     (tmp_path / "given.log").write_text(log)
-    fake.write_text(f"#!/bin/sh\ncat '{tmp_path / 'given.log'}'\nexit {code}\n")
+    init = "[ -f .spiceinit ] && sed -n 's/^echo //p' .spiceinit\n" if reads_init else ""
+    fake.write_text(f"#!/bin/sh\n{init}cat '{tmp_path / 'given.log'}'\nexit {code}\n")
     fake.chmod(0o755)
     (tmp_path / "header.spice").write_text(f".param vdd={VDD}\n")
     (tmp_path / "cells.spice").write_text(_th22_netlist() if netlist_text is None else netlist_text)
@@ -252,3 +254,16 @@ def test_dropped_hold_loses_state_a_from_data(tmp_path: Path) -> None:
     (tmp_path / "cells" / f"{TH22}.spice").write_text(_th22_netlist())
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
     assert _lost(tmp_path / "cells" / f"{TH22}.spice", TH22) == [("A", "data")]
+
+
+def test_one_thread_spiceinit_keeps_other_lines(tmp_path: Path) -> None:
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa")
+    path = hold.one_thread(tmp_path)
+    text = path.read_text()
+    assert text.startswith("set ngbehavior=hsa\n") and "set num_threads=1\n" in text
+    assert hold.one_thread(tmp_path).read_text() == text  # written once
+
+
+def test_script_fails_when_ngspice_skips_the_spiceinit(tmp_path: Path) -> None:
+    done = _script(tmp_path, _log(_values(hold.windows([TH22]))), reads_init=False)
+    assert done.returncode != 0 and "which sets one thread" in done.stderr
