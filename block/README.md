@@ -10,7 +10,8 @@ for signoff's [routed] check (architecture, section 8).
 | `route.tcl` | floorplan, pins, supply grid, placement, fill, global and detailed route, figures | `openroad -no_init -exit block/route.tcl` |
 | `figures.tcl` | router violations and wire length read from OpenROAD's reports | sourced by `route.tcl` |
 | `merge_gds.py` | `6_final.gds`: the DEF's wires, vias and pins over `build/gds/LEAF.gds` (KLayout) | `python3 block/merge_gds.py` |
-| `test_*.py` | pytest of `figures.tcl` and `merge_gds.py` | `python -m pytest -q block` |
+| `def_length.py` | a second count of the wire length: the DEF's routed segments summed | `python3 block/def_length.py build/block/6_final.def` |
+| `test_*.py` | pytest of `figures.tcl`, `merge_gds.py` and `def_length.py` | `python -m pytest -q block` |
 
 Outputs in `build/block/`: `6_final.odb`, `6_final.def`, `6_final.v`, `6_final.gds` (top cell `ncl_bit`,
 pins labelled on met3 and met4 in the top cell), `5_route_drc.rpt`, `wire_length.txt`, `figures.txt`.
@@ -53,7 +54,7 @@ Figures of `make routed` (`openroad -no_init -exit block/route.tcl`, then `block
 | figure | value |
 |---|---|
 | leaves, fill leaves | 24, 85 |
-| wire length | 894.1 um |
+| wire length | 894.1 um (OpenROAD); 899.3 um summed from the DEF's NETS by `python3 block/def_length.py build/block/6_final.def`, 0.6% apart (net a0: 45.95 against 46.17 um) |
 | router violations | 0 |
 | route and merge | 16 s on one core |
 | signoff routed: uses | every leaf, as now drawn |
