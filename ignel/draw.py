@@ -9,6 +9,7 @@ from pathlib import Path
 import gdstk
 
 from ignel import netlist, order as order_mod, route as route_mod
+from ignel.plan import Frame, Order, Route, load_plan, plan_path, save_plan
 from ignel.rules import Rules, load
 
 # sky130 GDS layers (layer, datatype), by the kit's layer names
@@ -51,7 +52,7 @@ class Geometry:
     nwell_bottom: int
 
 
-def geometry(frame: route_mod.Frame, r: Rules, wn: float, wp: float) -> Geometry:
+def geometry(frame: Frame, r: Rules, wn: float, wp: float) -> Geometry:
     """Vertical plan of the leaf: taps under the rails, diffusion rows on their contact tracks, n-well above the middle."""
     column, track = nm(r.grid("column_um")), nm(r.grid("track_um"))
     half = column // 2
@@ -108,7 +109,7 @@ def _rows(cell: netlist.Cell) -> tuple[float, float]:
     return widths["n"].pop(), widths["p"].pop()
 
 
-def draw_devices(c: Canvas, g: Geometry, frame: route_mod.Frame, order: order_mod.Order, r: Rules) -> None:
+def draw_devices(c: Canvas, g: Geometry, frame: Frame, order: Order, r: Rules) -> None:
     """Diffusion strips, gate poly, taps, wells and implants."""
     reach = g.half // 1 + nm(r.value("licon.1")) // 2 + nm(r.value("licon.5a"))  # gate centre to contacted end
     end_cap = nm(r.value("poly.8"))
@@ -174,7 +175,7 @@ def _at(g: Geometry, node: tuple[int, int, str]) -> tuple[int, int]:
     return node[0] * g.half, node[1] * g.track
 
 
-def draw_wires(c: Canvas, g: Geometry, rt: route_mod.Route, order: order_mod.Order, r: Rules) -> tuple[dict, dict]:
+def draw_wires(c: Canvas, g: Geometry, rt: Route, order: Order, r: Rules) -> tuple[dict, dict]:
     """Contacts, poly contacts and the routed li1/met1/mcon; returns li1 rectangles per net."""
     licon, li, mcon = nm(r.value("licon.1")), nm(r.value("li.1")), nm(r.value("ct.1"))
     li_pad = licon + 2 * nm(r.value("li.5"))
@@ -194,7 +195,7 @@ def draw_wires(c: Canvas, g: Geometry, rt: route_mod.Route, order: order_mod.Ord
         li_box(net, x, y, li, li_pad)
     gates = {}
     for col, t in rt.poly_contacts.items():
-        x, y = route_mod.Frame.gate_x(rt.frame, col) * g.half, t * g.track
+        x, y = Frame.gate_x(rt.frame, col) * g.half, t * g.track
         c.box("licon1", x, y, licon, licon)
         c.box("poly", x, y, *poly_pad)
         c.box("npc", x, y, npc, npc)
@@ -277,14 +278,14 @@ class Drawn:
     """A drawn leaf: its canvas, frame, geometry and route."""
 
     cell: netlist.Cell
-    order: order_mod.Order
-    route: route_mod.Route
+    order: Order
+    route: Route
     geometry: Geometry
     canvas: Canvas
     plugs: int
 
 
-def draw(cell: netlist.Cell, order: order_mod.Order | None = None, route: route_mod.Route | None = None,
+def draw(cell: netlist.Cell, order: Order | None = None, route: Route | None = None,
          r: Rules | None = None) -> Drawn:
     """Order, route and draw one leaf."""
     r = r or load()
@@ -306,7 +307,7 @@ def draw_fill(name: str, columns: int, r: Rules | None = None) -> Drawn:
     """A fill leaf: rails, plugs where there is room, implant stripes and n-well, no device."""
     from ignel.threshold import W_N_UM, W_P_UM
     r = r or load()
-    frame = route_mod.Frame(half_columns=2 * columns, tracks=12, n_track=2, p_track=10,
+    frame = Frame(half_columns=2 * columns, tracks=12, n_track=2, p_track=10,
                             gate_tracks=(), met1_tracks=())
     g = geometry(frame, r, W_N_UM, W_P_UM)
     c = Canvas()
@@ -337,52 +338,6 @@ def main(argv: list[str]) -> int:
     print(f"{args.cell}: {drawn.geometry.width / 1000:g} x {drawn.geometry.height / 1000:g} um, "
           f"route {drawn.route.status}, written {out}")
     return 0
-
-
-def save_plan(order: order_mod.Order, rt: route_mod.Route, path: Path) -> Path:
-    """Write the order and route of a leaf as JSON (build/plan/CELL.json), so views redraw without solving."""
-    import json
-    slot = lambda s: None if s is None else [s.device, s.left, s.right]  # noqa: E731
-    data = {
-        "order": {"cell": order.cell, "breaks": order.breaks, "crossing": order.crossing, "status": order.status,
-                  "solver_stats": order.solver_stats,
-                  "columns": [[col.gate, slot(col.p), slot(col.n)] for col in order.columns]},
-        "route": {"cell": rt.cell, "frame": dataclasses.asdict(rt.frame),
-                  "segments": {n: [[list(a), list(b)] for a, b in s] for n, s in rt.segments.items()},
-                  "vias": {n: [list(v) for v in vs] for n, vs in rt.vias.items()},
-                  "poly_contacts": {str(k): v for k, v in rt.poly_contacts.items()},
-                  "sd_contacts": [list(x) for x in rt.sd_contacts], "rail_contacts": [list(x) for x in rt.rail_contacts],
-                  "status": rt.status, "objective": rt.objective, "stats": rt.stats},
-    }
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=1, sort_keys=True))
-    return path
-
-
-def load_plan(path: Path) -> tuple[order_mod.Order, route_mod.Route]:
-    """Read a plan written by save_plan."""
-    import json
-    if not path.is_file():
-        raise DrawError(f"{path}: no plan; run python -m ignel draw first")
-    data = json.loads(path.read_text())
-    o, r = data["order"], data["route"]
-    slot = lambda s: None if s is None else order_mod.Slot(*s)  # noqa: E731
-    order = order_mod.Order(o["cell"], [order_mod.Column(g, slot(p), slot(n)) for g, p, n in o["columns"]],
-                            o["breaks"], o["crossing"], o["status"], o["solver_stats"])
-    frame = r["frame"]
-    frame = route_mod.Frame(**{k: tuple(v) if isinstance(v, list) else v for k, v in frame.items()})
-    node = lambda n: (n[0], n[1], n[2])  # noqa: E731
-    rt = route_mod.Route(r["cell"], frame, {n: [(node(a), node(b)) for a, b in s] for n, s in r["segments"].items()},
-                         {n: [tuple(v) for v in vs] for n, vs in r["vias"].items()},
-                         {int(k): v for k, v in r["poly_contacts"].items()},
-                         [tuple(x) for x in r["sd_contacts"]], [tuple(x) for x in r["rail_contacts"]],
-                         r["status"], r["objective"], r["stats"])
-    return order, rt
-
-
-def plan_path(cell: str, root: Path | str = ".") -> Path:
-    """Where draw keeps a leaf's order and route."""
-    return Path(root) / "build" / "plan" / f"{cell}.json"
 
 
 def redraw(cell_name: str, root: Path | str = ".") -> Drawn:

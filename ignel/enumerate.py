@@ -6,7 +6,7 @@ import dataclasses
 import networkx as nx
 
 from ignel import netlist
-from ignel.order import gate_columns, row_shares
+from ignel.plan import gate_columns, row_shares
 
 # Measured (python -m ignel order --all): ignel_ncl__th34w2_1 expands 44 states, least
 # breaks 1; the most of the five leaves is ignel_ncl__th23_1 with 103. The limit is about

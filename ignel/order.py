@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import argparse
-import dataclasses
 import sys
 from collections import Counter
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 from ortools.sat.python import cp_model
 
 from ignel import netlist
+from ignel.plan import Column, Order, Slot, count_breaks, crossing, crossing_nets, gate_columns, with_breaks
 from ignel.rules import Rules, load as load_rules
 
 SEED = 7
@@ -21,110 +21,6 @@ DETERMINISTIC_LIMIT = 5.0
 
 class OrderError(RuntimeError):
     """An order that cannot be made or does not obey the column model."""
-
-
-@dataclasses.dataclass(frozen=True)
-class Slot:
-    """One device in one column."""
-
-    device: str
-    left: str
-    right: str
-
-
-@dataclasses.dataclass(frozen=True)
-class Column:
-    """One gate column: a pfet slot over an nfet slot; gate None for a diffusion break column."""
-
-    gate: str | None
-    p: Slot | None
-    n: Slot | None
-
-
-@dataclasses.dataclass
-class Order:
-    """A leaf's columns left to right, break columns included, with the solver's figures."""
-
-    cell: str
-    columns: list[Column]
-    breaks: int
-    crossing: int
-    status: str
-    solver_stats: dict
-
-
-# ---------------------------------------------------------------- column model
-
-
-def gate_columns(cell: netlist.Cell) -> dict[str, int]:
-    """Columns per gate signal: max(pfets, nfets) with that gate."""
-    p = Counter(d.gate for d in cell.row("p"))
-    n = Counter(d.gate for d in cell.row("n"))
-    return {g: max(p[g], n[g]) for g in sorted(set(p) | set(n))}
-
-
-def right_net(slot: Slot | None) -> str | None:
-    """Net on a slot's right side; None for an empty slot."""
-    return None if slot is None else slot.right
-
-
-def left_net(slot: Slot | None) -> str | None:
-    """Net on a slot's left side; None for an empty slot."""
-    return None if slot is None else slot.left
-
-
-def row_shares(left: str | None, right: str | None) -> bool:
-    """One row at one boundary: both slots empty, or both occupied with one diffusion net."""
-    if left is None or right is None:
-        return left is None and right is None
-    return left == right
-
-
-def is_break(left: Column, right: Column) -> bool:
-    """A diffusion break between two device columns: either row cannot share."""
-    p = row_shares(right_net(left.p), left_net(right.p))
-    n = row_shares(right_net(left.n), left_net(right.n))
-    return not (p and n)
-
-
-def crossing_nets(cell: netlist.Cell) -> list[str]:
-    """Non-rail nets with a diffusion terminal in both rows."""
-    p = {net for d in cell.row("p") for net in d.ends}
-    n = {net for d in cell.row("n") for net in d.ends}
-    return sorted((p & n) - set(netlist.RAILS))
-
-
-def exposed(columns: list[Column], kind: str) -> list[set[str]]:
-    """Nets one row exposes at each boundary index 0..len(columns)."""
-    out: list[set[str]] = [set() for _ in range(len(columns) + 1)]
-    for i, column in enumerate(columns):
-        slot = column.p if kind == "p" else column.n
-        if slot is not None:
-            out[i].add(slot.left)
-            out[i + 1].add(slot.right)
-    return out
-
-
-def crossing(cell: netlist.Cell, columns: list[Column]) -> int:
-    """Nets that must cross between the rows: no boundary where both rows expose them."""
-    both = [p & n for p, n in zip(exposed(columns, "p"), exposed(columns, "n"))]
-    return sum(1 for net in crossing_nets(cell) if not any(net in b for b in both))
-
-
-def with_breaks(devices: list[Column], width: int) -> list[Column]:
-    """Insert `width` empty columns at every diffusion break between device columns."""
-    out: list[Column] = []
-    for i, column in enumerate(devices):
-        if i and is_break(devices[i - 1], column):
-            out.extend(Column(None, None, None) for _ in range(width))
-        out.append(column)
-    return out
-
-
-def count_breaks(columns: list[Column]) -> int:
-    """Diffusion breaks between adjacent device columns."""
-    devices = [c for c in columns if c.gate is not None]
-    return sum(is_break(a, b) for a, b in zip(devices, devices[1:]))
 
 
 # ---------------------------------------------------------------- check

@@ -10,7 +10,7 @@ from pathlib import Path
 from ortools.sat.python import cp_model
 
 from ignel import netlist, rules as rules_mod
-from ignel.order import Order
+from ignel.plan import Frame, Node, Order, Route, load_plan, plan_path
 
 RAILS = {"VGND": 0, "VPWR": None}  # track of each rail; VPWR's is the top track
 SEED = 7
@@ -25,47 +25,10 @@ LANDING = ("land", None)  # terminal: the net holds at least one met1 step (via 
 # tracks, as the lecture's Manhattan rule has it; a step against a layer's direction costs three times its length.
 COST = {("h", LI1): 69, ("v", LI1): 34, ("h", MET1): 23, ("v", MET1): 102, "via": 20}
 
-Node = tuple[int, int, str]  # (half column, track, layer)
 
 
 class RouteError(RuntimeError):
     """The router found no legal wiring within its limit."""
-
-
-@dataclasses.dataclass(frozen=True)
-class Frame:
-    """Where things lie on the grid of one leaf."""
-
-    half_columns: int          # cell width in half columns (the edges are 0 and this)
-    tracks: int                # top rail track (12 for a 12-track leaf)
-    n_track: int               # track of the n-row diffusion contacts
-    p_track: int               # track of the p-row diffusion contacts
-    gate_tracks: tuple[int, ...]  # tracks where a poly contact may sit
-    met1_tracks: tuple[int, ...]  # tracks met1 may use (clear of the rails)
-
-    def boundary_x(self, b: int) -> int:
-        """Half column of diffusion boundary b (0 = left end of column 0)."""
-        return 2 + 2 * b
-
-    def gate_x(self, c: int) -> int:
-        """Half column of column c's gate."""
-        return 3 + 2 * c
-
-
-@dataclasses.dataclass
-class Route:
-    """A routed leaf: for each net its li1 and met1 segments, vias, poly contacts and diffusion contacts."""
-
-    cell: str
-    frame: Frame
-    segments: dict[str, list[tuple[Node, Node]]]
-    vias: dict[str, list[tuple[int, int]]]
-    poly_contacts: dict[int, int]                  # column -> track
-    sd_contacts: list[tuple[str, int, int]]        # (net, half column, track)
-    rail_contacts: list[tuple[str, int, int]]
-    status: str
-    objective: int
-    stats: dict
 
 
 def frame_for(order: Order, tracks: int = 12) -> Frame:
@@ -865,7 +828,7 @@ def study_report(rows: list[tuple[str, int, str]], heights: list[int]) -> str:
 
 def main(argv: list[str]) -> int:
     """python -m ignel route CELL ... [--report FILE] [--study 10,12]: tabulate saved routes, route afresh, or study heights."""
-    from ignel import draw, order as order_mod
+    from ignel import order as order_mod
     parser = argparse.ArgumentParser(prog="python -m ignel route")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--tracks", type=int, default=12)
@@ -881,7 +844,7 @@ def main(argv: list[str]) -> int:
             Path(args.report).write_text(study_report(rows, heights))
         return 0
     if args.report:
-        routes = [draw.load_plan(draw.plan_path(name))[1] for name in args.cells]
+        routes = [load_plan(plan_path(name))[1] for name in args.cells]
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(report(routes))
         print(args.report)

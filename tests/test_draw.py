@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from ignel import draw, netlist, order as order_mod, route
+from ignel import draw, netlist, order as order_mod, plan, route
 from ignel.draw import Canvas, DrawError, Drawn, nm
 from ignel.rules import load
 from test_route import INV, LEAVES, ROOT, TH22, leaf
@@ -150,7 +150,7 @@ def test_nm_keeps_to_the_grid() -> None:
 
 
 @lru_cache(maxsize=None)
-def nand_plan(folder: str) -> tuple[order_mod.Order, route.Route]:
+def nand_plan(folder: str) -> tuple[plan.Order, plan.Route]:
     """Order and route of the small NAND (widths do not enter either)."""
     cell = netlist.read(write_mixed(Path(folder), 0.42, 0.63))
     order = order_mod.solve(cell)
@@ -245,24 +245,24 @@ def test_drawn_nets_have_no_gap_below_spacing(leaf_drawing: Drawn) -> None:
 @pytest.mark.parametrize("name", LEAVES)
 def test_plan_round_trip(tmp_path: Path, name: str) -> None:
     lf = leaf(name)
-    path = draw.save_plan(lf.order, lf.route, tmp_path / "plan" / f"{name}.json")
-    order, rt = draw.load_plan(path)
+    path = plan.save_plan(lf.order, lf.route, tmp_path / "plan" / f"{name}.json")
+    order, rt = plan.load_plan(path)
     assert order == lf.order and rt == lf.route
 
 
 def test_missing_plan_names_the_file(tmp_path: Path) -> None:
-    with pytest.raises(DrawError, match="absent.json: no plan"):
-        draw.load_plan(tmp_path / "absent.json")
+    with pytest.raises(plan.PlanError, match="absent.json: no plan"):
+        plan.load_plan(tmp_path / "absent.json")
 
 
 @pytest.mark.parametrize("cut", ("truncated", "no route"))
 def test_garbled_plan_fails(tmp_path: Path, cut: str) -> None:
     lf = leaf(INV)
-    path = draw.save_plan(lf.order, lf.route, tmp_path / "plan.json")
+    path = plan.save_plan(lf.order, lf.route, tmp_path / "plan.json")
     text = path.read_text()
     path.write_text(text[: len(text) // 2] if cut == "truncated" else text.replace('"route"', '"rout"'))
-    with pytest.raises((DrawError, ValueError, KeyError)):
-        draw.load_plan(path)
+    with pytest.raises(plan.PlanError, match="not a plan written by ignel.plan"):
+        plan.load_plan(path)
 
 
 @pytest.mark.parametrize("name", LEAVES)
@@ -270,7 +270,7 @@ def test_redraw_from_saved_plan(tmp_path: Path, name: str) -> None:
     lf = leaf(name)
     (tmp_path / "cells").mkdir()
     shutil.copy(netlist.cell_path(name, ROOT), tmp_path / "cells")
-    draw.save_plan(lf.order, lf.route, draw.plan_path(name, tmp_path))
+    plan.save_plan(lf.order, lf.route, plan.plan_path(name, tmp_path))
     again = draw.redraw(name, tmp_path)
     assert again.route == lf.route
     first = drawn(name).canvas

@@ -11,8 +11,8 @@ import networkx as nx
 import pytest
 
 from ignel import enumerate as search
-from ignel import netlist, order, rules
-from ignel.order import Column, Slot
+from ignel import netlist, order, plan, rules
+from ignel.plan import Column, Slot
 from ignel.threshold import FIRST_LEAVES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,7 +79,7 @@ def brute(cell: netlist.Cell) -> tuple[int, int]:
     """Least (breaks, crossing nets) by listing every order of the column model."""
     width = rules.load().break_columns()
     pairings = []
-    for gate, count in order.gate_columns(cell).items():
+    for gate, count in plan.gate_columns(cell).items():
         ps = [d for d in cell.row("p") if d.gate == gate] + [None] * count
         ns = [d for d in cell.row("n") if d.gate == gate] + [None] * count
         ps, ns = ps[:count], ns[:count]
@@ -92,8 +92,8 @@ def brute(cell: netlist.Cell) -> tuple[int, int]:
             for flips in itertools.product((0, 1), repeat=len(devices)):
                 flip = dict(zip((d.name for d in devices), flips))
                 columns = [Column(p.gate if p else n.gate, slot(p, flip), slot(n, flip)) for p, n in perm]
-                laid = order.with_breaks(columns, width)
-                score = (order.count_breaks(laid), order.crossing(cell, laid))
+                laid = plan.with_breaks(columns, width)
+                score = (plan.count_breaks(laid), plan.crossing(cell, laid))
                 best = score if best is None or score < best else best
     return best
 

@@ -8,8 +8,9 @@ from pathlib import Path
 import pytest
 
 from ignel import enumerate as search
-from ignel import netlist, order, rules
-from ignel.order import Column, Order, OrderError, Slot
+from ignel import netlist, order, plan, rules
+from ignel.order import OrderError
+from ignel.plan import Column, Order, Slot
 from ignel.threshold import FIRST_LEAVES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,23 +151,23 @@ def test_check_rejects_missing_break_columns() -> None:
 
 
 def test_row_rule_empty_slots() -> None:
-    assert order.row_shares(None, None)
-    assert not order.row_shares(None, "Y")
-    assert not order.row_shares("Y", None)
-    assert order.row_shares("Y", "Y")
-    assert not order.row_shares("Y", "m")
+    assert plan.row_shares(None, None)
+    assert not plan.row_shares(None, "Y")
+    assert not plan.row_shares("Y", None)
+    assert plan.row_shares("Y", "Y")
+    assert not plan.row_shares("Y", "m")
     left = Column("A", Slot("XP1", "VPWR", "Y"), None)
     right = Column("B", Slot("XP2", "Y", "VPWR"), None)
-    assert not order.is_break(left, right)
-    assert order.is_break(left, Column("B", Slot("XP2", "Y", "VPWR"), Slot("XN2", "m", "VGND")))
+    assert not plan.is_break(left, right)
+    assert plan.is_break(left, Column("B", Slot("XP2", "Y", "VPWR"), Slot("XN2", "m", "VGND")))
 
 
 def test_crossing_counts_unaligned_nets() -> None:
     cell = case("inv")
     aligned = [Column("A", Slot("XP1", "Y", "VPWR"), Slot("XN1", "Y", "VGND"))]
     apart = [Column("A", Slot("XP1", "Y", "VPWR"), Slot("XN1", "VGND", "Y"))]
-    assert order.crossing(cell, aligned) == 0
-    assert order.crossing(cell, apart) == 1
+    assert plan.crossing(cell, aligned) == 0
+    assert plan.crossing(cell, apart) == 1
 
 
 @pytest.mark.parametrize("n_line", ["XN1 Y A VGND", "XN1 VGND A Y"])

@@ -10,9 +10,9 @@ from pathlib import Path
 import networkx as nx
 import pytest
 
-from ignel import draw, netlist, order as order_mod, route
-from ignel.order import Column, Order, Slot
-from ignel.route import LI1, MET1, Node, Route, RouteError
+from ignel import draw, netlist, order as order_mod, plan, route
+from ignel.plan import Column, Node, Order, Route, Slot
+from ignel.route import LI1, MET1, RouteError
 
 ROOT = Path(__file__).resolve().parent.parent
 INV = "ignel_ncl__inv_1"
@@ -93,7 +93,7 @@ def joined(rt: Route, order: Order, net: str) -> bool:
     return all(nx.has_path(g, ends[0], end) for end in ends[1:])
 
 
-def inside(frame: route.Frame, node: Node) -> bool:
+def inside(frame: plan.Frame, node: Node) -> bool:
     """A node the router may use: within the cell, clear of the rails, met1 on its own tracks."""
     hx, t, layer = node
     return 1 <= hx < frame.half_columns and 1 <= t < frame.tracks and (layer == LI1 or t in frame.met1_tracks)
@@ -142,7 +142,7 @@ def start_route(lf: Leaf, wiring: route._Wiring) -> Route:
     return Route(lf.cell.name, frame, dict(segments), dict(vias), dict(wiring.pcs), contacts, rails, "START", 0, {})
 
 
-def start_inputs(lf: Leaf) -> tuple[route.Frame, dict, dict, dict]:
+def start_inputs(lf: Leaf) -> tuple[plan.Frame, dict, dict, dict]:
     """frame, nets, fixed nodes and gate columns, as solve hands them to sequential."""
     frame = route.frame_for(lf.order)
     nets, contacts = route.terminals(lf.cell, lf.order, frame)
@@ -560,7 +560,7 @@ def test_report_names_its_generator_and_lists_each_leaf() -> None:
 
 def test_main_reports_saved_plans(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     for name in LEAVES:
-        draw.save_plan(leaf(name).order, leaf(name).route, draw.plan_path(name, tmp_path))
+        plan.save_plan(leaf(name).order, leaf(name).route, plan.plan_path(name, tmp_path))
     monkeypatch.chdir(tmp_path)
     assert route.main([INV, TH22, "--report", str(tmp_path / "route.md")]) == 0
     assert (tmp_path / "route.md").read_text() == route.report([leaf(INV).route, leaf(TH22).route])
@@ -568,7 +568,7 @@ def test_main_reports_saved_plans(tmp_path: Path, monkeypatch: pytest.MonkeyPatc
 
 def test_main_report_without_plan_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     monkeypatch.chdir(tmp_path)
-    with pytest.raises(draw.DrawError, match="ignel_ncl__inv_1.json"):
+    with pytest.raises(plan.PlanError, match="ignel_ncl__inv_1.json"):
         route.main([INV, "--report", str(tmp_path / "route.md")])
     assert not (tmp_path / "route.md").exists()
 

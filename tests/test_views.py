@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from ignel import draw, netlist, threshold
+from ignel import draw, netlist, plan, threshold
 from ignel.views import cdl, lef, write
 from test_draw import drawn
 from test_route import INV, LEAVES, ROOT, leaf
@@ -170,7 +170,7 @@ def test_views_lef_without_plan_names_the_plan(tmp_path: Path) -> None:
     shutil.copy(netlist.cell_path(INV, ROOT), tmp_path / "cells")
     run = views("lef", INV, "--root", str(tmp_path), "--out", str(tmp_path / "out"))
     assert run.returncode != 0
-    assert str(draw.plan_path(INV, tmp_path)) in run.stderr
+    assert str(plan.plan_path(INV, tmp_path)) in run.stderr
     assert not (tmp_path / "out" / "lef").exists()
 
 
@@ -178,7 +178,7 @@ def test_views_lef_from_a_saved_plan(tmp_path: Path) -> None:
     lf = leaf(INV)
     (tmp_path / "cells").mkdir()
     shutil.copy(netlist.cell_path(INV, ROOT), tmp_path / "cells")
-    draw.save_plan(lf.order, lf.route, draw.plan_path(INV, tmp_path))
+    plan.save_plan(lf.order, lf.route, plan.plan_path(INV, tmp_path))
     assert write.main(["lef", INV, "--root", str(tmp_path), "--out", str(tmp_path / "out")]) == 0
     text = (tmp_path / "out" / "lef" / f"{INV}.lef").read_text()
     assert text == lef.macro(drawn(INV), "python -m ignel views lef")

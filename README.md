@@ -86,5 +86,5 @@ study of 10 against 12 tracks (`make height`), quoted in `reports/order.md`.
     block/                             the routed block of leaves (netlist, OpenROAD Tcl, GDS merge)
     signoff/                           configurations, the locked limits, the open items (pending)
     docs/review.md                     the design review's findings and what shows each fixed
-    doc/design_review.rst              cases of the second review of the plan
+    docs/review-cases.md               cases of the second review of the plan (R12 to R15)
     tests/                             pytest; tests/faults/*.patch are planted faults
