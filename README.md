@@ -35,7 +35,22 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
   Magic's full rules), LVS (Magic and Netgen), extraction, LEF, originality and abutment; it builds
   nothing. Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item
   stands in `signoff/pending` with its reason; it is not a sign-off.
-- Magic, Netgen, KLayout and ngspice with the sky130A kit under `$PDK_ROOT`, Icarus Verilog.
+- Every tool that `make -j"$(nproc)" test` runs, directly or through `signoff`; `.ci/run` checks
+  each is on the PATH before it starts, and fails naming the one that is not:
+
+  | tool | run by |
+  |---|---|
+  | GNU make, patch, tclsh | the Makefile; planted faults (patch -p1); block/test_figures.py |
+  | Python 3.11, pip | the package, pytest (`python3 -m pip install -e .` in `.ci/run`) |
+  | Magic | `build/mag/X.mag`; signoff drc, lvs, pex |
+  | Netgen | signoff lvs |
+  | KLayout | signoff drc (the kit's deck); the plug check and the GDS merge (klayout module) |
+  | ngspice | `make lib` (ignel.char), the hold bench; signoff logic, arcs, spec |
+  | Icarus Verilog (iverilog, vvp) | tests/test_verilog.py; signoff logic |
+  | OpenROAD | `make routed` (block/route.tcl); signoff routed |
+  | OpenSTA (sta), Yosys | signoff liberty |
+  | the sky130A kit under `$PDK_ROOT` | every step that reads the kit's rules, models or Magic tech file |
+
 - Python 3.11 with the pinned packages of `pyproject.toml` (OR-Tools CP-SAT, networkx, gdstk,
   klayout, pytest): `python3 -m pip install -e .`
 
@@ -43,13 +58,13 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
 
     make            # every view, into build/: GDS, .mag, LEF, CDL, Verilog, reports
     make views      # copy the built LEF, CDL and Verilog into lef/, cdl/, verilog/ (committed)
-    make test       # pytest, the plug check, the order cross-check, signoff on each configuration,
-                    # then the open items of signoff/pending
+    make -j"$(nproc)" test   # pytest, the plug check, the order cross-check, signoff on each
+                             # configuration, the open items of signoff/pending, a summary
     make routed     # the routed block of leaves (block/: OpenROAD on the leaf LEFs, fill leaves)
     make -j8 lib    # characterise the leaves (one ngspice process a cell, corner and arc) into lib/
     make build/gds/ignel_ncl__th22_1.gds   # one leaf (each leaf has its own targets)
 
-`make test` is what `.ci/run` calls.
+`make -j"$(nproc)" test` is the test command; `.ci/run` calls it as written here.
 
 ## The flow
 
