@@ -1,10 +1,11 @@
 # Ignel: review table
 
-One row per finding of "Ignel: design review of the architecture" (R1..R11). "Fix" is
-where the plan ("Ignel: architecture") now answers it. "Shown by" names the test or run
-that shows the fix holds; "open" names the part not built yet and its row on the pending
-list (key `ignel:...`). Cases of the second review of the plan are entered in "Ignel: cases
-of the second plan review", not here.
+One row per finding of "Ignel: design review of the architecture": R1 to R11 (the first
+review), R12 to R15 (the second review of the plan; their cases and rules in full in
+docs/review-cases.md), R16 to R20 (the review of the slice, macro and proof plan). "Fix" is
+where the plan ("Ignel: architecture") now answers it. "Shown by" names the test or run that
+shows the fix holds; "open" names the part not built yet and its row on the pending list
+(key `ignel:...`).
 
 Built so far: the package, the ordering solver and exhaustive cross-check, the router,
 drawing and views for the nine leaves (INV, TH12, TH22, TH23, TH34w2, TH33, TH44, TH22N,
@@ -25,5 +26,14 @@ plug check, the hold bench, the slice spec reader, the routed block of leaves, a
 | R9 | 64 ss cases in one run: about 34 min, over the 30 min run limit; reference not budgeted | 8 runs of 8 cases per corner, each from reset, in parallel; reference budgeted the same (sections 7, 11) | open: proof bench, reference adder (`ignel:proof`, `ignel:reference`) |
 | R10 | Six proof runs keeping every vector: about 14 GB | `.save` pins and supply current only, no raw file; runs scheduled by memory (sections 7, 11) | open: proof bench (`ignel:proof`) |
 | R11 | One `make lib` per fault: 3 faults x 45 CPU-min | Per-cell Make targets for layout, extraction, Liberty fragment; a fault rebuilds what it touches (sections 5, 10) | Makefile per-cell pattern targets build/gds/%.gds, build/mag/%.mag, build/lef/%.lef, build/extracted/%.spice, build/char/CORNER/CELL/RUN.json and build/lib/%.CORNER.lib; the faults th34w2_weight_swap and th22_hold_drop rebuild only their leaf (`make build/gds/CELL.gds build/lef/CELL.lef`); the faults check of `signoff run signoff/leaves.toml` passes 3 of 3 |
+| R12 | Nothing joined the slices' supply rails; extraction joined them by label | VPWR and VGND strap columns in every slice, via'd to each rail, continuous by abutment, the macro's supply pins; macro connectivity judged with joining by label off (section 6) | open: no slice yet (`ignel:review2:supply-straps`, `ignel:slice`) |
+| R13 | The proof passed an ack that ignores an operand | A case per operand signal arriving last, DATA and NULL, at every corner; a case fails if `ack` switches first; some NULL at `ack` falling (section 7) | open: no proof bench yet (`ignel:review2:ack-last-arrival`, `ignel:proof`) |
+| R14 | Identical slices could not carry each bit's completion | Completion lanes shifting one slice's worth of positions a slice; rst, req, ki straight through; every crossing in `carry_x_um`; judged on the macro's LVS (sections 2, 6) | open: no slice or macro yet (`ignel:review2:completion-lanes`, `ignel:macro`) |
+| R15 | The hold bench visited only some held states | Every state with weighted sum above 0 and below the threshold, entered from DATA and from NULL, test current in each, a held row for each (section 7) | HOLD_R15 |
+| R16 | Proof and reference overran the CI budget (about 410 CPU-min against 360) | Reference proof at tt and ss only, 8 cases a corner; budget counted in CPU-minutes and measured per run (sections 8, 9, 11) | open: no proof or reference yet (`ignel:proof`, `ignel:reference`); the CPU-minutes of today's `.ci/run` are in README.md |
+| R17 | A cut VGND rail passes LVS and the proof (the substrate joins it) | An own connectivity check on metal only: every rail piece of VPWR and VGND reaches its strap; a planted fault deleting one VGND strap via must fail it (section 6) | open: no slice yet (`ignel:check:rail-metal`, `ignel:fault:vgnd_strap_via`) |
+| R18 | The spec accepted a height the leaves do not have (`row_tracks = 10`, `rail_width_um = 0.34`) | The reader takes `row_tracks` and `rail_width_um` only where they equal the built leaves (section 2) | open: the slice spec in full is the slice issue's (`ignel:spec:built-leaves`); today's reader checks 8 to 24 tracks only |
+| R19 | Crossing pins sat between the met2 tracks | Every crossing x on a met2 track (0.23 + k x 0.46 um); the reader checks that grid (sections 2, 6) | open: today's reader checks the 0.46 um column grid (`ignel:spec:met2-grid`) |
+| R20 | Registers' held state unchecked | Hold bench on all six gates with hysteresis (TH22N with RST low), and a planted fault dropping a TH22N hold transistor | HOLD_R20 |
 
 Sections are those of "Ignel: architecture".
