@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ignel import netlist
 from ignel.char import specify
-from ignel.threshold import FIRST_LEAVES, GATES, INVERTERS, Gate
+from ignel.threshold import FILLS, FIRST_LEAVES, GATES, INVERTERS, Gate
 
 SUPPLIES = ("VPWR", "VGND")
 OUTPUT = "Y"
@@ -27,10 +27,14 @@ def inputs(cell: str) -> tuple[str, ...]:
 
 
 def ports(cell: str, root: Path | str = ".") -> list[str]:
-    """Ports in the SPICE order; they must be the inputs, Y, then VPWR VGND."""
-    wanted = [*inputs(cell), OUTPUT, *SUPPLIES]
+    """Ports in the SPICE order; they must be the inputs, Y, then VPWR VGND (a fill leaf: VPWR VGND alone)."""
+    fill = cell in FILLS
+    wanted = list(SUPPLIES) if fill else [*inputs(cell), OUTPUT, *SUPPLIES]
     path = netlist.cell_path(cell, root)
-    found = netlist.read(path, cell).ports
+    read = netlist.read(path, cell, empty=fill)
+    if fill and read.devices:
+        raise ViewError(f"{path}: a fill leaf with {len(read.devices)} transistor(s)")
+    found = read.ports
     if found != wanted:
         raise ViewError(f"{path}: ports {' '.join(found)}, expected {' '.join(wanted)}")
     return found
@@ -93,8 +97,34 @@ def _function(cell: str) -> str:
             f"falls when every input is 0, holds otherwise{clear}")
 
 
+def fill_module(cell: str, root: Path | str = ".") -> str:
+    """The Verilog text of a fill leaf: supply ports only, no logic."""
+    ports(cell, root)
+    lines = [
+        f"// {cell}: written by ignel.views.verilog (python -m ignel views verilog); do not edit",
+        f"// fill leaf of {FILLS[cell]} column(s): rails, n-well and plugs; no device, no logic.",
+        "// Supplies are ports only (under USE_POWER_PINS); without them the module has no port.",
+        "",
+        "`timescale 1ns/1ps",
+        "`default_nettype none",
+        "",
+        f"module {cell} (",
+        "`ifdef USE_POWER_PINS",
+        f"    inout  wire {SUPPLIES[0]}",
+        *[f"  , inout  wire {s}" for s in SUPPLIES[1:]],
+        "`endif",
+        ");",
+        "endmodule",
+        "",
+        "`default_nettype wire",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def module(cell: str, root: Path | str = ".") -> str:
     """The Verilog text of one leaf, with a header naming its generator."""
+    if cell in FILLS:
+        return fill_module(cell, root)
     order = ports(cell, root)
     pins = order[: -len(SUPPLIES) - 1]
     hold = cell in GATES and GATES[cell].hysteresis
