@@ -15,11 +15,11 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 MAG := $(DRAWN:%=build/mag/%.mag)
 LEF := $(DRAWN:%=build/lef/%.lef) build/lef/ignel_ncl_site.lef
 CDL := $(DRAWN:%=build/cdl/%.cdl)
-VERILOG := $(LEAVES:%=build/verilog/%.v)
+VERILOG := $(DRAWN:%=build/verilog/%.v)
 SHEETS := $(DRAWN:%=build/datasheets/%.md)
 LIBS := build/lib/ignel_ncl__tt.lib build/lib/ignel_ncl__ss.lib
 
-.PHONY: all leaves views cells order reports height plugs signoff test extracted clean routed lib
+.PHONY: all leaves views cells order reports height plugs signoff test extracted clean routed lib routed-link
 .SECONDARY:
 
 all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) $(SHEETS) reports
@@ -57,6 +57,10 @@ build/datasheets/%.md: build/gds/%.gds ignel/views/datasheet.py ignel/char.py li
 
 build/verilog/%.v: cells/%.spice ignel/views/verilog.py ignel/char.py lib/ignel_ncl__tt.lib
 	$(PYTHON) -m ignel views verilog $* --out build
+
+# fill leaves: supply ports only, no specify block, so no Liberty read
+build/verilog/ignel_ncl__fill_%.v: cells/ignel_ncl__fill_%.spice ignel/views/verilog.py
+	$(PYTHON) -m ignel views verilog ignel_ncl__fill_$* --out build
 
 # The routed block of leaves (architecture, section 8).
 # OpenROAD on the committed leaf LEFs (lef/, so `make views` first when a leaf changes), then the leaves'
@@ -149,10 +153,18 @@ build/lib/%.tt.lib: $$(call char_runs,$$*,tt) build/lef/%.lef
 build/lib/%.ss.lib: $$(call char_runs,$$*,ss) build/lef/%.lef
 	$(PYTHON) -m ignel char $* --corner ss
 
-# one library per corner: the header and the nine fragments (a static pattern, so that it
-# cannot take a fragment build/lib/ignel_ncl__X.tt.lib for a library)
-$(CORNERS:%=build/lib/ignel_ncl__%.lib): build/lib/ignel_ncl__%.lib: $(LEAVES:%=build/lib/%.$$*.lib) ignel/char.py
-	$(PYTHON) -m ignel char --merge --corner $*
+# a fill leaf's Liberty fragment at each corner: area (from the built LEF) and supply pins, no run
+$(FILLS:%=build/lib/%.tt.lib): build/lib/%.tt.lib: build/lef/%.lef ignel/views/liberty.py ignel/char.py signoff/leaves.limits.toml
+	$(PYTHON) -m ignel views liberty $* --corner tt
+
+$(FILLS:%=build/lib/%.ss.lib): build/lib/%.ss.lib: build/lef/%.lef ignel/views/liberty.py ignel/char.py signoff/leaves.limits.toml
+	$(PYTHON) -m ignel views liberty $* --corner ss
+
+# one library per corner: ignel.char's header, the nine fragments and the fill leaves' (a static pattern, so
+# that it cannot take a fragment build/lib/ignel_ncl__X.tt.lib for a library)
+$(CORNERS:%=build/lib/ignel_ncl__%.lib): build/lib/ignel_ncl__%.lib: $(LEAVES:%=build/lib/%.$$*.lib) \
+  $(FILLS:%=build/lib/%.$$*.lib) ignel/char.py ignel/views/liberty.py signoff/leaves.limits.toml
+	$(PYTHON) -m ignel views liberty --merge --corner $*
 
 # committed libraries: copies of the built ones (signoff's rebuilt check compares them)
 lib: $(CORNERS:%=build/lib/ignel_ncl__%.lib)

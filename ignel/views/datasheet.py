@@ -81,7 +81,7 @@ def page(drawn: Drawn, gds: Path | None, generator: str, libs: dict[str, Path] |
 def timing(name: str, libs: dict[str, Path]) -> list[str]:
     """Pin capacitance and delays of the leaf at each corner's Liberty (`make lib`)."""
     if name in FILLS:
-        return ["", "## Timing", "", "A fill leaf has no logic, so no Liberty cell.", ""]
+        return ["", "## Timing", "", "A fill leaf has no logic: its Liberty cell holds its area and supply pins only, no timing.", ""]
     from ignel import char
     lines = ["", "## Timing", ""]
     points = {corner: char.delays(name, lib) for corner, lib in libs.items()}

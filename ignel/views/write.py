@@ -1,11 +1,11 @@
-"""Views step: write LEF, CDL, Verilog and the site LEF of the leaves (into build/ by default)."""
+"""Views step: write LEF, CDL, Verilog, datasheets and the site LEF of the leaves (into build/ by default), and the fills' Liberty."""
 from __future__ import annotations
 
 import argparse
 from pathlib import Path
 
 from ignel import draw, netlist, rules
-from ignel.views import cdl, datasheet, lef, verilog
+from ignel.views import cdl, datasheet, lef, liberty, verilog
 
 GENERATOR = "python -m ignel views"
 
@@ -39,7 +39,9 @@ def one(view: str, name: str, root: Path, out: Path) -> Path:
 
 
 def main(argv: list[str]) -> int:
-    """python -m ignel views {lef,cdl,verilog,site,datasheet} CELL ... [--root DIR] [--out DIR]."""
+    """python -m ignel views {lef,cdl,verilog,site,datasheet} CELL ... [--root DIR] [--out DIR], or views liberty ..."""
+    if argv[:1] == ["liberty"]:  # fill leaves' Liberty and each corner's library (its own arguments)
+        return liberty.main(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m ignel views")
     parser.add_argument("view", choices=["lef", "cdl", "verilog", "site", "datasheet"])
     parser.add_argument("cells", nargs="*")

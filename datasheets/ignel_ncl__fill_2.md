@@ -21,4 +21,4 @@ Function: fill of 2 column(s): rails, n-well and plugs where there is room; no d
 
 ## Timing
 
-A fill leaf has no logic, so no Liberty cell.
+A fill leaf has no logic: its Liberty cell holds its area and supply pins only, no timing.

@@ -5,10 +5,21 @@
 | `ignel_ncl__tt.lib` | tt | section `tt` | 1.80 V | 25 C |
 | `ignel_ncl__ss.lib` | ss | section `ss` | 1.60 V | 100 C |
 
-Both are written by `ignel.char` through `make -j8 lib` (per leaf and corner `python -m ignel char CELL
---corner C --run RUN` for each run, `python -m ignel char CELL --corner C` for the fragment
-`build/lib/CELL.C.lib`, then `python -m ignel char --merge --corner C`), and copied here; do not edit.
-The nine leaves are in each file; the fill leaves have no logic and no Liberty cell.
+Both are made by `make -j8 lib` (per leaf and corner `python -m ignel char CELL --corner C --run RUN` for
+each run, `python -m ignel char CELL --corner C` for the fragment `build/lib/CELL.C.lib`; per fill leaf
+`python -m ignel views liberty FILL --corner C`; then `python -m ignel views liberty --merge --corner C`, which
+puts `ignel.char`'s library head over the nine leaves' fragments and the fill leaves'), and copied here; do not edit.
+
+Each file holds the nine leaves, then the fill leaves `ignel_ncl__fill_1`, `_2`, `_4`: a fill leaf's cell has
+its area (from its built LEF's SIZE, as a leaf's) and its pg_pins VPWR (primary_power) and VGND (primary_ground);
+no signal pin, no function, no timing, no leakage figure (it has no device; the library's
+`default_cell_leakage_power` is 0). The fill groups do not depend on the corner.
+
+| fill leaf | area um2 | (columns x 0.46 um x 4.08 um) |
+|---|---|---|
+| ignel_ncl__fill_1 | 1.8768 | 1 x 0.46 x 4.08 |
+| ignel_ncl__fill_2 | 3.7536 | 2 x 0.46 x 4.08 |
+| ignel_ncl__fill_4 | 7.5072 | 4 x 0.46 x 4.08 |
 
 ## How the figures are made
 
