@@ -36,7 +36,7 @@ build/plan/%.json build/gds/%.gds: cells/%.spice rules/sky130A.toml $(FLOW)
 build/gds/ignel_ncl__fill_%.gds: cells/ignel_ncl__fill_%.spice rules/sky130A.toml ignel/draw.py
 	$(PYTHON) -m ignel draw ignel_ncl__fill_$* --out $@
 
-build/lef/ignel_ncl__fill_%.lef: build/gds/ignel_ncl__fill_%.gds
+build/lef/ignel_ncl__fill_%.lef: build/gds/ignel_ncl__fill_%.gds ignel/views/lef.py
 	$(PYTHON) -m ignel views lef ignel_ncl__fill_$* --out build
 
 build/mag/%.mag: build/gds/%.gds magic/mag.tcl

@@ -12,6 +12,7 @@ MACRO ignel_ncl__inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.157500 ;
     PORT
       LAYER li1 ;
         RECT 0.605 1.875 0.775 2.205 ;
@@ -23,6 +24,7 @@ MACRO ignel_ncl__inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.294000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 0.595 0.545 0.845 ;

@@ -12,6 +12,7 @@ MACRO ignel_ncl__inv_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.630000 ;
     PORT
       LAYER li1 ;
         RECT 0.605 1.875 0.775 2.805 ;
@@ -35,6 +36,7 @@ MACRO ignel_ncl__inv_4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.651000 ;
     PORT
       LAYER li1 ;
         RECT 0.835 0.515 1.005 0.845 ;

@@ -12,6 +12,7 @@ MACRO ignel_ncl__th12_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.157500 ;
     PORT
       LAYER li1 ;
         RECT 0.605 2.555 0.775 2.885 ;
@@ -23,6 +24,7 @@ MACRO ignel_ncl__th12_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.157500 ;
     PORT
       LAYER li1 ;
         RECT 1.065 1.195 1.235 1.525 ;
@@ -34,6 +36,7 @@ MACRO ignel_ncl__th12_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.294000 ;
     PORT
       LAYER li1 ;
         RECT 1.755 0.515 1.925 0.845 ;

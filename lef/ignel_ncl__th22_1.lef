@@ -12,6 +12,7 @@ MACRO ignel_ncl__th22_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.315000 ;
     PORT
       LAYER li1 ;
         RECT 1.525 1.535 1.695 1.865 ;
@@ -26,6 +27,7 @@ MACRO ignel_ncl__th22_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.315000 ;
     PORT
       LAYER li1 ;
         RECT 1.065 2.215 1.235 2.545 ;
@@ -40,6 +42,8 @@ MACRO ignel_ncl__th22_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.157500 ;
+    ANTENNADIFFAREA 0.294000 ;
     PORT
       LAYER li1 ;
         RECT 0.605 1.195 0.775 1.525 ;

@@ -12,6 +12,7 @@ MACRO ignel_ncl__th22n_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.315000 ;
     PORT
       LAYER li1 ;
         RECT 0.605 2.295 0.775 2.885 ;
@@ -26,6 +27,7 @@ MACRO ignel_ncl__th22n_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.315000 ;
     PORT
       LAYER li1 ;
         RECT 1.065 1.875 1.235 2.205 ;
@@ -41,6 +43,7 @@ MACRO ignel_ncl__th22n_1
   PIN RST
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.157500 ;
     PORT
       LAYER li1 ;
         RECT 2.905 1.275 3.075 2.205 ;
@@ -52,6 +55,8 @@ MACRO ignel_ncl__th22n_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.157500 ;
+    ANTENNADIFFAREA 0.294000 ;
     PORT
       LAYER li1 ;
         RECT 1.525 2.555 1.695 2.885 ;

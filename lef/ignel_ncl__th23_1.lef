@@ -12,6 +12,7 @@ MACRO ignel_ncl__th23_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.315000 ;
     PORT
       LAYER li1 ;
         RECT 1.985 1.535 2.155 1.865 ;
@@ -28,6 +29,7 @@ MACRO ignel_ncl__th23_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.472500 ;
     PORT
       LAYER li1 ;
         RECT 2.445 2.295 2.615 2.885 ;
@@ -46,6 +48,7 @@ MACRO ignel_ncl__th23_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.472500 ;
     PORT
       LAYER li1 ;
         RECT 2.905 1.535 3.075 2.125 ;
@@ -67,6 +70,8 @@ MACRO ignel_ncl__th23_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.157500 ;
+    ANTENNADIFFAREA 0.294000 ;
     PORT
       LAYER li1 ;
         RECT 0.835 0.515 1.005 0.845 ;

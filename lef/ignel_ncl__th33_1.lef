@@ -12,6 +12,7 @@ MACRO ignel_ncl__th33_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.315000 ;
     PORT
       LAYER li1 ;
         RECT 2.445 1.195 2.615 1.525 ;
@@ -27,6 +28,7 @@ MACRO ignel_ncl__th33_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.315000 ;
     PORT
       LAYER li1 ;
         RECT 1.985 2.215 2.155 2.545 ;
@@ -44,6 +46,7 @@ MACRO ignel_ncl__th33_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.315000 ;
     PORT
       LAYER li1 ;
         RECT 1.525 1.535 1.695 2.465 ;
@@ -58,6 +61,8 @@ MACRO ignel_ncl__th33_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.157500 ;
+    ANTENNADIFFAREA 0.294000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 0.595 0.545 0.845 ;

@@ -12,6 +12,7 @@ MACRO ignel_ncl__th34w2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.315000 ;
     PORT
       LAYER li1 ;
         RECT 2.445 1.535 2.615 2.465 ;
@@ -26,6 +27,7 @@ MACRO ignel_ncl__th34w2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.472500 ;
     PORT
       LAYER li1 ;
         RECT 1.985 2.555 2.155 2.885 ;
@@ -43,6 +45,7 @@ MACRO ignel_ncl__th34w2_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.472500 ;
     PORT
       LAYER li1 ;
         RECT 1.525 1.875 1.695 2.205 ;
@@ -63,6 +66,7 @@ MACRO ignel_ncl__th34w2_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.472500 ;
     PORT
       LAYER li1 ;
         RECT 1.065 1.195 1.235 1.785 ;
@@ -80,6 +84,8 @@ MACRO ignel_ncl__th34w2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.157500 ;
+    ANTENNADIFFAREA 0.294000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 1.615 0.545 1.785 ;

@@ -12,6 +12,7 @@ MACRO ignel_ncl__th44_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.315000 ;
     PORT
       LAYER li1 ;
         RECT 3.825 1.535 3.995 2.465 ;
@@ -26,6 +27,7 @@ MACRO ignel_ncl__th44_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.315000 ;
     PORT
       LAYER li1 ;
         RECT 3.365 2.215 3.535 2.805 ;
@@ -42,6 +44,7 @@ MACRO ignel_ncl__th44_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.315000 ;
     PORT
       LAYER li1 ;
         RECT 2.905 1.195 3.075 1.525 ;
@@ -58,6 +61,7 @@ MACRO ignel_ncl__th44_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.315000 ;
     PORT
       LAYER li1 ;
         RECT 2.445 1.615 2.615 2.885 ;
@@ -72,6 +76,8 @@ MACRO ignel_ncl__th44_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.157500 ;
+    ANTENNADIFFAREA 0.294000 ;
     PORT
       LAYER li1 ;
         RECT 0.835 0.515 1.005 0.845 ;
