@@ -79,6 +79,12 @@ $(ROUTED) &: block/route.tcl block/figures.tcl block/ncl_bit.v lef/ignel_ncl_sit
 build/block/6_final.gds: build/block/6_final.def block/merge_gds.py $(GDS)
 	$(PYTHON) block/merge_gds.py --def build/block/6_final.def --gds-folder build/gds --out $@
 
+# the routed netlist (fill leaves included) simulated in Icarus on verilog/*.v, and linked by OpenSTA against
+# lib/*.lib with every instance's master found; any tool warning or error fails (block/routed_link.py)
+routed-link: build/block/6_final.v block/routed_link.py block/routed_bench.v block/link.tcl \
+  $(DRAWN:%=verilog/%.v) lib/ignel_ncl__tt.lib lib/ignel_ncl__ss.lib
+	$(PYTHON) block/routed_link.py
+
 # the netlist signoff simulates (architecture, section 5)
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	signoff extract signoff/leaves.toml $*

@@ -11,7 +11,10 @@ for signoff's [routed] check (architecture, section 8).
 | `figures.tcl` | router violations and wire length read from OpenROAD's reports | sourced by `route.tcl` |
 | `merge_gds.py` | `6_final.gds`: the DEF's wires, vias and pins over `build/gds/LEAF.gds` (KLayout) | `python3 block/merge_gds.py` |
 | `def_length.py` | a second count of the wire length: the DEF's routed segments summed | `python3 block/def_length.py build/block/6_final.def` |
-| `test_*.py` | pytest of `figures.tcl`, `merge_gds.py` and `def_length.py` | `python -m pytest -q block` |
+| `routed_link.py` | `6_final.v` (fill leaves included) compiled by Icarus with `routed_bench.v` and `verilog/*.v` and run; linked by OpenSTA (`link.tcl`) against `lib/*.lib` | `make routed-link` |
+| `routed_bench.v` | Icarus bench of `6_final.v`: reset, then a DATA and a NULL wave for each of the 8 operand cases (written directly, no generator) | run by `routed_link.py` |
+| `link.tcl` | OpenSTA: read the libraries, `link_design ncl_bit`, count instances, fill instances and, per library, instances it lacks | run by `routed_link.py` |
+| `test_*.py` | pytest of `figures.tcl`, `merge_gds.py`, `def_length.py` and `routed_link.py` | `python -m pytest -q block` |
 
 Outputs in `build/block/`: `6_final.odb`, `6_final.def`, `6_final.v`, `6_final.gds` (top cell `ncl_bit`,
 pins labelled on met3 and met4 in the top cell), `5_route_drc.rpt`, `wire_length.txt`, `figures.txt`.
@@ -65,3 +68,20 @@ An earlier run stopped in the detailed router's pin access (DRT-0073 on TH12's B
 li1 pins lay under in-cell met1 of other nets), and a trial on a substituted netlist showed KLayout's
 ct.1_b where the router's mcon met a leaf's own. The route step now gives every signal pin a met1
 landing of its own (a via and one met1 step), and the leaf LEFs carry their mcon cuts as OBS.
+
+## Netlist in Icarus and OpenSTA
+
+`make routed-link` (`python3 block/routed_link.py`): `build/block/6_final.v` as OpenROAD wrote it, its 85 fill
+instances included, against the committed views. Figures (`build/block/link.txt`):
+
+| figure | value |
+|---|---|
+| routed_instances, routed_fill_instances (counted in the Verilog text) | 109, 85 |
+| bench_waves, bench_mismatches (Icarus: s, co, done and ack after each wave) | 17, 0 |
+| sta_instances, sta_fill_instances (OpenSTA after `link_design`) | 109, 85 |
+| sta_unlinked_ignel_ncl__tt, sta_unlinked_ignel_ncl__ss | 0, 0 |
+
+It fails on a missing tool or file, any warning or error of iverilog, vvp or OpenSTA (a master missing from the
+first library is OpenSTA's Warning 198, a black box), a bench mismatch, an instance count apart from the Verilog
+text's, or an instance whose master a library lacks. Icarus runs with `-Wall -Wno-timescale`: OpenROAD writes no
+`` `timescale `` in `6_final.v`.
