@@ -168,3 +168,11 @@ def test_lef_with_an_uncut_strip_fails() -> None:
     d.canvas.rects["poly"] = d.canvas.rects["poly"][1:]
     with pytest.raises(lef.AntennaError, match="slots and .* pieces"):
         lef.macro(d, "test")
+
+
+def test_lef_with_poly_short_of_the_strip_fails() -> None:
+    d = draw.redraw("ignel_ncl__inv_1", ROOT)
+    x0, y0, x1, y1 = d.canvas.rects["poly"][0]
+    d.canvas.rects["poly"][0] = (x0, d.geometry.ndiff[0] + 5, x1, y1)
+    with pytest.raises(lef.AntennaError, match="does not cross the diff strip"):
+        lef.macro(d, "test")

@@ -39,11 +39,11 @@ def gate_area_um2(cell: netlist.Cell, net: str) -> float:
 def _cut(strip: Rect, polys: list[Rect], name: str) -> list[tuple[int, int]]:
     """The x intervals of a diff strip left between the poly lines that cross it."""
     x0, y0, x1, y1 = strip
-    crossing = sorted((a, c) for a, b, c, d in polys if a < x1 and c > x0 and b < y1 and d > y0)
+    crossing = sorted((a, c, b <= y0 and d >= y1) for a, b, c, d in polys if a < x1 and c > x0 and b < y1 and d > y0)
     pieces, at = [], x0
-    for a, c in crossing:
-        if not (x0 < a and c < x1):
-            raise AntennaError(f"{name}: poly {a}..{c} over a diff strip end {x0}..{x1}")
+    for a, c, across in crossing:
+        if not (across and x0 < a and c < x1):
+            raise AntennaError(f"{name}: poly {a}..{c} does not cross the diff strip {x0}..{x1} from side to side")
         if a <= at:
             raise AntennaError(f"{name}: poly lines {a}..{c} overlap or touch another over the strip at {x0}")
         pieces.append((at, a))
