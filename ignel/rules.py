@@ -2,44 +2,49 @@
 from __future__ import annotations
 
 import math
+import re
 import tomllib
 from functools import lru_cache
 from pathlib import Path
 
-DEFAULT = Path(__file__).resolve().parent.parent / "rules" / "sky130A.toml"
-GROUPS = ("width", "spacing", "enclosure", "extension", "area")
+DEFAULT = Path("rules") / "sky130A.toml"  # under the folder the flow runs in, beside cells/ and build/
+GROUPS = ("width", "spacing", "enclosure", "extension")
+GRID = "grid"
+_AT = re.compile(r"^(.*) \(at (?:line (\d+), column (\d+)|end of document)\)$")
 
 
-class RuleError(KeyError):
-    """A rule the generator asked for is not in the table."""
+class RuleError(ValueError):
+    """A rule table that cannot be read, or a rule the generator asked for that is not in it."""
 
 
 class Rules:
-    """Rule table: rules.value('licon.11'), rules.grid('column_um')."""
+    """Rule table: rules.value('licon.5a'), rules.grid('column_um')."""
 
     def __init__(self, table: dict, path: Path) -> None:
         self.path = path
-        self.grids = table.get("grid", {})
+        unknown = sorted(set(table) - set(GROUPS) - {GRID})
+        if unknown:
+            raise RuleError(f"{path}: unknown table [{unknown[0]}] (tables: {', '.join((GRID, *GROUPS))})")
+        self.grids = {name: _number(path, GRID, name, value, positive=True)
+                      for name, value in _group(table, GRID, path).items()}
         self.values: dict[str, float] = {}
         for group in GROUPS:
-            for name, value in table.get(group, {}).items():
-                self.values[name] = float(value)
+            for name, value in _group(table, group, path).items():
+                if name in self.values:
+                    raise RuleError(f"{path}: rule {name} stands in two tables")
+                self.values[name] = _number(path, group, name, value, positive=False)
 
     def value(self, name: str) -> float:
-        """One rule value in um (um2 for areas)."""
+        """One rule value in um."""
         if name not in self.values:
-            raise RuleError(f"{self.path}: no rule '{name}'")
+            raise RuleError(f"{self.path}: no rule {name}")
         return self.values[name]
 
     def grid(self, name: str) -> float:
         """One grid value of Ignel's choosing (column_um, track_um, manufacturing_um)."""
         if name not in self.grids:
-            raise RuleError(f"{self.path}: no grid value '{name}'")
-        return float(self.grids[name])
-
-    def contact_reach(self) -> float:
-        """Gate centre to the far edge of a contacted diffusion end: L/2 + licon.11 + licon.1 + licon.5a."""
-        return self.value("poly.1a") / 2 + self.value("licon.11") + self.value("licon.1") + self.value("licon.5a")
+            raise RuleError(f"{self.path}: no grid value {name}")
+        return self.grids[name]
 
     def break_columns(self) -> int:
         """Empty columns a diffusion break needs between two gates (finding R2).
@@ -56,21 +61,51 @@ class Rules:
         return empty
 
 
+def _group(table: dict, group: str, path: Path) -> dict:
+    """One [group] of the table; a group that is not a table fails."""
+    found = table.get(group, {})
+    if not isinstance(found, dict):
+        raise RuleError(f"{path}: {group} is {found!r}, not a table [{group}]")
+    return found
+
+
+def _number(path: Path, group: str, name: str, value: object, positive: bool) -> float:
+    """A rule or grid value: a finite number, not below 0 (above 0 for a grid value)."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RuleError(f"{path}: [{group}] {name} = {value!r} is not a number")
+    if value < 0 or (positive and value == 0):
+        raise RuleError(f"{path}: [{group}] {name} = {value!r} must be {'above' if positive else 'at least'} 0")
+    return float(value)
+
+
+def _syntax(path: Path, text: str, error: tomllib.TOMLDecodeError) -> RuleError:
+    """A TOML syntax error as 'FILE:LINE: reason'."""
+    m = _AT.match(str(error))
+    if not m:
+        return RuleError(f"{path}: not TOML: {error}")
+    line = m.group(2) or str(max(1, len(text.splitlines())))
+    column = f" (column {m.group(3)})" if m.group(3) else " (at the end of the file)"
+    return RuleError(f"{path}:{line}: not TOML: {m.group(1)}{column}")
+
+
 @lru_cache(maxsize=4)
-def load(path: str | None = None) -> Rules:
-    """Read the rule table (default rules/sky130A.toml)."""
+def _read(resolved: str, shown: str) -> Rules:
+    """The table at resolved, named in messages as shown."""
+    chosen = Path(shown)
+    if not Path(resolved).is_file():
+        raise RuleError(f"{chosen}: no rule table")
+    try:
+        text = Path(resolved).read_text()
+    except UnicodeDecodeError:
+        raise RuleError(f"{chosen}: not a text file") from None
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise _syntax(chosen, text, error) from None
+    return Rules(table, chosen)
+
+
+def load(path: str | Path | None = None) -> Rules:
+    """Read the rule table (default rules/sky130A.toml in the working folder)."""
     chosen = Path(path) if path else DEFAULT
-    if not chosen.is_file():
-        raise FileNotFoundError(f"{chosen}: no rule table")
-    with chosen.open("rb") as handle:
-        return Rules(tomllib.load(handle), chosen)
-
-
-def snap(um: float, grid: float = 0.005) -> float:
-    """Round to the manufacturing grid."""
-    return round(round(um / grid) * grid, 6)
-
-
-def ceil_to(um: float, step: float) -> float:
-    """Round up to a multiple of step."""
-    return round(math.ceil(um / step - 1e-9) * step, 6)
+    return _read(str(chosen.resolve()), str(chosen))
