@@ -7,6 +7,8 @@ from pathlib import Path
 
 import networkx as nx
 
+from ignel.rules import Rules, load as load_rules
+
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RAILS = ("VPWR", "VGND")
@@ -86,7 +88,8 @@ def _lines(path: Path) -> list[tuple[int, str]]:
     return out
 
 
-def _device(words: list[str], where: str) -> Device:
+def _device(words: list[str], where: str) -> tuple[Device, str]:
+    """One transistor line, and its bulk net."""
     params = {}
     nodes = []
     for word in words[1:]:
@@ -97,22 +100,55 @@ def _device(words: list[str], where: str) -> Device:
             nodes.append(word)
     if len(nodes) != 5:
         raise NetlistError(f"{where}: a transistor needs drain gate source bulk model, got {' '.join(words)}")
-    drain, gate, source, _bulk, model = nodes
+    drain, gate, source, bulk, model = nodes
     kinds = {NFET: "n", PFET: "p"}
     if model not in kinds:
         raise NetlistError(f"{where}: unknown model '{model}' (expected {NFET} or {PFET})")
     if "w" not in params or "l" not in params:
         raise NetlistError(f"{where}: transistor {words[0]} has no w= or l=")
-    return Device(words[0], kinds[model], drain, gate, source, _microns(params["w"], where), _microns(params["l"], where))
+    w, l = _microns(params["w"], where), _microns(params["l"], where)
+    return Device(words[0], kinds[model], drain, gate, source, w, l), bulk
 
 
-def read(path: Path | str, name: str | None = None, empty: bool = False) -> Cell:
+def check_device(device: Device, where: str, r: Rules) -> None:
+    """W on the manufacturing grid and not below difftap.2; L the drawn gate length poly.1a."""
+    grid, least, length = r.grid("manufacturing_um"), r.value("difftap.2"), r.value("poly.1a")
+    for field, value in (("w", device.w), ("l", device.l)):
+        if abs(value / grid - round(value / grid)) > 1e-6:
+            raise NetlistError(f"{where}: {device.name} {field}={value:g} um is off the manufacturing grid "
+                               f"(manufacturing_um {grid:g})")
+    if device.w < least - 1e-9:
+        raise NetlistError(f"{where}: {device.name} w={device.w:g} um is below difftap.2 ({least:g} um), "
+                           f"the narrowest diffusion that forms a transistor")
+    if abs(device.l - length) > 1e-9:
+        raise NetlistError(f"{where}: {device.name} l={device.l:g} um is not the drawn gate length "
+                           f"poly.1a ({length:g} um)")
+
+
+def check_ports(cell: Cell, bulks: set[str], lines: dict[str, int], path: Path) -> None:
+    """Every port used by a device (a fill leaf's rails excepted); every gate net a port or driven by a device."""
+    used = bulks | {net for d in cell.devices for net in (d.drain, d.gate, d.source)}
+    for port in cell.ports:
+        if port not in used and (cell.devices or port not in RAILS):
+            raise NetlistError(f"{path}:{lines['.subckt']}: port {port} of {cell.name} is used by no device")
+    driven = set(cell.ports) | {net for d in cell.devices for net in d.ends}
+    for d in cell.devices:
+        if d.gate not in driven:
+            raise NetlistError(f"{path}:{lines[d.name]}: net {d.gate}, the gate of {d.name}, is not a port of "
+                               f"{cell.name} and no device drives it")
+
+
+def read(path: Path | str, name: str | None = None, empty: bool = False, rules: Rules | None = None) -> Cell:
     """Read the subcircuit `name` (default: the first) from a SPICE file; empty=True admits one with no device (a fill leaf)."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such SPICE file")
+    r = rules or load_rules()
     cell: Cell | None = None
     done: Cell | None = None
+    lines: dict[str, int] = {}  # '.subckt' and each device name -> its line, in the cell being read
+    bulks: set[str] = set()     # bulk nets of the cell being read
+    done_lines, done_bulks = lines, bulks
     for number, line in _lines(path):
         where = f"{path}:{number}"
         words = line.split()
@@ -123,18 +159,23 @@ def read(path: Path | str, name: str | None = None, empty: bool = False) -> Cell
             if len(words) < 2:
                 raise NetlistError(f"{where}: .subckt without a name")
             cell = Cell(words[1], words[2:], [])
+            lines, bulks = {".subckt": number}, set()
         elif head == ".ends":
             if cell is None:
                 raise NetlistError(f"{where}: .ends without .subckt")
             if done is None and (name is None or cell.name == name):
-                done = cell
+                done, done_lines, done_bulks = cell, lines, bulks
             cell = None
         elif head.startswith("."):
             continue
         elif cell is None:
             raise NetlistError(f"{where}: device outside a .subckt: {line}")
         elif head[0] in "xm":
-            cell.devices.append(_device(words, where))
+            device, bulk = _device(words, where)
+            check_device(device, where, r)
+            cell.devices.append(device)
+            lines[device.name] = number
+            bulks.add(bulk)
         else:
             raise NetlistError(f"{where}: cannot read line: {line}")
     if cell is not None:
@@ -143,6 +184,7 @@ def read(path: Path | str, name: str | None = None, empty: bool = False) -> Cell
         raise NetlistError(f"{path}: no subcircuit {name or ''}".rstrip())
     if not done.devices and not empty:
         raise NetlistError(f"{path}: subcircuit {done.name} has no transistors")
+    check_ports(done, done_bulks, done_lines, path)
     return done
 
 
