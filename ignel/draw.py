@@ -54,6 +54,10 @@ class Geometry:
 
 def geometry(frame: Frame, r: Rules, wn: float, wp: float) -> Geometry:
     """Vertical plan of the leaf: taps under the rails, diffusion rows on their contact tracks, n-well above the middle."""
+    least = r.value("difftap.2")
+    for kind, w in (("n", wn), ("p", wp)):
+        if nm(w) < nm(least):
+            raise DrawError(f"{kind} row width {w:g} um is below difftap.2 ({least:g} um)")
     column, track = nm(r.grid("column_um")), nm(r.grid("track_um"))
     half = column // 2
     height = frame.tracks * track

@@ -1,6 +1,7 @@
 """Draw step: frame geometry against the rule table, close_gaps, plans, and the GDS read back with klayout."""
 from __future__ import annotations
 
+import copy
 import shutil
 from functools import lru_cache
 from pathlib import Path
@@ -118,15 +119,32 @@ def test_tap_inset_keeps_difftap3_to_the_next_cell(leaf_drawing: Drawn) -> None:
     assert ntap[0] - well[0] >= d10 and well[2] - ntap[2] >= d10 and well[3] - ntap[3] >= d10
 
 
-@pytest.mark.parametrize("wn,wp,ok", ((0.25, 0.63, True), (0.24, 0.63, False), (0.42, 0.25, True), (0.42, 0.24, False)))
-def test_narrowest_diffusion_that_encloses_its_contact(wn: float, wp: float, ok: bool) -> None:
+@pytest.mark.parametrize("wn,wp,ok", ((0.42, 0.42, True), (0.415, 0.63, False), (0.42, 0.415, False),
+                                      (0.25, 0.63, False)))
+def test_narrowest_diffusion_is_difftap2(wn: float, wp: float, ok: bool) -> None:
+    """A row narrower than difftap.2 (0.42 um) is refused, though its contact would fit (0.25 um encloses it)."""
     frame = leaf(INV).route.frame
     if ok:
         g = draw.geometry(frame, R, wn, wp)
         assert (g.ndiff[1] - g.ndiff[0], g.pdiff[1] - g.pdiff[0]) == (nm(wn), nm(wp))
     else:
-        with pytest.raises(DrawError, match="licon.5a"):
+        row = "n" if wn < 0.42 else "p"
+        with pytest.raises(DrawError, match=f"{row} row width .* is below difftap.2"):
             draw.geometry(frame, R, wn, wp)
+
+
+@pytest.mark.parametrize("enclosure,ok", ((0.12, True), (0.125, False)))
+def test_diffusion_encloses_its_contact_by_licon5a(enclosure: float, ok: bool) -> None:
+    """At difftap.2 wide rows, a licon.5a of 0.12 um still fits beside the tap; 0.125 um does not."""
+    frame = leaf(INV).route.frame
+    raised = copy.copy(R)
+    raised.values = {**R.values, "licon.5a": enclosure}
+    if ok:
+        g = draw.geometry(frame, raised, 0.42, 0.63)
+        assert (g.ndiff[1] - g.ndiff[0], g.pdiff[1] - g.pdiff[0]) == (420, 630)
+    else:
+        with pytest.raises(DrawError, match="licon.5a"):
+            draw.geometry(frame, raised, 0.42, 0.63)
 
 
 @pytest.mark.parametrize("tracks,ok", ((8, True), (7, False)))
