@@ -39,9 +39,16 @@ build/gds/ignel_ncl__fill_%.gds: cells/ignel_ncl__fill_%.spice rules/sky130A.tom
 build/lef/ignel_ncl__fill_%.lef: build/gds/ignel_ncl__fill_%.gds
 	$(PYTHON) -m ignel views lef ignel_ncl__fill_$* --out build
 
+# Magic needs the kit: without PDK_ROOT, or with one that holds no sky130A, the rule stops with one line
+# (Magic would read the GDS with no technology and save an empty .mag). mag.tcl loads the kit itself and
+# fails in one line "mag.tcl: ..."; that line is shown (the whole log when there is none), and no .mag is left.
 build/mag/%.mag: build/gds/%.gds magic/mag.tcl
+	@test -n "$(PDK_ROOT)" || { echo "$@: PDK_ROOT is not set (the folder that holds sky130A)" >&2; exit 1; }
+	@test -f "$(MAGIC_RC)" || { echo "$@: PDK_ROOT=$(PDK_ROOT) holds no sky130A (no $(MAGIC_RC))" >&2; exit 1; }
 	@mkdir -p build/mag
-	CELL=$* GDS=$< MAG=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) magic/mag.tcl > build/mag/$*.log 2>&1 || (cat build/mag/$*.log; exit 1)
+	@rm -f $@
+	CELL=$* GDS=$< MAG=$@ magic -dnull -noconsole -norcfile magic/mag.tcl > build/mag/$*.log 2>&1 && test -s $@ || \
+	  { rm -f $@; grep '^mag.tcl: ' build/mag/$*.log >&2 || cat build/mag/$*.log >&2; exit 1; }
 
 build/lef/ignel_ncl_site.lef: rules/sky130A.toml
 	$(PYTHON) -m ignel views site --out build
