@@ -248,7 +248,7 @@ def test_user_error_classes_exist() -> None:
 
 
 @pytest.fixture
-def step(monkeypatch: pytest.MonkeyPatch, tmp_path: Path):
+def step(monkeypatch: pytest.MonkeyPatch, tmp_path: Path) -> str:
     """A made-up step whose main raises what the test names."""
     (tmp_path / "nokit_step.py").write_text(
         "from ignel.netlist import NetlistError\n"
