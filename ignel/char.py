@@ -713,16 +713,28 @@ def specify(cell: str, lib: Path) -> list[str]:
                              for p in logic(cell).pins], "    endspecify"]
 
 
+def corner_help(root: Path) -> str:
+    """The help text of --corner: the corners of the locked limits, as read from them."""
+    try:
+        table = corners(root)
+    except CharError as error:
+        return f"a corner of {LIMITS} (not readable: {error})"
+    named = ", ".join(f"{c.name} ({c.process}, {c.vdd:g} V, {c.temp:g} C)" for c in table.values())
+    return f"the corner, one of {named}, from {LIMITS}"
+
+
 def main(argv: list[str]) -> int:
     """python -m ignel char (CELL --corner C [--run ARC] | --merge --corner C | --list | CELL --specify LIB)."""
+    first = argparse.ArgumentParser(add_help=False)
+    first.add_argument("--root", default=".")
     parser = argparse.ArgumentParser(prog="python -m ignel char")
-    parser.add_argument("cell", nargs="?")
-    parser.add_argument("--corner")
-    parser.add_argument("--run", help="one arc (e.g. A_rise) or leakage")
-    parser.add_argument("--merge", action="store_true")
+    parser.add_argument("cell", nargs="?", help="the leaf to characterise, from build/extracted/CELL.spice")
+    parser.add_argument("--corner", help=corner_help(Path(first.parse_known_args(argv)[0].root)))
+    parser.add_argument("--run", help="one run: an arc (e.g. A_rise) or leakage (without it: the cell's fragment, running what is missing)")
+    parser.add_argument("--merge", action="store_true", help="merge every leaf's fragment build/lib/CELL.CORNER.lib into build/lib/ignel_ncl__CORNER.lib")
     parser.add_argument("--list", action="store_true", help="print CELL.RUN for every run (for the Makefile)")
     parser.add_argument("--specify", metavar="LIB", help="print the cell's Verilog specify block from a library")
-    parser.add_argument("--root", default=".")
+    parser.add_argument("--root", default=".", help="folder where build/, lib/ and the limits are read and written (default: .)")
     args = parser.parse_args(argv)
     root = Path(args.root)
     try:

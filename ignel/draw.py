@@ -321,8 +321,8 @@ def draw_fill(name: str, columns: int, r: Rules | None = None) -> Drawn:
 def main(argv: list[str]) -> int:
     """python -m ignel draw CELL [--out build/gds/CELL.gds]."""
     parser = argparse.ArgumentParser(prog="python -m ignel draw")
-    parser.add_argument("cell")
-    parser.add_argument("--out")
+    parser.add_argument("cell", help="the leaf to order, route and draw (a fill leaf is drawn without a plan)")
+    parser.add_argument("--out", metavar="GDS", help="the GDS file to write (default: build/gds/CELL.gds); the plan goes to build/plan/CELL.json")
     args = parser.parse_args(argv)
     from ignel.threshold import FILLS
     out = Path(args.out or f"build/gds/{args.cell}.gds")

@@ -314,11 +314,11 @@ def main(argv: list[str]) -> int:
     from ignel.threshold import LEAVES
 
     parser = argparse.ArgumentParser(prog="python -m ignel order")
-    parser.add_argument("cells", nargs="*")
-    parser.add_argument("--all", action="store_true")
-    parser.add_argument("--report")
-    parser.add_argument("--height", help="the leaf height study (reports/height.md) to quote in the report")
-    parser.add_argument("--root", default=".")
+    parser.add_argument("cells", nargs="*", help="leaves to order, read from cells/CELL.spice")
+    parser.add_argument("--all", action="store_true", help="the nine leaves of the specification")
+    parser.add_argument("--report", metavar="FILE", help="write the order report (markdown) here, if every leaf agrees with the search")
+    parser.add_argument("--height", metavar="FILE", help="the leaf height study (reports/height.md) to quote in the report")
+    parser.add_argument("--root", default=".", help="folder whose cells/ is read (default: .)")
     args = parser.parse_args(argv)
     height = Path(args.height).read_text() if args.height else ""
     chosen = list(LEAVES) if args.all else args.cells

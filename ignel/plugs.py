@@ -177,9 +177,9 @@ def check(cell: str, gds: Path | str, cdl: Path | str) -> list[Rail]:
 def main(argv: list[str]) -> int:
     """python -m ignel plugs CELL [--gds PATH] [--cdl PATH]; 0 ok, 1 short or wrong tap, 2 cannot run."""
     parser = argparse.ArgumentParser(prog="python -m ignel plugs")
-    parser.add_argument("cell")
-    parser.add_argument("--gds", type=Path)
-    parser.add_argument("--cdl", type=Path)
+    parser.add_argument("cell", help="the drawn leaf to check")
+    parser.add_argument("--gds", type=Path, help="the leaf's layout (default: build/gds/CELL.gds)")
+    parser.add_argument("--cdl", type=Path, help="the leaf's schematic, whose sources are counted (default: cdl/CELL.cdl)")
     args = parser.parse_args(argv)
     gds = args.gds or Path("build/gds") / f"{args.cell}.gds"
     cdl = args.cdl or Path("cdl") / f"{args.cell}.cdl"

@@ -830,10 +830,10 @@ def main(argv: list[str]) -> int:
     """python -m ignel route CELL ... [--report FILE] [--study 10,12]: tabulate saved routes, route afresh, or study heights."""
     from ignel import order as order_mod
     parser = argparse.ArgumentParser(prog="python -m ignel route")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--tracks", type=int, default=12)
-    parser.add_argument("--report")
-    parser.add_argument("--study", help="comma-separated heights in tracks")
+    parser.add_argument("cells", nargs="+", help="leaves to route (or to tabulate with --report, or to study with --study)")
+    parser.add_argument("--tracks", type=int, default=12, help="leaf height in tracks of 0.34 um when routing afresh (default: 12)")
+    parser.add_argument("--report", metavar="FILE", help="write the route report of the saved plans (build/plan/CELL.json), or the study's table with --study")
+    parser.add_argument("--study", metavar="HEIGHTS", help="route each leaf at each of these heights in tracks, comma-separated (e.g. 10,12)")
     args = parser.parse_args(argv)
     if args.study:
         heights = [int(t) for t in args.study.split(",")]

@@ -115,7 +115,7 @@ def read(path: Path | str) -> SliceSpec:
 def main(argv: list[str]) -> int:
     """python -m ignel spec [FILE]: check a slice spec and print it."""
     parser = argparse.ArgumentParser(prog="python -m ignel spec")
-    parser.add_argument("file", nargs="?", default="specs/add4.toml")
+    parser.add_argument("file", nargs="?", default="specs/add4.toml", help="the slice spec to check (default: specs/add4.toml)")
     args = parser.parse_args(argv)
     try:
         spec = read(args.file)

@@ -200,9 +200,9 @@ def write(cell: str, root: Path | str = ".") -> Path:
 def main(argv: list[str]) -> int:
     """python -m ignel threshold (--all | CELL ...) [--root DIR]."""
     parser = argparse.ArgumentParser(prog="python -m ignel threshold")
-    parser.add_argument("cells", nargs="*")
-    parser.add_argument("--all", action="store_true")
-    parser.add_argument("--root", default=".")
+    parser.add_argument("cells", nargs="*", help="leaves to write as cells/CELL.spice")
+    parser.add_argument("--all", action="store_true", help="every leaf and fill leaf of the specification")
+    parser.add_argument("--root", default=".", help="folder whose cells/ is written (default: .)")
     args = parser.parse_args(argv)
     chosen = list(LEAVES) + list(FILLS) if args.all else args.cells
     if not chosen:

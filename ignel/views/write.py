@@ -41,10 +41,10 @@ def one(view: str, name: str, root: Path, out: Path) -> Path:
 def main(argv: list[str]) -> int:
     """python -m ignel views {lef,cdl,verilog,site,datasheet} CELL ... [--root DIR] [--out DIR]."""
     parser = argparse.ArgumentParser(prog="python -m ignel views")
-    parser.add_argument("view", choices=["lef", "cdl", "verilog", "site", "datasheet"])
-    parser.add_argument("cells", nargs="*")
-    parser.add_argument("--root", default=".", help="where cells/ and build/plan/ are read")
-    parser.add_argument("--out", default="build", help="where lef/, cdl/, verilog/ are written")
+    parser.add_argument("view", choices=["lef", "cdl", "verilog", "site", "datasheet"], help="the view to write (site: the site LEF, needs no cell)")
+    parser.add_argument("cells", nargs="*", help="leaves to write the view of")
+    parser.add_argument("--root", default=".", help="folder where cells/, build/plan/, build/gds/ and lib/ are read (default: .)")
+    parser.add_argument("--out", default="build", help="folder where lef/, cdl/, verilog/ and datasheets/ are written (default: build)")
     args = parser.parse_args(argv)
     out = Path(args.out)
     if args.view == "site":
