@@ -624,12 +624,13 @@ def results_of(cell: str, corner: Corner, root: Path) -> dict[str, dict]:
 def run(cell: str, corner: Corner, name: str, root: Path) -> Path:
     """One ngspice process: an arc, or the leakage states; its figures go to build/char/CORNER/CELL/NAME.json."""
     chosen = {arc.name: arc for arc in arcs(cell)}
+    if name != "leakage" and name not in chosen:
+        raise CharError(f"{cell} has no run {name} (runs: {', '.join([*chosen, 'leakage'])})")
+    print(f"char {cell} {corner.name} {name}: ngspice", file=sys.stderr)
     if name == "leakage":
         data = measure_leakage(cell, corner, root)
-    elif name in chosen:
-        data = measure_arc(cell, corner, chosen[name], root)
     else:
-        raise CharError(f"{cell} has no run {name} (runs: {', '.join([*chosen, 'leakage'])})")
+        data = measure_arc(cell, corner, chosen[name], root)
     out = run_dir(root, corner.name, cell) / f"{name}.json"
     out.write_text(json.dumps(data, indent=1) + "\n")
     return out

@@ -289,8 +289,14 @@ def draw(cell: netlist.Cell, order: Order | None = None, route: Route | None = N
          r: Rules | None = None) -> Drawn:
     """Order, route and draw one leaf."""
     r = r or load()
-    order = order or order_mod.solve(cell, r)
-    route = route or route_mod.solve(cell, order)
+    if order is None:
+        route_mod.progress(f"draw {cell.name}: order (CP-SAT)")
+        order = order_mod.solve(cell, r)
+        route_mod.progress(f"draw {cell.name}: order {order.status.lower()}, {len(order.columns)} columns, "
+                           f"{order.breaks} diffusion break(s)")
+    if route is None:
+        route_mod.progress(f"draw {cell.name}: route (negotiated start, then CP-SAT)")
+        route = route_mod.solve(cell, order)
     wn, wp = _rows(cell)
     g = geometry(route.frame, r, wn, wp)
     c = Canvas()

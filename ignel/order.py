@@ -325,7 +325,8 @@ def main(argv: list[str]) -> int:
     if not chosen:
         parser.error("name a cell or --all")
     rows, failed = [], False
-    for name in chosen:
+    for number, name in enumerate(chosen, 1):
+        print(f"order {number}/{len(chosen)} {name}: CP-SAT, then the exact search", file=sys.stderr)
         try:
             cell, order, least, states = run(name, Path(args.root))
         except (netlist.NetlistError, OrderError, search.SearchLimit) as err:

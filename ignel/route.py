@@ -4,6 +4,7 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import random
+import sys
 from collections import defaultdict
 from pathlib import Path
 
@@ -18,6 +19,7 @@ DETERMINISTIC_LIMIT = 10.0  # CP-SAT deterministic time of the all-nets model (a
 MARGIN = 2  # half columns a net may stray past its terminals
 ROUNDS = 300  # rounds of the negotiated start (a count)
 HISTORY, PRESENT_GROWTH, PRESENT_CAP = 15, 1.1, 1e4  # negotiation: cost added to a clashing place each round; growth and cap of the sharing price (chosen by a sweep over the nine leaves and the two faulted netlists: at most 147 rounds)
+PROGRESS_EVERY = 25  # rounds of the negotiated start between two progress lines on stderr (a count)
 STUDY_LIMIT = 1.0  # deterministic time of the CP-SAT stage in the height study
 LI1, MET1 = "li1", "met1"
 LANDING = ("land", None)  # terminal: the net holds at least one met1 step (via plus met1), its pin's access
@@ -25,6 +27,11 @@ LANDING = ("land", None)  # terminal: the net holds at least one met1 step (via 
 # tracks, as the lecture's Manhattan rule has it; a step against a layer's direction costs three times its length.
 COST = {("h", LI1): 69, ("v", LI1): 34, ("h", MET1): 23, ("v", MET1): 102, "via": 20}
 
+
+
+def progress(line: str) -> None:
+    """One progress line on stderr; stdout keeps the step's results."""
+    print(line, file=sys.stderr)
 
 
 class RouteError(RuntimeError):
@@ -601,7 +608,7 @@ class _Maze:
 
 
 def sequential(frame: Frame, nets: dict[str, list], fixed: dict[Node, str], gate_columns: dict[int, str],
-               margin: int = MARGIN, rounds: int = ROUNDS) -> tuple[_Wiring, int]:
+               margin: int = MARGIN, rounds: int = ROUNDS, name: str = "") -> tuple[_Wiring, int]:
     """Negotiated routing: every round reroutes each net; places still shared get dearer; at most `rounds` rounds."""
     queue = sorted(nets, key=lambda n: (-_span(frame, nets[n]), -len(nets[n]), n))
     windows = _Model(frame, nets, fixed, margin).allowed
@@ -615,6 +622,8 @@ def sequential(frame: Frame, nets: dict[str, list], fixed: dict[Node, str], gate
             if not maze.route(net, nets[net]):
                 raise RouteError(f"net {net} cannot reach all its terminals on this grid")
         bad = maze.clashes()
+        if not bad or number % PROGRESS_EVERY == 0 or number == rounds:
+            progress(f"route {name or '(net by net)'}: start round {number}/{rounds}, {len(set(bad))} clashes left")
         if not bad:
             return _Wiring({k: v for k, v in maze.edges.items() if v}, dict(maze.pcs)), number
         for node in set(bad):
@@ -631,11 +640,16 @@ def solve(cell: netlist.Cell, order: Order, tracks: int = 12, limit: float = DET
     nets, contacts = terminals(cell, order, frame)
     fixed = stubs(frame, contacts)
     gate_columns = {c: col.gate for c, col in enumerate(order.columns) if col.gate}
-    start, passes = sequential(frame, nets, fixed, gate_columns, margin)
+    start, passes = sequential(frame, nets, fixed, gate_columns, margin, name=cell.name)
     model = _Model(frame, nets, fixed, margin)
     model.build(gate_columns)
+    progress(f"route {cell.name}: CP-SAT stage, {len(model.m.Proto().variables)} variables, "
+             f"deterministic limit {limit:g}, start cost {_cost_of(start)}")
     solver, status = _run(model, limit, start)
     name = solver.StatusName(status)
+    found = status in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+    outcome = f"cost {int(solver.ObjectiveValue())}" if found else "start kept" if status == cp_model.UNKNOWN else "fails"
+    progress(f"route {cell.name}: CP-SAT {name}, {outcome}")
     stats = {"variables": len(model.m.Proto().variables), "constraints": len(model.m.Proto().constraints),
              "deterministic_time": round(solver.deterministic_time, 3), "branches": solver.num_branches,
              "start_passes": passes, "start_cost": _cost_of(start)}

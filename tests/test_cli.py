@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import importlib
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -118,3 +119,92 @@ def test_char_help_says_when_the_limits_cannot_be_read(tmp_path: Path, capsys: p
         char.main(["--help", "--root", str(tmp_path)])
     out = " ".join(capsys.readouterr().out.split())
     assert "not readable" in out and "missing" in out
+
+
+# ---------------------------------------------------------------- progress on stderr
+
+INV, TH22 = "ignel_ncl__inv_1", "ignel_ncl__th22_1"
+
+
+def test_order_prints_one_progress_line_a_leaf_on_stderr(capsys: pytest.CaptureFixture[str]) -> None:
+    from ignel import order
+    assert order.main([INV, TH22, "--root", str(ROOT)]) == 0
+    captured = capsys.readouterr()
+    assert [line.split()[0] for line in captured.out.splitlines()] == [INV, TH22]
+    assert captured.err.splitlines() == [f"order 1/2 {INV}: CP-SAT, then the exact search",
+                                         f"order 2/2 {TH22}: CP-SAT, then the exact search"]
+
+
+def start_of(name: str) -> tuple:
+    """frame, nets, fixed nodes and gate columns of a leaf, as route.solve hands them to sequential."""
+    from ignel import netlist, order, route
+    cell = netlist.read(netlist.cell_path(name, ROOT))
+    placed = order.solve(cell)
+    frame = route.frame_for(placed)
+    nets, contacts = route.terminals(cell, placed, frame)
+    gates = {c: col.gate for c, col in enumerate(placed.columns) if col.gate}
+    return frame, nets, route.stubs(frame, contacts), gates
+
+
+def rounds_printed(err: str) -> list[tuple[int, int]]:
+    """(round, clashes left) of each start line."""
+    found = [re.fullmatch(r"route \S+: start round (\d+)/\d+, (\d+) clashes left", line) for line in err.splitlines()]
+    assert all(found), err
+    return [(int(m[1]), int(m[2])) for m in found]
+
+
+def test_negotiated_start_prints_every_nth_round_and_the_last(monkeypatch: pytest.MonkeyPatch,
+                                                              capsys: pytest.CaptureFixture[str]) -> None:
+    from ignel import route
+    monkeypatch.setattr(route, "PROGRESS_EVERY", 5)
+    inputs = start_of(TH22)
+    capsys.readouterr()
+    _, used = route.sequential(*inputs, name=TH22)
+    captured = capsys.readouterr()
+    assert captured.out == "" and used > 5
+    printed = rounds_printed(captured.err)
+    assert [n for n, _ in printed] == [n for n in range(1, used + 1) if n % 5 == 0 or n == used]
+    assert printed[-1][1] == 0 and all(left > 0 for _, left in printed[:-1])
+
+
+def test_negotiated_start_prints_its_last_round_when_it_runs_out(monkeypatch: pytest.MonkeyPatch,
+                                                                 capsys: pytest.CaptureFixture[str]) -> None:
+    from ignel import route
+    monkeypatch.setattr(route, "PROGRESS_EVERY", 5)
+    inputs = start_of(TH22)
+    capsys.readouterr()
+    with pytest.raises(route.RouteError, match="after 7 rounds"):
+        route.sequential(*inputs, rounds=7, name=TH22)
+    printed = rounds_printed(capsys.readouterr().err)
+    assert [n for n, _ in printed] == [5, 7] and printed[-1][1] > 0
+
+
+def test_draw_prints_order_start_and_cp_sat_on_stderr(monkeypatch: pytest.MonkeyPatch,
+                                                     capsys: pytest.CaptureFixture[str]) -> None:
+    from ignel import draw, netlist, route
+    solve = route.solve
+    monkeypatch.setattr(route, "solve", lambda cell, order: solve(cell, order, limit=1.0))  # a short CP-SAT stage
+    draw.draw(netlist.read(netlist.cell_path(INV, ROOT)))
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    lines = captured.err.splitlines()
+    assert lines[0] == f"draw {INV}: order (CP-SAT)"
+    assert lines[1] == f"draw {INV}: order optimal, 1 columns, 0 diffusion break(s)"
+    assert lines[2] == f"draw {INV}: route (negotiated start, then CP-SAT)"
+    assert [left for _, left in rounds_printed(lines[3])] == [0]  # fewer rounds than PROGRESS_EVERY: the last alone
+    assert lines[4].startswith(f"route {INV}: CP-SAT stage, ") and "variables" in lines[4]
+    assert re.fullmatch(rf"route {INV}: CP-SAT (OPTIMAL|FEASIBLE), cost \d+", lines[5])
+    assert len(lines) == 6
+
+
+def test_char_run_prints_cell_corner_and_run_on_stderr(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
+                                                       capsys: pytest.CaptureFixture[str]) -> None:
+    monkeypatch.setattr(char, "measure_leakage", lambda cell, corner, root: {"cell": cell})
+    corner = char.corners(ROOT)["tt"]
+    (tmp_path / "build" / "char" / "tt" / INV).mkdir(parents=True)
+    char.run(INV, corner, "leakage", tmp_path)
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err == f"char {INV} tt leakage: ngspice\n"
+    with pytest.raises(char.CharError, match="has no run"):
+        char.run(INV, corner, "Q_rise", tmp_path)
+    assert capsys.readouterr().err == ""
