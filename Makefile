@@ -17,12 +17,13 @@ LEF := $(DRAWN:%=build/lef/%.lef) build/lef/ignel_ncl_site.lef
 CDL := $(DRAWN:%=build/cdl/%.cdl)
 VERILOG := $(LEAVES:%=build/verilog/%.v)
 SHEETS := $(DRAWN:%=build/datasheets/%.md)
+SVGS := $(DRAWN:%=build/datasheets/%.svg)
 LIBS := build/lib/ignel_ncl__tt.lib build/lib/ignel_ncl__ss.lib
 
 .PHONY: all leaves views cells order reports height plugs signoff test extracted clean routed lib
 .SECONDARY:
 
-all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) $(SHEETS) reports
+all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) reports
 
 leaves: $(GDS)
 
@@ -55,6 +56,10 @@ build/cdl/%.cdl: cells/%.spice ignel/views/cdl.py
 build/datasheets/%.md: build/gds/%.gds ignel/views/datasheet.py ignel/char.py lib/ignel_ncl__tt.lib lib/ignel_ncl__ss.lib
 	$(PYTHON) -m ignel views datasheet $* --out build
 
+# the datasheet's layout drawing, from the GDS
+build/datasheets/%.svg: build/gds/%.gds ignel/views/datasheet.py
+	$(PYTHON) -m ignel views svg $* --out build
+
 build/verilog/%.v: cells/%.spice ignel/views/verilog.py ignel/char.py lib/ignel_ncl__tt.lib
 	$(PYTHON) -m ignel views verilog $* --out build
 
@@ -82,12 +87,12 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 extracted: $(DRAWN:%=build/extracted/%.spice)
 
 # committed views: copies of the built ones (signoff's rebuilt check compares them)
-views: $(LEF) $(CDL) $(VERILOG) $(SHEETS)
+views: $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS)
 	@mkdir -p lef cdl verilog datasheets
 	cp $(LEF) lef/
 	cp $(CDL) cdl/
 	cp $(VERILOG) verilog/
-	cp $(SHEETS) datasheets/
+	cp $(SHEETS) $(SVGS) datasheets/
 
 cells:
 	$(PYTHON) -m ignel threshold --all
@@ -110,7 +115,7 @@ plugs: $(GDS) $(CDL)
 signoff: $(GDS) $(LEF) $(CDL) $(VERILOG) build/block/6_final.odb build/block/6_final.gds $(LIBS)
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
-test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS) build/block/6_final.odb build/block/6_final.gds $(LIBS)
+test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) build/block/6_final.odb build/block/6_final.gds $(LIBS)
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory plugs
 	$(PYTHON) -m ignel order --all

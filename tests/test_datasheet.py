@@ -1,9 +1,17 @@
-"""Tests of the datasheet view: its figures against the drawing and a hand count."""
+"""Tests of the datasheet view: its figures against the drawing and a hand count, and its layout drawing."""
 from __future__ import annotations
 
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
 from pathlib import Path
 
+import gdstk
+import pytest
+
 from ignel import draw
+from ignel.draw import LAYERS
 from ignel.views import datasheet
 
 
@@ -47,7 +55,96 @@ def test_timing_rows_from_the_liberty() -> None:
 
 
 def test_timing_fails_without_a_liberty(tmp_path: Path) -> None:
-    import pytest
     from ignel import char
     with pytest.raises(char.CharError, match="missing"):
         datasheet.timing("ignel_ncl__th22_1", {"tt": tmp_path / "none.lib"})
+
+
+# ---------------------------------------------------------------- layout drawing (SVG)
+
+SVG = "{http://www.w3.org/2000/svg}"
+LEAVES = sorted(p.stem for p in (ROOT / "cells").glob("ignel_ncl__*.spice"))
+
+
+def fill_gds(tmp_path: Path, name: str = "ignel_ncl__fill_2") -> tuple[draw.Drawn, Path]:
+    drawn = draw.draw_fill(name, 2)
+    return drawn, draw.write_gds(drawn.canvas, name, tmp_path / f"{name}.gds")
+
+
+def test_svg_of_a_fill_leaf(tmp_path: Path) -> None:
+    drawn, gds = fill_gds(tmp_path)
+    text = datasheet.svg(gds, "ignel_ncl__fill_2", "test svg")
+    assert text.splitlines()[0] == ("<!-- ignel_ncl__fill_2 layout: written by test svg ignel_ncl__fill_2 "
+                                    "from build/gds/ignel_ncl__fill_2.gds; do not edit -->")
+    root = ET.fromstring(text)
+    paths = {p.get("id"): p.get("d") for p in root.iter(f"{SVG}path")}
+    assert set(paths) == set(drawn.canvas.rects) - {"li1.pin", "met1.pin"}
+    words = [t.text for t in root.iter(f"{SVG}text")]
+    assert sorted(w for w in words if w not in paths) == ["VGND", "VPWR"]  # pin names; the rest is the legend
+    assert all(layer in words for layer in paths)
+    x, y, w, h = (int(v) for v in root.get("viewBox").split())
+    assert (float(root.get("width")), float(root.get("height"))) == (w / 10, h / 10)  # 100 px a um, nm units
+    assert 920 < w and 4080 < h  # the 0.92 x 4.08 um leaf with its margins
+
+
+def test_svg_coordinates_are_on_the_5_nm_grid(tmp_path: Path) -> None:
+    cell = gdstk.Cell("ignel_ncl__fill_1")
+    cell.add(gdstk.rectangle((0.0012, 0.0), (0.4624, 4.0826), layer=68, datatype=20))
+    library = gdstk.Library()
+    library.add(cell)
+    library.write_gds(tmp_path / "g.gds")
+    d = ET.fromstring(datasheet.svg(tmp_path / "g.gds", "ignel_ncl__fill_1", "test")).find(f"{SVG}path").get("d")
+    numbers = [int(n) for n in re.findall(r"-?\d+", d)]
+    assert numbers and all(n % 5 == 0 for n in numbers)
+    assert 0 in numbers and 460 in numbers  # 1.2 nm and 462.4 nm rounded to the grid
+
+
+def gds_with(tmp_path: Path, name: str, layer: int, datatype: int) -> Path:
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.rectangle((0, 0), (1, 1), layer=layer, datatype=datatype))
+    library = gdstk.Library()
+    library.add(cell)
+    library.write_gds(tmp_path / "x.gds")
+    return tmp_path / "x.gds"
+
+
+def test_svg_fails_on_a_shape_of_no_drawn_layer(tmp_path: Path) -> None:
+    gds = gds_with(tmp_path, "ignel_ncl__fill_1", 69, 20)  # met2: the draw step writes none
+    with pytest.raises(datasheet.DatasheetError, match="GDS layer 69/20"):
+        datasheet.svg(gds, "ignel_ncl__fill_1", "test")
+
+
+def test_svg_fails_on_a_missing_garbled_or_other_gds(tmp_path: Path) -> None:
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.svg(tmp_path / "none.gds", "ignel_ncl__fill_1", "test")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a gds" * 20)
+    with pytest.raises(datasheet.DatasheetError, match="cannot read|no cell"):
+        datasheet.svg(garbled, "ignel_ncl__fill_1", "test")
+    other = gds_with(tmp_path, "other", *LAYERS["met1"])
+    with pytest.raises(datasheet.DatasheetError, match="no cell ignel_ncl__fill_1"):
+        datasheet.svg(other, "ignel_ncl__fill_1", "test")
+
+
+def test_page_links_its_drawing_only_with_a_gds(tmp_path: Path) -> None:
+    drawn, gds = fill_gds(tmp_path)
+    assert "![layout of ignel_ncl__fill_2, drawn from its GDS](ignel_ncl__fill_2.svg)" in datasheet.page(drawn, gds, "t")
+    assert ".svg" not in datasheet.page(drawn, None, "t")
+
+
+def test_views_datasheet_and_svg_fail_without_the_gds(tmp_path: Path) -> None:
+    for view in ("datasheet", "svg"):
+        run = subprocess.run([sys.executable, "-m", "ignel", "views", view, "ignel_ncl__fill_1", "--root", str(tmp_path),
+                              "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+        assert run.returncode == 1 and "ignel_ncl__fill_1.gds: missing" in run.stderr, (view, run.stderr)
+        assert not (tmp_path / "out" / "datasheets").exists()
+
+
+@pytest.mark.parametrize("name", LEAVES)
+def test_committed_datasheet_links_its_committed_drawing(name: str) -> None:
+    page = (ROOT / "datasheets" / f"{name}.md").read_text()
+    assert f"]({name}.svg)" in page
+    drawing = ROOT / "datasheets" / f"{name}.svg"
+    assert drawing.read_text().startswith(f"<!-- {name} layout: written by python -m ignel views svg {name} ")
+    assert drawing.stat().st_size < 40_000  # a small text view
+    ET.fromstring(drawing.read_text())

@@ -1,13 +1,30 @@
-"""Datasheet view: one page a leaf (function, pins, transistors, order, size, wiring, plugs)."""
+"""Datasheet view: one page a leaf (function, pins, transistors, order, size, wiring, plugs) and its layout drawing."""
 from __future__ import annotations
 
 from pathlib import Path
 
+import gdstk
+
 from ignel import plugs as plugs_mod
-from ignel.draw import Drawn
+from ignel.draw import LAYERS, Drawn
 from ignel.threshold import FILLS, GATES, INVERTERS
 
 RAILS = ("VPWR", "VGND")
+GRID_NM = 5  # the kit's manufacturing grid: every coordinate of the drawing is rounded to it
+PX_PER_UM = 100  # drawing scale
+# layers drawn, bottom to top, and their colour; a fill opacity, or None for a dashed outline (implants, npc, boundary)
+STYLE: dict[str, tuple[str, float | None]] = {
+    "nwell": ("#e8d44d", 0.25), "nsdm": ("#4d7fe8", None), "psdm": ("#e84d9a", None),
+    "diff": ("#2ca02c", 0.6), "tap": ("#136b13", 0.6), "npc": ("#9a6b2f", None), "poly": ("#d62728", 0.7),
+    "licon1": ("#111111", 0.9), "li1": ("#4fa3d9", 0.45), "mcon": ("#3a2a7a", 0.9), "met1": ("#9467bd", 0.35),
+    "prBoundary": ("#000000", None),
+}
+LABELS = ("li1.label", "met1.label")  # pin names, written at their label points
+PINS = ("li1.pin", "met1.pin")  # the pin shapes lie on their li1 and met1 shapes: not drawn twice
+
+
+class DatasheetError(RuntimeError):
+    """A datasheet view cannot be written from its inputs."""
 
 
 def function(name: str) -> str:
@@ -55,6 +72,10 @@ def page(drawn: Drawn, gds: Path | None, generator: str, libs: dict[str, Path] |
         for rail in RAILS:
             lines.append(f"| plugs_{rail.lower()} | {found[rail][0]} (sources {counts[rail]}) | "
                          f"`python -m ignel plugs {name}` |")
+    if gds is not None:
+        lines += ["", "## Layout", "", f"![layout of {name}, drawn from its GDS]({name}.svg)", "",
+                  f"Drawn from build/gds/{name}.gds by `python -m ignel views svg {name}`; "
+                  f"{PX_PER_UM} px a um, coordinates on the {GRID_NM} nm grid."]
     lines += ["", "## Pins", "", "| pin | direction | layer |", "|---|---|---|"]
     inputs = cell.ports[: cell.ports.index("Y")] if "Y" in cell.ports else []
     for port in cell.ports:
@@ -96,6 +117,94 @@ def timing(name: str, libs: dict[str, Path]) -> list[str]:
         row = [f"{caps[c][pin] * 1e3:.2f} | {points[c][2][pin]['rise']:.3f} | {points[c][2][pin]['fall']:.3f}" for c in libs]
         lines.append(f"| {pin} | " + " | ".join(row) + " |")
     return lines + [""]
+
+
+def _nm(um: float) -> int:
+    """um to nm, rounded to the 5 nm grid."""
+    return GRID_NM * round(um * 1000 / GRID_NM)
+
+
+def shapes(gds: Path, name: str) -> tuple[dict[str, list[list[tuple[int, int]]]], list[tuple[str, int, int]]]:
+    """The leaf's polygons by kit layer, merged per layer, in nm; and its pin labels (text, x, y)."""
+    if not gds.is_file():
+        raise DatasheetError(f"{gds}: missing (make {gds})")
+    try:
+        library = gdstk.read_gds(str(gds))
+    except (RuntimeError, OSError, ValueError) as error:
+        raise DatasheetError(f"{gds}: cannot read: {error}") from None
+    cells = {c.name: c for c in library.cells}
+    if name not in cells:
+        raise DatasheetError(f"{gds}: no cell {name}")
+    names = {number: layer for layer, number in LAYERS.items()}
+    found: dict[str, list[gdstk.Polygon]] = {layer: [] for layer in STYLE}
+    for polygon in cells[name].get_polygons():
+        layer = names.get((polygon.layer, polygon.datatype))
+        if layer is None:
+            raise DatasheetError(f"{gds}: shape on GDS layer {polygon.layer}/{polygon.datatype}, not a layer of the draw step")
+        if layer not in PINS:
+            found[layer].append(polygon)
+    merged = {}
+    for layer, polygons in found.items():
+        if not polygons:
+            continue
+        union = gdstk.boolean(polygons, [], "or") if layer != "prBoundary" else polygons
+        rings = [[(_nm(x), _nm(y)) for x, y in p.points] for p in union]
+        merged[layer] = sorted(rings)
+    labels = []
+    for label in cells[name].get_labels():
+        layer = names.get((label.layer, label.texttype))
+        if layer not in LABELS:
+            raise DatasheetError(f"{gds}: label {label.text} on GDS layer {label.layer}/{label.texttype}, not a pin label layer")
+        labels.append((label.text, _nm(label.origin[0]), _nm(label.origin[1])))
+    if not merged:
+        raise DatasheetError(f"{gds}: cell {name} holds no shape")
+    return merged, sorted(labels)
+
+
+def _paint(layer: str) -> str:
+    """The SVG fill and stroke of a layer."""
+    colour, opacity = STYLE[layer]
+    if opacity is None:
+        return f'fill="none" stroke="{colour}" stroke-width="20" stroke-dasharray="60 40"'
+    return f'fill="{colour}" fill-opacity="{opacity:g}"'
+
+
+def svg(gds: Path, name: str, generator: str) -> str:
+    """The layout drawing of a leaf as SVG (nm units): one path a layer, its pin names, a legend of the kit's layer names."""
+    merged, labels = shapes(gds, name)
+    points = [pt for rings in merged.values() for ring in rings for pt in ring]
+    x0, x1 = min(x for x, _ in points), max(x for x, _ in points)
+    y0, y1 = min(y for _, y in points), max(y for _, y in points)
+    pad, row, legend = 200, 260, 1800  # nm: margin, the legend's line pitch and its width
+    left, top = x0 - pad, y1 + pad  # SVG y runs down: y_svg = top - y
+    width = x1 + pad + legend - left
+    height = max(y1 - y0 + 2 * pad, row * len(merged) + pad)
+
+    def ring_path(ring: list[tuple[int, int]]) -> str:
+        return "M" + " L".join(f"{x} {top - y}" for x, y in ring) + " Z"
+
+    lines = [f"<!-- {name} layout: written by {generator} {name} from build/gds/{name}.gds; do not edit -->",
+             f'<svg xmlns="http://www.w3.org/2000/svg" width="{width * PX_PER_UM / 1000:g}" '
+             f'height="{height * PX_PER_UM / 1000:g}" viewBox="{left} 0 {width} {height}" font-family="sans-serif">',
+             f'<rect x="{left}" y="0" width="{width}" height="{height}" fill="#ffffff"/>']
+    lines += [f'<path id="{layer}" {_paint(layer)} d="{" ".join(ring_path(r) for r in rings)}"/>'
+              for layer, rings in merged.items()]
+    lines += [f'<text x="{x}" y="{top - y}" font-size="160" text-anchor="middle" dominant-baseline="middle">{text}</text>'
+              for text, x, y in labels]
+    for i, layer in enumerate(merged):
+        y = pad + i * row
+        lines.append(f'<rect x="{x1 + 2 * pad}" y="{y}" width="300" height="180" {_paint(layer)}/>'
+                     f'<text x="{x1 + 2 * pad + 400}" y="{y + 150}" font-size="160">{layer}</text>')
+    return "\n".join(lines + ["</svg>"]) + "\n"
+
+
+def write_svg(name: str, gds: Path, out: Path, generator: str) -> Path:
+    """Write OUT/datasheets/CELL.svg from the leaf's GDS."""
+    text = svg(gds, name, generator)
+    path = out / "datasheets" / f"{name}.svg"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
 
 
 def write(drawn: Drawn, gds: Path | None, out: Path, generator: str, libs: dict[str, Path] | None = None) -> Path:

@@ -1,7 +1,8 @@
-"""Views step: write LEF, CDL, Verilog and the site LEF of the leaves (into build/ by default)."""
+"""Views step: write LEF, CDL, Verilog, the site LEF and the datasheets of the leaves (into build/ by default)."""
 from __future__ import annotations
 
 import argparse
+import sys
 from pathlib import Path
 
 from ignel import draw, netlist, rules
@@ -23,11 +24,14 @@ def one(view: str, name: str, root: Path, out: Path) -> Path:
     """Write one view of one leaf: sources are read under root, the view written under out."""
     if view == "lef":
         return lef.write(draw.redraw(name, root), out, f"{GENERATOR} lef")
+    gds = root / "build" / "gds" / f"{name}.gds"
+    if view == "svg":
+        return datasheet.write_svg(name, gds, out, f"{GENERATOR} svg")
     if view == "datasheet":
-        gds = root / "build" / "gds" / f"{name}.gds"
+        if not gds.is_file():
+            raise datasheet.DatasheetError(f"{gds}: missing (the datasheet counts its plugs and links its drawing)")
         libs = {corner: root / "lib" / f"ignel_ncl__{corner}.lib" for corner in ("tt", "ss")}
-        return datasheet.write(draw.redraw(name, root), gds if gds.is_file() else None, out,
-                               f"{GENERATOR} datasheet", libs)
+        return datasheet.write(draw.redraw(name, root), gds, out, f"{GENERATOR} datasheet", libs)
     if view == "cdl":
         from ignel.threshold import FILLS
         cell = netlist.Cell(name, ["VPWR", "VGND"], []) if name in FILLS else netlist.read(netlist.cell_path(name, root))
@@ -39,9 +43,10 @@ def one(view: str, name: str, root: Path, out: Path) -> Path:
 
 
 def main(argv: list[str]) -> int:
-    """python -m ignel views {lef,cdl,verilog,site,datasheet} CELL ... [--root DIR] [--out DIR]."""
+    """python -m ignel views {lef,cdl,verilog,site,datasheet,svg} CELL ... [--root DIR] [--out DIR]."""
     parser = argparse.ArgumentParser(prog="python -m ignel views")
-    parser.add_argument("view", choices=["lef", "cdl", "verilog", "site", "datasheet"], help="the view to write (site: the site LEF, needs no cell)")
+    parser.add_argument("view", choices=["lef", "cdl", "verilog", "site", "datasheet", "svg"],
+                        help="the view to write (site: the site LEF, needs no cell; svg: the datasheet's layout drawing)")
     parser.add_argument("cells", nargs="*", help="leaves to write the view of")
     parser.add_argument("--root", default=".", help="folder where cells/, build/plan/, build/gds/ and lib/ are read (default: .)")
     parser.add_argument("--out", default="build", help="folder where lef/, cdl/, verilog/ and datasheets/ are written (default: build)")
@@ -53,5 +58,9 @@ def main(argv: list[str]) -> int:
     if not args.cells:
         parser.error("name at least one cell")
     for name in args.cells:
-        print(one(args.view, name, Path(args.root), out))
+        try:
+            print(one(args.view, name, Path(args.root), out))
+        except datasheet.DatasheetError as error:
+            print(f"views: {error}", file=sys.stderr)
+            return 1
     return 0

@@ -12,6 +12,12 @@ Function: fill of 2 column(s): rails, n-well and plugs where there is room; no d
 | plugs_vpwr | 1 (sources 0) | `python -m ignel plugs ignel_ncl__fill_2` |
 | plugs_vgnd | 1 (sources 0) | `python -m ignel plugs ignel_ncl__fill_2` |
 
+## Layout
+
+![layout of ignel_ncl__fill_2, drawn from its GDS](ignel_ncl__fill_2.svg)
+
+Drawn from build/gds/ignel_ncl__fill_2.gds by `python -m ignel views svg ignel_ncl__fill_2`; 100 px a um, coordinates on the 5 nm grid.
+
 ## Pins
 
 | pin | direction | layer |

@@ -16,6 +16,12 @@ Function: Y = !A (1 finger(s) of each kind).
 | plugs_vpwr | 2 (sources 1) | `python -m ignel plugs ignel_ncl__inv_1` |
 | plugs_vgnd | 2 (sources 1) | `python -m ignel plugs ignel_ncl__inv_1` |
 
+## Layout
+
+![layout of ignel_ncl__inv_1, drawn from its GDS](ignel_ncl__inv_1.svg)
+
+Drawn from build/gds/ignel_ncl__inv_1.gds by `python -m ignel views svg ignel_ncl__inv_1`; 100 px a um, coordinates on the 5 nm grid.
+
 ## Pins
 
 | pin | direction | layer |

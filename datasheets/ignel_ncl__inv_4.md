@@ -16,6 +16,12 @@ Function: Y = !A (4 finger(s) of each kind).
 | plugs_vpwr | 5 (sources 4) | `python -m ignel plugs ignel_ncl__inv_4` |
 | plugs_vgnd | 5 (sources 4) | `python -m ignel plugs ignel_ncl__inv_4` |
 
+## Layout
+
+![layout of ignel_ncl__inv_4, drawn from its GDS](ignel_ncl__inv_4.svg)
+
+Drawn from build/gds/ignel_ncl__inv_4.gds by `python -m ignel views svg ignel_ncl__inv_4`; 100 px a um, coordinates on the 5 nm grid.
+
 ## Pins
 
 | pin | direction | layer |

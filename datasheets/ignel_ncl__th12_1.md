@@ -16,6 +16,12 @@ Function: threshold 1 over 2 inputs (weights A = 1, B = 1): Y = 1 when the weigh
 | plugs_vpwr | 4 (sources 2) | `python -m ignel plugs ignel_ncl__th12_1` |
 | plugs_vgnd | 4 (sources 3) | `python -m ignel plugs ignel_ncl__th12_1` |
 
+## Layout
+
+![layout of ignel_ncl__th12_1, drawn from its GDS](ignel_ncl__th12_1.svg)
+
+Drawn from build/gds/ignel_ncl__th12_1.gds by `python -m ignel views svg ignel_ncl__th12_1`; 100 px a um, coordinates on the 5 nm grid.
+
 ## Pins
 
 | pin | direction | layer |

@@ -16,6 +16,12 @@ Function: threshold 3 over 3 inputs (weights A = 1, B = 1, C = 1): Y rises when 
 | plugs_vpwr | 9 (sources 3) | `python -m ignel plugs ignel_ncl__th33_1` |
 | plugs_vgnd | 9 (sources 3) | `python -m ignel plugs ignel_ncl__th33_1` |
 
+## Layout
+
+![layout of ignel_ncl__th33_1, drawn from its GDS](ignel_ncl__th33_1.svg)
+
+Drawn from build/gds/ignel_ncl__th33_1.gds by `python -m ignel views svg ignel_ncl__th33_1`; 100 px a um, coordinates on the 5 nm grid.
+
 ## Pins
 
 | pin | direction | layer |

@@ -16,6 +16,12 @@ Function: threshold 3 over 4 inputs (weights A = 2, B = 1, C = 1, D = 1): Y rise
 | plugs_vpwr | 16 (sources 3) | `python -m ignel plugs ignel_ncl__th34w2_1` |
 | plugs_vgnd | 16 (sources 6) | `python -m ignel plugs ignel_ncl__th34w2_1` |
 
+## Layout
+
+![layout of ignel_ncl__th34w2_1, drawn from its GDS](ignel_ncl__th34w2_1.svg)
+
+Drawn from build/gds/ignel_ncl__th34w2_1.gds by `python -m ignel views svg ignel_ncl__th34w2_1`; 100 px a um, coordinates on the 5 nm grid.
+
 ## Pins
 
 | pin | direction | layer |

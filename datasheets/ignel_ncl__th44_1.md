@@ -16,6 +16,12 @@ Function: threshold 4 over 4 inputs (weights A = 1, B = 1, C = 1, D = 1): Y rise
 | plugs_vpwr | 13 (sources 3) | `python -m ignel plugs ignel_ncl__th44_1` |
 | plugs_vgnd | 13 (sources 3) | `python -m ignel plugs ignel_ncl__th44_1` |
 
+## Layout
+
+![layout of ignel_ncl__th44_1, drawn from its GDS](ignel_ncl__th44_1.svg)
+
+Drawn from build/gds/ignel_ncl__th44_1.gds by `python -m ignel views svg ignel_ncl__th44_1`; 100 px a um, coordinates on the 5 nm grid.
+
 ## Pins
 
 | pin | direction | layer |
