@@ -1,6 +1,7 @@
 # Ignel: every view of the leaves is a target; each leaf has its own targets (build/gds/X.gds ...).
 # `make` builds the views into build/ and `make views` copies them into the committed folders;
-# `make test` runs pytest, the plug check, signoff on each configuration, and prints signoff/pending.
+# `make test` runs pytest, the plug check, the order cross-check, signoff on each configuration, prints
+# signoff/pending, and ends with a summary of what they wrote into build/test/.
 
 PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -115,13 +116,17 @@ plugs: $(GDS) $(CDL)
 signoff: $(GDS) $(LEF) $(CDL) $(VERILOG) build/block/6_final.odb build/block/6_final.gds $(LIBS)
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
+# pytest and each signoff run are teed into build/test/ (emptied first), and ignel.summary reads them
+# back; pipefail keeps a failing pytest or signoff failing the target through the tee
 test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) build/block/6_final.odb build/block/6_final.gds $(LIBS)
-	$(PYTHON) -m pytest -q
+	@rm -rf build/test && mkdir -p build/test
+	set -o pipefail && $(PYTHON) -m pytest -q 2>&1 | tee build/test/pytest.txt
 	$(MAKE) --no-print-directory plugs
 	$(PYTHON) -m ignel order --all
-	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+	@set -o pipefail && for c in $(CONFIGS); do signoff run $$c 2>&1 | tee build/test/$$(basename $$c .toml).signoff.txt || exit 1; done
 	@echo "== signoff/pending: open items (no release while it holds a row)"
-	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+	@grep -v '^#' signoff/pending | grep -v '^ *$$' || true
+	@$(PYTHON) -m ignel.summary build/test $(CONFIGS)
 
 clean:
 	rm -rf build
