@@ -1,6 +1,7 @@
 # Ignel: every view of the leaves is a target; each leaf has its own targets (build/gds/X.gds ...).
 # `make` builds the views into build/ and `make views` copies them into the committed folders;
-# `make test` runs pytest, the plug check, signoff on each configuration, and prints signoff/pending.
+# `make test` runs pytest, the plug check, the order cross-check, signoff on each configuration, prints
+# signoff/pending, and ends with a summary of what they wrote into build/test/.
 
 PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -17,12 +18,13 @@ LEF := $(DRAWN:%=build/lef/%.lef) build/lef/ignel_ncl_site.lef
 CDL := $(DRAWN:%=build/cdl/%.cdl)
 VERILOG := $(DRAWN:%=build/verilog/%.v)
 SHEETS := $(DRAWN:%=build/datasheets/%.md)
+SVGS := $(DRAWN:%=build/datasheets/%.svg)
 LIBS := build/lib/ignel_ncl__tt.lib build/lib/ignel_ncl__ss.lib
 
 .PHONY: all leaves views cells order reports height plugs signoff test extracted clean routed lib routed-link
 .SECONDARY:
 
-all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) $(SHEETS) reports
+all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) reports
 
 leaves: $(GDS)
 
@@ -62,6 +64,10 @@ build/cdl/%.cdl: cells/%.spice ignel/views/cdl.py
 build/datasheets/%.md: build/gds/%.gds ignel/views/datasheet.py ignel/char.py lib/ignel_ncl__tt.lib lib/ignel_ncl__ss.lib
 	$(PYTHON) -m ignel views datasheet $* --out build
 
+# the datasheet's layout drawing, from the GDS
+build/datasheets/%.svg: build/gds/%.gds ignel/views/datasheet.py
+	$(PYTHON) -m ignel views svg $* --out build
+
 build/verilog/%.v: cells/%.spice ignel/views/verilog.py ignel/char.py lib/ignel_ncl__tt.lib
 	$(PYTHON) -m ignel views verilog $* --out build
 
@@ -99,12 +105,12 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 extracted: $(DRAWN:%=build/extracted/%.spice)
 
 # committed views: copies of the built ones (signoff's rebuilt check compares them)
-views: $(LEF) $(CDL) $(VERILOG) $(SHEETS)
+views: $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS)
 	@mkdir -p lef cdl verilog datasheets
 	cp $(LEF) lef/
 	cp $(CDL) cdl/
 	cp $(VERILOG) verilog/
-	cp $(SHEETS) datasheets/
+	cp $(SHEETS) $(SVGS) datasheets/
 
 cells:
 	$(PYTHON) -m ignel threshold --all
@@ -127,13 +133,17 @@ plugs: $(GDS) $(CDL)
 signoff: $(GDS) $(LEF) $(CDL) $(VERILOG) build/block/6_final.odb build/block/6_final.gds $(LIBS)
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
-test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS) build/block/6_final.odb build/block/6_final.gds $(LIBS)
-	$(PYTHON) -m pytest -q
+# pytest and each signoff run are teed into build/test/ (emptied first), and ignel.summary reads them
+# back; pipefail keeps a failing pytest or signoff failing the target through the tee
+test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) build/block/6_final.odb build/block/6_final.gds $(LIBS)
+	@rm -rf build/test && mkdir -p build/test
+	set -o pipefail && $(PYTHON) -m pytest -q 2>&1 | tee build/test/pytest.txt
 	$(MAKE) --no-print-directory plugs
 	$(PYTHON) -m ignel order --all
-	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+	@set -o pipefail && for c in $(CONFIGS); do signoff run $$c 2>&1 | tee build/test/$$(basename $$c .toml).signoff.txt || exit 1; done
 	@echo "== signoff/pending: open items (no release while it holds a row)"
-	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+	@grep -v '^#' signoff/pending | grep -v '^ *$$' || true
+	@$(PYTHON) -m ignel.summary build/test $(CONFIGS)
 
 clean:
 	rm -rf build

@@ -624,12 +624,13 @@ def results_of(cell: str, corner: Corner, root: Path) -> dict[str, dict]:
 def run(cell: str, corner: Corner, name: str, root: Path) -> Path:
     """One ngspice process: an arc, or the leakage states; its figures go to build/char/CORNER/CELL/NAME.json."""
     chosen = {arc.name: arc for arc in arcs(cell)}
+    if name != "leakage" and name not in chosen:
+        raise CharError(f"{cell} has no run {name} (runs: {', '.join([*chosen, 'leakage'])})")
+    print(f"char {cell} {corner.name} {name}: ngspice", file=sys.stderr)
     if name == "leakage":
         data = measure_leakage(cell, corner, root)
-    elif name in chosen:
-        data = measure_arc(cell, corner, chosen[name], root)
     else:
-        raise CharError(f"{cell} has no run {name} (runs: {', '.join([*chosen, 'leakage'])})")
+        data = measure_arc(cell, corner, chosen[name], root)
     out = run_dir(root, corner.name, cell) / f"{name}.json"
     out.write_text(json.dumps(data, indent=1) + "\n")
     return out
@@ -713,16 +714,28 @@ def specify(cell: str, lib: Path) -> list[str]:
                              for p in logic(cell).pins], "    endspecify"]
 
 
+def corner_help(root: Path) -> str:
+    """The help text of --corner: the corners of the locked limits, as read from them."""
+    try:
+        table = corners(root)
+    except CharError as error:
+        return f"a corner of {LIMITS} (not readable: {error})"
+    named = ", ".join(f"{c.name} ({c.process}, {c.vdd:g} V, {c.temp:g} C)" for c in table.values())
+    return f"the corner, one of {named}, from {LIMITS}"
+
+
 def main(argv: list[str]) -> int:
     """python -m ignel char (CELL --corner C [--run ARC] | --merge --corner C | --list | CELL --specify LIB)."""
+    first = argparse.ArgumentParser(add_help=False)
+    first.add_argument("--root", default=".")
     parser = argparse.ArgumentParser(prog="python -m ignel char")
-    parser.add_argument("cell", nargs="?")
-    parser.add_argument("--corner")
-    parser.add_argument("--run", help="one arc (e.g. A_rise) or leakage")
-    parser.add_argument("--merge", action="store_true")
+    parser.add_argument("cell", nargs="?", help="the leaf to characterise, from build/extracted/CELL.spice")
+    parser.add_argument("--corner", help=corner_help(Path(first.parse_known_args(argv)[0].root)))
+    parser.add_argument("--run", help="one run: an arc (e.g. A_rise) or leakage (without it: the cell's fragment, running what is missing)")
+    parser.add_argument("--merge", action="store_true", help="merge every leaf's fragment build/lib/CELL.CORNER.lib into build/lib/ignel_ncl__CORNER.lib")
     parser.add_argument("--list", action="store_true", help="print CELL.RUN for every run (for the Makefile)")
     parser.add_argument("--specify", metavar="LIB", help="print the cell's Verilog specify block from a library")
-    parser.add_argument("--root", default=".")
+    parser.add_argument("--root", default=".", help="folder where build/, lib/ and the limits are read and written (default: .)")
     args = parser.parse_args(argv)
     root = Path(args.root)
     try:

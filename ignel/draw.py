@@ -293,8 +293,14 @@ def draw(cell: netlist.Cell, order: Order | None = None, route: Route | None = N
          r: Rules | None = None) -> Drawn:
     """Order, route and draw one leaf."""
     r = r or load()
-    order = order or order_mod.solve(cell, r)
-    route = route or route_mod.solve(cell, order)
+    if order is None:
+        route_mod.progress(f"draw {cell.name}: order (CP-SAT)")
+        order = order_mod.solve(cell, r)
+        route_mod.progress(f"draw {cell.name}: order {order.status.lower()}, {len(order.columns)} columns, "
+                           f"{order.breaks} diffusion break(s)")
+    if route is None:
+        route_mod.progress(f"draw {cell.name}: route (negotiated start, then CP-SAT)")
+        route = route_mod.solve(cell, order)
     wn, wp = _rows(cell)
     g = geometry(route.frame, r, wn, wp)
     c = Canvas()
@@ -325,8 +331,8 @@ def draw_fill(name: str, columns: int, r: Rules | None = None) -> Drawn:
 def main(argv: list[str]) -> int:
     """python -m ignel draw CELL [--out build/gds/CELL.gds]."""
     parser = argparse.ArgumentParser(prog="python -m ignel draw")
-    parser.add_argument("cell")
-    parser.add_argument("--out")
+    parser.add_argument("cell", help="the leaf to order, route and draw (a fill leaf is drawn without a plan)")
+    parser.add_argument("--out", metavar="GDS", help="the GDS file to write (default: build/gds/CELL.gds); the plan goes to build/plan/CELL.json")
     args = parser.parse_args(argv)
     from ignel.threshold import FILLS
     out = Path(args.out or f"build/gds/{args.cell}.gds")
