@@ -139,10 +139,11 @@ test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) build/block/6_final.odb 
 	@rm -rf build/test && mkdir -p build/test
 	set -o pipefail && $(PYTHON) -m pytest -q 2>&1 | tee build/test/pytest.txt
 	$(MAKE) --no-print-directory plugs
+	$(MAKE) --no-print-directory routed-link
 	$(PYTHON) -m ignel order --all
 	@set -o pipefail && for c in $(CONFIGS); do signoff run $$c 2>&1 | tee build/test/$$(basename $$c .toml).signoff.txt || exit 1; done
 	@echo "== signoff/pending: open items (no release while it holds a row)"
-	@grep -v '^#' signoff/pending | grep -v '^ *$$' || true
+	@awk '!/^#/ && !/^ *$$/' signoff/pending
 	@$(PYTHON) -m ignel.summary build/test $(CONFIGS)
 
 clean:

@@ -118,7 +118,7 @@ def logic(cell: str) -> Logic:
     if cell in INVERTERS:
         return Logic(cell, ("A",), None)
     if cell not in GATES:
-        raise CharError(f"{cell}: no function for this leaf (fill leaves have no logic and no Liberty cell)")
+        raise CharError(f"{cell}: no function for this leaf (fill leaves have no logic: their Liberty cells are ignel.views.liberty's)")
     return Logic(cell, GATES[cell].pins, GATES[cell])
 
 
@@ -578,16 +578,15 @@ def function(cell: str) -> str:
     return " | ".join("&".join(term) for term in model.gate.terms())
 
 
-def library_header(corner: Corner) -> str:
-    """The library group's head: units, thresholds, conditions, templates."""
+def library_header(corner: Corner, written_by: list[str]) -> str:
+    """The library group's head: units, thresholds, conditions, templates; the comment opens with written_by's lines."""
     name = f"{LIBRARY}__{corner.name}"
     conditions = f"{corner.name}_{round(corner.temp):03d}C_{corner.vdd:.2f}".replace(".", "v")
     slews, loads = _numbers(list(SLEWS_NS)), _numbers(list(LOADS_PF))
     pct = [f"  {k}_{e} : {v};" for k, v in (("input_threshold_pct", 50), ("output_threshold_pct", 50),
                                                ("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80)) for e in ("rise", "fall")]
     return "\n".join([
-        f"/* {name}: written by {GENERATOR} (make lib: python -m ignel char CELL --corner {corner.name}, then",
-        f"   python -m ignel char --merge --corner {corner.name}); do not edit.",
+        f"/* {name}: {written_by[0]}", *(f"   {line}" for line in written_by[1:]),
         f"   Extracted leaves (signoff extract), sky130A models section {corner.process}, {corner.vdd:g} V, {corner.temp:g} C.",
         "   Inputs are straight ramps; a delay or slew table holds the slowest of the side states its when allows. */",
         f"library ({name}) {{", "  technology (cmos);", "  delay_model : table_lookup;",
@@ -645,19 +644,6 @@ def write_fragment(cell: str, corner: Corner, root: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     text = f"/* {cell} at {corner.name}: written by {GENERATOR} (python -m ignel char {cell} --corner {corner.name}) */\n"
     out.write_text(text + fragment(cell, corner, results_of(cell, corner, root), root))
-    return out
-
-
-def merge(corner: Corner, root: Path, cells: tuple[str, ...] = LEAVES) -> Path:
-    """build/lib/ignel_ncl__CORNER.lib: the header and every leaf's fragment."""
-    parts = []
-    for cell in cells:
-        file = root / "build" / "lib" / f"{cell}.{corner.name}.lib"
-        if not file.is_file():
-            raise CharError(f"{file}: missing (make {file.relative_to(root)})")
-        parts.append(re.sub(r"^/\*.*?\*/\n", "", file.read_text(), flags=re.S))
-    out = root / "build" / "lib" / f"{LIBRARY}__{corner.name}.lib"
-    out.write_text(library_header(corner) + "".join(parts) + "}\n")
     return out
 
 
@@ -725,14 +711,13 @@ def corner_help(root: Path) -> str:
 
 
 def main(argv: list[str]) -> int:
-    """python -m ignel char (CELL --corner C [--run ARC] | --merge --corner C | --list | CELL --specify LIB)."""
+    """python -m ignel char (CELL --corner C [--run ARC] | --list | CELL --specify LIB)."""
     first = argparse.ArgumentParser(add_help=False)
     first.add_argument("--root", default=".")
     parser = argparse.ArgumentParser(prog="python -m ignel char")
     parser.add_argument("cell", nargs="?", help="the leaf to characterise, from build/extracted/CELL.spice")
     parser.add_argument("--corner", help=corner_help(Path(first.parse_known_args(argv)[0].root)))
     parser.add_argument("--run", help="one run: an arc (e.g. A_rise) or leakage (without it: the cell's fragment, running what is missing)")
-    parser.add_argument("--merge", action="store_true", help="merge every leaf's fragment build/lib/CELL.CORNER.lib into build/lib/ignel_ncl__CORNER.lib")
     parser.add_argument("--list", action="store_true", help="print CELL.RUN for every run (for the Makefile)")
     parser.add_argument("--specify", metavar="LIB", help="print the cell's Verilog specify block from a library")
     parser.add_argument("--root", default=".", help="folder where build/, lib/ and the limits are read and written (default: .)")
@@ -750,10 +735,8 @@ def main(argv: list[str]) -> int:
         table = corners(root)
         if args.corner not in table:
             parser.error(f"--corner is one of {', '.join(table)}")
-        if args.merge:
-            print(merge(table[args.corner], root))
-        elif not args.cell:
-            parser.error("name a cell, or --merge, or --list")
+        if not args.cell:
+            parser.error("name a cell, or --list (the corner's library is merged by python -m ignel views liberty --merge)")
         elif args.run:
             print(run(args.cell, table[args.corner], args.run, root))
         else:

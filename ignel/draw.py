@@ -141,14 +141,14 @@ def draw_devices(c: Canvas, g: Geometry, frame: Frame, order: Order, r: Rules) -
 
 def draw_wells(c: Canvas, g: Geometry, r: Rules) -> None:
     """Taps under the rails (where the leaf is wide enough for a plug), implant stripes and the n-well."""
-    imp = nm(r.value("nsd.5a"))
+    n_imp, p_imp = nm(r.value("nsd.5a")), nm(r.value("psd.5a"))
     if g.width - 2 * g.tap_inset >= nm(r.value("licon.1")) + 2 * nm(r.value("licon.7")):
         c.add("tap", g.tap_inset, -g.tap_half, g.width - g.tap_inset, g.tap_half)
         c.add("tap", g.tap_inset, g.height - g.tap_half, g.width - g.tap_inset, g.height + g.tap_half)
-    c.add("psdm", 0, -g.tap_half - imp, g.width, g.tap_half + imp)
-    c.add("nsdm", 0, g.height - g.tap_half - imp, g.width, g.height + g.tap_half + imp)
-    c.add("nsdm", 0, g.ndiff[0] - imp, g.width, g.ndiff[1] + imp)
-    c.add("psdm", 0, g.pdiff[0] - imp, g.width, g.pdiff[1] + imp)
+    c.add("psdm", 0, -g.tap_half - p_imp, g.width, g.tap_half + p_imp)
+    c.add("nsdm", 0, g.height - g.tap_half - n_imp, g.width, g.height + g.tap_half + n_imp)
+    c.add("nsdm", 0, g.ndiff[0] - n_imp, g.width, g.ndiff[1] + n_imp)
+    c.add("psdm", 0, g.pdiff[0] - p_imp, g.width, g.pdiff[1] + p_imp)
     c.add("nwell", 0, g.nwell_bottom, g.width, g.height + g.tap_half + nm(r.value("difftap.10")))
 
 

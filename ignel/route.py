@@ -10,7 +10,7 @@ from pathlib import Path
 
 from ortools.sat.python import cp_model
 
-from ignel import netlist, rules as rules_mod
+from ignel import netlist
 from ignel.plan import Frame, Node, Order, Route, load_plan, plan_path
 
 RAILS = {"VGND": 0, "VPWR": None}  # track of each rail; VPWR's is the top track

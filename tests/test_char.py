@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from ignel import char
+from ignel.views import liberty
 
 TH22, TH23, TH34W2, TH22N = "ignel_ncl__th22_1", "ignel_ncl__th23_1", "ignel_ncl__th34w2_1", "ignel_ncl__th22n_1"
 
@@ -257,8 +258,8 @@ def test_fragment_and_merge(tmp_path: Path):
     assert "area : 26.2752;" in text and 'state_function : "IQ";' in text and "timing_type : clear;" in text
     assert text.count("timing () {") == 6 and text.count("leakage_power () {") == len(char.rests(TH22N))
     assert "capacitance : 0.00388889;" in text  # 7 fC over 1.8 V
-    whole = char.merge(corner, tmp_path, (TH22N,)).read_text()
-    assert whole.splitlines()[0].startswith("/* ignel_ncl__tt: written by ignel.char")
+    whole = liberty.merge(corner, tmp_path, (TH22N,), ()).read_text()
+    assert whole.splitlines()[0].startswith("/* ignel_ncl__tt: written by ignel.views.liberty")
     assert whole.count("cell (") == 1 and whole.rstrip().endswith("}")
-    with pytest.raises(char.CharError, match="missing"):
-        char.merge(corner, tmp_path, (TH22,))
+    with pytest.raises(liberty.LibertyError, match="missing"):
+        liberty.merge(corner, tmp_path, (TH22,), ())

@@ -59,11 +59,15 @@ def ignel(folder: Path, *args: str) -> subprocess.CompletedProcess:
     return subprocess.run([sys.executable, "-m", "ignel", *args], cwd=folder, env=env(), capture_output=True, text=True)
 
 
+# progress lines of the long steps (draw, route, order, char), printed on stderr before any error
+PROGRESS = re.compile(r"^(draw \S+: |route \S+: |order \d+/\d+ \S+: |char \S+ \S+ \S+: ngspice$)")
+
+
 def refused(folder: Path, args: tuple[str, ...], *named: str) -> str:
     """Run one command; it must exit 1 with one stderr line naming each of `named`, and write no file."""
     before = files(folder)
     run = ignel(folder, *args)
-    lines = run.stderr.strip().splitlines()
+    lines = [line for line in run.stderr.strip().splitlines() if not PROGRESS.match(line)]
     assert run.returncode == 1, (args, run.returncode, run.stderr)
     assert "Traceback" not in run.stderr, run.stderr
     assert len(lines) == 1, run.stderr

@@ -71,7 +71,7 @@ def _fill_source(tmp_path: Path, text: str) -> None:
 
 def test_fill_with_a_transistor_fails(tmp_path: Path) -> None:
     _fill_source(tmp_path, ".subckt ignel_ncl__fill_1 VPWR VGND\n"
-                           "XN1 VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
+                           "XN1 VGND VPWR VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
     with pytest.raises(verilog.ViewError, match="a fill leaf with 1 transistor"):
         verilog.module("ignel_ncl__fill_1", tmp_path)
 
@@ -163,13 +163,10 @@ def test_merge_with_a_garbled_fragment_fails(tmp_path: Path) -> None:
         liberty.merge(TT, tmp_path, ("ignel_ncl__inv_1",), ("ignel_ncl__fill_1",))
 
 
-def test_head_names_this_merge_and_fails_on_a_changed_char_head(monkeypatch: pytest.MonkeyPatch) -> None:
+def test_head_names_this_merge() -> None:
     head = liberty.head(TT)
     assert head.splitlines()[0].startswith("/* ignel_ncl__tt: written by ignel.views.liberty (make lib)")
-    assert "python -m ignel char --merge" not in head
-    monkeypatch.setattr(char, "library_header", lambda corner: "/* something else */\nlibrary (x) {\n")
-    with pytest.raises(liberty.LibertyError, match="no longer starts as expected"):
-        liberty.head(TT)
+    assert "python -m ignel char --merge" not in head and "library (ignel_ncl__tt) {" in head
 
 
 def test_liberty_command(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:

@@ -52,17 +52,12 @@ def write_fragment(cell: str, corner: char.Corner, root: Path) -> Path:
 
 
 def head(corner: char.Corner) -> str:
-    """ignel.char's library head, its first two comment lines naming this merge instead of char's."""
-    text = char.library_header(corner)
-    name = f"{char.LIBRARY}__{corner.name}"
-    lines = text.split("\n")
-    if not (lines[0].startswith(f"/* {name}: written by {char.GENERATOR} (make lib:") and lines[1].endswith("do not edit.")):
-        raise LibertyError(f"ignel.char's library head no longer starts as expected: {lines[0]!r}")
-    ours = [f"/* {name}: written by {GENERATOR} (make lib), the head from {char.GENERATOR}: each leaf's fragment by",
-            f"   python -m ignel char CELL --corner {corner.name}, each fill leaf's by python -m ignel views liberty FILL",
-            f"   --corner {corner.name}, merged by python -m ignel views liberty --merge --corner {corner.name}; do not edit.",
-            f"   Fill leaves ({', '.join(FILLS)}): area and supply pins only."]
-    return "\n".join(ours + lines[2:])
+    """ignel.char's library head, its comment naming this merge, the fragments' makers and the fill leaves."""
+    return char.library_header(corner, [
+        f"written by {GENERATOR} (make lib): the head from {char.GENERATOR}, each leaf's fragment by",
+        f"python -m ignel char CELL --corner {corner.name}, each fill leaf's by python -m ignel views liberty FILL",
+        f"--corner {corner.name}, merged by python -m ignel views liberty --merge --corner {corner.name}; do not edit.",
+        f"Fill leaves ({', '.join(FILLS)}): area and supply pins only."])
 
 
 def merge(corner: char.Corner, root: Path, leaves: tuple[str, ...] = LEAVES,
@@ -88,9 +83,9 @@ def main(argv: list[str]) -> int:
     """python -m ignel views liberty (FILL ... --corner C | --merge --corner C) [--root DIR]."""
     parser = argparse.ArgumentParser(prog="python -m ignel views liberty")
     parser.add_argument("cells", nargs="*", help="fill leaves")
-    parser.add_argument("--corner", required=True)
+    parser.add_argument("--corner", required=True, help="a corner named in signoff/leaves.limits.toml")
     parser.add_argument("--merge", action="store_true", help="the corner's library of every leaf and fill leaf")
-    parser.add_argument("--root", default=".")
+    parser.add_argument("--root", default=".", help="project folder where build/lef/ and build/lib/ are read (default: .)")
     args = parser.parse_args(argv)
     root = Path(args.root)
     if args.merge == bool(args.cells):

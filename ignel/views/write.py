@@ -28,10 +28,11 @@ def one(view: str, name: str, root: Path, out: Path) -> Path:
     if view == "svg":
         return datasheet.write_svg(name, gds, out, f"{GENERATOR} svg")
     if view == "datasheet":
+        drawn = draw.redraw(name, root)
         if not gds.is_file():
             raise datasheet.DatasheetError(f"{gds}: missing (the datasheet counts its plugs and links its drawing)")
         libs = {corner: root / "lib" / f"ignel_ncl__{corner}.lib" for corner in ("tt", "ss")}
-        return datasheet.write(draw.redraw(name, root), gds, out, f"{GENERATOR} datasheet", libs)
+        return datasheet.write(drawn, gds, out, f"{GENERATOR} datasheet", libs)
     if view == "cdl":
         from ignel.threshold import FILLS
         cell = netlist.Cell(name, ["VPWR", "VGND"], []) if name in FILLS else netlist.read(netlist.cell_path(name, root))
