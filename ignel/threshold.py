@@ -4,9 +4,11 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import itertools
+import sys
 from pathlib import Path
 
-from ignel.netlist import NFET, PFET
+from ignel import switch
+from ignel.netlist import NFET, PFET, NetlistError, cell_path, read
 
 L_UM = 0.15
 W_N_UM = 0.42   # every nfet: one row height for the whole n row
@@ -197,16 +199,74 @@ def write(cell: str, root: Path | str = ".") -> Path:
     return path
 
 
+def ports(cell: str) -> list[str]:
+    """Ports in the order the views expect: inputs, Y, VPWR, VGND (a fill leaf: VPWR, VGND)."""
+    if cell in FILLS:
+        return ["VPWR", "VGND"]
+    pins = ["A"] if cell in INVERTERS else list(GATES[cell].pins)
+    return pins + ["Y", "VPWR", "VGND"]
+
+
+def expected(cell: str) -> switch.Expected:
+    """The function of a leaf: Y from the input levels and the previous Y."""
+    if cell in INVERTERS:
+        return lambda levels, held: 1 - levels["A"]
+    gate = GATES[cell]
+    return gate.value
+
+
+def check(cell: str, root: Path | str = ".", rounds: int = switch.ROUNDS, states: int = switch.STATES) -> list[str]:
+    """Problems of cells/<cell>.spice against its threshold function at switch level (empty: it passes).
+
+    Ports must stand in the order of ports(). Every settled state reachable by input changes, from the
+    states the inputs drive from no charge, is checked: Y must equal the function of the inputs and the
+    previous Y, with no fight, a value on every net that decides a gate or Y, and settling within `rounds`.
+    A net held by its charge alone keeps its value here: whether a held state is held by a network is
+    the hold bench's question (benches/hold.py, on the extracted leaf, under 1 uA). So the planted
+    faults that drop a hold transistor (tests/faults/th22_hold_drop.patch and its kind) pass this
+    check and are drawn, and signoff's hold bench must see them fail.
+    """
+    path = cell_path(cell, root)
+    if cell not in GATES and cell not in INVERTERS and cell not in FILLS:
+        return [f"{path}: {cell} is not a leaf of ignel.threshold"]
+    try:
+        net = read(path, empty=cell in FILLS)
+    except NetlistError as e:
+        return [str(e)]
+    if net.name != cell:
+        return [f"{path}: subcircuit {net.name}, expected {cell}"]
+    want = ports(cell)
+    if net.ports != want:
+        return [f"{path}: ports {' '.join(net.ports)}, expected {' '.join(want)}"]
+    if cell in FILLS:
+        return [f"{path}: a fill leaf holds {len(net.devices)} device(s), expected none"] if net.devices else []
+    problems, _ = switch.explore(net, tuple(want[:-3]), "Y", expected(cell), rounds, states)
+    return [f"{path}: {p}" for p in problems]
+
+
 def main(argv: list[str]) -> int:
-    """python -m ignel threshold (--all | CELL ...) [--root DIR]."""
-    parser = argparse.ArgumentParser(prog="python -m ignel threshold")
+    """python -m ignel threshold [--check] (--all | CELL ...) [--root DIR]."""
+    parser = argparse.ArgumentParser(prog="python -m ignel threshold",
+                                     description="write cells/CELL.spice, or with --check check it at switch level")
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--all", action="store_true")
+    parser.add_argument("--check", action="store_true",
+                        help="check each netlist against its threshold function at switch level; write nothing")
     parser.add_argument("--root", default=".")
     args = parser.parse_args(argv)
     chosen = list(LEAVES) + list(FILLS) if args.all else args.cells
     if not chosen:
         parser.error("name a cell or --all")
+    if args.check:
+        failed = 0
+        for cell in chosen:
+            problems = check(cell, args.root)
+            failed += bool(problems)
+            if problems:
+                print(problems[0], file=sys.stderr)
+            else:
+                print(f"{cell_path(cell, args.root)}: ok")
+        return 1 if failed else 0
     for cell in chosen:
         print(write(cell, args.root))
     return 0

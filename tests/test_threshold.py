@@ -1,0 +1,250 @@
+"""Threshold step: each netlist checked at switch level against its threshold function, on a copy."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ignel import switch, threshold
+from ignel.netlist import Cell, Device, cell_path
+
+ROOT = Path(__file__).resolve().parent.parent
+TH12, TH22, TH22N, TH34W2 = "ignel_ncl__th12_1", "ignel_ncl__th22_1", "ignel_ncl__th22n_1", "ignel_ncl__th34w2_1"
+INV = "ignel_ncl__inv_1"
+ALL = list(threshold.LEAVES) + list(threshold.FILLS)
+
+
+@pytest.fixture
+def root(tmp_path: Path) -> Path:
+    """A copy of the committed cells and planted faults in a temporary folder."""
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    shutil.copytree(ROOT / "tests" / "faults", tmp_path / "tests" / "faults")
+    return tmp_path
+
+
+def edit(root: Path, cell: str, change) -> Path:
+    """Rewrite cells/<cell>.spice of the copy through change(text)."""
+    path = cell_path(cell, root)
+    path.write_text(change(path.read_text()))
+    return path
+
+
+def planted(root: Path, name: str) -> None:
+    """Apply tests/faults/<name>.patch to the copy (patch -p1)."""
+    patch = root / "tests" / "faults" / f"{name}.patch"
+    done = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def run(root: Path, *cells: str, capsys: pytest.CaptureFixture) -> tuple[int, list[str], list[str]]:
+    """python -m ignel threshold --check on the copy: (exit code, stdout lines, stderr lines)."""
+    code = threshold.main(["--check", "--root", str(root), *cells])
+    out, err = capsys.readouterr()
+    return code, out.splitlines(), err.splitlines()
+
+
+def swap_gates(text: str, a: str, b: str) -> str:
+    """Exchange two gate nets in every transistor line."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "XM" and words[2] in (a, b):
+            words[2] = b if words[2] == a else a
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- the committed cells
+
+
+@pytest.mark.parametrize("cell", ALL)
+def test_committed_cell_passes(root: Path, cell: str) -> None:
+    assert threshold.check(cell, root) == []
+
+
+def test_all_pass_and_exit_0(root: Path, capsys: pytest.CaptureFixture) -> None:
+    code, out, err = run(root, "--all", capsys=capsys)
+    assert (code, err) == (0, [])
+    assert out == [f"{cell_path(c, root)}: ok" for c in ALL]
+
+
+def test_committed_cells_equal_their_generator() -> None:
+    for cell in ALL:
+        assert cell_path(cell, ROOT).read_text() == threshold.subckt(cell), cell
+
+
+# ---------------------------------------------------------------- wrong netlists fail
+
+
+def test_th22n_with_rst_swapped_with_a_fails(root: Path, capsys: pytest.CaptureFixture) -> None:
+    path = edit(root, TH22N, lambda t: swap_gates(t, "A", "RST"))
+    code, _, err = run(root, TH22N, capsys=capsys)
+    assert code == 1 and len(err) == 1
+    assert re.match(re.escape(f"{path}: ") + r"A=[01] B=[01] RST=[01] after A=[01] B=[01] RST=[01] \(Y=[01]\): ", err[0]), err
+
+
+def test_th34w2_weight_swap_fails(root: Path, capsys: pytest.CaptureFixture) -> None:
+    planted(root, "th34w2_weight_swap")
+    code, _, err = run(root, TH34W2, capsys=capsys)
+    assert code == 1 and len(err) == 1
+    assert err[0].startswith(f"{cell_path(TH34W2, root)}: A=") and "the function gives" in err[0], err
+
+
+def test_pull_up_and_pull_down_on_together_is_a_fight(root: Path, capsys: pytest.CaptureFixture) -> None:
+    # TH12's pull-up made parallel: at A=1 B=0 the nfet on A and the pfet on B both hold Z
+    edit(root, TH12, lambda t: t.replace("XP1 Z A p1", "XP1 Z A VPWR").replace("XP2 p1 B", "XP2 Z B"))
+    code, _, err = run(root, TH12, capsys=capsys)
+    assert code == 1 and len(err) == 1
+    assert "fight on Z" in err[0] and str(cell_path(TH12, root)) in err[0], err
+
+
+@pytest.mark.parametrize("wrong", ["B A Y VPWR VGND", "A B VPWR Y VGND", "A B Y VGND VPWR", "A B Y VPWR", "A B Y VPWR VGND X"])
+def test_ports_out_of_order_fail(root: Path, wrong: str, capsys: pytest.CaptureFixture) -> None:
+    path = edit(root, TH22, lambda t: t.replace(f".subckt {TH22} A B Y VPWR VGND", f".subckt {TH22} {wrong}"))
+    code, _, err = run(root, TH22, capsys=capsys)
+    assert code == 1
+    assert err == [f"{path}: ports {wrong}, expected A B Y VPWR VGND"]
+
+
+def test_fill_ports_out_of_order_fail(root: Path, capsys: pytest.CaptureFixture) -> None:
+    fill = "ignel_ncl__fill_1"
+    path = edit(root, fill, lambda t: t.replace("VPWR VGND", "VGND VPWR"))
+    assert run(root, fill, capsys=capsys)[2] == [f"{path}: ports VGND VPWR, expected VPWR VGND"]
+
+
+def test_fill_with_a_device_fails(root: Path) -> None:
+    fill = "ignel_ncl__fill_2"
+    edit(root, fill, lambda t: t.replace(".ends", "XN1 VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"))
+    assert threshold.check(fill, root) == [f"{cell_path(fill, root)}: a fill leaf holds 1 device(s), expected none"]
+
+
+def test_gate_on_an_undriven_net_fails(root: Path) -> None:
+    # the inverter's nfet gated by Q, a net nothing drives: Q has no value when it must decide XN1
+    edit(root, INV, lambda t: t.replace("XN1 Y A VGND", "XN1 Y Q VGND"))
+    assert threshold.check(INV, root) == [f"{cell_path(INV, root)}: no input vector drives Y to 0 or 1 from no charge;"
+                                          " first undriven (A=0 from no charge: no value on Q, Y)"]
+
+
+def test_output_never_driven_high_fails(root: Path) -> None:
+    edit(root, INV, lambda t: t.replace("XP1 Y A VPWR", "XP1 Q A VPWR"))
+    problems = threshold.check(INV, root)
+    assert problems == [f"{cell_path(INV, root)}: no input vector drives Y to 1 from no charge;"
+                        " first undriven (A=0 from no charge: no value on Y)"], problems
+
+
+def test_subcircuit_of_another_name_fails(root: Path) -> None:
+    edit(root, INV, lambda t: t.replace(f".subckt {INV}", ".subckt other"))
+    assert threshold.check(INV, root) == [f"{cell_path(INV, root)}: subcircuit other, expected {INV}"]
+
+
+# ---------------------------------------------------------------- a hold dropped: charge holds here
+
+
+def test_th22_hold_drop_passes_the_function_check(root: Path) -> None:
+    """TH22 without its hold1 nfet on A still gives its function at switch level, and so is drawn.
+
+    At A=1 B=0 entered from DATA (Y=1) nothing joins Z to a rail, and Z keeps its charge (0), so Y stays 1:
+    switch level keeps charge. Whether that state holds under leakage is the hold bench's question
+    (benches/hold.py under 1 uA on Z, spec row held_th22_A_data), which must see the fault fail.
+    """
+    planted(root, "th22_hold_drop")
+    assert "XN3" not in cell_path(TH22, root).read_text()
+    assert threshold.check(TH22, root) == []
+
+
+# ---------------------------------------------------------------- limits
+
+
+def chain(n: int) -> Cell:
+    """A chain of n inverters from A to Y (nets q1 .. q(n-1) between)."""
+    nets = ["A"] + [f"q{i}" for i in range(1, n)] + ["Y"]
+    devices = []
+    for i, (a, y) in enumerate(zip(nets, nets[1:]), start=1):
+        devices.append(Device(f"XP{i}", "p", y, a, "VPWR", 0.63, 0.15))
+        devices.append(Device(f"XN{i}", "n", y, a, "VGND", 0.42, 0.15))
+    return Cell("chain", ["A", "Y", "VPWR", "VGND"], devices)
+
+
+@pytest.mark.parametrize("n", [1, 3, 6])
+def test_inverter_chain_settles_in_exactly_n_rounds(n: int) -> None:
+    cell = chain(n)
+    rails = {"VPWR": 1, "VGND": 0}
+    before, _ = switch.settle(cell, {**rails, "A": 0}, {})
+    after, used = switch.settle(cell, {**rails, "A": 1}, before, rounds=n)
+    assert used == n and after["Y"] == (n + 1) % 2
+    with pytest.raises(switch.SwitchError, match=f"not settled within {n - 1} rounds"):
+        switch.settle(cell, {**rails, "A": 1}, before, rounds=n - 1)
+
+
+def test_th22n_needs_four_rounds(root: Path) -> None:
+    assert threshold.check(TH22N, root, rounds=4) == []
+    problems = threshold.check(TH22N, root, rounds=3)
+    assert len(problems) == 1 and problems[0].endswith("not settled within 3 rounds"), problems
+
+
+def test_th34w2_holds_393_states(root: Path) -> None:
+    assert threshold.check(TH34W2, root, states=393) == []
+    assert threshold.check(TH34W2, root, states=392) == [f"{cell_path(TH34W2, root)}: more than 392 settled states"]
+
+
+def test_ring_that_never_settles_fails() -> None:
+    # n1 = NAND(A, n3), n2 = !n1, n3 = !n2, Y = !n3: at A=1 the ring of three oscillates
+    def inv(i: int, a: str, y: str) -> list[Device]:
+        return [Device(f"XP{i}", "p", y, a, "VPWR", 0.63, 0.15), Device(f"XN{i}", "n", y, a, "VGND", 0.42, 0.15)]
+
+    nand = [Device("XP0", "p", "n1", "A", "VPWR", 0.63, 0.15), Device("XP9", "p", "n1", "n3", "VPWR", 0.63, 0.15),
+            Device("XN0", "n", "n1", "A", "m", 0.42, 0.15), Device("XN9", "n", "m", "n3", "VGND", 0.42, 0.15)]
+    ring = Cell("ring", ["A", "Y", "VPWR", "VGND"], nand + inv(1, "n1", "n2") + inv(2, "n2", "n3") + inv(3, "n3", "Y"))
+    rails = {"VPWR": 1, "VGND": 0}
+    before, _ = switch.settle(ring, {**rails, "A": 0}, {})
+    assert (before["n1"], before["n3"], before["Y"]) == (1, 1, 0)
+    with pytest.raises(switch.SwitchError, match=f"not settled within {switch.ROUNDS} rounds"):
+        switch.settle(ring, {**rails, "A": 1}, before)
+
+
+# ---------------------------------------------------------------- missing or garbled input, command line
+
+
+def test_missing_file_fails(root: Path, capsys: pytest.CaptureFixture) -> None:
+    cell_path(INV, root).unlink()
+    code, _, err = run(root, INV, capsys=capsys)
+    assert (code, err) == (1, [f"{cell_path(INV, root)}: no such SPICE file"])
+
+
+def test_garbled_line_fails(root: Path, capsys: pytest.CaptureFixture) -> None:
+    edit(root, TH22, lambda t: t.replace("XN5 n2 Y VGND VGND", "XN5 n2 Y VGND"))
+    code, _, err = run(root, TH22, capsys=capsys)
+    assert code == 1 and len(err) == 1 and err[0].startswith(f"{cell_path(TH22, root)}:"), err
+    assert "drain gate source bulk model" in err[0]
+
+
+def test_unknown_cell_fails(root: Path, capsys: pytest.CaptureFixture) -> None:
+    code, _, err = run(root, "nokit_cell", capsys=capsys)
+    assert (code, err) == (1, [f"{cell_path('nokit_cell', root)}: nokit_cell is not a leaf of ignel.threshold"])
+
+
+def test_one_line_per_failing_cell(root: Path, capsys: pytest.CaptureFixture) -> None:
+    edit(root, TH12, lambda t: t.replace("XP1 Z A p1", "XP1 Z A VPWR").replace("XP2 p1 B", "XP2 Z B"))
+    planted(root, "th34w2_weight_swap")
+    code, out, err = run(root, TH12, INV, TH34W2, capsys=capsys)
+    assert code == 1 and out == [f"{cell_path(INV, root)}: ok"]
+    assert [line.split(":")[0] for line in err] == [str(cell_path(TH12, root)), str(cell_path(TH34W2, root))]
+
+
+def test_check_without_a_cell_is_a_usage_error(root: Path) -> None:
+    with pytest.raises(SystemExit) as done:
+        threshold.main(["--check", "--root", str(root)])
+    assert done.value.code == 2
+
+
+def test_command_line_fails_without_traceback(root: Path) -> None:
+    edit(root, TH22N, lambda t: swap_gates(t, "A", "RST"))
+    done = subprocess.run([sys.executable, "-m", "ignel", "threshold", "--check", "--root", str(root), TH22N],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "Traceback" not in done.stderr
+    assert done.stderr.startswith(f"{cell_path(TH22N, root)}: ") and done.stderr.count("\n") == 1
