@@ -28,12 +28,15 @@ leaves: $(GDS)
 
 FLOW := ignel/netlist.py ignel/rules.py ignel/order.py ignel/route.py ignel/draw.py
 
-# one plan (order + route) and one GDS a leaf
+# one plan (order + route) and one GDS a leaf; the netlist is checked at switch level against its
+# threshold function before it is drawn
 build/plan/%.json build/gds/%.gds: cells/%.spice rules/sky130A.toml $(FLOW)
+	$(PYTHON) -m ignel threshold --check $*
 	$(PYTHON) -m ignel draw $* --out build/gds/$*.gds
 
-# fill leaves: no devices, so no plan
+# fill leaves: no devices, so no plan; checked for their ports and no device
 build/gds/ignel_ncl__fill_%.gds: cells/ignel_ncl__fill_%.spice rules/sky130A.toml ignel/draw.py
+	$(PYTHON) -m ignel threshold --check ignel_ncl__fill_$*
 	$(PYTHON) -m ignel draw ignel_ncl__fill_$* --out $@
 
 build/lef/ignel_ncl__fill_%.lef: build/gds/ignel_ncl__fill_%.gds
