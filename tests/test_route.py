@@ -544,6 +544,52 @@ def test_solve_records_its_figures(legal: Leaf) -> None:
     assert 1 <= stats["start_passes"] <= route.ROUNDS and legal.route.objective > 0
 
 
+# ---------------------------------------------------------------- the model: one poly contact a column
+
+
+@lru_cache(maxsize=None)
+def ordered(name: str) -> tuple[netlist.Cell, Order]:
+    """Read and order one leaf (no route: the model below is built, not solved by route.solve)."""
+    cell = netlist.read(netlist.cell_path(name, ROOT))
+    return cell, order_mod.solve(cell)
+
+
+def poly_contacts_status(name: str, column: int, contacts: int) -> str:
+    """CP-SAT status of the leaf's routing model asked for `contacts` poly contacts in one column.
+
+    The model is route.solve's (route._Model.build), without its objective; solved as route solves it
+    (route._run: one worker, fixed seed, route.DETERMINISTIC_LIMIT of deterministic time).
+    """
+    cell, order = ordered(name)
+    frame = route.frame_for(order)
+    nets, contacts_sd = route.terminals(cell, order, frame)
+    model = route._Model(frame, nets, route.stubs(frame, contacts_sd), route.MARGIN)
+    model.build(gates(order))
+    model.m.ClearObjective()
+    model.m.Add(sum(model.pc[column, t] for t in frame.gate_tracks) == contacts)
+    solver, status = route._run(model, route.DETERMINISTIC_LIMIT)
+    return solver.StatusName(status)
+
+
+POLY_CONTACT_CASES = [(INV, 0)] + [(TH22, c) for c in (0, 1, 2, 5, 6, 7)]  # every gate column of both
+
+
+def test_poly_contact_cases_are_every_gate_column() -> None:
+    for name in LEAVES:
+        assert sorted(c for n, c in POLY_CONTACT_CASES if n == name) == sorted(gates(ordered(name)[1])), name
+
+
+@pytest.mark.parametrize("name,column", POLY_CONTACT_CASES)
+def test_model_refuses_two_poly_contacts_in_one_column(name: str, column: int) -> None:
+    status = poly_contacts_status(name, column, 2)  # UNKNOWN (the limit hit) fails as well as a solution
+    assert status == "INFEASIBLE", f"two poly contacts in column {column} of {name}: status {status}, expected INFEASIBLE"
+
+
+def test_model_takes_one_poly_contact_in_a_column() -> None:
+    # the same model and column with one contact asked for is solved: the refusal above is the count's
+    assert poly_contacts_status(INV, 0, 1) == "OPTIMAL"
+
+
 # ---------------------------------------------------------------- report and command
 
 
