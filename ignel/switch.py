@@ -5,7 +5,8 @@ an input) holds its level. Each round gives every other net a value from the pre
 
 - joined through on devices to sources of one level only, and not reachable from the other level
   through devices whose gate has no value: that level;
-- joined through on devices to sources of both levels: a fight, an error;
+- joined through on devices to sources of both levels: a fight, an error (so is an on device
+  between two sources of different levels);
 - joined through on devices to no source: its own charge, its previous value, unless a device whose
   gate has no value could join it to the other level (then no value). Nets joined to each other but
   to no source each keep their own charge: charge is not shared here. Whether charge holds a state is
@@ -72,6 +73,10 @@ def _reach(start: str, links: dict[str, set[str]], sources: dict[str, int]) -> s
 def step(cell: Cell, sources: dict[str, int], values: Values) -> Values:
     """One round: every non-source net's value from the previous values; raises SwitchError on a fight."""
     on, maybe = _links(cell, values)
+    for d in cell.devices:
+        ends = (sources.get(d.drain), sources.get(d.source))
+        if None not in ends and ends[0] != ends[1] and conducts(d.kind, values.get(d.gate)):
+            raise SwitchError(f"fight through {d.name}: on between {d.drain} and {d.source}")
     new: Values = {}
     for net in values:
         if net in sources:

@@ -103,6 +103,20 @@ def test_pull_up_and_pull_down_on_together_is_a_fight(root: Path, capsys: pytest
     assert "fight on Z" in err[0] and str(cell_path(TH12, root)) in err[0], err
 
 
+def test_on_device_between_the_rails_is_a_fight(root: Path) -> None:
+    # an nfet on A straight from VPWR to VGND: no net between, the rails themselves fight at A=1
+    edit(root, INV, lambda t: t.replace(".ends", "XN2 VPWR A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"))
+    problems = threshold.check(INV, root)
+    assert len(problems) == 1 and "A=1 from no charge: fight through XN2: on between VPWR and VGND" in problems[0], problems
+
+
+def test_on_device_shorting_an_input_to_a_rail_is_a_fight(root: Path) -> None:
+    # a pfet on B from input A to VGND: on at B=0, it fights A's driver whenever A=1
+    edit(root, TH12, lambda t: t.replace(".ends", "XP9 A B VGND VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15\n.ends"))
+    problems = threshold.check(TH12, root)
+    assert len(problems) == 1 and "fight through XP9: on between A and VGND" in problems[0], problems
+
+
 @pytest.mark.parametrize("wrong", ["B A Y VPWR VGND", "A B VPWR Y VGND", "A B Y VGND VPWR", "A B Y VPWR", "A B Y VPWR VGND X"])
 def test_ports_out_of_order_fail(root: Path, wrong: str, capsys: pytest.CaptureFixture) -> None:
     path = edit(root, TH22, lambda t: t.replace(f".subckt {TH22} A B Y VPWR VGND", f".subckt {TH22} {wrong}"))
