@@ -28,14 +28,19 @@ all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) reports
 
 leaves: $(GDS)
 
-FLOW := ignel/netlist.py ignel/rules.py ignel/order.py ignel/route.py ignel/draw.py
+FLOW := ignel/netlist.py ignel/rules.py ignel/plan.py ignel/order.py ignel/route.py ignel/draw.py
+# the switch-level check that runs before each leaf is drawn
+CHECK := ignel/threshold.py ignel/switch.py
 
-# one plan (order + route) and one GDS a leaf
-build/plan/%.json build/gds/%.gds: cells/%.spice rules/sky130A.toml $(FLOW)
+# one plan (order + route) and one GDS a leaf; the netlist is checked at switch level against its
+# threshold function before it is drawn
+build/plan/%.json build/gds/%.gds: cells/%.spice rules/sky130A.toml $(FLOW) $(CHECK)
+	$(PYTHON) -m ignel threshold --check $*
 	$(PYTHON) -m ignel draw $* --out build/gds/$*.gds
 
-# fill leaves: no devices, so no plan
-build/gds/ignel_ncl__fill_%.gds: cells/ignel_ncl__fill_%.spice rules/sky130A.toml ignel/draw.py
+# fill leaves: no devices, so no plan; checked for their ports and no device
+build/gds/ignel_ncl__fill_%.gds: cells/ignel_ncl__fill_%.spice rules/sky130A.toml $(FLOW) $(CHECK)
+	$(PYTHON) -m ignel threshold --check ignel_ncl__fill_$*
 	$(PYTHON) -m ignel draw ignel_ncl__fill_$* --out $@
 
 build/lef/ignel_ncl__fill_%.lef: build/gds/ignel_ncl__fill_%.gds ignel/views/lef.py
