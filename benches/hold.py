@@ -3,14 +3,19 @@
 A signoff [[bench]] command (architecture, section 7, "Per-leaf bench benches/hold"): run once per corner,
 from the project's root, as `python3 benches/hold.py CELL ...`. It writes one plain ngspice deck into
 $SIGNOFF_DIR that includes $SIGNOFF_HEADER and a copy of $SIGNOFF_NETLIST, runs one ngspice process
-(one thread), and prints per leaf and held state `held_<leaf>_<state>_<from> = 1 | 0` and `worst_droop_mv`.
+(one thread), and prints per leaf and held state `held_<leaf>_<state>_<from> = 1 | 0` and `worst_droop_mv`;
+for a leaf with RST, also `reset_<leaf>_<state>_<from> = 1 | 0` and `worst_reset_droop_mv`.
 
 Held states are the input sets whose weighted sum is above 0 and below the threshold (ignel.threshold.GATES),
 each entered from DATA (all inputs 1, then the others fall: Y = 1) and from NULL (all 0, then the set rises:
-Y = 0). In each, a 1 uA source draws from Z (one instance) or pushes into Z (a second instance) for 1 us;
-the state is held when Y stays within 10% of vdd of its rail over the whole window, in both instances.
+Y = 0), with RST low. In each, a 1 uA source draws from Z (one instance) or pushes into Z (a second instance)
+for 1 us; the state is held when Y stays within 10% of vdd of its rail over the whole window, in both instances.
 A Z held only by its charge flips within nanoseconds under 1 uA; one held by the hold network moves by
 about the hold path's on-resistance times 1 uA.
+
+Reset (a leaf with RST): from every held state, each way, and from DATA (all inputs 1, Y = 1), RST rises
+and stays high; Y must be within 10% of vdd of its entry rail just before RST rises and within 10% of vdd
+of 0 over the same window of test current, both polarities.
 """
 from __future__ import annotations
 
@@ -33,6 +38,8 @@ HOLD_FRACTION = 0.10     # Y within 10% of vdd of its rail
 T_EDGE_NS = 0.1          # input edges
 T_DATA_NS = 2.0          # all inputs rise (entry from DATA)
 T_STATE_NS = 10.0        # inputs move to the held state
+T_RESET_NS = 20.0        # RST rises (reset windows) and stays high
+T_BEFORE_RESET_NS = 19.0  # Y read at its entry rail before RST rises
 T_START_NS = 30.0        # test current starts to ramp
 T_RAMP_NS = 1.0
 T_HOLD_NS = 1000.0       # test current at full value
@@ -43,7 +50,8 @@ POLARITIES = ("draw", "push")
 PREFIX = "ignel_ncl__"
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_MEASURE = re.compile(r"^\s*((?:ymin|ymax|zmin|zmax)_\w+)\s*=\s*(\S+)(?:\s+at\s*=\s*(\S+))?\s*$")
+_KINDS = ("ymin", "ymax", "zmin", "zmax", "ypre")
+_MEASURE = re.compile(r"^\s*((?:ymin|ymax|zmin|zmax|ypre)_\w+)\s*=\s*(\S+)(?:\s+at\s*=\s*(\S+))?\s*$")
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
                     r"no such vector|unable to open|failed!|is not a valid .* line|too (few|many) parameters",
                     re.IGNORECASE)
@@ -55,12 +63,13 @@ class HoldError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Window:
-    """One instance of a leaf: a held state, entered from DATA or NULL, under one test-current polarity."""
+    """One instance of a leaf: a state entered from DATA or NULL, under one test-current polarity; RST rises in a reset window."""
 
     leaf: str
     state: tuple[str, ...]
     entry: str
     polarity: str
+    reset: bool = False
 
     @property
     def state_name(self) -> str:
@@ -69,16 +78,22 @@ class Window:
     @property
     def tag(self) -> str:
         """Lower-case name of the instance's nets and measures."""
-        return f"{self.leaf}_{self.state_name}_{self.entry}_{self.polarity}".lower()
+        reset = "_reset" if self.reset else ""
+        return f"{self.leaf}_{self.state_name}_{self.entry}{reset}_{self.polarity}".lower()
 
     @property
     def figure(self) -> str:
-        return f"held_{self.leaf}_{self.state_name}_{self.entry}"
+        return f"{'reset' if self.reset else 'held'}_{self.leaf}_{self.state_name}_{self.entry}"
+
+    @property
+    def entry_high(self) -> bool:
+        """Y's rail once the state is entered: 1 from DATA, 0 from NULL."""
+        return self.entry == "data"
 
     @property
     def y_high(self) -> bool:
-        """Y's rail in the held state: 1 entered from DATA, 0 from NULL."""
-        return self.entry == "data"
+        """Y's rail over the test-current window: the entry rail when held, 0 under reset."""
+        return self.entry_high and not self.reset
 
 
 def leaf_name(cell: str) -> str:
@@ -96,6 +111,13 @@ def held_states(gate: Gate) -> list[tuple[str, ...]]:
     return found
 
 
+def reset_states(gate: Gate) -> list[tuple[tuple[str, ...], str]]:
+    """(state, entry) from which RST is raised: every held state each way, then DATA (all inputs 1); none without RST."""
+    if not gate.reset:
+        return []
+    return [(state, entry) for state in held_states(gate) for entry in ENTRIES] + [(gate.inputs, "data")]
+
+
 def gate_of(cell: str) -> Gate:
     """The threshold gate of a leaf; a leaf without hysteresis holds nothing and is refused."""
     gate = GATES.get(cell)
@@ -107,10 +129,17 @@ def gate_of(cell: str) -> Gate:
 
 
 def windows(cells: list[str]) -> list[Window]:
-    """Every (leaf, held state, entry, polarity), in a fixed order."""
-    return [Window(leaf_name(cell), state, entry, polarity)
-            for cell in cells for state in held_states(gate_of(cell))
-            for entry in ENTRIES for polarity in POLARITIES]
+    """Every (leaf, held state, entry, polarity), then the reset windows of a leaf with RST, in a fixed order."""
+    if len(set(cells)) != len(cells):
+        raise HoldError(f"a leaf is named twice: {' '.join(cells)}")
+    found = []
+    for cell in cells:
+        gate = gate_of(cell)
+        found += [Window(leaf_name(cell), state, entry, polarity)
+                  for state in held_states(gate) for entry in ENTRIES for polarity in POLARITIES]
+        found += [Window(leaf_name(cell), state, entry, polarity, reset=True)
+                  for state, entry in reset_states(gate) for polarity in POLARITIES]
+    return found
 
 
 def _subckts(text: str) -> dict[str, tuple[list[str], str]]:
@@ -191,26 +220,45 @@ def current_source(window: Window, current_a: float) -> str:
     return f"i_{window.tag} {plus} {minus} {wave}"
 
 
-def instance(window: Window, cell: str, ports: list[str], inputs: tuple[str, ...]) -> list[str]:
-    """Sources and instance line of one window. Input pins that are not threshold inputs (RST) stay low."""
+def reset_source(window: Window) -> str:
+    """RST of an instance: rises at T_RESET_NS and stays high in a reset window, low (dc 0) otherwise."""
+    if not window.reset:
+        return "dc 0"
+    return _pwl([(0.0, "0"), (T_RESET_NS, "0"), (T_RESET_NS + T_EDGE_NS, "{vdd}")])
+
+
+def instance(window: Window, cell: str, ports: list[str], gate: Gate) -> list[str]:
+    """Sources and instance line of one window; a port that is neither an input, RST, Y, Z nor a rail fails."""
     lines, nets = [], []
     for port in ports:
         key = port.upper()
-        if key in inputs:
+        if key in gate.inputs or key == "RST" and gate.reset:
             net = f"{key.lower()}_{window.tag}"
-            lines.append(f"v{key.lower()}_{window.tag} {net} 0 {input_source(window, key)}")
+            level = input_source(window, key) if key in gate.inputs else reset_source(window)
+            lines.append(f"v{key.lower()}_{window.tag} {net} 0 {level}")
+        elif key in ("Y", "Z", "VPWR", "VGND"):
+            net = {"Y": f"y_{window.tag}", "Z": f"z_{window.tag}", "VPWR": "vpwr", "VGND": "0"}[key]
         else:
-            net = {"Y": f"y_{window.tag}", "Z": f"z_{window.tag}", "VPWR": "vpwr", "VGND": "0"}.get(key, "0")
+            raise HoldError(f"{cell}: port {port} is not an input, RST, Y, Z or a rail")
         nets.append(net)
     lines.append(f"x_{window.tag} {' '.join(nets)} {cell}")
     return lines
 
 
+def measure_names(window: Window) -> list[str]:
+    """The measures of one window: least and greatest Y and Z; Y before RST rises in a reset window."""
+    kinds = _KINDS if window.reset else _KINDS[:4]
+    return [f"{kind}_{window.tag}" for kind in kinds]
+
+
 def measures(window: Window) -> list[str]:
-    """Least and greatest Y and Z over the test-current window."""
+    """Least and greatest Y and Z over the test-current window; in a reset window, Y just before RST rises."""
     start, stop = T_START_NS, T_START_NS + T_RAMP_NS + T_HOLD_NS
-    return [f".meas tran {kind}{way}_{window.tag} {way} v({kind}_{window.tag}) from={start:g}n to={stop:g}n"
-            for kind in ("y", "z") for way in ("min", "max")]
+    lines = [f".meas tran {kind}{way}_{window.tag} {way} v({kind}_{window.tag}) from={start:g}n to={stop:g}n"
+             for kind in ("y", "z") for way in ("min", "max")]
+    if window.reset:
+        lines.append(f".meas tran ypre_{window.tag} find v(y_{window.tag}) at={T_BEFORE_RESET_NS:g}n")
+    return lines
 
 
 def deck(cells: list[str], ports: dict[str, list[str]], header: str, netlist: str, current_a: float = TEST_CURRENT_A) -> str:
@@ -221,10 +269,13 @@ def deck(cells: list[str], ports: dict[str, list[str]], header: str, netlist: st
     chosen = windows(cells)
     for window in chosen:
         cell = by_leaf[window.leaf]
-        lines += [f"* {window.leaf} {window.state_name} from {window.entry}, {window.polarity}"]
-        lines += instance(window, cell, ports[cell], GATES[cell].inputs)
+        reset = ", RST rises" if window.reset else ""
+        lines += [f"* {window.leaf} {window.state_name} from {window.entry}{reset}, {window.polarity}"]
+        lines += instance(window, cell, ports[cell], GATES[cell])
         lines.append(current_source(window, current_a))
-    lines += ["", f".tran 10p {T_STOP_NS:g}n 0 {T_MAX_STEP_NS:g}n"]
+    # Gear integration: under the trapezoidal rule a Y that has just switched (RST) rings by tens of mV
+    # from step to step at the 1 ns steps of the window, a figure of the method and not of the leaf
+    lines += ["", ".option method=gear", f".tran 10p {T_STOP_NS:g}n 0 {T_MAX_STEP_NS:g}n"]
     for window in chosen:
         lines += measures(window)
     return "\n".join(lines + [".end", ""])
@@ -232,12 +283,12 @@ def deck(cells: list[str], ports: dict[str, list[str]], header: str, netlist: st
 
 def parse(log: str, chosen: list[Window]) -> dict[str, float]:
     """{measure: value} from ngspice's log; an error, a failed, missing, repeated or garbled measure fails."""
-    wanted = {f"{kind}{way}_{window.tag}" for window in chosen for kind in ("y", "z") for way in ("min", "max")}
+    wanted = {name for window in chosen for name in measure_names(window)}
     values: dict[str, float] = {}
     for line in log.splitlines():
         if _ERROR.search(line):
             raise HoldError(f"ngspice: {line.strip()[:200]}")
-        head = re.match(r"^\s*(?:ymin|ymax|zmin|zmax)_", line, re.IGNORECASE)
+        head = re.match(r"^\s*(?:ymin|ymax|zmin|zmax|ypre)_", line, re.IGNORECASE)
         if not head:
             continue
         match = _MEASURE.match(line)
@@ -270,19 +321,49 @@ def z_shift_v(window: Window, values: dict[str, float], vdd: float) -> float:
     return max(abs(low - rail), abs(high - rail))
 
 
+def entry_v(window: Window, values: dict[str, float], vdd: float) -> float:
+    """Departure of Y from its entry rail just before RST rises (reset windows), in V."""
+    return abs(values[f"ypre_{window.tag}"] - (vdd if window.entry_high else 0.0))
+
+
 def judge(chosen: list[Window], values: dict[str, float], vdd: float) -> list[tuple[str, float]]:
-    """Figures: held_<leaf>_<state>_<from> (1 when every polarity keeps Y within 10% of vdd), worst droop, worst Z shift."""
+    """Figures: held_* and reset_* (1 when every polarity keeps Y within 10% of vdd), worst droops, worst Z shift.
+
+    A reset figure also needs Y within 10% of vdd of its entry rail before RST rises. worst_droop_mv and
+    worst_z_shift_mv are over the held windows, worst_reset_droop_mv over the reset windows (printed when there are any).
+    """
     if not vdd > 0:
         raise HoldError(f"vdd {vdd} is not a supply")
     limit = HOLD_FRACTION * vdd
-    held: dict[str, int] = {}
+    flags: dict[str, int] = {}
     for window in chosen:
-        ok = droop_v(window, values, vdd) <= limit
-        held[window.figure] = held.get(window.figure, 1) & int(ok)
-    figures: list[tuple[str, float]] = [(name, float(flag)) for name, flag in held.items()]
-    figures.append(("worst_droop_mv", 1e3 * max(droop_v(window, values, vdd) for window in chosen)))
-    figures.append(("worst_z_shift_mv", 1e3 * max(z_shift_v(window, values, vdd) for window in chosen)))
+        ok = droop_v(window, values, vdd) <= limit and (not window.reset or entry_v(window, values, vdd) <= limit)
+        flags[window.figure] = flags.get(window.figure, 1) & int(ok)
+    held = [window for window in chosen if not window.reset]
+    reset = [window for window in chosen if window.reset]
+    if not held:
+        raise HoldError("no held window to judge")
+    figures: list[tuple[str, float]] = [(name, float(flag)) for name, flag in flags.items()]
+    figures.append(("worst_droop_mv", 1e3 * max(droop_v(window, values, vdd) for window in held)))
+    if reset:
+        figures.append(("worst_reset_droop_mv", 1e3 * max(droop_v(window, values, vdd) for window in reset)))
+    figures.append(("worst_z_shift_mv", 1e3 * max(z_shift_v(window, values, vdd) for window in held)))
     return figures
+
+
+def worst_by_leaf(chosen: list[Window], values: dict[str, float], vdd: float) -> list[str]:
+    """Per leaf, held windows then reset windows: the largest Y droop and Z shift, in mV, with the windows that made them."""
+    lines = []
+    for leaf in dict.fromkeys(window.leaf for window in chosen):
+        for reset in (False, True):
+            group = [window for window in chosen if window.leaf == leaf and window.reset == reset]
+            if not group:
+                continue
+            droop = max(group, key=lambda window: droop_v(window, values, vdd))
+            shift = max(group, key=lambda window: z_shift_v(window, values, vdd))
+            lines.append(f"{leaf} {'reset' if reset else 'held'}: Y droop {1e3 * droop_v(droop, values, vdd):.4f} mV "
+                         f"({droop.tag}), Z shift {1e3 * z_shift_v(shift, values, vdd):.2f} mV ({shift.tag})")
+    return lines
 
 
 ONE_THREAD = "ignel_hold_one_thread"  # echoed by the .spiceinit, so the log shows ngspice read it
@@ -338,18 +419,33 @@ def run(cells: list[str], current_a: float = TEST_CURRENT_A) -> list[tuple[str, 
 
 
 def main(argv: list[str]) -> int:
-    """python3 benches/hold.py CELL ... [--current-ua N]; prints `name = value` figures."""
+    """python3 benches/hold.py CELL ... [--current-ua N]; prints `name = value` figures.
+
+    With --log LOG --vdd V it simulates nothing: it reads the log of an earlier run of the same cells and
+    prints the figures, then each leaf's worst windows.
+    """
     parser = argparse.ArgumentParser(prog="benches/hold.py")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--current-ua", type=float, default=TEST_CURRENT_A * 1e6, help="test current (default 1 uA)")
+    parser.add_argument("--log", type=Path, help="read this ngspice log of an earlier run instead of simulating")
+    parser.add_argument("--vdd", type=float, help="the supply of that run, in V (with --log)")
     args = parser.parse_args(argv)
+    if (args.log is None) != (args.vdd is None):
+        parser.error("--log and --vdd go together")
     try:
-        figures = run(args.cells, args.current_ua * 1e-6)
+        if args.log is None:
+            figures, worst = run(args.cells, args.current_ua * 1e-6), []
+        else:
+            chosen = windows(args.cells)
+            values = parse(args.log.read_text(errors="replace"), chosen)
+            figures, worst = judge(chosen, values, args.vdd), worst_by_leaf(chosen, values, args.vdd)
     except (HoldError, OSError) as error:
         print(f"hold bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
-        print(f"{name} = {value:g}" if name.startswith("held_") else f"{name} = {value:.4f}")
+        print(f"{name} = {value:g}" if name.startswith(("held_", "reset_")) else f"{name} = {value:.4f}")
+    for line in worst:
+        print(line)
     return 0
 
 
