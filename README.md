@@ -19,13 +19,18 @@ everything the plan holds that is not built yet is listed in `signoff/pending`.
 | `ignel_ncl__fill_1`, `_2`, `_4` | fill: rails, n-well, plugs where there is room | 0.46, 0.92, 1.84 x 4.08 | 1.88, 3.75, 7.51 | | |
 
 `signoff run signoff/leaves.toml` ends SIGNOFF PASS: the nine leaves pass drc, lvs, pex, lef,
-original, abutment, logic, liberty, arcs and rebuilt (the fill leaves: drc, lvs, pex, lef,
-abutment); the hold bench (`benches/hold.py`, figures in `benches/README.md`) holds every held
-state of TH22, TH23 and TH34w2 under 1 uA on the internal node at tt and ss; a full-adder bit of
-the leaves (block/ncl_bit.v), placed and routed by OpenROAD with the fill leaves in the gaps, passes
-the routed check (block/README.md); the three planted faults are caught. The Liberty (tt, ss) is
-in `lib/` (method and cross-checks in `lib/README.md`). The library is not released: the slices,
-the macro, the proof and the reference adder of the plan are still rows of `signoff/pending`.
+original, abutment, logic, liberty, arcs and rebuilt (the fill leaves: drc, lvs, pex, lef, abutment,
+liberty and rebuilt; logic and arcs find no output to simulate). The hold benches (`benches/hold.py`,
+figures in `benches/README.md`) hold every held state of the six gates with hysteresis (TH22, TH23,
+TH34w2, TH33, TH44, TH22N) under 1 uA on the internal node at tt and ss, and TH22N's RST pulls Y to
+NULL from each held state and from DATA. Every netlist is checked against its threshold function at
+switch level before it is drawn (`python -m ignel threshold --check`). A full-adder bit of the leaves
+(block/ncl_bit.v), placed and routed by OpenROAD with the fill leaves in the gaps, passes the routed
+check (block/README.md), simulates in Icarus and links in OpenSTA (`make routed-link`); the seven
+planted faults of `signoff/leaves.toml` are caught. The Liberty (tt, ss; the fill leaves as area and
+supply pins) is in `lib/` (method and cross-checks in `lib/README.md`); every leaf LEF carries
+antenna gate and diffusion areas. The library is not released: the slices, the macro, the proof and
+the reference adder of the plan are still rows of `signoff/pending`.
 Sizes are the LEF `SIZE` lines (`make views`); areas are signoff's `area_um2` figures of `signoff run
 signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` (reports/order.md).
 
@@ -57,10 +62,13 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
 ## Use
 
     make            # every view, into build/: GDS, .mag, LEF, CDL, Verilog, reports
-    make views      # copy the built LEF, CDL and Verilog into lef/, cdl/, verilog/ (committed)
+    make views      # copy the built LEF, CDL, Verilog, datasheets and their SVG drawings into lef/, cdl/,
+                    # verilog/, datasheets/ (committed)
     make -j"$(nproc)" test   # pytest, the plug check, the order cross-check, signoff on each
-                             # configuration, the open items of signoff/pending, a summary
+                             # configuration, the open items of signoff/pending, then a summary
+                             # (tests passed, each verdict, open items) from build/test/
     make routed     # the routed block of leaves (block/: OpenROAD on the leaf LEFs, fill leaves)
+    make routed-link   # its netlist simulated in Icarus and linked by OpenSTA with the Liberty
     make -j8 lib    # characterise the leaves (one ngspice process a cell, corner and arc) into lib/
     make build/gds/ignel_ncl__th22_1.gds   # one leaf (each leaf has its own targets)
 
@@ -74,18 +82,21 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
 
 | step | module | command | output |
 |---|---|---|---|
-| threshold | `ignel.threshold` | `python -m ignel threshold --all` | `cells/*.spice` |
+| threshold | `ignel.threshold`, `ignel.switch` | `python -m ignel threshold --all`; `--check` (run by make before each draw) | `cells/*.spice`; the switch-level check of each against its threshold function |
 | order | `ignel.order`, `ignel.enumerate` | `python -m ignel order --all --report reports/order.md` | `reports/order.md` |
 | route | `ignel.route` | `python -m ignel route --report reports/route.md CELL ...` | `reports/route.md` |
 | draw | `ignel.draw` | `python -m ignel draw CELL` | `build/gds/CELL.gds`, `build/plan/CELL.json` |
-| views | `ignel.views` | `python -m ignel views {lef,cdl,verilog,site,datasheet} CELL` | `build/{lef,cdl,verilog,datasheets}/` |
+| views | `ignel.views` | `python -m ignel views {lef,cdl,verilog,site,datasheet,svg} CELL`; `views liberty --merge --corner C` | `build/{lef,cdl,verilog,datasheets}/`, `build/lib/ignel_ncl__C.lib` |
 | spec | `ignel.spec` | `python -m ignel spec specs/add4.toml` | the slice spec, checked field by field |
 | char | `ignel.char` | `make -j8 lib` | `build/lib/`, `lib/ignel_ncl__{tt,ss}.lib` |
 | plugs | `ignel.plugs` | `python -m ignel plugs CELL` | one line per rail: tap licons under it against the sources tied to it |
-| hold bench | `benches/hold.py` | run by signoff as the bench `hold` | `held_*` and `worst_droop_mv` |
+| hold benches | `benches/hold.py` | run by signoff as the benches `hold`, `hold_th44`, `hold_th33_th22n` | `held_*`, `reset_th22n_*`, `worst_droop_mv`, `worst_reset_droop_mv` |
 
-Rules come from `rules/sky130A.toml`, keyed by the kit's rule names; no rule value is typed
-in the code. The leaf height is 12 tracks of 0.34 um (4.08 um); `reports/height.md` holds the
+Rules come from `rules/sky130A.toml` of the folder a command runs in, keyed by the kit's rule
+names; every rule in the table is read by the code (a test records them), and the rail width (0.48 um,
+the slice spec's) and the 5 nm grid of `ignel.draw.nm` are the two values typed in the code. The
+command line is `python -m ignel --help`; bad input (a netlist, the rule table, `PDK_ROOT`) stops with
+one line naming the file and line or rule, exit 1, and nothing written. The leaf height is 12 tracks of 0.34 um (4.08 um); `reports/height.md` holds the
 study of 10 against 12 tracks (`make height`), quoted in `reports/order.md`.
 
 ## Repository

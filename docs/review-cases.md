@@ -98,10 +98,10 @@ Listed by enumerating every input vector of `ignel.threshold.GATES` (weights and
 above; TH22N's RST low). AB, AC, AD of TH34w2 reach 3 and set the output; they
 are not held states.
 
-**Status.** Fixed. `benches/hold.py` derives the held states from the threshold
-functions and enters each from DATA and from NULL, with 1 uA drawn from and
-pushed into Z for 1 us; the leaves' sign-off has one spec row per state and
-origin (24 rows for TH22, TH23, TH34w2), all met at tt and ss in
-`signoff run signoff/leaves.toml`. The planted fault `th22_hold_drop`
-(TH22 without its hold1 nfet on A) is seen to fail exactly the row
-`held_th22_A_data`, the state this case names; figures in benches/README.md.
+**Status.** Fixed. `benches/hold.py` derives the held states from the threshold functions and enters
+each from DATA and from NULL, with 1 uA drawn from and pushed into Z for 1 us, on all six gates with
+hysteresis (three benches: `hold`, `hold_th44`, `hold_th33_th22n`); the leaves' sign-off has one spec row
+per state and origin, 68 rows, all met at tt and ss in `signoff run signoff/leaves.toml`. The planted
+fault `th22_hold_drop` (TH22 without its hold1 nfet on A) is seen to fail exactly the row
+`held_th22_A_data`, the state this case names; `th33_hold_drop` and `th22n_hold_drop` fail their own
+rows; figures in benches/README.md.
