@@ -291,7 +291,9 @@ def make_copy(tmp_path: Path) -> Path:
 
 
 def make(folder: Path, target: str, *options: str, **changed: str | None) -> subprocess.CompletedProcess:
-    return subprocess.run(["make", "--no-print-directory", *options, target], cwd=folder, env=env(**changed),
+    """make in the copy as a user runs it: not a sub-make of a make that runs pytest (make test)."""
+    top = {key: None for key in ("MAKELEVEL", "MAKEFLAGS", "MFLAGS", "MAKEFILES")}
+    return subprocess.run(["make", "--no-print-directory", *options, target], cwd=folder, env=env(**top, **changed),
                           capture_output=True, text=True)
 
 

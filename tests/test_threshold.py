@@ -117,12 +117,20 @@ def test_on_device_shorting_an_input_to_a_rail_is_a_fight(root: Path) -> None:
     assert len(problems) == 1 and "fight through XP9: on between A and VGND" in problems[0], problems
 
 
-@pytest.mark.parametrize("wrong", ["B A Y VPWR VGND", "A B VPWR Y VGND", "A B Y VGND VPWR", "A B Y VPWR", "A B Y VPWR VGND X"])
+@pytest.mark.parametrize("wrong", ["B A Y VPWR VGND", "A B VPWR Y VGND", "A B Y VGND VPWR", "A B Y VPWR"])
 def test_ports_out_of_order_fail(root: Path, wrong: str, capsys: pytest.CaptureFixture) -> None:
     path = edit(root, TH22, lambda t: t.replace(f".subckt {TH22} A B Y VPWR VGND", f".subckt {TH22} {wrong}"))
     code, _, err = run(root, TH22, capsys=capsys)
     assert code == 1
     assert err == [f"{path}: ports {wrong}, expected A B Y VPWR VGND"]
+
+
+def test_port_no_device_uses_fails_in_the_reader(root: Path, capsys: pytest.CaptureFixture) -> None:
+    # an extra port X: the netlist reader refuses it before the port order is looked at
+    path = edit(root, TH22, lambda t: t.replace(f".subckt {TH22} A B Y VPWR VGND", f".subckt {TH22} A B Y VPWR VGND X"))
+    code, _, err = run(root, TH22, capsys=capsys)
+    assert code == 1
+    assert err == [f"{path}:3: port X of {TH22} is used by no device"]
 
 
 def test_fill_ports_out_of_order_fail(root: Path, capsys: pytest.CaptureFixture) -> None:
@@ -133,15 +141,17 @@ def test_fill_ports_out_of_order_fail(root: Path, capsys: pytest.CaptureFixture)
 
 def test_fill_with_a_device_fails(root: Path) -> None:
     fill = "ignel_ncl__fill_2"
-    edit(root, fill, lambda t: t.replace(".ends", "XN1 VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"))
+    edit(root, fill, lambda t: t.replace(".ends", "XN1 VGND VPWR VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"))
     assert threshold.check(fill, root) == [f"{cell_path(fill, root)}: a fill leaf holds 1 device(s), expected none"]
 
 
 def test_gate_on_an_undriven_net_fails(root: Path) -> None:
-    # the inverter's nfet gated by Q, a net nothing drives: Q has no value when it must decide XN1
+    # the inverter's nfet gated by Q, a net nothing drives: the netlist reader refuses it, naming the line
+    # (the switch level's own "no value" case is in tests of ignel.switch)
     edit(root, INV, lambda t: t.replace("XN1 Y A VGND", "XN1 Y Q VGND"))
-    assert threshold.check(INV, root) == [f"{cell_path(INV, root)}: no input vector drives Y to 0 or 1 from no charge;"
-                                          " first undriven (A=0 from no charge: no value on Q, Y)"]
+    problems = threshold.check(INV, root)
+    assert len(problems) == 1 and f"{cell_path(INV, root)}:" in problems[0]
+    assert "net Q, the gate of XN1, is not a port of ignel_ncl__inv_1 and no device drives it" in problems[0]
 
 
 def test_output_never_driven_high_fails(root: Path) -> None:
