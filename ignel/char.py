@@ -302,6 +302,8 @@ def header(cell: str, corner: Corner, root: Path, title: str) -> list[str]:
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise CharError("PDK_ROOT is not set")
+    if not (Path(pdk) / MODELS).is_file():
+        raise CharError(f"PDK_ROOT={pdk} holds no sky130A models ({MODELS})")
     return [f"* {title} (written by {GENERATOR})", f".lib {pdk}/{MODELS} {corner.process}",
             f".include {netlist.resolve()}", f".temp {corner.temp:g}", f".option {OPTIONS}"]
 

@@ -263,3 +263,15 @@ def test_fragment_and_merge(tmp_path: Path):
     assert whole.count("cell (") == 1 and whole.rstrip().endswith("}")
     with pytest.raises(liberty.LibertyError, match="missing"):
         liberty.merge(corner, tmp_path, (TH22,), ())
+
+
+def test_deck_needs_the_kit_models(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "extracted" / "ignel_ncl__inv_1.spice").write_text("* empty\n")
+    corner = char.Corner("tt", "tt", 1.8, 25.0)
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
+    with pytest.raises(char.CharError, match="PDK_ROOT=/nonexistent/nokit holds no sky130A models"):
+        char.header("ignel_ncl__inv_1", corner, tmp_path, "title")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(char.CharError, match="PDK_ROOT is not set"):
+        char.header("ignel_ncl__inv_1", corner, tmp_path, "title")

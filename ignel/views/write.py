@@ -37,9 +37,10 @@ def one(view: str, name: str, root: Path, out: Path) -> Path:
         from ignel.threshold import FILLS
         cell = netlist.Cell(name, ["VPWR", "VGND"], []) if name in FILLS else netlist.read(netlist.cell_path(name, root))
         return cdl.write(cell, out, f"{GENERATOR} cdl")
+    text = verilog.module(name, root)
     path = out / "verilog" / f"{name}.v"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(verilog.module(name, root))
+    path.write_text(text)
     return path
 
 

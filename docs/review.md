@@ -10,8 +10,10 @@ shows the fix holds; "open" names the part not built yet and its row on the pend
 Built so far: the package, the ordering solver and exhaustive cross-check, the router,
 drawing and views for the nine leaves (INV, TH12, TH22, TH23, TH34w2, TH33, TH44, TH22N,
 INVX4), each through drc, lvs, pex, lef, original, abutment and logic in signoff, and the
-plug check, the hold bench, the slice spec reader, the routed block of leaves, and the Liberty
-(tt, ss) of the nine leaves; `signoff run signoff/leaves.toml` ends SIGNOFF PASS.
+plug check, the switch-level check of every netlist before it is drawn, the hold benches on
+the six gates with hysteresis, the slice spec reader, the routed block of leaves (simulated in
+Icarus and linked in OpenSTA), the Liberty (tt, ss) of the nine leaves and the fill leaves, and
+antenna areas in every leaf LEF; `signoff run signoff/leaves.toml` ends SIGNOFF PASS.
 
 | id | finding | fix in the plan | shown by |
 |---|---|---|---|
