@@ -36,7 +36,7 @@ hold = _load_hold()
 
 
 # the case of the second review (case 4): every state with weighted sum above 0 and below the threshold,
-# listed by hand from each threshold function (TH34w2: A weighs 2, so AB, AC, AD reach 3 and set)
+# written out in the test from each threshold function, not computed by the bench (TH34w2: A weighs 2, so AB, AC, AD reach 3 and set)
 HELD = {
     "ignel_ncl__th22_1": ["A", "B"],
     "ignel_ncl__th23_1": ["A", "B", "C"],

@@ -54,7 +54,7 @@ ngspice's `Total elapsed time` (and `Total analysis time`, the transient) in eac
 | `hold` | 48 | 42.6 (16.6) | 38.2 (14.0) | `signoff run signoff/leaves.toml --only spec,faults -v -j 2`: spec check 124 s, faults 340 s |
 | `hold_th44` | 56 | 58.4 (18.1) | 56.5 (22.3) | same run |
 | `hold_th33_th22n` | 42 | 18.0 (7.0) | 21.0 (9.2) | same run |
-| all six leaves in one deck | 146 | 297.8 (64.5) | 301.6 (68.7) | by hand, commands below, tt and ss side by side |
+| all six leaves in one deck | 146 | 297.8 (64.5) | 301.6 (68.7) | run outside signoff, commands below, tt and ss side by side |
 
 Without `-j` (signoff's default, all six runs at once, machine load 6 to 8) the spec check took 52 s, the
 runs 38.0, 47.5, 21.3 s at tt and 41.8, 50.3, 22.8 s at ss. One deck of the six would make the spec check

@@ -31,7 +31,7 @@ antenna areas in every leaf LEF; `signoff run signoff/leaves.toml` ends SIGNOFF 
 | R12 | Nothing joined the slices' supply rails; extraction joined them by label | VPWR and VGND strap columns in every slice, via'd to each rail, continuous by abutment, the macro's supply pins; macro connectivity judged with joining by label off (section 6) | open: no slice yet (`ignel:review2:supply-straps`, `ignel:slice`) |
 | R13 | The proof passed an ack that ignores an operand | A case per operand signal arriving last, DATA and NULL, at every corner; a case fails if `ack` switches first; some NULL at `ack` falling (section 7) | open: no proof bench yet (`ignel:review2:ack-last-arrival`, `ignel:proof`) |
 | R14 | Identical slices could not carry each bit's completion | Completion lanes shifting one slice's worth of positions a slice; rst, req, ki straight through; every crossing in `carry_x_um`; judged on the macro's LVS (sections 2, 6) | open: no slice or macro yet (`ignel:review2:completion-lanes`, `ignel:macro`) |
-| R15 | The hold bench visited only some held states | Every state with weighted sum above 0 and below the threshold, entered from DATA and from NULL, test current in each, a held row for each (section 7) | tests/test_hold.py: the held states of each of the six gates, listed by hand and compared with the bench's; `signoff run signoff/leaves.toml`: 68 rows `held_*` met at tt and ss; the fault `th22_hold_drop` fails `held_th22_A_data`, the state the case names (docs/review-cases.md, case 4) |
+| R15 | The hold bench visited only some held states | Every state with weighted sum above 0 and below the threshold, entered from DATA and from NULL, test current in each, a held row for each (section 7) | tests/test_hold.py: the held states of each of the six gates, written out in the test from each threshold function and compared with the bench's; `signoff run signoff/leaves.toml`: 68 rows `held_*` met at tt and ss; the fault `th22_hold_drop` fails `held_th22_A_data`, the state the case names (docs/review-cases.md, case 4) |
 | R16 | Proof and reference overran the CI budget (about 410 CPU-min against 360) | Reference proof at tt and ss only, 8 cases a corner; budget counted in CPU-minutes and measured per run (sections 8, 9, 11) | open: no proof or reference yet (`ignel:proof`, `ignel:reference`); the CPU-minutes of today's `.ci/run` are in README.md |
 | R17 | A cut VGND rail passes LVS and the proof (the substrate joins it) | An own connectivity check on metal only: every rail piece of VPWR and VGND reaches its strap; a planted fault deleting one VGND strap via must fail it (section 6) | open: no slice yet (`ignel:check:rail-metal`, `ignel:fault:vgnd_strap_via`) |
 | R18 | The spec accepted a height the leaves do not have (`row_tracks = 10`, `rail_width_um = 0.34`) | The reader takes `row_tracks` and `rail_width_um` only where they equal the built leaves (section 2) | open: the slice spec in full is the slice issue's (`ignel:spec:built-leaves`); today's reader checks 8 to 24 tracks only |
