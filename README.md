@@ -74,6 +74,19 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
 
 `make -j"$(nproc)" test` is the test command; `.ci/run` calls it as written here.
 
+## CI time
+
+`.ci/run` from nothing: a fresh clone of commit 77af11a beside the lock folder, an empty `HOME`,
+`CI=true`, timed by `/usr/bin/time -v env HOME=$(mktemp -d) CI=true bash .ci/run` (2 cores: the same
+under `taskset -c 0,1`, so `make -j2`). Later commits changed docs, comments and test wording only.
+
+| cores | wall time | CPU time (user + sys) | peak memory of one process | result |
+|---|---|---|---|---|
+| 8 | 10 min 36 s | 2,946 s (49 CPU-min) | 1.18 GB | exit 0, pytest 761 passed, SIGNOFF PASS |
+| 2 | 26 min 36 s | 2,989 s (50 CPU-min) | 1.18 GB | exit 0, pytest 761 passed, SIGNOFF PASS |
+
+Budget (Ignel: architecture, section 11): 45 min on 8 cores, under 110 min on 2.
+
 ## The flow
 
     cells/X.spice --netlist--> transistor graphs --order--> columns and diffusion breaks
