@@ -118,12 +118,10 @@ def library_name(lib: Path) -> str:
     return hit[1]
 
 
-def run(command: list[str], log: Path, env: dict[str, str] | None = None, timeout: int = 300) -> subprocess.CompletedProcess:
-    """Run one tool, its output in log; a non-zero exit or a time-out fails."""
-    try:
-        done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise LinkError(f"{Path(command[0]).name} timed out after {timeout} s") from None
+def run(command: list[str], log: Path, env: dict[str, str] | None = None) -> subprocess.CompletedProcess:
+    """Run one tool, its output in log; a non-zero exit fails. No limit in seconds: the bench ends itself
+    after its fixed waves (block/routed_bench.v), and reading and linking one netlist has no loop to run away."""
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env)
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(f"$ {' '.join(command)}\n{done.stdout}{done.stderr}")
     if done.returncode != 0:

@@ -172,6 +172,8 @@ def read(path: Path | str, name: str | None = None, empty: bool = False, rules: 
             raise NetlistError(f"{where}: device outside a .subckt: {line}")
         elif head[0] in "xm":
             device, bulk = _device(words, where)
+            if device.name in lines:
+                raise NetlistError(f"{where}: device {device.name} is named twice in {cell.name} (first at line {lines[device.name]})")
             check_device(device, where, r)
             cell.devices.append(device)
             lines[device.name] = number

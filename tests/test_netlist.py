@@ -150,3 +150,9 @@ def test_fill_leaf_has_only_rails(tmp_path: Path, ports: str, ok: bool) -> None:
 def test_committed_fill_leaves_stay_legal(name: str) -> None:
     cell = netlist.read(netlist.cell_path(name, Path(__file__).resolve().parent.parent), empty=True)
     assert cell.ports == ["VPWR", "VGND"] and cell.devices == []
+
+
+def test_device_named_twice_fails(tmp_path: Path) -> None:
+    path = write(tmp_path, GOOD.replace(".ends", "XN1 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"))
+    with pytest.raises(netlist.NetlistError, match=re.escape(f"{path}:") + r"\d+: device XN1 is named twice"):
+        netlist.read(path)
