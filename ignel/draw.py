@@ -9,8 +9,9 @@ from pathlib import Path
 import gdstk
 
 from ignel import netlist, order as order_mod, route as route_mod
-from ignel.plan import Frame, Order, Route, load_plan, plan_path, save_plan
-from ignel.rules import Rules, load
+from ignel.plan import (Frame, FrameError, Order, Route, contact_y, diffusion_rows, load_plan, plan_path, save_plan,
+                        tap_half)
+from ignel.rules import Rules, load, nm
 
 # sky130 GDS layers (layer, datatype), by the kit's layer names
 LAYERS = {
@@ -26,14 +27,6 @@ Rect = tuple[int, int, int, int]  # x0, y0, x1, y1 in nm
 
 class DrawError(RuntimeError):
     """The leaf cannot be drawn within the rule table."""
-
-
-def nm(um: float) -> int:
-    """um to integer nm, on the 5 nm manufacturing grid."""
-    value = round(um * 1000)
-    if value % 5:
-        raise DrawError(f"{um} um is off the 0.005 um grid")
-    return value
 
 
 @dataclasses.dataclass
@@ -53,7 +46,7 @@ class Geometry:
 
 
 def geometry(frame: Frame, r: Rules, wn: float, wp: float) -> Geometry:
-    """Vertical plan of the leaf: taps under the rails, diffusion rows on their contact tracks, n-well above the middle."""
+    """Vertical plan of the leaf: taps under the rails, each diffusion row next to its tap, n-well above the middle."""
     least = r.value("difftap.2")
     for kind, w in (("n", wn), ("p", wp)):
         if nm(w) < nm(least):
@@ -61,18 +54,11 @@ def geometry(frame: Frame, r: Rules, wn: float, wp: float) -> Geometry:
     column, track = nm(r.grid("column_um")), nm(r.grid("track_um"))
     half = column // 2
     height = frame.tracks * track
-    licon, enc = nm(r.value("licon.1")), nm(r.value("licon.5a"))
-    tap_half = licon // 2 + enc
     space = nm(r.value("difftap.3"))
-    yn = frame.n_track * track
-    n0 = max(yn - nm(wn) // 2, tap_half + space)
-    ndiff = (n0, n0 + nm(wn))
-    yp = frame.p_track * track
-    p1 = min(yp + nm(wp) // 2, height - tap_half - space)
-    pdiff = (p1 - nm(wp), p1)
-    for (lo, hi), y in ((ndiff, yn), (pdiff, yp)):
-        if y - licon // 2 - lo < enc or hi - (y + licon // 2) < enc:
-            raise DrawError(f"diffusion {lo}..{hi} does not enclose its contact at {y} by licon.5a")
+    try:
+        ndiff, pdiff = diffusion_rows(frame.tracks, frame.n_track, frame.p_track, r, wn, wp)
+    except FrameError as error:
+        raise DrawError(str(error)) from None
     # taps stop short of the cell edge: abutted taps keep difftap.3, and a lone leaf's n-well
     # (which ends at the cell edge) still encloses its n+ tap by difftap.10
     tap_inset = max(-(-space // 2 // 5) * 5, nm(r.value("difftap.10")))
@@ -82,7 +68,7 @@ def geometry(frame: Frame, r: Rules, wn: float, wp: float) -> Geometry:
         raise DrawError("no room for the n-well edge between the rows (difftap.8, difftap.9)")
     nwell_bottom = max(low, min(high, height // 2))
     width = frame.half_columns * half
-    return Geometry(column, half, track, width, height, ndiff, pdiff, tap_half, tap_inset, nwell_bottom)
+    return Geometry(column, half, track, width, height, ndiff, pdiff, tap_half(r), tap_inset, nwell_bottom)
 
 
 class Canvas:
@@ -193,8 +179,10 @@ def draw_wires(c: Canvas, g: Geometry, rt: Route, order: Order, r: Rules) -> tup
         c.box("li1", x, y, w, h, net)
         li_net[net].append(c.rects["li1"][-1])
 
+    # a diffusion contact sits li.5 toward its rail, its pad running up and down; a poly contact's pad
+    # runs along its track (route.pad_zone)
     for net, hx, t in rt.sd_contacts:
-        x, y = hx * g.half, t * g.track
+        x, y = hx * g.half, contact_y(t, -1 if t == rt.frame.n_track else 1, r)
         c.box("licon1", x, y, licon, licon)
         li_box(net, x, y, li, li_pad)
     gates = {}
@@ -203,7 +191,7 @@ def draw_wires(c: Canvas, g: Geometry, rt: Route, order: Order, r: Rules) -> tup
         c.box("licon1", x, y, licon, licon)
         c.box("poly", x, y, *poly_pad)
         c.box("npc", x, y, npc, npc)
-        li_box(order.columns[col].gate, x, y, li, li_pad)
+        li_box(order.columns[col].gate, x, y, li_pad, li)
         gates[col] = (x, y)
     for net, segments in rt.segments.items():
         for a, b in segments:
@@ -300,7 +288,7 @@ def draw(cell: netlist.Cell, order: Order | None = None, route: Route | None = N
                            f"{order.breaks} diffusion break(s)")
     if route is None:
         route_mod.progress(f"draw {cell.name}: route (negotiated start, then CP-SAT)")
-        route = route_mod.solve(cell, order)
+        route = route_mod.solve(cell, order, r=r)
     wn, wp = _rows(cell)
     g = geometry(route.frame, r, wn, wp)
     c = Canvas()
@@ -317,8 +305,9 @@ def draw_fill(name: str, columns: int, r: Rules | None = None) -> Drawn:
     """A fill leaf: rails, plugs where there is room, implant stripes and n-well, no device."""
     from ignel.threshold import W_N_UM, W_P_UM
     r = r or load()
-    frame = Frame(half_columns=2 * columns, tracks=12, n_track=2, p_track=10,
-                            gate_tracks=(), met1_tracks=())
+    tracks = r.row_tracks()
+    frame = Frame(half_columns=2 * columns, tracks=tracks, n_track=2, p_track=tracks - 2,
+                  gate_tracks=(), met1_tracks=())
     g = geometry(frame, r, W_N_UM, W_P_UM)
     c = Canvas()
     c.add("prBoundary", 0, 0, g.width, g.height)

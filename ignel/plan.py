@@ -7,12 +7,17 @@ from collections import Counter
 from pathlib import Path
 
 from ignel import netlist
+from ignel.rules import Rules, nm
 
 Node = tuple[int, int, str]  # (half column, track, layer)
 
 
 class PlanError(RuntimeError):
     """A saved plan that is missing or cannot be read."""
+
+
+class FrameError(RuntimeError):
+    """A leaf frame that the rule table does not allow (rows, contacts or poly contacts do not fit)."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -117,6 +122,62 @@ def count_breaks(columns: list[Column]) -> int:
     """Diffusion breaks between adjacent device columns."""
     devices = [c for c in columns if c.gate is not None]
     return sum(is_break(a, b) for a, b in zip(devices, devices[1:]))
+
+
+# ---------------------------------------------------------------- vertical plan
+
+
+def row_widths(cell: netlist.Cell) -> tuple[float, float]:
+    """The widest nfet and the widest pfet of a leaf (um): the height each diffusion row takes."""
+    n = [d.w for d in cell.row("n")]
+    p = [d.w for d in cell.row("p")]
+    if not n or not p:
+        raise FrameError(f"{cell.name}: a leaf needs an nfet and a pfet to have diffusion rows")
+    return max(n), max(p)
+
+
+def tap_half(r: Rules) -> int:
+    """Half the height of the taps under the rails: a licon1 and its licon.5a enclosure (nm)."""
+    return nm(r.value("licon.1")) // 2 + nm(r.value("licon.5a"))
+
+
+def contact_y(t: int, toward: int, r: Rules) -> int:
+    """The y (nm) of a diffusion contact's licon1 on track t: li.5 toward its rail (toward -1 down, 1 up),
+    so that its li1 pad (li.5 above and below) ends on the far side where a wire on the track ends."""
+    return t * nm(r.grid("track_um")) + toward * nm(r.value("li.5"))
+
+
+def diffusion_rows(tracks: int, n_track: int, p_track: int, r: Rules,
+                   wn: float, wp: float) -> tuple[tuple[int, int], tuple[int, int]]:
+    """The n and p diffusion rows (nm, bottom and top): each next to its tap (difftap.3).
+
+    A diffusion contact sits li.5 from its track toward its rail (contact_y); at the end of a diffusion
+    its licon1 has licon.5a across, so the row must enclose it by licon.5c above and below (Magic's full
+    rules) as well as by licon.5a.
+    """
+    track, height = nm(r.grid("track_um")), tracks * nm(r.grid("track_um"))
+    licon, enc, c5 = nm(r.value("licon.1")), nm(r.value("licon.5a")), nm(r.value("licon.5c"))
+    edge = tap_half(r) + nm(r.value("difftap.3"))
+    reach = licon // 2 + max(enc, c5)
+    yn, yp = contact_y(n_track, -1, r), contact_y(p_track, 1, r)
+    ndiff, pdiff = (edge, edge + nm(wn)), (height - edge - nm(wp), height - edge)
+    for kind, (lo, hi), y in (("n", ndiff, yn), ("p", pdiff, yp)):
+        if y - lo < reach or hi - y < reach:
+            raise FrameError(f"{kind} row {lo}..{hi} nm cannot enclose its contact at {y} nm by licon.5a and "
+                             f"licon.5c next to its tap (difftap.3)")
+    if ndiff[1] > pdiff[0]:
+        raise FrameError(f"the n row ({ndiff[0]}..{ndiff[1]} nm) and p row ({pdiff[0]}..{pdiff[1]} nm) overlap "
+                         f"at {tracks} tracks")
+    return ndiff, pdiff
+
+
+def poly_tracks(tracks: int, r: Rules, ndiff: tuple[int, int], pdiff: tuple[int, int]) -> tuple[int, ...]:
+    """Tracks where a poly contact keeps licon.14 from the n row and licon.9 + psd.5a from the p row."""
+    track, licon = nm(r.grid("track_um")), nm(r.value("licon.1"))
+    to_n = nm(r.value("licon.14"))
+    to_p = max(to_n, nm(r.value("licon.9")) + nm(r.value("psd.5a")))
+    return tuple(t for t in range(1, tracks)
+                 if t * track - licon // 2 - to_n >= ndiff[1] and t * track + licon // 2 + to_p <= pdiff[0])
 
 
 # ---------------------------------------------------------------- wires

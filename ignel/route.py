@@ -11,21 +11,27 @@ from pathlib import Path
 from ortools.sat.python import cp_model
 
 from ignel import netlist
-from ignel.plan import Frame, Node, Order, Route, load_plan, plan_path
+from ignel.plan import (Frame, FrameError, Node, Order, Route, diffusion_rows, load_plan, plan_path,
+                        poly_tracks, row_widths)
+from ignel.rules import Rules, load as load_rules
 
 RAILS = {"VGND": 0, "VPWR": None}  # track of each rail; VPWR's is the top track
 SEED = 7
 DETERMINISTIC_LIMIT = 10.0  # CP-SAT deterministic time of the all-nets model (a count, not seconds)
 MARGIN = 2  # half columns a net may stray past its terminals
 ROUNDS = 300  # rounds of the negotiated start (a count)
-HISTORY, PRESENT_GROWTH, PRESENT_CAP = 15, 1.1, 1e4  # negotiation: cost added to a clashing place each round; growth and cap of the sharing price (chosen by a sweep over the nine leaves and the two faulted netlists: at most 147 rounds)
+HISTORY, PRESENT_GROWTH, PRESENT_CAP = 30, 1.1, 1e4  # negotiation: cost added to a clashing place each round; growth and cap of the sharing price (HISTORY by the sweep under COST)
 PROGRESS_EVERY = 25  # rounds of the negotiated start between two progress lines on stderr (a count)
 STUDY_LIMIT = 1.0  # deterministic time of the CP-SAT stage in the height study
 LI1, MET1 = "li1", "met1"
 LANDING = ("land", None)  # terminal: the net holds at least one met1 step (via plus met1), its pin's access
-# Costs per grid step (length in 10 nm, scaled by direction): li1 runs up and down, met1 runs along the
-# tracks, as the lecture's Manhattan rule has it; a step against a layer's direction costs three times its length.
-COST = {("h", LI1): 69, ("v", LI1): 34, ("h", MET1): 23, ("v", MET1): 102, "via": 20}
+# Costs per grid step, by count: length in 10 nm (0.23 um across a half column, 0.34 um along a column),
+# scaled by layer and direction. li1 costs its length either way, along the tracks as across them (the
+# kit routes its cells in li1); met1 costs three times li1 along the tracks and nine times across them,
+# so a net takes met1 only where li1 cannot pass (Ignel: architecture, section 12). Chosen by a sweep of
+# met1 at 1.5, 2 and 3 times li1 and HISTORY 15 and 30 over the nine leaves at 10 tracks: this pair routes
+# all nine in the fewest rounds (at most 35); 2 times with HISTORY 15 left 2 clashes on TH23 and TH22N.
+COST = {("h", LI1): 23, ("v", LI1): 34, ("h", MET1): 69, ("v", MET1): 207, "via": 20}
 
 
 
@@ -38,11 +44,47 @@ class RouteError(RuntimeError):
     """The router found no legal wiring within its limit."""
 
 
-def frame_for(order: Order, tracks: int = 12) -> Frame:
-    """The grid frame of a leaf: 12 tracks, contact tracks of each diffusion row, poly contact tracks."""
-    n = len(order.columns)
-    return Frame(half_columns=2 * (n + 2), tracks=tracks, n_track=2, p_track=tracks - 2,
-                 gate_tracks=tuple(range(4, tracks - 3)), met1_tracks=tuple(range(2, tracks - 1)))
+# The li1 pad of a licon1 (licon.1 plus li.5 on two opposite sides, 0.17 x 0.33 um):
+# - a poly contact's pad runs along its track (li.5 left and right), as high as a wire on the track, so
+#   it keeps other nets off its two neighbours on the track only (li.3: 0.23 um apart);
+# - a diffusion contact's licon1 sits li.5 from its track toward its rail (the rows lie next to their
+#   taps, so the diffusion still encloses it) and its pad runs up and down: on the far side it ends where
+#   a wire on the track ends, on the rail side it comes within 0.01 um of the next track. So it keeps other
+#   nets off its two neighbours on the track and off three nodes of the track toward its rail.
+PAD_ZONE = ((-1, 0), (1, 0))  # (half columns, tracks) from any pad that another net may not hold
+RAIL_SIDE_ZONE = ((-1, 1), (0, 1), (1, 1))  # and from a diffusion contact's pad, tracks counted toward its rail
+
+
+def pad_zone(hx: int, t: int, toward: int = 0) -> list[Node]:
+    """The li1 nodes around a licon1 pad at (hx, t) that another net may not hold.
+
+    toward is the rail side of a diffusion contact (-1 for the n row under VGND, 1 for the p row
+    under VPWR) and 0 for a poly contact.
+    """
+    zone = list(PAD_ZONE) + (list(RAIL_SIDE_ZONE) if toward else [])
+    return [(hx + dx, t + dt * toward if dt else t, LI1) for dx, dt in zone]
+
+
+def rail_side(frame: Frame, t: int) -> int:
+    """The rail side of a diffusion contact on track t: -1 on the n row's track, 1 on the p row's."""
+    if t not in (frame.n_track, frame.p_track):
+        raise RouteError(f"track {t} holds no diffusion contact (n row {frame.n_track}, p row {frame.p_track})")
+    return -1 if t == frame.n_track else 1
+
+
+def frame_for(cell: netlist.Cell, order: Order, tracks: int | None = None, r: Rules | None = None) -> Frame:
+    """The grid frame of a leaf: its height in tracks (the rule table's row_tracks unless given), the
+    contact track of each diffusion row (two tracks in from its rail), the tracks where a poly contact
+    clears both rows, and the met1 tracks clear of the rails."""
+    r = r or load_rules()
+    tracks = tracks or r.row_tracks()
+    n, n_track, p_track = len(order.columns), 2, tracks - 2
+    try:
+        ndiff, pdiff = diffusion_rows(tracks, n_track, p_track, r, *row_widths(cell))
+    except FrameError as error:
+        raise RouteError(f"{cell.name}: {error}") from None
+    return Frame(half_columns=2 * (n + 2), tracks=tracks, n_track=n_track, p_track=p_track,
+                 gate_tracks=poly_tracks(tracks, r, ndiff, pdiff), met1_tracks=tuple(range(2, tracks - 1)))
 
 
 def boundary_nets(order: Order) -> dict[tuple[str, int], str]:
@@ -230,29 +272,25 @@ class _Model:
         """Exclusions from the rule table on the 0.23 x 0.34 grid.
 
         li1 and met1 nodes of one track on adjacent half columns are too close (li.3, m1.2); a
-        licon1 pad runs li.5 past its licon up and down, so it also keeps other nets off the
-        nodes above and below it and their neighbours; poly pads of adjacent columns stand two
-        tracks apart (poly.2, npc.2); mcons keep ct.2 from each other.
+        licon1 pad keeps other nets off its zone (pad_zone); poly pads of adjacent columns stand
+        two tracks apart (poly.2, npc.2); mcons keep ct.2 from each other.
         """
         have = set(self.nodes)
         for hx, t, layer in self.nodes:
             if (hx + 1, t, layer) in have:
                 self._differ((hx, t, layer), (hx + 1, t, layer))
         for hx, t, _ in sorted(self.pads):
-            for dx in (-1, 0, 1):
-                for dt in (-1, 1):
-                    if (hx + dx, t + dt, LI1) in have:
-                        self._differ((hx, t, LI1), (hx + dx, t + dt, LI1))
+            for node in pad_zone(hx, t, rail_side(self.f, t)):
+                if node in have:
+                    self._differ((hx, t, LI1), node)
         for (c, t), v in self.pc.items():
             hx, gate = self.f.gate_x(c), gate_columns[c]
-            for dx in (-1, 0, 1):
-                for dt in (-1, 1):
-                    node = (hx + dx, t + dt, LI1)
-                    if self.fixed.get(node, gate) != gate:
-                        self.m.Add(v == 0)
-                    for net in self.nets:
-                        if net != gate and (node, net) in self.u:
-                            self.m.AddImplication(v, self.u[node, net].Not())
+            for node in pad_zone(hx, t):
+                if self.fixed.get(node, gate) != gate:
+                    self.m.Add(v == 0)
+                for net in self.nets:
+                    if net != gate and (node, net) in self.u:
+                        self.m.AddImplication(v, self.u[node, net].Not())
             for (c2, t2), v2 in self.pc.items():
                 if c2 == c + 1 and abs(t2 - t) < 2:
                     self.m.AddBoolOr([v.Not(), v2.Not()])
@@ -430,6 +468,10 @@ class _Maze:
             self.occ[node].add(net)
         self.pads: dict[Node, str] = {n: net for n, net in fixed.items()
                                       if n[2] == LI1 and n[1] in (frame.n_track, frame.p_track)}
+        self.near: dict[Node, list[Node]] = defaultdict(list)  # node -> the pads whose zone holds it
+        for pad in self.pads:
+            for node in pad_zone(pad[0], pad[1], rail_side(frame, pad[1])):
+                self.near[node].append(pad)
         self.vias: dict[tuple[int, int], set[str]] = defaultdict(set)
         self.pcs: dict[int, int] = {}
         self.edges: dict[str, set] = defaultdict(set)
@@ -448,11 +490,7 @@ class _Maze:
         hx, t, layer = node
         n = self.others(node, net) + self.others((hx - 1, t, layer), net) + self.others((hx + 1, t, layer), net)
         if layer == LI1:
-            for dx in (-1, 0, 1):
-                for dt in (-1, 1):
-                    other = (hx + dx, t + dt, LI1)
-                    if self.pads.get(other, net) != net:
-                        n += 1
+            n += sum(1 for pad in self.near.get(node, ()) if self.pads[pad] != net)
         return n
 
     def via_clash(self, hx: int, t: int) -> int:
@@ -465,12 +503,10 @@ class _Maze:
         n = self.clash((hx, t, LI1), net)
         if n is None:
             return None
-        for dx in (-1, 0, 1):
-            for dt in (-1, 1):
-                other = (hx + dx, t + dt, LI1)
-                if self.fixed.get(other, net) != net:
-                    return None
-                n += self.others(other, net)
+        for other in pad_zone(hx, t):
+            if self.fixed.get(other, net) != net:
+                return None
+            n += self.others(other, net)
         return n + sum(1 for c2, t2 in self.pcs.items() if abs(c2 - c) == 1 and abs(t2 - t) < 2)
 
     def price(self, node: Node, step: int, clash: int) -> float:
@@ -534,12 +570,16 @@ class _Maze:
         for c in [c for c in self.pcs if self.gates[c] == net]:
             node = (self.f.gate_x(c), self.pcs.pop(c), LI1)
             self.pads.pop(node, None)
+            for other in pad_zone(node[0], node[1]):
+                self.near[other].remove(node)
         self.edges[net] = set()
 
     def fix_pc(self, node: Node, c: int, net: str) -> None:
         self.pcs[c] = node[1]
         self.pads[node] = net
         self.occ[node].add(net)
+        for other in pad_zone(node[0], node[1]):
+            self.near[other].append(node)
 
     def route(self, net: str, terms: list) -> bool:
         """Connect a net's terminals one at a time; False when one cannot be reached at any price.
@@ -633,10 +673,11 @@ def sequential(frame: Frame, nets: dict[str, list], fixed: dict[Node, str], gate
     raise RouteError(f"negotiated routing still has {len(set(bad))} clashes after {rounds} rounds")
 
 
-def solve(cell: netlist.Cell, order: Order, tracks: int = 12, limit: float = DETERMINISTIC_LIMIT,
-          margin: int = MARGIN) -> Route:
+def solve(cell: netlist.Cell, order: Order, tracks: int | None = None, limit: float = DETERMINISTIC_LIMIT,
+          margin: int = MARGIN, r: Rules | None = None) -> Route:
     """Route one leaf: net by net for a start, then all nets in one model from that start."""
-    frame = frame_for(order, tracks)
+    frame = frame_for(cell, order, tracks, r)
+    tracks = frame.tracks
     nets, contacts = terminals(cell, order, frame)
     fixed = stubs(frame, contacts)
     gate_columns = {c: col.gate for c, col in enumerate(order.columns) if col.gate}
@@ -766,14 +807,13 @@ def check(rt: Route, order: Order, pins: tuple[str, ...] = ()) -> list[str]:
         right = held.get((hx + 1, t, layer), set())
         if right and len(right | ns) > 1:
             problems.append(f"spacing: {sorted(ns)} at {node} beside {sorted(right)}")
-    pads = {(hx, t, LI1): net for net, hx, t in rt.sd_contacts}
-    pads |= {(rt.frame.gate_x(c), t, LI1): gates[c] for c, t in rt.poly_contacts.items()}
-    for (hx, t, _), net in sorted(pads.items()):
-        for dx in (-1, 0, 1):
-            for dt in (-1, 1):
-                other = held.get((hx + dx, t + dt, LI1), set()) - {net}
-                if other:
-                    problems.append(f"li.5 pad of {net} at {(hx, t)} meets {sorted(other)} at {(hx + dx, t + dt)}")
+    pads = {(hx, t, rail_side(rt.frame, t)): net for net, hx, t in rt.sd_contacts}
+    pads |= {(rt.frame.gate_x(c), t, 0): gates[c] for c, t in rt.poly_contacts.items()}
+    for (hx, t, toward), net in sorted(pads.items()):
+        for node in pad_zone(hx, t, toward):
+            other = held.get(node, set()) - {net}
+            if other:
+                problems.append(f"li.5 pad of {net} at {(hx, t)} meets {sorted(other)} at {node[:2]}")
     for c, t in rt.poly_contacts.items():
         if abs(rt.poly_contacts.get(c + 1, -9) - t) < 2:
             problems.append(f"poly contacts of columns {c} and {c + 1} on tracks {t} and {rt.poly_contacts[c + 1]}")
@@ -845,7 +885,7 @@ def main(argv: list[str]) -> int:
     from ignel import order as order_mod
     parser = argparse.ArgumentParser(prog="python -m ignel route")
     parser.add_argument("cells", nargs="+", help="leaves to route (or to tabulate with --report, or to study with --study)")
-    parser.add_argument("--tracks", type=int, default=12, help="leaf height in tracks of 0.34 um when routing afresh (default: 12)")
+    parser.add_argument("--tracks", type=int, help="leaf height in tracks of 0.34 um when routing afresh (default: row_tracks of the rule table)")
     parser.add_argument("--report", metavar="FILE", help="write the route report of the saved plans (build/plan/CELL.json), or the study's table with --study")
     parser.add_argument("--study", metavar="HEIGHTS", help="route each leaf at each of these heights in tracks, comma-separated (e.g. 10,12)")
     args = parser.parse_args(argv)

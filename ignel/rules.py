@@ -46,6 +46,13 @@ class Rules:
             raise RuleError(f"{self.path}: no grid value {name}")
         return self.grids[name]
 
+    def row_tracks(self) -> int:
+        """The leaf height in tracks ([grid] row_tracks, a whole number)."""
+        value = self.grid("row_tracks")
+        if value != int(value):
+            raise RuleError(f"{self.path}: [grid] row_tracks = {value:g} is not a whole number of tracks")
+        return int(value)
+
     def break_columns(self) -> int:
         """Empty columns a diffusion break needs between two gates (finding R2).
 
@@ -59,6 +66,14 @@ class Rules:
         while (empty + 1) * column - 2 * end < self.value("difftap.3") - 1e-9:
             empty += 1
         return empty
+
+
+def nm(um: float) -> int:
+    """um to integer nm, on the 5 nm manufacturing grid."""
+    value = round(um * 1000)
+    if value % 5:
+        raise RuleError(f"{um} um is off the 0.005 um grid")
+    return value
 
 
 def _group(table: dict, group: str, path: Path) -> dict:

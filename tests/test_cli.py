@@ -140,7 +140,7 @@ def start_of(name: str) -> tuple:
     from ignel import netlist, order, route
     cell = netlist.read(netlist.cell_path(name, ROOT))
     placed = order.solve(cell)
-    frame = route.frame_for(placed)
+    frame = route.frame_for(cell, placed)
     nets, contacts = route.terminals(cell, placed, frame)
     gates = {c: col.gate for c, col in enumerate(placed.columns) if col.gate}
     return frame, nets, route.stubs(frame, contacts), gates

@@ -11,7 +11,7 @@ import pytest
 
 from ignel import draw, netlist, order as order_mod, plan, route
 from ignel.draw import Canvas, DrawError, Drawn, nm
-from ignel.rules import load
+from ignel.rules import RuleError, load
 from test_route import INV, LEAVES, ROOT, TH22, leaf
 
 R = load()
@@ -67,7 +67,7 @@ def test_every_coordinate_on_the_grid(leaf_drawing: Drawn) -> None:
 def test_width_and_height(leaf_drawing: Drawn) -> None:
     g, columns = leaf_drawing.geometry, len(leaf_drawing.order.columns)
     assert g.width == (columns + 2) * nm(R.grid("column_um"))
-    assert g.height == leaf_drawing.route.frame.tracks * nm(R.grid("track_um")) == 4080
+    assert g.height == leaf_drawing.route.frame.tracks * nm(R.grid("track_um")) == 3400
     assert leaf_drawing.canvas.rects["prBoundary"] == [(0, 0, g.width, g.height)]
 
 
@@ -133,9 +133,10 @@ def test_narrowest_diffusion_is_difftap2(wn: float, wp: float, ok: bool) -> None
             draw.geometry(frame, R, wn, wp)
 
 
-@pytest.mark.parametrize("enclosure,ok", ((0.12, True), (0.125, False)))
+@pytest.mark.parametrize("enclosure,ok", ((0.08, True), (0.085, False)))
 def test_diffusion_encloses_its_contact_by_licon5a(enclosure: float, ok: bool) -> None:
-    """At difftap.2 wide rows, a licon.5a of 0.12 um still fits beside the tap; 0.125 um does not."""
+    """A difftap.2 wide n row next to its tap (whose height grows with licon.5a too) encloses its contact,
+    li.5 below the track, by a licon.5a of 0.08 um; 0.085 um does not fit."""
     frame = leaf(INV).route.frame
     raised = copy.copy(R)
     raised.values = {**R.values, "licon.5a": enclosure}
@@ -147,9 +148,23 @@ def test_diffusion_encloses_its_contact_by_licon5a(enclosure: float, ok: bool) -
             draw.geometry(frame, raised, 0.42, 0.63)
 
 
-@pytest.mark.parametrize("tracks,ok", ((8, True), (7, False)))
+def test_rows_lie_next_to_their_taps() -> None:
+    g = draw.geometry(leaf(INV).route.frame, R, 0.42, 0.63)
+    space = nm(R.value("difftap.3"))
+    assert g.ndiff[0] - g.tap_half == space and (g.height - g.tap_half) - g.pdiff[1] == space
+    assert (g.ndiff, g.pdiff) == ((395, 815), (2375, 3005))
+
+
+def test_contacts_sit_li5_toward_their_rails() -> None:
+    frame = leaf(INV).route.frame
+    li5 = nm(R.value("li.5"))
+    assert plan.contact_y(frame.n_track, -1, R) == frame.n_track * 340 - li5 == 600
+    assert plan.contact_y(frame.p_track, 1, R) == frame.p_track * 340 + li5 == 2800
+
+
+@pytest.mark.parametrize("tracks,ok", ((7, True), (6, False)))
 def test_nwell_edge_needs_room_between_rows(tracks: int, ok: bool) -> None:
-    frame = route.frame_for(leaf(INV).order, tracks)
+    frame = route.frame_for(leaf(INV).cell, leaf(INV).order, tracks)
     if ok:
         g = draw.geometry(frame, R, 0.42, 0.63)
         assert g.ndiff[1] + nm(R.value("difftap.9")) <= g.nwell_bottom <= g.pdiff[0] - nm(R.value("difftap.8"))
@@ -160,7 +175,7 @@ def test_nwell_edge_needs_room_between_rows(tracks: int, ok: bool) -> None:
 
 def test_nm_keeps_to_the_grid() -> None:
     assert (nm(0.005), nm(-0.085), nm(4.08)) == (5, -85, 4080)
-    with pytest.raises(DrawError, match="off the 0.005 um grid"):
+    with pytest.raises(RuleError, match="off the 0.005 um grid"):
         nm(0.012)
 
 

@@ -144,7 +144,7 @@ def start_route(lf: Leaf, wiring: route._Wiring) -> Route:
 
 def start_inputs(lf: Leaf) -> tuple[plan.Frame, dict, dict, dict]:
     """frame, nets, fixed nodes and gate columns, as solve hands them to sequential."""
-    frame = route.frame_for(lf.order)
+    frame = route.frame_for(lf.cell, lf.order)
     nets, contacts = route.terminals(lf.cell, lf.order, frame)
     return frame, nets, route.stubs(frame, contacts), gates(lf.order)
 
@@ -158,22 +158,22 @@ def legal(request: pytest.FixtureRequest) -> Leaf:
 
 
 def test_frame_of_inv() -> None:
-    frame = route.frame_for(leaf(INV).order)
-    assert (frame.half_columns, frame.tracks, frame.n_track, frame.p_track) == (6, 12, 2, 10)
-    assert frame.gate_tracks == (4, 5, 6, 7, 8)
-    assert frame.met1_tracks == tuple(range(2, 11))
+    frame = route.frame_for(leaf(INV).cell, leaf(INV).order)  # the rule table's row_tracks: 10
+    assert (frame.half_columns, frame.tracks, frame.n_track, frame.p_track) == (6, 10, 2, 8)
+    assert frame.gate_tracks == (4, 5, 6)
+    assert frame.met1_tracks == tuple(range(2, 9))
     assert (frame.boundary_x(0), frame.boundary_x(1), frame.gate_x(0)) == (2, 4, 3)
 
 
 def test_frame_follows_tracks_and_columns() -> None:
-    frame = route.frame_for(leaf(TH22).order, tracks=10)
+    frame = route.frame_for(leaf(TH22).cell, leaf(TH22).order, tracks=12)
     assert frame.half_columns == 2 * (len(leaf(TH22).order.columns) + 2)
-    assert (frame.tracks, frame.p_track, frame.gate_tracks, frame.met1_tracks) == (10, 8, (4, 5, 6), tuple(range(2, 9)))
+    assert (frame.tracks, frame.p_track, frame.gate_tracks, frame.met1_tracks) == (12, 10, (4, 5, 6, 7, 8), tuple(range(2, 11)))
 
 
 def test_terminals_of_th22() -> None:
     lf = leaf(TH22)
-    frame = route.frame_for(lf.order)
+    frame = route.frame_for(lf.cell, lf.order)
     nets, contacts = route.terminals(lf.cell, lf.order, frame)
     assert not set(nets) & set(route.RAILS)
     for c, gate in gates(lf.order).items():
@@ -205,13 +205,13 @@ def test_gate_on_a_rail_raises() -> None:
                          netlist.Device("XN1", "n", "Y", "VGND", "VGND", 0.42, 0.15)])
     order = Order("railgate", [Column("VGND", Slot("XP1", "Y", "VPWR"), Slot("XN1", "Y", "VGND"))], 0, 0, "OPTIMAL", {})
     with pytest.raises(RouteError, match="rail VGND"):
-        route.terminals(cell, order, route.frame_for(order))
+        route.terminals(cell, order, route.frame_for(cell, order))
 
 
 def test_stubs_drop_onto_their_rails() -> None:
-    frame = route.frame_for(leaf(INV).order)
-    fixed = route.stubs(frame, [("VGND", 4, 2), ("VPWR", 4, 10), ("Y", 2, 2)])
-    assert fixed == {(4, 1, LI1): "VGND", (4, 2, LI1): "VGND", (4, 10, LI1): "VPWR", (4, 11, LI1): "VPWR",
+    frame = route.frame_for(leaf(INV).cell, leaf(INV).order)
+    fixed = route.stubs(frame, [("VGND", 4, 2), ("VPWR", 4, 8), ("Y", 2, 2)])
+    assert fixed == {(4, 1, LI1): "VGND", (4, 2, LI1): "VGND", (4, 8, LI1): "VPWR", (4, 9, LI1): "VPWR",
                      (2, 2, LI1): "Y"}
 
 
@@ -291,18 +291,27 @@ def test_spacing_on_adjacent_half_column(name: str, layer: str, side: int) -> No
     assert any(p.startswith("spacing") and f"at {left}" in p for p in problems), problems
 
 
-def via_spot(lf: Leaf, fars: list[tuple[int, int]]) -> tuple[str, tuple[int, int]]:
-    """A via and its net such that one more via of that net at one of the far offsets is legal."""
+def via_spot(lf: Leaf, fars: list[tuple[int, int]]) -> tuple[Route, str, tuple[int, int]]:
+    """A route with a via of a net such that one more via of that net at one of the far offsets is legal.
+
+    The via is one of the route's own, or one planted on free grid nodes where the route has none to offer.
+    """
     rt = lf.route
     taken = covered(rt, lf.order)
-    for net, vias in sorted(rt.vias.items()):
-        for hx, t in sorted(vias):
-            for dx, dt in fars:
-                far = (hx + dx, t + dt)
-                if any((*far, lay) in taken or not inside(rt.frame, (*far, lay)) for lay in (LI1, MET1)):
-                    continue
-                if route.check(with_via(rt, net, far), lf.order) == []:
-                    return net, (hx, t)
+
+    def free(at: tuple[int, int]) -> bool:
+        return all((*at, lay) not in taken and inside(rt.frame, (*at, lay)) for lay in (LI1, MET1))
+
+    own = [(rt, net, v) for net, vias in sorted(rt.vias.items()) for v in sorted(vias)]
+    planted_vias = [(with_via(rt, net, (hx, t)), net, (hx, t)) for net in signal_nets(lf)
+                    for hx in range(1, rt.frame.half_columns) for t in rt.frame.met1_tracks if free((hx, t))]
+    for base, net, (hx, t) in own + planted_vias:
+        if base is not rt and route.check(base, lf.order) != []:
+            continue
+        for dx, dt in fars:
+            far = (hx + dx, t + dt)
+            if free(far) and route.check(with_via(base, net, far), lf.order) == []:
+                return base, net, (hx, t)
     raise AssertionError(f"{rt.cell}: no via takes another at {fars}")
 
 
@@ -315,9 +324,9 @@ VIA_CASES = [  # (offset of a second via that breaks ct.2, legal offsets just pa
 @pytest.mark.parametrize("near,fars", VIA_CASES)
 def test_via_beside_via_breaks_ct2(near: tuple[int, int], fars: list[tuple[int, int]]) -> None:
     lf = leaf(TH22)
-    net, (hx, t) = via_spot(lf, fars)  # at a far offset: no problem
+    base, net, (hx, t) = via_spot(lf, fars)  # at a far offset: no problem
     second = (hx + near[0], t + near[1])
-    problems = route.check(with_via(lf.route, net, second), lf.order)
+    problems = route.check(with_via(base, net, second), lf.order)
     a, b = sorted([(hx, t), second])
     assert f"ct.2 vias at {a} and {b}" in problems, problems
 
@@ -353,37 +362,76 @@ def test_poly_contacts_two_tracks_apart_stand_in_the_legal_route() -> None:
     assert any(c + 1 in pcs and abs(pcs[c + 1] - t) == 2 for c, t in pcs.items())
 
 
-def li5_spot(lf: Leaf, near: tuple[int, int], fars: list[tuple[int, int]]) -> tuple[str, Node, str]:
-    """A diffusion contact pad with its near node free, and another net whose node at a far offset is legal."""
+def li5_spot(lf: Leaf, near: tuple[int, int], fars: list[tuple[int, int]]) -> tuple[str, Node, int, str]:
+    """A diffusion contact pad with its near node free, and another net whose node at a far offset is legal.
+
+    Offsets are (half columns, tracks toward the contact's rail); returns the net, the pad, its rail side
+    and the other net.
+    """
     rt = lf.route
     taken = covered(rt, lf.order)
     for net, hx, t in sorted(rt.sd_contacts):
-        a = (hx + near[0], t + near[1], LI1)
+        side = route.rail_side(rt.frame, t)
+        a = (hx + near[0], t + near[1] * side, LI1)
         if a in taken or not inside(rt.frame, a):
             continue
-        for b in [(hx + dx, t + dt, LI1) for dx, dt in fars]:
+        for b in [(hx + dx, t + dt * side, LI1) for dx, dt in fars]:
             if b in taken or not inside(rt.frame, b):
                 continue
             for other in signal_nets(lf):
                 if other != net and route.check(planted(rt, other, b), lf.order) == []:
-                    return net, (hx, t, LI1), other
+                    return net, (hx, t, LI1), side, other
     raise AssertionError(f"{rt.cell}: no pad takes another net at {fars}")
 
 
-LI5_CASES = {  # offset one track from the pad, and legal offsets just outside its neighbourhood
-    "up": ((0, 1), [(0, 2)]), "down": ((0, -1), [(0, -2)]),
-    "up-right": ((1, 1), [(1, 2), (2, 1)]), "down-left": ((-1, -1), [(-1, -2), (-2, -1)]),
+LI5_CASES = {  # offset (half columns, tracks toward the rail) in the pad's zone, and legal offsets just outside it
+    "toward-rail": ((0, 1), [(0, 2)]), "toward-rail-right": ((1, 1), [(1, 2), (2, 1)]),
+    "toward-rail-left": ((-1, 1), [(-1, 2), (-2, 1)]),
 }
 
 
 @pytest.mark.parametrize("case", sorted(LI5_CASES))
 @pytest.mark.parametrize("name", LEAVES)
-def test_li5_pad_neighbourhood(name: str, case: str) -> None:
+def test_li5_pad_zone(name: str, case: str) -> None:
     lf = leaf(name)
     near, fars = LI5_CASES[case]
-    net, (hx, t, _), other = li5_spot(lf, near, fars)  # at a far offset: no problem
-    problems = route.check(planted(lf.route, other, (hx + near[0], t + near[1], LI1)), lf.order)
+    net, (hx, t, _), side, other = li5_spot(lf, near, fars)  # at a far offset: no problem
+    problems = route.check(planted(lf.route, other, (hx + near[0], t + near[1] * side, LI1)), lf.order)
     assert any(p.startswith(f"li.5 pad of {net} at {(hx, t)} meets ['{other}']") for p in problems), problems
+
+
+def test_pad_zone_of_each_contact_kind() -> None:
+    # a poly contact's pad runs along its track: its two neighbours there; a diffusion contact's pad also
+    # comes within 0.01 um of the track toward its rail (3 nodes), and keeps clear of the track away from it
+    assert route.pad_zone(5, 4) == [(4, 4, LI1), (6, 4, LI1)]
+    assert sorted(route.pad_zone(4, 2, -1)) == [(3, 1, LI1), (3, 2, LI1), (4, 1, LI1), (5, 1, LI1), (5, 2, LI1)]
+    assert sorted(route.pad_zone(4, 8, 1)) == [(3, 8, LI1), (3, 9, LI1), (4, 9, LI1), (5, 8, LI1), (5, 9, LI1)]
+
+
+@pytest.mark.parametrize("name", LEAVES)
+def test_pad_keeps_clear_of_the_track_away_from_its_rail(name: str) -> None:
+    """Another net one track from a diffusion contact, away from its rail, or one track from a poly contact, is legal."""
+    lf = leaf(name)
+    rt, taken = lf.route, covered(lf.route, lf.order)
+    pads = [(hx, t, -route.rail_side(rt.frame, t)) for _, hx, t in rt.sd_contacts]
+    pads += [(rt.frame.gate_x(c), t, dt) for c, t in rt.poly_contacts.items() for dt in (-1, 1)]
+    found = 0
+    for hx, t, dt in pads:
+        node = (hx, t + dt, LI1)
+        if node in taken or not inside(rt.frame, node):
+            continue
+        for other in signal_nets(lf):
+            problems = route.check(planted(rt, other, node), lf.order)
+            assert not any(p.startswith("li.5 pad") for p in problems), (node, other, problems)
+            found += 1
+    assert found, f"{name}: no free node one track from a pad"
+
+
+def test_rail_side_of_a_track_without_contacts_raises() -> None:
+    frame = leaf(INV).route.frame
+    assert (route.rail_side(frame, frame.n_track), route.rail_side(frame, frame.p_track)) == (-1, 1)
+    with pytest.raises(RouteError, match="holds no diffusion contact"):
+        route.rail_side(frame, frame.n_track + 1)
 
 
 def test_removed_segment_opens_its_net(legal: Leaf) -> None:
@@ -561,7 +609,7 @@ def poly_contacts_status(name: str, column: int, contacts: int) -> str:
     (route._run: one worker, fixed seed, route.DETERMINISTIC_LIMIT of deterministic time).
     """
     cell, order = ordered(name)
-    frame = route.frame_for(order)
+    frame = route.frame_for(cell, order)
     nets, contacts_sd = route.terminals(cell, order, frame)
     model = route._Model(frame, nets, route.stubs(frame, contacts_sd), route.MARGIN)
     model.build(gates(order))
