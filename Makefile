@@ -125,9 +125,14 @@ reports: reports/order.md reports/route.md
 reports/order.md: $(LEAVES:%=cells/%.spice) ignel/order.py ignel/enumerate.py reports/height.md
 	$(PYTHON) -m ignel order --all --report $@ --height reports/height.md
 
-# the leaf height study (10 against 12 tracks); slow, so not part of `all`
-height:
-	$(PYTHON) -m ignel route --study 10,12 --report reports/height.md $(LEAVES)
+# the leaf height study: every leaf routed at 12, 11, 10 and 9 tracks, one process a leaf (make -j8 height);
+# slow, so not part of `all`
+HEIGHTS := 12,11,10,9
+build/height/%.json: cells/%.spice rules/sky130A.toml $(FLOW)
+	$(PYTHON) -m ignel route --study $(HEIGHTS) --json $@ $*
+
+height: $(LEAVES:%=build/height/%.json)
+	$(PYTHON) -m ignel route --study-report reports/height.md $^
 
 reports/route.md: $(LEAVES:%=build/plan/%.json)
 	$(PYTHON) -m ignel route --report $@ $(LEAVES)

@@ -24,9 +24,9 @@ foreach lef [lsort [glob lef/ignel_ncl__*.lef]] {
 read_verilog block/ncl_bit.v
 link_design $top
 
-# --- floorplan: 8 rows of the ignel_ncl site (4.08 um), every second row flipped, 68 columns of 0.46 um:
-# 1,021 um2 of core for 507 um2 of leaves, about 50%; core and die edges on the column and row grid
-initialize_floorplan -site ignel_ncl -die_area {0 0 40.48 40.80} -core_area {4.60 4.08 35.88 36.72}
+# --- floorplan: 8 rows of the ignel_ncl site (3.40 um, 10 tracks), every second row flipped, 68 columns of
+# 0.46 um: 851 um2 of core for 422 um2 of leaves, about 50%; core and die edges on the column and row grid
+initialize_floorplan -site ignel_ncl -die_area {0 0 40.48 34.00} -core_area {4.60 3.40 35.88 30.60}
 make_tracks
 place_pins -hor_layers met3 -ver_layers met2 -min_distance 2 -corner_avoidance 2
 

@@ -254,12 +254,11 @@ def summary(cell: netlist.Cell, order: Order, least: int, states: int) -> str:
 
 HEIGHT = """## Leaf height
 
-The leaves are 12 tracks of 0.34 um (4.08 um) high: the plan's default (Ignel: architecture,
-section 3), kept unless a smaller height routes INV and TH22. The study below (reports/height.md,
-`python -m ignel route --study 10,12`) routes INV and TH22 at 10 tracks but not every leaf (see
-the table), and a library has one height, so every leaf takes 12. 'not routed' means the
-route step's negotiated start still clashed at its round limit: a finding of this router, not a
-proof that no wiring exists at that height. The 10-track routes were not drawn or signed off.
+The leaves are 10 tracks of 0.34 um (3.40 um) high, the rule table's row_tracks (Ignel: architecture,
+sections 3 and 12). The study below (reports/height.md, `make height`) routes every leaf at 12, 11,
+10 and 9 tracks with the route step; 'not routed' means the negotiated start still clashed at its
+round limit, or a frame with no place for a wire: a finding of this router, not a proof that no
+wiring exists at that height. Only the 10-track leaves are drawn and signed off.
 """
 
 

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
+import json
 import random
 import sys
 from collections import defaultdict
@@ -17,6 +18,7 @@ from ignel.rules import Rules, load as load_rules
 
 RAILS = {"VGND": 0, "VPWR": None}  # track of each rail; VPWR's is the top track
 SEED = 7
+START_SEEDS = (7, 11, 13)  # the negotiated start's shuffles, tried in this order (a fixed list, by count)
 DETERMINISTIC_LIMIT = 10.0  # CP-SAT deterministic time of the all-nets model (a count, not seconds)
 MARGIN = 2  # half columns a net may stray past its terminals
 ROUNDS = 300  # rounds of the negotiated start (a count)
@@ -42,6 +44,14 @@ def progress(line: str) -> None:
 
 class RouteError(RuntimeError):
     """The router found no legal wiring within its limit."""
+
+
+class StartError(RouteError):
+    """The negotiated start ended its rounds with clashes left (clashes: how many places)."""
+
+    def __init__(self, message: str, clashes: int) -> None:
+        super().__init__(message)
+        self.clashes = clashes
 
 
 # The li1 pad of a licon1 (licon.1 plus li.5 on two opposite sides, 0.17 x 0.33 um):
@@ -648,12 +658,14 @@ class _Maze:
 
 
 def sequential(frame: Frame, nets: dict[str, list], fixed: dict[Node, str], gate_columns: dict[int, str],
-               margin: int = MARGIN, rounds: int = ROUNDS, name: str = "") -> tuple[_Wiring, int]:
-    """Negotiated routing: every round reroutes each net; places still shared get dearer; at most `rounds` rounds."""
+               margin: int = MARGIN, rounds: int = ROUNDS, name: str = "", seed: int = SEED) -> tuple[_Wiring, int]:
+    """Negotiated routing: every round reroutes each net; places still shared get dearer; at most `rounds` rounds.
+
+    After each round the nets are taken in an order shuffled by a generator of the given seed."""
     queue = sorted(nets, key=lambda n: (-_span(frame, nets[n]), -len(nets[n]), n))
     windows = _Model(frame, nets, fixed, margin).allowed
     maze = _Maze(frame, fixed, gate_columns, windows)
-    shuffle = random.Random(SEED)
+    shuffle = random.Random(seed)
     if rounds < 1:
         raise RouteError(f"negotiated routing needs at least one round, got {rounds}")
     bad: list[Node] = []
@@ -670,7 +682,22 @@ def sequential(frame: Frame, nets: dict[str, list], fixed: dict[Node, str], gate
             maze.hist[node] += HISTORY
         maze.pres = min(maze.pres * PRESENT_GROWTH, PRESENT_CAP)
         shuffle.shuffle(queue)  # a fixed seed: the same rounds every run
-    raise RouteError(f"negotiated routing still has {len(set(bad))} clashes after {rounds} rounds")
+    raise StartError(f"negotiated routing still has {len(set(bad))} clashes after {rounds} rounds", len(set(bad)))
+
+
+def _start(name: str, frame: Frame, nets: dict[str, list], fixed: dict[Node, str], gate_columns: dict[int, str],
+           margin: int) -> tuple[_Wiring, int, int]:
+    """The negotiated start with each seed of START_SEEDS in turn, until one ends with no clash."""
+    for i, seed in enumerate(START_SEEDS):
+        try:
+            wiring, passes = sequential(frame, nets, fixed, gate_columns, margin, name=name, seed=seed)
+            return wiring, passes, seed
+        except StartError as error:
+            if i == len(START_SEEDS) - 1:
+                raise StartError(f"{error} with each of the seeds {', '.join(map(str, START_SEEDS))}",
+                                 error.clashes) from None
+            progress(f"route {name}: start with seed {seed} left {error.clashes} clashes; again with seed {START_SEEDS[i + 1]}")
+    raise RouteError("no start seed")
 
 
 def solve(cell: netlist.Cell, order: Order, tracks: int | None = None, limit: float = DETERMINISTIC_LIMIT,
@@ -681,7 +708,7 @@ def solve(cell: netlist.Cell, order: Order, tracks: int | None = None, limit: fl
     nets, contacts = terminals(cell, order, frame)
     fixed = stubs(frame, contacts)
     gate_columns = {c: col.gate for c, col in enumerate(order.columns) if col.gate}
-    start, passes = sequential(frame, nets, fixed, gate_columns, margin, name=cell.name)
+    start, passes, seed = _start(cell.name, frame, nets, fixed, gate_columns, margin)
     model = _Model(frame, nets, fixed, margin)
     model.build(gate_columns)
     progress(f"route {cell.name}: CP-SAT stage, {len(model.m.Proto().variables)} variables, "
@@ -693,7 +720,7 @@ def solve(cell: netlist.Cell, order: Order, tracks: int | None = None, limit: fl
     progress(f"route {cell.name}: CP-SAT {name}, {outcome}")
     stats = {"variables": len(model.m.Proto().variables), "constraints": len(model.m.Proto().constraints),
              "deterministic_time": round(solver.deterministic_time, 3), "branches": solver.num_branches,
-             "start_passes": passes, "start_cost": _cost_of(start)}
+             "start_passes": passes, "start_seed": seed, "start_cost": _cost_of(start)}
     if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         wiring, cost = _wiring(model, solver), int(solver.ObjectiveValue())
     elif status == cp_model.UNKNOWN:
@@ -848,35 +875,82 @@ def report(routes: list[Route]) -> str:
     return "\n".join(head + [report_line(r) for r in routes]) + "\n"
 
 
-def study(names: list[str], heights: list[int], limit: float = STUDY_LIMIT) -> list[tuple[str, int, str]]:
-    """Route each leaf at each height: (cell, tracks, outcome) where outcome is 'routed, cost N' or the reason it failed."""
+def lengths(rt: Route) -> tuple[float, float, int]:
+    """Signal wiring of a route: li1 length (um), met1 length (um) and vias; rail stubs left out."""
+    half, track = 0.23, 0.34
+    length = {LI1: 0.0, MET1: 0.0}
+    for net, segments in rt.segments.items():
+        if net in RAILS:
+            continue
+        for a, b in segments:
+            length[a[2]] += abs(a[0] - b[0]) * half + abs(a[1] - b[1]) * track
+    vias = sum(len(v) for net, v in rt.vias.items() if net not in RAILS)
+    return round(length[LI1], 2), round(length[MET1], 2), vias
+
+
+def study_row(cell: netlist.Cell, order: Order, tracks: int, limit: float = STUDY_LIMIT) -> dict:
+    """One leaf routed at one height: routed or not, clashes left, li1 and met1 length, vias, start rounds."""
+    row: dict = {"cell": cell.name, "tracks": tracks}
+    try:
+        row["gate_tracks"] = list(frame_for(cell, order, tracks).gate_tracks)
+        rt = solve(cell, order, tracks, limit)
+    except StartError as error:
+        return row | {"routed": False, "clashes": error.clashes, "reason": str(error)}
+    except RouteError as error:
+        return row | {"routed": False, "clashes": None, "reason": str(error).split(": ", 1)[-1]}
+    li1, met1, vias = lengths(rt)
+    return row | {"routed": True, "clashes": 0, "li1_um": li1, "met1_um": met1, "vias": vias,
+                  "rounds": rt.stats["start_passes"], "seed": rt.stats["start_seed"], "status": rt.status}
+
+
+def study(names: list[str], heights: list[int], limit: float = STUDY_LIMIT) -> list[dict]:
+    """Route each leaf at each height (study_row)."""
     from ignel import order as order_mod
     rows = []
     for name in names:
         cell = netlist.read(netlist.cell_path(name))
         order = order_mod.solve(cell)
-        for tracks in heights:
-            try:
-                rt = solve(cell, order, tracks, limit)
-                rows.append((name, tracks, f"routed, cost {rt.objective}, start rounds {rt.stats['start_passes']}"))
-            except RouteError as error:
-                rows.append((name, tracks, f"not routed: {str(error).split(': ', 1)[-1]}"))
+        rows += [study_row(cell, order, tracks, limit) for tracks in heights]
     return rows
 
 
-def study_report(rows: list[tuple[str, int, str]], heights: list[int]) -> str:
+def _outcome(row: dict) -> str:
+    """One cell of the height table."""
+    if row["routed"]:
+        seed = "" if row["seed"] == START_SEEDS[0] else f" (seed {row['seed']})"
+        return (f"routed: li1 {row['li1_um']:.2f} um, met1 {row['met1_um']:.2f} um, {row['vias']} vias, "
+                f"{row['rounds']} rounds{seed}")
+    if row["clashes"] is not None:
+        return f"not routed: {row['clashes']} clashes left after {ROUNDS} rounds with each seed"
+    return f"not routed: {row['reason']}"
+
+
+def study_report(rows: list[dict]) -> str:
     """reports/height.md: the leaf height study."""
-    cells = list(dict.fromkeys(r[0] for r in rows))
-    got = {(c, t): o for c, t, o in rows}
-    lines = ["<!-- generated by `python -m ignel route --study "
-             + ",".join(map(str, heights)) + " --report reports/height.md CELL ...` (ignel.route); do not edit -->",
+    heights = sorted({r["tracks"] for r in rows}, reverse=True)
+    cells = list(dict.fromkeys(r["cell"] for r in rows))
+    got = {(r["cell"], r["tracks"]): r for r in rows}
+    missing = [(c, t) for c in cells for t in heights if (c, t) not in got]
+    if missing:
+        raise RouteError(f"height study: no row for {missing[0][0]} at {missing[0][1]} tracks")
+    routed = {t: sum(got[c, t]["routed"] for c in cells) for t in heights}
+    lines = ["<!-- generated by `make height` (python -m ignel route --study ... --json, then "
+             "python -m ignel route --study-report reports/height.md ...; ignel.route); do not edit -->",
              "# Leaf height study", "",
-             "Each leaf's order routed at each height (tracks of 0.34 um) by the route step "
-             f"(CP-SAT stage limited to {STUDY_LIMIT:g}); routed means a wiring that passes the route step's own check, "
-             "not yet drawn or signed off at that height.", "",
+             "Each leaf's order routed at each height (tracks of 0.34 um) by the route step: the negotiated start "
+             f"(at most {ROUNDS} rounds, with the shuffle seeds {', '.join(map(str, START_SEEDS))} in turn until one "
+             f"ends with no clash), then the CP-SAT stage limited to deterministic time {STUDY_LIMIT:g} "
+             "(one worker, seed 7). 'routed' is a wiring that passes the route step's own check; lengths are the "
+             "signal nets' li1 and met1 (rail stubs left out). 'not routed' is this router's finding at its "
+             "round limit, not a proof that no wiring exists. Only the height the rule table names "
+             "(row_tracks) is drawn and signed off.", "",
              "| cell | " + " | ".join(f"{t} tracks ({t * 0.34:.2f} um)" for t in heights) + " |",
              "|---|" + "---|" * len(heights)]
-    lines += [f"| {c} | " + " | ".join(got[c, t] for t in heights) + " |" for c in cells]
+    lines += [f"| {c} | " + " | ".join(_outcome(got[c, t]) for t in heights) + " |" for c in cells]
+    lines += ["| leaves routed | " + " | ".join(f"{routed[t]} of {len(cells)}" for t in heights) + " |"]
+    tracks = {t: sorted({tuple(got[c, t].get("gate_tracks", ())) for c in cells}) for t in heights}
+    lines += ["| poly contact tracks | " + " | ".join(" or ".join(",".join(map(str, g)) or "none" for g in tracks[t])
+                                                    for t in heights) + " |"]
     return "\n".join(lines) + "\n"
 
 
@@ -887,15 +961,30 @@ def main(argv: list[str]) -> int:
     parser.add_argument("cells", nargs="+", help="leaves to route (or to tabulate with --report, or to study with --study)")
     parser.add_argument("--tracks", type=int, help="leaf height in tracks of 0.34 um when routing afresh (default: row_tracks of the rule table)")
     parser.add_argument("--report", metavar="FILE", help="write the route report of the saved plans (build/plan/CELL.json), or the study's table with --study")
-    parser.add_argument("--study", metavar="HEIGHTS", help="route each leaf at each of these heights in tracks, comma-separated (e.g. 10,12)")
+    parser.add_argument("--study", metavar="HEIGHTS", help="route each leaf at each of these heights in tracks, comma-separated (e.g. 12,11,10,9)")
+    parser.add_argument("--json", metavar="FILE", help="with --study: write the study's rows as JSON (one file a leaf, for make height)")
+    parser.add_argument("--study-report", metavar="FILE", help="write reports/height.md from the JSON files named as CELL arguments")
     args = parser.parse_args(argv)
+    if args.study_report:
+        rows = []
+        for name in args.cells:
+            try:
+                rows += json.loads(Path(name).read_text())
+            except (OSError, ValueError) as error:
+                raise RouteError(f"{name}: not a height study file ({error})") from None
+        Path(args.study_report).write_text(study_report(rows))
+        print(args.study_report)
+        return 0
     if args.study:
         heights = [int(t) for t in args.study.split(",")]
         rows = study(args.cells, heights)
-        for name, tracks, outcome in rows:
-            print(f"{name} tracks={tracks} {outcome}")
+        for row in rows:
+            print(f"{row['cell']} tracks={row['tracks']} {_outcome(row)}")
+        if args.json:
+            Path(args.json).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.json).write_text(json.dumps(rows, indent=1))
         if args.report:
-            Path(args.report).write_text(study_report(rows, heights))
+            Path(args.report).write_text(study_report(rows))
         return 0
     if args.report:
         routes = [load_plan(plan_path(name))[1] for name in args.cells]

@@ -19,8 +19,8 @@ def test_fill_page_figures_match_the_drawing(tmp_path: Path) -> None:
     drawn = draw.draw_fill("ignel_ncl__fill_2", 2)
     gds = draw.write_gds(drawn.canvas, "ignel_ncl__fill_2", tmp_path / "fill.gds")
     text = datasheet.page(drawn, gds, "test")
-    assert "| size_um | 0.92 x 4.08 |" in text
-    assert "| area_um2 | 3.7536 |" in text  # 0.92 x 4.08 = 3.7536
+    assert "| size_um | 0.92 x 3.40 |" in text
+    assert "| area_um2 | 3.1280 |" in text  # 0.92 x 3.40 = 3.128
     assert "| plugs_vpwr | 1 (sources 0) |" in text and "| plugs_vgnd | 1 (sources 0) |" in text
     assert text.splitlines()[0].startswith("<!-- ignel_ncl__fill_2: written by test")
 
@@ -84,7 +84,7 @@ def test_svg_of_a_fill_leaf(tmp_path: Path) -> None:
     assert all(layer in words for layer in paths)
     x, y, w, h = (int(v) for v in root.get("viewBox").split())
     assert (float(root.get("width")), float(root.get("height"))) == (w / 10, h / 10)  # 100 px a um, nm units
-    assert 920 < w and 4080 < h  # the 0.92 x 4.08 um leaf with its margins
+    assert 920 < w and 3400 < h  # the 0.92 x 3.40 um leaf with its margins
 
 
 def test_svg_coordinates_are_on_the_5_nm_grid(tmp_path: Path) -> None:

@@ -85,14 +85,18 @@ def test_diffusion_heights_are_the_netlist_widths(leaf_drawing: Drawn) -> None:
 
 def test_diffusion_encloses_its_licon(leaf_drawing: Drawn) -> None:
     g, enc, half = leaf_drawing.geometry, nm(R.value("licon.5a")), nm(R.value("licon.1")) // 2
+    c5 = nm(R.value("licon.5c"))
     diff = leaf_drawing.canvas.rects["diff"]
-    margins = []
+    frame = leaf_drawing.route.frame
+    across, updown = [], []
     for _, hx, t in leaf_drawing.route.sd_contacts:
-        x, y = hx * g.half, t * g.track
+        x, y = hx * g.half, plan.contact_y(t, route.rail_side(frame, t), R)
         assert (x - half, y - half, x + half, y + half) in leaf_drawing.canvas.rects["licon1"]
         x0, y0, x1, y1 = holder(diff, x, y)
-        margins += [x - half - x0, x1 - x - half, y - half - y0, y1 - y - half]
-    assert min(margins) == enc  # the strip ends sit at licon.5a
+        across += [x - half - x0, x1 - x - half]
+        updown += [y - half - y0, y1 - y - half]
+    assert min(across) == enc  # the strip ends sit at licon.5a
+    assert min(updown) >= c5  # so the rows enclose each contact by licon.5c above and below
 
 
 def test_nwell_encloses_pdiff_and_clears_ndiff(leaf_drawing: Drawn) -> None:

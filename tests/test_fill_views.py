@@ -95,7 +95,7 @@ def test_fill_group_area_and_supplies(cell: str) -> None:
     text = liberty.fill_group(cell, ROOT)
     area = float(re.search(r"area : (\S+);", text)[1])
     assert area == pytest.approx(lef_area(cell, ROOT / "lef"), abs=5e-5)
-    assert area == pytest.approx(FILLS[cell] * 0.46 * 4.08, abs=5e-5)  # columns x 0.46 um x 12 tracks of 0.34 um
+    assert area == pytest.approx(FILLS[cell] * 0.46 * 3.40, abs=5e-5)  # columns x 0.46 um x 10 tracks of 0.34 um
     assert re.findall(r"pg_pin \((\w+)\) \{\s*voltage_name : \1;\s*pg_type : (\w+);", text) == [
         ("VPWR", "primary_power"), ("VGND", "primary_ground")]
     assert not re.search(r"\bpin \(|timing|function|leakage", re.sub(r"/\*.*?\*/", "", text, flags=re.S))

@@ -384,14 +384,15 @@ def li5_spot(lf: Leaf, near: tuple[int, int], fars: list[tuple[int, int]]) -> tu
     raise AssertionError(f"{rt.cell}: no pad takes another net at {fars}")
 
 
-LI5_CASES = {  # offset (half columns, tracks toward the rail) in the pad's zone, and legal offsets just outside it
-    "toward-rail": ((0, 1), [(0, 2)]), "toward-rail-right": ((1, 1), [(1, 2), (2, 1)]),
-    "toward-rail-left": ((-1, 1), [(-1, 2), (-2, 1)]),
+LI5_CASES = {  # offset (half columns, tracks toward the rail) in the pad's zone, and legal offsets just outside
+    # it on the same track (the next track toward the rail is the rail's own)
+    "toward-rail": ((0, 1), [(2, 1), (-2, 1)]), "toward-rail-right": ((1, 1), [(2, 1)]),
+    "toward-rail-left": ((-1, 1), [(-2, 1)]),
 }
 
 
 @pytest.mark.parametrize("case", sorted(LI5_CASES))
-@pytest.mark.parametrize("name", LEAVES)
+@pytest.mark.parametrize("name", (TH22,))  # INV's two contacts leave no free node beside them on track 1
 def test_li5_pad_zone(name: str, case: str) -> None:
     lf = leaf(name)
     near, fars = LI5_CASES[case]
@@ -533,6 +534,31 @@ def test_dropped_diffusion_contact_fails(legal: Leaf) -> None:
 # ---------------------------------------------------------------- negotiated start
 
 
+def test_start_tries_each_seed_then_fails_naming_them(monkeypatch: pytest.MonkeyPatch) -> None:
+    seen: list[int] = []
+
+    def clashing(*args, seed: int, **kwargs):
+        seen.append(seed)
+        raise route.StartError("negotiated routing still has 2 clashes after 300 rounds", 2)
+
+    monkeypatch.setattr(route, "sequential", clashing)
+    frame, nets, fixed, gate_columns = start_inputs(leaf(INV))
+    with pytest.raises(route.StartError, match="with each of the seeds 7, 11, 13") as caught:
+        route._start(INV, frame, nets, fixed, gate_columns, route.MARGIN)
+    assert seen == list(route.START_SEEDS) and caught.value.clashes == 2
+
+
+def test_start_takes_the_first_seed_that_routes(monkeypatch: pytest.MonkeyPatch) -> None:
+    def second_routes(*args, seed: int, **kwargs):
+        if seed == route.START_SEEDS[0]:
+            raise route.StartError("negotiated routing still has 1 clashes after 300 rounds", 1)
+        return route._Wiring({}, {}), 5
+
+    monkeypatch.setattr(route, "sequential", second_routes)
+    frame, nets, fixed, gate_columns = start_inputs(leaf(INV))
+    assert route._start(INV, frame, nets, fixed, gate_columns, route.MARGIN)[1:] == (5, route.START_SEEDS[1])
+
+
 def test_one_round_is_too_few_for_th22() -> None:
     frame, nets, fixed, gate_columns = start_inputs(leaf(TH22))
     with pytest.raises(RouteError, match="after 1 rounds"):
@@ -549,10 +575,10 @@ def test_zero_rounds_raise_route_error() -> None:
 def test_start_needs_exactly_its_rounds(name: str) -> None:
     lf = leaf(name)
     frame, nets, fixed, gate_columns = start_inputs(lf)
-    passes = lf.route.stats["start_passes"]
+    passes, seed = lf.route.stats["start_passes"], lf.route.stats["start_seed"]
     with pytest.raises(RouteError, match=f"after {passes - 1} rounds"):
-        route.sequential(frame, nets, fixed, gate_columns, rounds=passes - 1)
-    wiring, used = route.sequential(frame, nets, fixed, gate_columns, rounds=passes)
+        route.sequential(frame, nets, fixed, gate_columns, rounds=passes - 1, seed=seed)
+    wiring, used = route.sequential(frame, nets, fixed, gate_columns, rounds=passes, seed=seed)
     assert used == passes
     assert route.check(start_route(lf, wiring), lf.order) == []
 
@@ -671,3 +697,50 @@ def test_main_fails_on_too_few_tracks(monkeypatch: pytest.MonkeyPatch, capsys: p
     monkeypatch.chdir(ROOT)
     assert route.main([INV, "--tracks", "6"]) == 1
     assert f"{INV} tracks=6 FAIL" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- costs and the height study
+
+
+def test_costs_are_counts_li1_alike_both_ways_met1_dearer() -> None:
+    assert all(isinstance(v, int) for v in route.COST.values())
+    li1_h, li1_v = route.COST[("h", LI1)] / 23, route.COST[("v", LI1)] / 34  # per 10 nm: 0.23 um across, 0.34 um along
+    m1_h, m1_v = route.COST[("h", MET1)] / 23, route.COST[("v", MET1)] / 34
+    assert li1_h == li1_v == 1
+    assert m1_h > li1_h and m1_v > m1_h
+
+
+def test_lengths_leave_out_the_rail_stubs() -> None:
+    rt = deepcopy(leaf(INV).route)
+    rt.segments = {"VGND": [((4, 0, LI1), (4, 2, LI1))], "Y": [((2, 2, LI1), (2, 5, LI1)), ((2, 5, MET1), (4, 5, MET1))]}
+    rt.vias = {"Y": [(2, 5)], "VGND": [(4, 1)]}
+    assert route.lengths(rt) == (round(3 * 0.34, 2), round(2 * 0.23, 2), 1)
+
+
+def study_rows() -> list[dict]:
+    routed = {"cell": INV, "tracks": 10, "routed": True, "clashes": 0, "li1_um": 2.5, "met1_um": 0.46, "vias": 2,
+              "rounds": 3, "seed": route.START_SEEDS[1], "gate_tracks": [4, 5, 6], "status": "OPTIMAL"}
+    failed = {"cell": INV, "tracks": 9, "routed": False, "clashes": 3, "reason": "x", "gate_tracks": [4, 5]}
+    return [routed, failed]
+
+
+def test_study_report_has_each_height_and_names_the_seed() -> None:
+    text = route.study_report(study_rows())
+    row = next(line for line in text.splitlines() if line.startswith(f"| {INV}"))
+    assert "10 tracks (3.40 um) | 9 tracks (3.06 um)" in text
+    assert f"3 rounds (seed {route.START_SEEDS[1]})" in row and "3 clashes left" in row
+    assert "| poly contact tracks | 4,5,6 | 4,5 |" in text and "| leaves routed | 1 of 1 | 0 of 1 |" in text
+
+
+def test_study_report_without_a_row_fails() -> None:
+    rows = study_rows() + [{**study_rows()[0], "cell": TH22}]
+    with pytest.raises(RouteError, match=f"no row for {TH22} at 9 tracks"):
+        route.study_report(rows)
+
+
+def test_study_report_of_a_garbled_file_fails(tmp_path: Path) -> None:
+    bad = tmp_path / "bad.json"
+    bad.write_text("[{")
+    with pytest.raises(RouteError, match="not a height study file"):
+        route.main([str(bad), "--study-report", str(tmp_path / "height.md")])
+    assert not (tmp_path / "height.md").exists()

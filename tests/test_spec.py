@@ -27,7 +27,7 @@ def changed(**fields) -> dict:
 
 def test_committed_spec_reads() -> None:
     s = spec.read(ROOT / "specs" / "add4.toml")
-    assert (s.bits, s.rows, s.row_tracks) == (4, 2, 12)
+    assert (s.bits, s.rows, s.row_tracks) == (4, 2, 10)
     assert s.height_um == pytest.approx(8.16)
 
 

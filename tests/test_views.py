@@ -116,7 +116,7 @@ def test_site_lef(tmp_path: Path) -> None:
     assert path == tmp_path / "lef" / "ignel_ncl_site.lef"
     text = path.read_text()
     assert text.splitlines()[0].startswith("# ignel_ncl site: written by python -m ignel views")
-    assert "SITE ignel_ncl" in text and "  SIZE 0.460 BY 4.080 ;" in text.splitlines()
+    assert "SITE ignel_ncl" in text and "  SIZE 0.460 BY 3.400 ;" in text.splitlines()
 
 
 # ---------------------------------------------------------------- CDL

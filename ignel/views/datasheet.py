@@ -54,7 +54,7 @@ def page(drawn: Drawn, gds: Path | None, generator: str, libs: dict[str, Path] |
     lines = [f"<!-- {name}: written by {generator}; do not edit -->", f"# {name}", "",
              f"Function: {function(name)}.", "",
              "| figure | value | made by |", "|---|---|---|",
-             f"| size_um | {g.width / 1000:.2f} x {g.height / 1000:.2f} | draw (columns x 0.46 um, 12 tracks x 0.34 um) |",
+             f"| size_um | {g.width / 1000:.2f} x {g.height / 1000:.2f} | draw (columns x 0.46 um, {g.height // g.track} tracks x 0.34 um) |",
              f"| area_um2 | {g.width * g.height / 1e6:.4f} | draw (width x height) |",
              f"| nfets | {len(cell.row('n'))} | cells/{name}.spice |",
              f"| pfets | {len(cell.row('p'))} | cells/{name}.spice |"]
