@@ -183,7 +183,7 @@ def test_draw_prints_order_start_and_cp_sat_on_stderr(monkeypatch: pytest.Monkey
                                                      capsys: pytest.CaptureFixture[str]) -> None:
     from ignel import draw, netlist, route
     solve = route.solve
-    monkeypatch.setattr(route, "solve", lambda cell, order: solve(cell, order, limit=1.0))  # a short CP-SAT stage
+    monkeypatch.setattr(route, "solve", lambda cell, order, r=None: solve(cell, order, limit=1.0, r=r))  # a short CP-SAT stage
     draw.draw(netlist.read(netlist.cell_path(INV, ROOT)))
     captured = capsys.readouterr()
     assert captured.out == ""

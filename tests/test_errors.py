@@ -17,7 +17,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from ignel import cli, draw, netlist, order as order_mod, rules
+from ignel import cli, draw, netlist, order as order_mod, route, rules
 from ignel.views import write
 from test_route import INV, LEAVES, ROOT, TH22, leaf
 
@@ -234,6 +234,7 @@ def test_every_rule_in_the_table_is_read(monkeypatch: pytest.MonkeyPatch, tmp_pa
         lf = leaf(name)
         cell = netlist.read(netlist.cell_path(name, ROOT))
         order_mod.check(cell, lf.order)
+        route.frame_for(cell, lf.order)  # the route step's frame: poly contact tracks by licon.14 and licon.9
         draw.draw(cell, lf.order, lf.route)
     for name in FILLS:
         netlist.read(netlist.cell_path(name, ROOT), empty=True)

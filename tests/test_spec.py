@@ -28,7 +28,7 @@ def changed(**fields) -> dict:
 def test_committed_spec_reads() -> None:
     s = spec.read(ROOT / "specs" / "add4.toml")
     assert (s.bits, s.rows, s.row_tracks) == (4, 2, 10)
-    assert s.height_um == pytest.approx(8.16)
+    assert s.height_um == pytest.approx(6.8)
 
 
 @pytest.mark.parametrize("rows", [3, 5])
@@ -39,7 +39,7 @@ def test_odd_rows_rejected(rows: int) -> None:
 
 @pytest.mark.parametrize("field, good, bad", [
     ("bits", 64, 65), ("bits", 1, 0), ("rows", 8, 10), ("rows", 2, 0), ("row_tracks", 24, 25), ("row_tracks", 8, 7),
-    ("rail_width_um", 0.14, 0.135), ("rail_width_um", 1.02, 1.025), ("tap_spacing_um", 15.0, 15.005),
+    ("rail_width_um", 0.14, 0.135), ("rail_width_um", 0.85, 0.855), ("tap_spacing_um", 15.0, 15.005),
 ])
 def test_limits(field: str, good, bad) -> None:
     spec.parse(changed(**{field: good}))
