@@ -23,7 +23,9 @@ from pathlib import Path
 from ignel.threshold import GATES, INVERTERS, LEAVES, Gate
 
 LIBRARY = "ignel_ncl"
-LIMITS = Path("signoff/leaves.limits.toml")
+LIMITS = Path("signoff/leaves.limits.toml")  # the specification's corners (locked)
+CONFIG = Path("signoff/leaves.toml")  # the project's configuration: corners it adds (ff)
+CORNER_KEYS = ("process", "vdd", "temp")
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 SLEWS_NS = (0.01, 0.03, 0.06, 0.1, 0.25, 0.6, 1.5)  # finer at the fast end, where the inverters' slews bend
 LOADS_PF = (0.0005, 0.002, 0.005, 0.012, 0.025, 0.05)  # for one finger; inv_4 takes four times these
@@ -46,7 +48,7 @@ class CharError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Corner:
-    """One corner of the locked limits: process section, supply and temperature."""
+    """One corner of the locked limits or of the project's configuration: process section, supply and temperature."""
 
     name: str
     process: str
@@ -215,16 +217,60 @@ def before(arc: Arc, state: tuple[int, ...], pins: tuple[str, ...]) -> tuple[int
     return tuple(levels[p] for p in pins)
 
 
-def corners(root: Path) -> dict[str, Corner]:
-    """The corners of the locked limits file."""
-    path_ = root / LIMITS
+def _entries(path_: Path) -> list[dict]:
+    """The [[corner]] tables of a TOML file (a missing or unreadable file fails)."""
     if not path_.is_file():
         raise CharError(f"{path_}: missing")
     try:
-        entries = tomllib.loads(path_.read_text())["corner"]
-        return {e["name"]: Corner(e["name"], e["process"], float(e["vdd"]), float(e["temp"])) for e in entries}
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        entries = tomllib.loads(path_.read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
         raise CharError(f"{path_}: cannot read the corners ({error})") from None
+    if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
+        raise CharError(f"{path_}: cannot read the corners ([[corner]] is not a list of tables)")
+    return entries
+
+
+def _corner(entry: dict, path_: Path) -> Corner:
+    """One [[corner]] table: name and process are words, vdd and temp finite numbers."""
+    try:
+        name, process, vdd, temp = (entry[k] for k in ("name", *CORNER_KEYS))
+    except KeyError as error:
+        raise CharError(f"{path_}: cannot read the corners (corner {entry.get('name', '?')} has no {error})") from None
+    numbers = [v for v in (vdd, temp) if isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)]
+    if not (isinstance(name, str) and isinstance(process, str) and len(numbers) == 2):
+        raise CharError(f"{path_}: cannot read the corners (corner {name!r}: process {process!r}, vdd {vdd!r}, temp {temp!r})")
+    return Corner(name, process, float(vdd), float(temp))
+
+
+def corners(root: Path) -> dict[str, Corner]:
+    """The corners of the locked limits, then those that the project's configuration adds, in that order."""
+    table: dict[str, Corner] = {}
+    for entry in _entries(root / LIMITS):
+        corner = _corner(entry, root / LIMITS)
+        if corner.name in table:
+            raise CharError(f"{root / LIMITS}: corner {corner.name} is named twice")
+        table[corner.name] = corner
+    locked, seen = set(table), set()
+    for entry in _entries(root / CONFIG):
+        name = entry.get("name")
+        if not isinstance(name, str):
+            raise CharError(f"{root / CONFIG}: cannot read the corners (a [[corner]] without a name)")
+        if name in seen or (name in locked and any(k in entry for k in CORNER_KEYS)):
+            raise CharError(f"{root / CONFIG}: corner {name} is named twice (an entry naming a corner of "
+                            f"{LIMITS} may add only its lib)")
+        seen.add(name)
+        if name not in locked:
+            table[name] = _corner(entry, root / CONFIG)
+    return table
+
+
+def stamp(corner: Corner, out: Path) -> Path:
+    """Write the corner's process, vdd and temp to out, only where they differ from what it holds (for make)."""
+    text = f"{corner.name} {corner.process} {corner.vdd:g} V {corner.temp:g} C\n"
+    if not out.is_file() or out.read_text() != text:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    return out
 
 
 def drive(cell: str) -> int:
@@ -583,7 +629,8 @@ def function(cell: str) -> str:
 def library_header(corner: Corner, written_by: list[str]) -> str:
     """The library group's head: units, thresholds, conditions, templates; the comment opens with written_by's lines."""
     name = f"{LIBRARY}__{corner.name}"
-    conditions = f"{corner.name}_{round(corner.temp):03d}C_{corner.vdd:.2f}".replace(".", "v")
+    temp = round(corner.temp)  # below 0 C written n40 (no minus sign in a Liberty name)
+    conditions = f"{corner.name}_{f'n{-temp:02d}' if temp < 0 else f'{temp:03d}'}C_{corner.vdd:.2f}".replace(".", "v")
     slews, loads = _numbers(list(SLEWS_NS)), _numbers(list(LOADS_PF))
     pct = [f"  {k}_{e} : {v};" for k, v in (("input_threshold_pct", 50), ("output_threshold_pct", 50),
                                                ("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80)) for e in ("rise", "fall")]
@@ -703,17 +750,17 @@ def specify(cell: str, lib: Path) -> list[str]:
 
 
 def corner_help(root: Path) -> str:
-    """The help text of --corner: the corners of the locked limits, as read from them."""
+    """The help text of --corner: the corners of the locked limits and the configuration, as read from them."""
     try:
         table = corners(root)
     except CharError as error:
-        return f"a corner of {LIMITS} (not readable: {error})"
+        return f"a corner of {LIMITS} or {CONFIG} (not readable: {error})"
     named = ", ".join(f"{c.name} ({c.process}, {c.vdd:g} V, {c.temp:g} C)" for c in table.values())
-    return f"the corner, one of {named}, from {LIMITS}"
+    return f"the corner, one of {named}, from {LIMITS} and {CONFIG}"
 
 
 def main(argv: list[str]) -> int:
-    """python -m ignel char (CELL --corner C [--run ARC] | --list | CELL --specify LIB)."""
+    """python -m ignel char (CELL --corner C [--run ARC] | --corner C --stamp FILE | --list | CELL --specify LIB)."""
     first = argparse.ArgumentParser(add_help=False)
     first.add_argument("--root", default=".")
     parser = argparse.ArgumentParser(prog="python -m ignel char")
@@ -722,7 +769,9 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--run", help="one run: an arc (e.g. A_rise) or leakage (without it: the cell's fragment, running what is missing)")
     parser.add_argument("--list", action="store_true", help="print CELL.RUN for every run (for the Makefile)")
     parser.add_argument("--specify", metavar="LIB", help="print the cell's Verilog specify block from a library")
-    parser.add_argument("--root", default=".", help="folder where build/, lib/ and the limits are read and written (default: .)")
+    parser.add_argument("--stamp", metavar="FILE", help="write the corner's process, vdd and temp to FILE where they "
+                        "differ from what it holds (the Makefile's runs depend on it)")
+    parser.add_argument("--root", default=".", help="folder where build/, lib/, the limits and the configuration are read and written (default: .)")
     args = parser.parse_args(argv)
     root = Path(args.root)
     try:
@@ -737,7 +786,9 @@ def main(argv: list[str]) -> int:
         table = corners(root)
         if args.corner not in table:
             parser.error(f"--corner is one of {', '.join(table)}")
-        if not args.cell:
+        if args.stamp:
+            print(stamp(table[args.corner], Path(args.stamp)))
+        elif not args.cell:
             parser.error("name a cell, or --list (the corner's library is merged by python -m ignel views liberty --merge)")
         elif args.run:
             print(run(args.cell, table[args.corner], args.run, root))

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import itertools
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -165,6 +166,66 @@ def test_corners_missing_or_garbled_fail(tmp_path: Path):
         char.corners(tmp_path)
 
 
+ROOT = Path(__file__).resolve().parent.parent
+FF = '[[corner]]\nname = "ff"\nprocess = "ff"\nvdd = 1.95\ntemp = -40\nlib = ["lib/ignel_ncl__ff.lib"]\n'
+LOCKED_LIB = '[[corner]]\nname = "tt"\nlib = ["lib/ignel_ncl__tt.lib"]\n'
+
+
+def configured(tmp_path: Path, text: str) -> Path:
+    """A root with the locked limits and a configuration of the given [[corner]] text."""
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / char.LIMITS).write_text((ROOT / char.LIMITS).read_text())
+    (tmp_path / char.CONFIG).write_text('include = "signoff/leaves.limits.toml"\n' + text)
+    return tmp_path
+
+
+def test_corners_are_the_locked_ones_then_the_configuration_s():
+    table = char.corners(ROOT)
+    assert list(table) == ["tt", "ss", "ff"]
+    assert table["ff"] == char.Corner("ff", "ff", 1.95, -40.0)
+    assert table["ss"] == char.Corner("ss", "ss", 1.6, 100.0)
+
+
+def test_ff_is_read_from_the_configuration(tmp_path: Path):
+    assert list(char.corners(configured(tmp_path, LOCKED_LIB))) == ["tt", "ss"]
+    table = char.corners(configured(tmp_path, LOCKED_LIB + FF))
+    assert list(table) == ["tt", "ss", "ff"] and table["ff"] == char.Corner("ff", "ff", 1.95, -40.0)
+
+
+@pytest.mark.parametrize("text", [FF + FF, LOCKED_LIB + LOCKED_LIB, FF + '[[corner]]\nname = "ss"\nvdd = 1.6\n',
+                                  '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n'])
+def test_a_corner_named_twice_fails(tmp_path: Path, text: str):
+    with pytest.raises(char.CharError, match=r"leaves\.toml: corner (ff|ss|tt) is named twice"):
+        char.corners(configured(tmp_path, text))
+
+
+@pytest.mark.parametrize("text", [FF.replace("vdd = 1.95", 'vdd = "high"'), FF.replace("temp = -40\n", ""),
+                                  FF.replace("temp = -40", "temp = nan"), FF.replace('process = "ff"', "process = 3"),
+                                  FF.replace('name = "ff"\n', ""), FF.replace("vdd = 1.95", "vdd = 1.95.0"),
+                                  'corner = "ff"\n'])
+def test_a_garbled_ff_entry_fails(tmp_path: Path, text: str):
+    with pytest.raises(char.CharError, match=r"leaves\.toml: cannot read the corners"):
+        char.corners(configured(tmp_path, text))
+
+
+def test_a_missing_configuration_fails(tmp_path: Path):
+    configured(tmp_path, FF)
+    (tmp_path / char.CONFIG).unlink()
+    with pytest.raises(char.CharError, match=r"signoff/leaves\.toml: missing"):
+        char.corners(tmp_path)
+
+
+def test_stamp_is_rewritten_only_when_the_corner_changes(tmp_path: Path):
+    out = tmp_path / "corner" / "ff.txt"
+    ff = char.Corner("ff", "ff", 1.95, -40.0)
+    assert char.stamp(ff, out).read_text() == "ff ff 1.95 V -40 C\n"
+    os.utime(out, (1, 1))
+    char.stamp(ff, out)
+    assert out.stat().st_mtime == 1
+    char.stamp(char.Corner("ff", "ff", 1.9, -40.0), out)
+    assert out.stat().st_mtime > 1 and out.read_text() == "ff ff 1.9 V -40 C\n"
+
+
 def test_missing_or_garbled_run_fails(tmp_path: Path):
     corner = char.Corner("tt", "tt", 1.8, 25.0)
     with pytest.raises(char.CharError, match="missing"):
@@ -263,6 +324,15 @@ def test_fragment_and_merge(tmp_path: Path):
     assert whole.count("cell (") == 1 and whole.rstrip().endswith("}")
     with pytest.raises(liberty.LibertyError, match="missing"):
         liberty.merge(corner, tmp_path, (TH22,), ())
+
+
+@pytest.mark.parametrize("corner, name", [(char.Corner("tt", "tt", 1.8, 25.0), "tt_025C_1v80"),
+                                          (char.Corner("ss", "ss", 1.6, 100.0), "ss_100C_1v60"),
+                                          (char.Corner("ff", "ff", 1.95, -40.0), "ff_n40C_1v95")])
+def test_operating_conditions_name_has_no_minus_sign(corner: char.Corner, name: str):
+    head = char.library_header(corner, ["test"])
+    assert f"operating_conditions ({name}) {{" in head and f"default_operating_conditions : {name};" in head
+    assert f"nom_temperature : {corner.temp:g};" in head
 
 
 def test_deck_needs_the_kit_models(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:

@@ -83,7 +83,7 @@ def main(argv: list[str]) -> int:
     """python -m ignel views liberty (FILL ... --corner C | --merge --corner C) [--root DIR]."""
     parser = argparse.ArgumentParser(prog="python -m ignel views liberty")
     parser.add_argument("cells", nargs="*", help="fill leaves")
-    parser.add_argument("--corner", required=True, help="a corner named in signoff/leaves.limits.toml")
+    parser.add_argument("--corner", required=True, help="a corner of signoff/leaves.limits.toml or signoff/leaves.toml")
     parser.add_argument("--merge", action="store_true", help="the corner's library of every leaf and fill leaf")
     parser.add_argument("--root", default=".", help="project folder where build/lef/ and build/lib/ are read (default: .)")
     args = parser.parse_args(argv)
