@@ -19,7 +19,10 @@ CDL := $(DRAWN:%=build/cdl/%.cdl)
 VERILOG := $(DRAWN:%=build/verilog/%.v)
 SHEETS := $(DRAWN:%=build/datasheets/%.md)
 SVGS := $(DRAWN:%=build/datasheets/%.svg)
-LIBS := build/lib/ignel_ncl__tt.lib build/lib/ignel_ncl__ss.lib
+# Liberty corners: tt and ss of the locked limits, ff of signoff/leaves.toml (the order ignel.char reads them in)
+CORNERS := tt ss ff
+LIBS := $(CORNERS:%=build/lib/ignel_ncl__%.lib)
+COMMITTED_LIBS := $(CORNERS:%=lib/ignel_ncl__%.lib)
 
 .PHONY: all leaves views cells order reports height plugs signoff test extracted clean routed lib routed-link
 .SECONDARY:
@@ -66,7 +69,7 @@ build/lef/%.lef: build/plan/%.json ignel/views/lef.py
 build/cdl/%.cdl: cells/%.spice ignel/views/cdl.py
 	$(PYTHON) -m ignel views cdl $* --out build
 
-build/datasheets/%.md: build/gds/%.gds ignel/views/datasheet.py ignel/char.py lib/ignel_ncl__tt.lib lib/ignel_ncl__ss.lib
+build/datasheets/%.md: build/gds/%.gds ignel/views/datasheet.py ignel/char.py $(COMMITTED_LIBS)
 	$(PYTHON) -m ignel views datasheet $* --out build
 
 # the datasheet's layout drawing, from the GDS
@@ -100,7 +103,7 @@ build/block/6_final.gds: build/block/6_final.def block/merge_gds.py $(GDS)
 # the routed netlist (fill leaves included) simulated in Icarus on verilog/*.v, and linked by OpenSTA against
 # lib/*.lib with every instance's master found; any tool warning or error fails (block/routed_link.py)
 routed-link: build/block/6_final.v block/routed_link.py block/routed_bench.v block/link.tcl \
-  $(DRAWN:%=verilog/%.v) lib/ignel_ncl__tt.lib lib/ignel_ncl__ss.lib
+  $(DRAWN:%=verilog/%.v) $(COMMITTED_LIBS)
 	$(PYTHON) block/routed_link.py
 
 # the netlist signoff simulates (architecture, section 5)
@@ -156,46 +159,45 @@ clean:
 
 # Characterisation and Liberty (architecture, section 5). One ngspice process per cell, corner and run (an arc, or the leakage states),
 # so `make -j8 lib` spreads the runs over the cores, and a change to one leaf remakes only its runs,
-# its two fragments and the two merged libraries (design review, finding R11).
+# its fragments and the merged libraries (design review, finding R11).
 
-CORNERS := tt ss
 # CELL.RUN for every run of every leaf: ignel_ncl__th22_1.A_rise ... ignel_ncl__th22_1.leakage
 CHAR_RUNS := $(shell $(PYTHON) -m ignel char --list)
-CHAR_SRC := ignel/char.py ignel/threshold.py signoff/leaves.limits.toml
+CHAR_SRC := ignel/char.py ignel/threshold.py
 # the cell of a run stem CELL/RUN, and the run files of cell $(1) at corner $(2)
 char_cell = $(patsubst %/,%,$(dir $(1)))
 char_runs = $(patsubst %,build/char/$(2)/%.json,$(subst .,/,$(filter $(1).%,$(CHAR_RUNS))))
 
 .SECONDEXPANSION:
 
-# one run: build/char/CORNER/CELL/RUN.json, beside its deck (.sp) and ngspice log (.log)
-build/char/tt/%.json: build/extracted/$$(call char_cell,$$*).spice $(CHAR_SRC)
-	$(PYTHON) -m ignel char $(call char_cell,$*) --corner tt --run $(notdir $*)
+# a corner's process, vdd and temp as ignel.char reads them from the locked limits and signoff/leaves.toml;
+# rewritten only when they change, so that an edit elsewhere in signoff/leaves.toml remakes no run
+build/corner/%.txt: signoff/leaves.limits.toml signoff/leaves.toml ignel/char.py
+	$(PYTHON) -m ignel char --corner $* --stamp $@
 
-build/char/ss/%.json: build/extracted/$$(call char_cell,$$*).spice $(CHAR_SRC)
-	$(PYTHON) -m ignel char $(call char_cell,$*) --corner ss --run $(notdir $*)
+# the rules of one corner $(1) (written once, made for each of CORNERS below)
+define corner_rules
+# one run: build/char/$(1)/CELL/RUN.json, beside its deck (.sp) and ngspice log (.log)
+build/char/$(1)/%.json: build/extracted/$$$$(call char_cell,$$$$*).spice $(CHAR_SRC) build/corner/$(1).txt
+	$$(PYTHON) -m ignel char $$(call char_cell,$$*) --corner $(1) --run $$(notdir $$*)
 
-# a leaf's Liberty fragment at each corner (its area from the built LEF)
-build/lib/%.tt.lib: $$(call char_runs,$$*,tt) build/lef/%.lef
-	$(PYTHON) -m ignel char $* --corner tt
+# a leaf's Liberty fragment (its area from the built LEF)
+build/lib/%.$(1).lib: $$$$(call char_runs,$$$$*,$(1)) build/lef/%.lef
+	$$(PYTHON) -m ignel char $$* --corner $(1)
 
-build/lib/%.ss.lib: $$(call char_runs,$$*,ss) build/lef/%.lef
-	$(PYTHON) -m ignel char $* --corner ss
-
-# a fill leaf's Liberty fragment at each corner: area (from the built LEF) and supply pins, no run
-$(FILLS:%=build/lib/%.tt.lib): build/lib/%.tt.lib: build/lef/%.lef ignel/views/liberty.py ignel/char.py signoff/leaves.limits.toml
-	$(PYTHON) -m ignel views liberty $* --corner tt
-
-$(FILLS:%=build/lib/%.ss.lib): build/lib/%.ss.lib: build/lef/%.lef ignel/views/liberty.py ignel/char.py signoff/leaves.limits.toml
-	$(PYTHON) -m ignel views liberty $* --corner ss
+# a fill leaf's Liberty fragment: area (from the built LEF) and supply pins, no run
+$(FILLS:%=build/lib/%.$(1).lib): build/lib/%.$(1).lib: build/lef/%.lef ignel/views/liberty.py ignel/char.py build/corner/$(1).txt
+	$$(PYTHON) -m ignel views liberty $$* --corner $(1)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
 # one library per corner: ignel.char's header, the nine fragments and the fill leaves' (a static pattern, so
 # that it cannot take a fragment build/lib/ignel_ncl__X.tt.lib for a library)
-$(CORNERS:%=build/lib/ignel_ncl__%.lib): build/lib/ignel_ncl__%.lib: $(LEAVES:%=build/lib/%.$$*.lib) \
-  $(FILLS:%=build/lib/%.$$*.lib) ignel/char.py ignel/views/liberty.py signoff/leaves.limits.toml
+$(LIBS): build/lib/ignel_ncl__%.lib: $(LEAVES:%=build/lib/%.$$*.lib) \
+  $(FILLS:%=build/lib/%.$$*.lib) ignel/char.py ignel/views/liberty.py build/corner/%.txt
 	$(PYTHON) -m ignel views liberty --merge --corner $*
 
 # committed libraries: copies of the built ones (signoff's rebuilt check compares them)
-lib: $(CORNERS:%=build/lib/ignel_ncl__%.lib)
+lib: $(LIBS)
 	@mkdir -p lib
 	cp $^ lib/
