@@ -1,6 +1,6 @@
 # OpenSTA: link the routed block's netlist (fill leaves included) against the leaves' Liberty, and count what linked.
 # Run by block/routed_link.py (make routed-link), from the repository's root:
-#   LIBS="lib/ignel_ncl__tt.lib lib/ignel_ncl__ss.lib" NETLIST=build/block/6_final.v TOP=ncl_bit \
+#   LIBS="lib/ignel_ncl__tt.lib lib/ignel_ncl__ss.lib lib/ignel_ncl__ff.lib" NETLIST=build/block/6_final.v TOP=ncl_bit \
 #     sta -no_init -no_splash -exit block/link.tcl
 # Prints sta_instances, sta_fill_instances and, for each library read, sta_unlinked_LIB: the instances whose
 # master is no cell of that library. Any Warning or Error line in the log fails the run (routed_link.py).

@@ -17,6 +17,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))  # the ignel package of this repository, for its corners
+from ignel import char  # noqa: E402
+
 TOP = "ncl_bit"
 BENCH_TOP = "routed_bench"
 WAVES = 17  # the reset's NULL wave, then a DATA and a NULL wave for each of the 8 operand cases
@@ -171,17 +174,25 @@ def check(netlist: Path, bench: Path, views: list[Path], libs: list[Path], scrip
     return result | link(netlist, libs, script, out, counted)
 
 
+def default_libs() -> list[Path]:
+    """lib/ignel_ncl__CORNER.lib of each corner of the locked limits and the configuration (ignel.char.corners)."""
+    try:
+        return [ROOT / "lib" / f"{char.LIBRARY}__{corner}.lib" for corner in char.corners(ROOT)]
+    except char.CharError as error:
+        raise LinkError(str(error)) from None
+
+
 def main(argv: list[str]) -> int:
     """python3 block/routed_link.py [--netlist V] [--lib LIB ...] [--verilog DIR] [--out DIR]."""
     parser = argparse.ArgumentParser(prog="python3 block/routed_link.py")
     parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "block" / "6_final.v")
     parser.add_argument("--lib", type=Path, action="append",
-                        help="Liberty to link against (default: lib/ignel_ncl__tt.lib and lib/ignel_ncl__ss.lib)")
+                        help="Liberty to link against (default: lib/ignel_ncl__CORNER.lib of every corner ignel.char reads)")
     parser.add_argument("--verilog", type=Path, default=ROOT / "verilog", help="folder of the leaves' Verilog views")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "block")
     args = parser.parse_args(argv)
-    libs = args.lib or [ROOT / "lib" / f"ignel_ncl__{corner}.lib" for corner in ("tt", "ss")]
     try:
+        libs = args.lib or default_libs()
         result = check(args.netlist, Path(__file__).with_name("routed_bench.v"), sorted(args.verilog.glob("*.v")),
                        libs, Path(__file__).with_name("link.tcl"), args.out)
     except LinkError as error:

@@ -14,7 +14,7 @@ ROOT = rl.ROOT
 NETLIST = ROOT / "build" / "block" / "6_final.v"
 BENCH = ROOT / "block" / "routed_bench.v"
 SCRIPT = ROOT / "block" / "link.tcl"
-LIBS = [ROOT / "lib" / f"ignel_ncl__{c}.lib" for c in ("tt", "ss")]
+LIBS = [ROOT / "lib" / f"ignel_ncl__{c}.lib" for c in ("tt", "ss", "ff")]
 VIEWS = sorted((ROOT / "verilog").glob("*.v"))
 FILLS = ("ignel_ncl__fill_1", "ignel_ncl__fill_2", "ignel_ncl__fill_4")
 STA_OK = "sta_instances = 3\nsta_fill_instances = 2\nsta_unlinked_ignel_ncl__tt = 0\n"
@@ -26,7 +26,11 @@ def test_routed_netlist_simulates_and_links(tmp_path: Path) -> None:
     assert result["routed_fill_instances"] > 0
     assert result["sta_instances"] == result["routed_instances"]
     assert result["bench_waves"] == rl.WAVES and result["bench_mismatches"] == 0
-    assert result["sta_unlinked_ignel_ncl__tt"] == result["sta_unlinked_ignel_ncl__ss"] == 0
+    assert result["sta_unlinked_ignel_ncl__tt"] == result["sta_unlinked_ignel_ncl__ss"] == result["sta_unlinked_ignel_ncl__ff"] == 0
+
+
+def test_default_libraries_are_one_a_corner() -> None:
+    assert rl.default_libs() == LIBS
 
 
 def test_instances_counted_by_master(tmp_path: Path) -> None:

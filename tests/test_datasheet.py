@@ -40,7 +40,7 @@ def test_function_words() -> None:
 
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBS = {c: ROOT / "lib" / f"ignel_ncl__{c}.lib" for c in ("tt", "ss")}
+LIBS = {c: ROOT / "lib" / f"ignel_ncl__{c}.lib" for c in ("tt", "ss", "ff")}
 
 
 def test_timing_rows_from_the_liberty() -> None:
@@ -49,8 +49,9 @@ def test_timing_rows_from_the_liberty() -> None:
     assert set(rows) == {"A", "B"}
     for line in rows.values():
         cells = [float(x) for x in line.strip("| ").split(" | ")[1:]]
-        cap_tt, rise_tt, fall_tt, cap_ss, rise_ss, fall_ss = cells
+        cap_tt, rise_tt, fall_tt, cap_ss, rise_ss, fall_ss, cap_ff, rise_ff, fall_ff = cells
         assert rise_ss > rise_tt and fall_ss > fall_tt  # ss (1.6 V, 100 C) is the slow corner
+        assert rise_ff < rise_tt and fall_ff < fall_tt  # ff (1.95 V, -40 C) is the fast corner
         assert 1 < cap_tt < 10  # a few fF: two or three gates of 0.42 to 0.63 um
 
 

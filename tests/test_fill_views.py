@@ -101,7 +101,7 @@ def test_fill_group_area_and_supplies(cell: str) -> None:
     assert not re.search(r"\bpin \(|timing|function|leakage", re.sub(r"/\*.*?\*/", "", text, flags=re.S))
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_committed_libraries_hold_every_leaf_then_the_fills(corner: str) -> None:
     text = (ROOT / "lib" / f"ignel_ncl__{corner}.lib").read_text()
     assert re.findall(r"^  cell \((\w+)\) \{$", text, re.M) == [*LEAVES, *FILLS]
@@ -173,6 +173,7 @@ def test_liberty_command(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> 
     from ignel.views import write
     (tmp_path / "signoff").mkdir()
     shutil.copy(ROOT / "signoff" / "leaves.limits.toml", tmp_path / "signoff")
+    shutil.copy(ROOT / "signoff" / "leaves.toml", tmp_path / "signoff")
     (tmp_path / "build" / "lef").mkdir(parents=True)
     shutil.copy(ROOT / "lef" / "ignel_ncl__fill_4.lef", tmp_path / "build" / "lef")
     assert write.main(["liberty", "ignel_ncl__fill_4", "--corner", "ss", "--root", str(tmp_path)]) == 0
@@ -182,5 +183,7 @@ def test_liberty_command(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> 
                                                 "(python -m ignel views liberty ignel_ncl__fill_4 --corner ss) */")
     assert write.main(["liberty", "ignel_ncl__fill_2", "--corner", "ss", "--root", str(tmp_path)]) == 1
     assert "ignel_ncl__fill_2.lef: missing" in capsys.readouterr().err
-    with pytest.raises(SystemExit):
-        write.main(["liberty", "ignel_ncl__fill_4", "--corner", "ff", "--root", str(tmp_path)])
+    assert write.main(["liberty", "ignel_ncl__fill_4", "--corner", "ff", "--root", str(tmp_path)]) == 0  # the configuration's
+    assert capsys.readouterr().out.strip() == str(tmp_path / "build" / "lib" / "ignel_ncl__fill_4.ff.lib")
+    with pytest.raises(SystemExit):  # a process of the kit, but a corner of neither file
+        write.main(["liberty", "ignel_ncl__fill_4", "--corner", "fs", "--root", str(tmp_path)])

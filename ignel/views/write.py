@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ignel import draw, netlist, rules
+from ignel import char, draw, netlist, rules
 from ignel.views import cdl, datasheet, lef, liberty, verilog
 
 GENERATOR = "python -m ignel views"
@@ -31,7 +31,7 @@ def one(view: str, name: str, root: Path, out: Path) -> Path:
         drawn = draw.redraw(name, root)
         if not gds.is_file():
             raise datasheet.DatasheetError(f"{gds}: missing (the datasheet counts its plugs and links its drawing)")
-        libs = {corner: root / "lib" / f"ignel_ncl__{corner}.lib" for corner in ("tt", "ss")}
+        libs = {corner: root / "lib" / f"{char.LIBRARY}__{corner}.lib" for corner in char.corners(root)}
         return datasheet.write(drawn, gds, out, f"{GENERATOR} datasheet", libs)
     if view == "cdl":
         from ignel.threshold import FILLS
@@ -64,7 +64,7 @@ def main(argv: list[str]) -> int:
     for name in args.cells:
         try:
             print(one(args.view, name, Path(args.root), out))
-        except datasheet.DatasheetError as error:
+        except (datasheet.DatasheetError, char.CharError) as error:
             print(f"views: {error}", file=sys.stderr)
             return 1
     return 0

@@ -57,8 +57,8 @@ Columns left to right; a slot is device left\|right net.
 
 ## Timing
 
-Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 8 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 8 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib, lib/ignel_ncl__ff.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
 
-| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
-|---|---|---|---|---|---|---|
-| A | 7.21 | 0.041 | 0.030 | 7.08 | 0.053 | 0.044 |
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns | cap_ff_ff | rise_ff_ns | fall_ff_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | 7.21 | 0.041 | 0.030 | 7.08 | 0.053 | 0.044 | 7.32 | 0.034 | 0.022 |

@@ -55,9 +55,9 @@ Columns left to right; a slot is device left\|right net.
 
 ## Timing
 
-Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib, lib/ignel_ncl__ff.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
 
-| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
-|---|---|---|---|---|---|---|
-| A | 2.01 | 0.077 | 0.132 | 1.98 | 0.114 | 0.201 |
-| B | 2.14 | 0.083 | 0.148 | 2.11 | 0.126 | 0.224 |
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns | cap_ff_ff | rise_ff_ns | fall_ff_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | 2.01 | 0.077 | 0.132 | 1.98 | 0.114 | 0.201 | 2.04 | 0.056 | 0.094 |
+| B | 2.14 | 0.083 | 0.148 | 2.11 | 0.126 | 0.224 | 2.17 | 0.061 | 0.106 |

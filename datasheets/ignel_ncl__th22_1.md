@@ -66,9 +66,9 @@ Columns left to right; a slot is device left\|right net.
 
 ## Timing
 
-Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib, lib/ignel_ncl__ff.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
 
-| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
-|---|---|---|---|---|---|---|
-| A | 4.31 | 0.171 | 0.228 | 4.24 | 0.276 | 0.358 |
-| B | 4.21 | 0.170 | 0.233 | 4.14 | 0.275 | 0.366 |
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns | cap_ff_ff | rise_ff_ns | fall_ff_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | 4.31 | 0.171 | 0.228 | 4.24 | 0.276 | 0.358 | 4.37 | 0.119 | 0.157 |
+| B | 4.21 | 0.170 | 0.233 | 4.14 | 0.275 | 0.366 | 4.27 | 0.118 | 0.161 |

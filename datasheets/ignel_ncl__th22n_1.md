@@ -75,10 +75,10 @@ Columns left to right; a slot is device left\|right net.
 
 ## Timing
 
-Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib, lib/ignel_ncl__ff.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
 
-| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
-|---|---|---|---|---|---|---|
-| A | 4.87 | 0.234 | 0.263 | 4.80 | 0.394 | 0.414 |
-| B | 4.35 | 0.231 | 0.264 | 4.28 | 0.390 | 0.414 |
-| RST | 2.11 | 0.291 | 0.217 | 2.08 | 0.478 | 0.338 |
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns | cap_ff_ff | rise_ff_ns | fall_ff_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | 4.87 | 0.234 | 0.263 | 4.80 | 0.394 | 0.414 | 4.93 | 0.157 | 0.182 |
+| B | 4.35 | 0.231 | 0.264 | 4.28 | 0.390 | 0.414 | 4.41 | 0.156 | 0.182 |
+| RST | 2.11 | 0.291 | 0.217 | 2.08 | 0.478 | 0.338 | 2.13 | 0.199 | 0.153 |

@@ -79,10 +79,10 @@ Columns left to right; a slot is device left\|right net.
 
 ## Timing
 
-Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib, lib/ignel_ncl__ff.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
 
-| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
-|---|---|---|---|---|---|---|
-| A | 4.59 | 0.198 | 0.346 | 4.52 | 0.325 | 0.561 |
-| B | 6.25 | 0.224 | 0.380 | 6.15 | 0.374 | 0.616 |
-| C | 6.20 | 0.220 | 0.376 | 6.11 | 0.368 | 0.612 |
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns | cap_ff_ff | rise_ff_ns | fall_ff_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | 4.59 | 0.198 | 0.346 | 4.52 | 0.325 | 0.561 | 4.66 | 0.136 | 0.234 |
+| B | 6.25 | 0.224 | 0.380 | 6.15 | 0.374 | 0.616 | 6.33 | 0.152 | 0.258 |
+| C | 6.20 | 0.220 | 0.376 | 6.11 | 0.368 | 0.612 | 6.29 | 0.149 | 0.254 |

@@ -71,10 +71,10 @@ Columns left to right; a slot is device left\|right net.
 
 ## Timing
 
-Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib, lib/ignel_ncl__ff.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
 
-| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
-|---|---|---|---|---|---|---|
-| A | 3.87 | 0.213 | 0.310 | 3.80 | 0.355 | 0.500 |
-| B | 4.19 | 0.215 | 0.329 | 4.12 | 0.360 | 0.522 |
-| C | 4.06 | 0.216 | 0.335 | 4.00 | 0.362 | 0.536 |
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns | cap_ff_ff | rise_ff_ns | fall_ff_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | 3.87 | 0.213 | 0.310 | 3.80 | 0.355 | 0.500 | 3.93 | 0.144 | 0.210 |
+| B | 4.19 | 0.215 | 0.329 | 4.12 | 0.360 | 0.522 | 4.25 | 0.145 | 0.225 |
+| C | 4.06 | 0.216 | 0.335 | 4.00 | 0.362 | 0.536 | 4.12 | 0.145 | 0.228 |

@@ -89,11 +89,11 @@ Columns left to right; a slot is device left\|right net.
 
 ## Timing
 
-Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib, lib/ignel_ncl__ff.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
 
-| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
-|---|---|---|---|---|---|---|
-| A | 4.75 | 0.223 | 0.443 | 4.68 | 0.365 | 0.729 |
-| B | 7.10 | 0.322 | 0.515 | 7.00 | 0.556 | 0.847 |
-| C | 6.87 | 0.316 | 0.511 | 6.78 | 0.546 | 0.842 |
-| D | 6.20 | 0.317 | 0.520 | 6.11 | 0.548 | 0.863 |
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns | cap_ff_ff | rise_ff_ns | fall_ff_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | 4.75 | 0.223 | 0.443 | 4.68 | 0.365 | 0.729 | 4.82 | 0.153 | 0.297 |
+| B | 7.10 | 0.322 | 0.515 | 7.00 | 0.556 | 0.847 | 7.19 | 0.213 | 0.347 |
+| C | 6.87 | 0.316 | 0.511 | 6.78 | 0.546 | 0.842 | 6.95 | 0.209 | 0.346 |
+| D | 6.20 | 0.317 | 0.520 | 6.11 | 0.548 | 0.863 | 6.29 | 0.209 | 0.349 |

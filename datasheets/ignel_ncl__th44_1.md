@@ -80,11 +80,11 @@ Columns left to right; a slot is device left\|right net.
 
 ## Timing
 
-Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
+Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load, the slowest side state of each arc; from lib/ignel_ncl__tt.lib, lib/ignel_ncl__ss.lib, lib/ignel_ncl__ff.lib (`make lib`). Whole tables, slews, leakage and energy: the Liberty.
 
-| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns |
-|---|---|---|---|---|---|---|
-| A | 3.81 | 0.295 | 0.434 | 3.74 | 0.503 | 0.714 |
-| B | 4.43 | 0.305 | 0.480 | 4.37 | 0.521 | 0.780 |
-| C | 4.50 | 0.306 | 0.491 | 4.43 | 0.523 | 0.798 |
-| D | 4.39 | 0.310 | 0.502 | 4.33 | 0.531 | 0.814 |
+| pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns | cap_ff_ff | rise_ff_ns | fall_ff_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | 3.81 | 0.295 | 0.434 | 3.74 | 0.503 | 0.714 | 3.87 | 0.196 | 0.288 |
+| B | 4.43 | 0.305 | 0.480 | 4.37 | 0.521 | 0.780 | 4.48 | 0.201 | 0.322 |
+| C | 4.50 | 0.306 | 0.491 | 4.43 | 0.523 | 0.798 | 4.56 | 0.201 | 0.330 |
+| D | 4.39 | 0.310 | 0.502 | 4.33 | 0.531 | 0.814 | 4.45 | 0.204 | 0.337 |
