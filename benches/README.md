@@ -73,33 +73,37 @@ three, `th22_hold_drop` runs `hold`, the other two run `hold_th33_th22n`, the sh
 ### Figures
 
 Run: `signoff run signoff/leaves.toml --only spec,faults -v -j 2` (spec rows on the extracted leaves;
-spec 77 of 77 items, faults 5 of 5). An earlier run without `-j` gave the same figures.
+spec 77 of 77 items, faults 5 of 5). An earlier run without `-j` gave the same figures. signoff runs each
+row at every corner of the configuration, so with the project's ff corner (1.95 V, -40 C; Ignel:
+architecture, section 5) the rows run at ff too: the ff column is from `signoff run signoff/leaves.toml`
+in `make -j8 test` (spec 77 of 77 items, `build/signoff/leaves/spec/values.csv`), whose tt and ss figures
+equal those of the run above.
 
-| figure | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) | row |
-|---|---|---|---|
-| `held_*`, all 68 | 1 | 1 | min 1 |
-| `reset_th22n_*`, all 5 | 1 | 1 | min 1 |
-| `hold.worst_droop_mv` (TH22, TH23, TH34w2) | 0.0573 mV | 0.1195 mV | `worst_droop_mv`, max 160 mV |
-| `hold_th44.worst_droop_mv` | 0.0280 mV | 0.0600 mV | `worst_droop_th44_mv`, max 160 mV |
-| `hold_th33_th22n.worst_droop_mv` | 0.0560 mV | 0.1250 mV | `worst_droop_th33_th22n_mv`, max 160 mV |
-| `hold_th33_th22n.worst_reset_droop_mv` | 0.0138 mV | 0.0327 mV | `worst_reset_droop_th22n_mv`, max 160 mV |
-| `worst_z_shift_mv`: `hold`, `hold_th44`, `hold_th33_th22n` | 26.51, 12.06, 12.05 mV | 34.82, 15.80, 15.79 mV | printed, no row |
+| figure | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) | ff (1.95 V, -40 C) | row |
+|---|---|---|---|---|
+| `held_*`, all 68 | 1 | 1 | 1 | min 1 |
+| `reset_th22n_*`, all 5 | 1 | 1 | 1 | min 1 |
+| `hold.worst_droop_mv` (TH22, TH23, TH34w2) | 0.0573 mV | 0.1195 mV | 0.0317 mV | `worst_droop_mv`, max 160 mV |
+| `hold_th44.worst_droop_mv` | 0.0280 mV | 0.0600 mV | 0.0150 mV | `worst_droop_th44_mv`, max 160 mV |
+| `hold_th33_th22n.worst_droop_mv` | 0.0560 mV | 0.1250 mV | 0.0300 mV | `worst_droop_th33_th22n_mv`, max 160 mV |
+| `hold_th33_th22n.worst_reset_droop_mv` | 0.0138 mV | 0.0327 mV | 0.0074 mV | `worst_reset_droop_th22n_mv`, max 160 mV |
+| `worst_z_shift_mv`: `hold`, `hold_th44`, `hold_th33_th22n` | 26.51, 12.06, 12.05 mV | 34.82, 15.80, 15.79 mV | 21.24, 9.70, 9.70 mV | printed, no row |
 
 Worst window per leaf, from the `hold.log` of the same run, read again by the bench:
 `python3 benches/hold.py CELL ... --log build/signoff/leaves/spec/BENCH/CORNER/hold.log --vdd VDD`.
 
-| leaf | Y droop tt / ss (mV) | Z shift tt / ss (mV) | window of the worst Z shift (tt / ss) |
+| leaf | Y droop tt / ss / ff (mV) | Z shift tt / ss / ff (mV) | window of the worst Z shift (tt / ss / ff) |
 |---|---|---|---|
-| TH22 | 0.0290 / 0.0630 | 12.04 / 15.77 | B from NULL, draw / A from NULL, draw |
-| TH23 | 0.0523 / 0.1117 | 21.27 / 28.06 | A from NULL, draw |
-| TH34w2 | 0.0573 / 0.1195 | 26.51 / 34.82 | A from NULL, draw |
-| TH33 | 0.0330 / 0.0740 | 12.03 / 15.77 | BC from NULL, draw / AB from NULL, draw |
-| TH44 | 0.0280 / 0.0600 | 12.06 / 15.80 | ABC from NULL, draw |
-| TH22N, held (RST low) | 0.0560 / 0.1250 | 12.05 / 15.79 | B from NULL, draw |
-| TH22N, reset (RST high) | 0.0138 / 0.0327 | 6.00 / 7.87 | AB from DATA, draw |
+| TH22 | 0.0290 / 0.0630 / 0.0160 | 12.04 / 15.77 / 9.69 | B from NULL, draw / A from NULL, draw / B from NULL, draw |
+| TH23 | 0.0523 / 0.1117 / 0.0292 | 21.27 / 28.06 / 17.04 | A from NULL, draw |
+| TH34w2 | 0.0573 / 0.1195 / 0.0317 | 26.51 / 34.82 / 21.24 | A from NULL, draw |
+| TH33 | 0.0330 / 0.0740 / 0.0180 | 12.03 / 15.77 / 9.68 | BC from NULL, draw / AB from NULL, draw / BC from NULL, draw |
+| TH44 | 0.0280 / 0.0600 / 0.0150 | 12.06 / 15.80 / 9.70 | ABC from NULL, draw / ABC from NULL, draw / BCD from NULL, draw |
+| TH22N, held (RST low) | 0.0560 / 0.1250 / 0.0300 | 12.05 / 15.79 / 9.70 | B from NULL, draw |
+| TH22N, reset (RST high) | 0.0138 / 0.0327 / 0.0074 | 6.00 / 7.87 / 4.83 | AB from DATA, draw |
 
 Y before RST rises (19 ns) is within 1 uV (tt) and 3.6 uV (ss) of its entry rail in every reset window.
-The droop rows' bar, 160 mV, is 10% of the ss vdd, the plan's bar at ss; at tt it is tighter than 10%.
+The droop rows' bar, 160 mV, is 10% of the ss vdd, the plan's bar at ss; at tt and ff it is tighter than 10%.
 The droops are printed in mV as named (`as_printed`), three orders under the bar.
 
 ### Planted faults
@@ -109,12 +113,14 @@ Each patch deletes one hold transistor; the leaf is drawn again from the patched
 runs the named row alone, at tt and ss); the other columns are the bench's figures in that run
 (`build/signoff/leaves/faults/NAME/run/spec/BENCH/CORNER/command.log`); lvs and drc are from a copy of
 the project with the patch applied and the leaf drawn again, then `signoff run signoff/leaves.toml --only lvs,drc,spec -j 2`.
+The ff figures are from the faults check of `signoff run signoff/leaves.toml` in `make -j8 test` with the
+ff corner (faults 7 of 7), which runs each named row at tt, ss and ff; its tt and ss figures equal these.
 
-| fault | deleted | seen | rows at 0 (tt and ss) | `worst_droop_mv` tt / ss | faulted leaf |
+| fault | deleted | seen | rows at 0 (tt, ss and ff) | `worst_droop_mv` tt / ss / ff | faulted leaf |
 |---|---|---|---|---|---|
-| `th22_hold_drop` | TH22 XN3, hold1 nfet on A | `spec:held_th22_A_data` | `held_th22_A_data` alone | 1805.4 / 1608.0 | lvs, drc pass |
-| `th33_hold_drop` | TH33 XP7, hold0 pfet on Y (p6 to VPWR) | `spec:held_th33_A_null` | the six `held_th33_*_null` (A, B, C, AB, AC, BC) | 1867.4 / 1613.1 | 5.52 x 4.08 um; lvs (15 devices), drc pass |
-| `th22n_hold_drop` | TH22N XN4, hold1 nfet on A (Z to n3) | `spec:held_th22n_A_data` | `held_th22n_A_data` alone; the five `reset_*` stay 1 | 1806.9 / 1609.7 | lvs (15 devices), drc pass |
+| `th22_hold_drop` | TH22 XN3, hold1 nfet on A | `spec:held_th22_A_data` | `held_th22_A_data` alone | 1805.4 / 1608.0 / 1953.7 | lvs, drc pass |
+| `th33_hold_drop` | TH33 XP7, hold0 pfet on Y (p6 to VPWR) | `spec:held_th33_A_null` | the six `held_th33_*_null` (A, B, C, AB, AC, BC) | 1867.4 / 1613.1 / 2017.5 | 5.52 x 4.08 um; lvs (15 devices), drc pass |
+| `th22n_hold_drop` | TH22N XN4, hold1 nfet on A (Z to n3) | `spec:held_th22n_A_data` | `held_th22n_A_data` alone; the five `reset_*` stay 1 | 1806.9 / 1609.7 / 1954.7 | lvs (15 devices), drc pass |
 
 Which rows each fault loses follows from the netlist: without XP7, XP4 to XP6 no longer reach VPWR, so in
 no held state entered from NULL does anything tie Z high; without XN4, in A = 1, B = 0 from DATA XN5 and the

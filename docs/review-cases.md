@@ -101,7 +101,7 @@ are not held states.
 **Status.** Fixed. `benches/hold.py` derives the held states from the threshold functions and enters
 each from DATA and from NULL, with 1 uA drawn from and pushed into Z for 1 us, on all six gates with
 hysteresis (three benches: `hold`, `hold_th44`, `hold_th33_th22n`); the leaves' sign-off has one spec row
-per state and origin, 68 rows, all met at tt and ss in `signoff run signoff/leaves.toml`. The planted
+per state and origin, 68 rows, all met at tt, ss and ff in `signoff run signoff/leaves.toml`. The planted
 fault `th22_hold_drop` (TH22 without its hold1 nfet on A) is seen to fail exactly the row
 `held_th22_A_data`, the state this case names; `th33_hold_drop` and `th22n_hold_drop` fail their own
 rows; figures in benches/README.md.

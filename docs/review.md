@@ -12,7 +12,7 @@ drawing and views for the nine leaves (INV, TH12, TH22, TH23, TH34w2, TH33, TH44
 INVX4), each through drc, lvs, pex, lef, original, abutment and logic in signoff, and the
 plug check, the switch-level check of every netlist before it is drawn, the hold benches on
 the six gates with hysteresis, the slice spec reader, the routed block of leaves (simulated in
-Icarus and linked in OpenSTA), the Liberty (tt, ss) of the nine leaves and the fill leaves, and
+Icarus and linked in OpenSTA), the Liberty (tt, ss, ff) of the nine leaves and the fill leaves, and
 antenna areas in every leaf LEF; `signoff run signoff/leaves.toml` ends SIGNOFF PASS.
 
 | id | finding | fix in the plan | shown by |
@@ -21,7 +21,7 @@ antenna areas in every leaf LEF; `signoff run signoff/leaves.toml` ends SIGNOFF 
 | R2 | Diffusion break had no width; 0.95 um gate to gate does not fit one 0.46 um boundary | A break is two empty columns, from the rule table, counted in the width objective and in the cross-check (section 4) | tests/test_order.py: break width from the rule table, 2 empty columns, and the column count of an order with a break; reports/order.md: breaks and columns per leaf |
 | R3 | Routed block rows left 1-2 site gaps; nwell.2a; kit fill and tap cells 2.72 um high | Own fill leaves of 1, 2, 4 columns (rails, n-well, plugs); rows of the `ignel_ncl` site; no kit tap or fill cell (sections 1, 8) | fill leaves ignel_ncl__fill_1, _2, _4 pass drc, lvs, lef and abutment in `signoff run signoff/leaves.toml` (abutment lays them beside every leaf); the routed block: `signoff run signoff/leaves.toml` check routed passes (block/ncl_bit.v, every leaf used, 85 fill leaves, router violations 0, LVS 340 devices, Magic and KLayout DRC clean; block/README.md) |
 | R4 | Proof sampled sums at the input register's ack; `req` never lowered | One four-phase script for bring-up and proof; sample at `done` rising; every wait bounded by a step count (section 7) | open: handshake script, proof bench (`ignel:handshake`, `ignel:proof`) |
-| R5 | Dropped-hold fault survives: charge holds the floating node through a level-only bench | Hold bench draws 1 uA from the internal node in each held state, both polarities, 1 us at ss, 100 C; fault entry names only the check it fails (sections 7, 9) | `signoff run signoff/leaves.toml`: benches `hold`, `hold_th44`, `hold_th33_th22n` (benches/hold.py) with 68 spec rows `held_*` (every held state of the six gates with hysteresis, from DATA and from NULL, tt and ss), 5 rows `reset_th22n_*` and the droop rows; the faults `th22_hold_drop` (XN3 deleted), `th33_hold_drop` (XP7 deleted) and `th22n_hold_drop` (XN4 deleted) are each caught by the one held row their entry names (faults check); figures in benches/README.md |
+| R5 | Dropped-hold fault survives: charge holds the floating node through a level-only bench | Hold bench draws 1 uA from the internal node in each held state, both polarities, 1 us at ss, 100 C; fault entry names only the check it fails (sections 7, 9) | `signoff run signoff/leaves.toml`: benches `hold`, `hold_th44`, `hold_th33_th22n` (benches/hold.py) with 68 spec rows `held_*` (every held state of the six gates with hysteresis, from DATA and from NULL, tt, ss and ff), 5 rows `reset_th22n_*` and the droop rows; the faults `th22_hold_drop` (XN3 deleted), `th33_hold_drop` (XP7 deleted) and `th22n_hold_drop` (XN4 deleted) are each caught by the one held row their entry names (faults check); figures in benches/README.md |
 | R6 | Cross-check over device subsets: about 4e9 states for TH34w2, cannot finish | One column model for solver and search; devices paired by gate; Euler bound; iterative deepening; merged devices; about 1.2e7 states (sections 4, 11) | `python -m ignel order --all`: breaks_solver = breaks_enum on the five leaves, TH34w2 search state count in reports/order.md; tests/test_enumerate.py: state limit one below the needed count raises |
 | R7 | `rows = 3` puts VPWR on the next slice's VGND | Spec reader rejects odd `rows`, carry x off the 0.46 um grid, fields out of range, naming the field (section 6) | tests/test_spec.py: `ignel.spec` rejects rows = 3 and 5 with "field rows = 3 must be even", a carry x of 0.925 um (off the column grid), two nets on one x, and each field just past its limit, while the values at each limit read; `python -m ignel spec` exits 1 on such a file |
 | R8 | One ngspice process per point: 2,900 processes, 217 CPU-min | One process per cell, corner and arc, points stepped with `alterparam` in `.control`; about 45 CPU-min (section 5) | Makefile: one target a run, build/char/CORNER/CELL/RUN.json (an arc or the leakage states), 110 ngspice processes in all; `make -j8 lib` from nothing: 3 min 5 s on 8 cores, 23.5 CPU-min (this session); signoff arcs check: 313 of 313 items pass |
@@ -31,11 +31,11 @@ antenna areas in every leaf LEF; `signoff run signoff/leaves.toml` ends SIGNOFF 
 | R12 | Nothing joined the slices' supply rails; extraction joined them by label | VPWR and VGND strap columns in every slice, via'd to each rail, continuous by abutment, the macro's supply pins; macro connectivity judged with joining by label off (section 6) | open: no slice yet (`ignel:review2:supply-straps`, `ignel:slice`) |
 | R13 | The proof passed an ack that ignores an operand | A case per operand signal arriving last, DATA and NULL, at every corner; a case fails if `ack` switches first; some NULL at `ack` falling (section 7) | open: no proof bench yet (`ignel:review2:ack-last-arrival`, `ignel:proof`) |
 | R14 | Identical slices could not carry each bit's completion | Completion lanes shifting one slice's worth of positions a slice; rst, req, ki straight through; every crossing in `carry_x_um`; judged on the macro's LVS (sections 2, 6) | open: no slice or macro yet (`ignel:review2:completion-lanes`, `ignel:macro`) |
-| R15 | The hold bench visited only some held states | Every state with weighted sum above 0 and below the threshold, entered from DATA and from NULL, test current in each, a held row for each (section 7) | tests/test_hold.py: the held states of each of the six gates, written out in the test from each threshold function and compared with the bench's; `signoff run signoff/leaves.toml`: 68 rows `held_*` met at tt and ss; the fault `th22_hold_drop` fails `held_th22_A_data`, the state the case names (docs/review-cases.md, case 4) |
+| R15 | The hold bench visited only some held states | Every state with weighted sum above 0 and below the threshold, entered from DATA and from NULL, test current in each, a held row for each (section 7) | tests/test_hold.py: the held states of each of the six gates, written out in the test from each threshold function and compared with the bench's; `signoff run signoff/leaves.toml`: 68 rows `held_*` met at tt, ss and ff; the fault `th22_hold_drop` fails `held_th22_A_data`, the state the case names (docs/review-cases.md, case 4) |
 | R16 | Proof and reference overran the CI budget (about 410 CPU-min against 360) | Reference proof at tt and ss only, 8 cases a corner; budget counted in CPU-minutes and measured per run (sections 8, 9, 11) | open: no proof or reference yet (`ignel:proof`, `ignel:reference`); the CPU-minutes of today's `.ci/run` are in README.md |
 | R17 | A cut VGND rail passes LVS and the proof (the substrate joins it) | An own connectivity check on metal only: every rail piece of VPWR and VGND reaches its strap; a planted fault deleting one VGND strap via must fail it (section 6) | open: no slice yet (`ignel:check:rail-metal`, `ignel:fault:vgnd_strap_via`) |
 | R18 | The spec accepted a height the leaves do not have (`row_tracks = 10`, `rail_width_um = 0.34`) | The reader takes `row_tracks` and `rail_width_um` only where they equal the built leaves (section 2) | open: the slice spec in full is the slice issue's (`ignel:spec:built-leaves`); today's reader checks 8 to 24 tracks only |
 | R19 | Crossing pins sat between the met2 tracks | Every crossing x on a met2 track (0.23 + k x 0.46 um); the reader checks that grid (sections 2, 6) | open: today's reader checks the 0.46 um column grid (`ignel:spec:met2-grid`) |
-| R20 | Registers' held state unchecked | Hold bench on all six gates with hysteresis (TH22N with RST low), and a planted fault dropping a TH22N hold transistor | `signoff run signoff/leaves.toml`: bench `hold_th33_th22n`, rows `held_th22n_*` (RST low) and `reset_th22n_*` met at tt and ss; the planted fault `th22n_hold_drop` (hold-1 nfet XN4 on A deleted) fails `held_th22n_A_data`, the input register's early-NULL state (faults check) |
+| R20 | Registers' held state unchecked | Hold bench on all six gates with hysteresis (TH22N with RST low), and a planted fault dropping a TH22N hold transistor | `signoff run signoff/leaves.toml`: bench `hold_th33_th22n`, rows `held_th22n_*` (RST low) and `reset_th22n_*` met at tt, ss and ff; the planted fault `th22n_hold_drop` (hold-1 nfet XN4 on A deleted) fails `held_th22n_A_data`, the input register's early-NULL state (faults check) |
 
 Sections are those of "Ignel: architecture".

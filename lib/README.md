@@ -41,19 +41,24 @@ no signal pin, no function, no timing, no leakage figure (it has no device; the 
 Verilog `specify` delays: `python -m ignel char CELL --specify lib/ignel_ncl__tt.lib` prints the block (each
 pin's rise and fall at 0.03 ns, 2 fF, 8 fF for inv_4, slowest side state), for the Verilog view.
 
-## Figures (from the two files; slew 0.03 ns, load 2 fF, 8 fF for inv_4; slowest side state)
+## Figures (from the three files; slew 0.03 ns, load 2 fF, 8 fF for inv_4; slowest side state)
 
-| leaf | area um2 | input capacitance fF, tt | Y rise from A ns, tt / ss | Y fall from A ns, tt / ss | Y rise slew ns, tt / ss | leakage nW (mean), tt / ss |
+| leaf | area um2 | input capacitance fF, tt | Y rise from A ns, tt / ss / ff | Y fall from A ns, tt / ss / ff | Y rise slew ns, tt / ss / ff | leakage nW (mean), tt / ss / ff |
 |---|---|---|---|---|---|---|
-| ignel_ncl__inv_1 | 5.63 | A 1.90 | 0.044 / 0.057 | 0.032 / 0.047 | 0.040 / 0.055 | 0.096 / 0.685 |
-| ignel_ncl__th12_1 | 9.38 | A 2.01, B 2.14 | 0.077 / 0.114 | 0.132 / 0.201 | 0.042 / 0.058 | 0.128 / 0.970 |
-| ignel_ncl__th22_1 | 18.77 | A 4.31, B 4.21 | 0.171 / 0.276 | 0.228 / 0.358 | 0.082 / 0.122 | 0.196 / 1.461 |
-| ignel_ncl__th23_1 | 26.28 | A 4.59, B 6.25, C 6.20 | 0.198 / 0.325 | 0.346 / 0.561 | 0.091 / 0.136 | 0.161 / 1.182 |
-| ignel_ncl__th34w2_1 | 31.91 | A 4.75, B 7.10, C 6.87, D 6.20 | 0.223 / 0.365 | 0.443 / 0.729 | 0.105 / 0.157 | 0.154 / 1.094 |
-| ignel_ncl__th33_1 | 18.77 | A 3.87, B 4.19, C 4.06 | 0.213 / 0.355 | 0.310 / 0.500 | 0.094 / 0.144 | 0.194 / 1.407 |
-| ignel_ncl__th44_1 | 26.28 | A 3.81, B 4.43, C 4.50, D 4.39 | 0.295 / 0.503 | 0.434 / 0.714 | 0.116 / 0.197 | 0.196 / 1.365 |
-| ignel_ncl__th22n_1 | 26.28 | A 4.87, B 4.35, RST 2.11 | 0.234 / 0.394 | 0.263 / 0.414 | 0.102 / 0.156 | 0.334 / 2.389 |
-| ignel_ncl__inv_4 | 11.26 | A 7.21 | 0.041 / 0.053 | 0.030 / 0.044 | 0.036 / 0.048 | 0.382 / 2.733 |
+| ignel_ncl__inv_1 | 5.63 | A 1.90 | 0.044 / 0.057 / 0.036 | 0.032 / 0.047 / 0.023 | 0.040 / 0.055 / 0.032 | 0.096 / 0.685 / 0.020 |
+| ignel_ncl__th12_1 | 9.38 | A 2.01, B 2.14 | 0.077 / 0.114 / 0.056 | 0.132 / 0.201 / 0.094 | 0.042 / 0.058 / 0.032 | 0.128 / 0.970 / 0.031 |
+| ignel_ncl__th22_1 | 18.77 | A 4.31, B 4.21 | 0.171 / 0.276 / 0.119 | 0.228 / 0.358 / 0.157 | 0.082 / 0.122 / 0.061 | 0.196 / 1.461 / 0.056 |
+| ignel_ncl__th23_1 | 26.28 | A 4.59, B 6.25, C 6.20 | 0.198 / 0.325 / 0.136 | 0.346 / 0.561 / 0.234 | 0.091 / 0.136 / 0.067 | 0.161 / 1.182 / 0.060 |
+| ignel_ncl__th34w2_1 | 31.91 | A 4.75, B 7.10, C 6.87, D 6.20 | 0.223 / 0.365 / 0.153 | 0.443 / 0.729 / 0.297 | 0.105 / 0.157 / 0.077 | 0.154 / 1.094 / 0.065 |
+| ignel_ncl__th33_1 | 18.77 | A 3.87, B 4.19, C 4.06 | 0.213 / 0.355 / 0.144 | 0.310 / 0.500 / 0.210 | 0.094 / 0.144 / 0.068 | 0.194 / 1.407 / 0.064 |
+| ignel_ncl__th44_1 | 26.28 | A 3.81, B 4.43, C 4.50, D 4.39 | 0.295 / 0.503 / 0.196 | 0.434 / 0.714 / 0.288 | 0.116 / 0.197 / 0.080 | 0.196 / 1.365 / 0.073 |
+| ignel_ncl__th22n_1 | 26.28 | A 4.87, B 4.35, RST 2.11 | 0.234 / 0.394 / 0.157 | 0.263 / 0.414 / 0.182 | 0.102 / 0.156 / 0.075 | 0.334 / 2.389 / 0.085 |
+| ignel_ncl__inv_4 | 11.26 | A 7.21 | 0.041 / 0.053 / 0.034 | 0.030 / 0.044 / 0.022 | 0.036 / 0.048 / 0.028 | 0.382 / 2.733 / 0.081 |
+
+Delays and input capacitances are those of each leaf's datasheet (`python -m ignel views datasheet CELL`,
+which reads them with `ignel.char.delays` and `pin_caps`); the rise slew is the `rise_transition` entry of
+pin A's slowest timing group at that point, the leakage each cell's `cell_leakage_power`. At ff, delays and
+slews in this table are 1.21 to 1.51 times shorter than at tt, and leakage at -40 C is 0.21 to 0.42 of tt's.
 
 The side states spread a set delay widely: in signoff's arcs check, TH34w2's B to Y rise at ss, 0.06 ns,
 2 fF runs from 359 to 568 ps over its two side states; the table holds 567 ps.
@@ -129,12 +134,18 @@ print rise_delay_ns rise_slew_ns fall_delay_ns cycle_energy_fj
 
 ## Sign-off and cost
 
-`signoff run signoff/leaves.toml --only liberty,arcs,logic` with these files as the corners' `lib`:
-arcs 313 items (delay and slew of every arc at one grid point and at the sharpest bends, both corners;
-pin capacitance, leakage, energy) all within bounds, the largest gap 1.08% (TH34w2 C to Y fall slew, ss: 301.4 ps against 304.7 ps);
-logic 37 of 37; liberty: OpenSTA and Yosys read both files with no complaint; its `specify` items
-need the Verilog view's specify block (above).
+`signoff run signoff/leaves.toml` (in `make -j8 test`) with these files as the corners' `lib`: arcs 471
+of 471 items (delay and slew of every arc at one grid point and at the sharpest bends, at tt, ss and ff;
+pin capacitance, leakage, energy) all within bounds, the largest gap of a delay or slew to the slowest
+side state in ngspice 0.65% at tt (TH23 A to Y fall slew: 154.8 ps against 153.8 ps), 1.08% at ss (TH34w2
+C to Y fall slew: 301.4 ps against 304.7 ps), 0.75% at ff (TH34w2 A to Y fall slew, 0.1 ns, 25 fF: 268.5 ps
+against 266.5 ps); logic 55 of 55 (18 a corner); liberty 183 of 183: OpenSTA and Yosys read the three
+files with no complaint; its `specify` items need the Verilog view's specify block (above).
 
-`make -j8 lib` from nothing: 3 min 2 s on 8 cores, 23 CPU-minutes (110 ngspice processes, 2,500 points
-a corner), with other jobs on the machine (load average 5 to 7). A change to one leaf remakes its
-runs, its two fragments and the two merged files (design review, finding R11).
+`make -j8 lib` with every run to make (after a change to `ignel/char.py`): 5 min 34 s on 8 cores, 25
+CPU-minutes (165 ngspice processes, 2,500 points a corner), with other jobs on the machine (load average
+6 to 14); the ff runs alone, `make -j8 build/lib/ignel_ncl__ff.lib` (55 processes): 1 min 47 s, 9.5
+CPU-minutes. A change to one leaf remakes its runs, its three fragments and the three merged files
+(design review, finding R11). Each run depends on `build/corner/CORNER.txt`, which `python -m ignel char
+--corner C --stamp` rewrites only when the corner's process, vdd or temp change, so an edit elsewhere in
+`signoff/leaves.toml` remakes no run.
