@@ -123,7 +123,12 @@ views: $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS)
 cells:
 	$(PYTHON) -m ignel threshold --all
 
-reports: reports/order.md reports/route.md
+reports: reports/order.md reports/route.md reports/leaves.md
+
+# every leaf's size, delay and energy (README's leaf table), from the committed LEF and Liberty and the saved plans
+reports/leaves.md: $(LEAVES:%=lef/%.lef) $(CORNERS:%=lib/ignel_ncl__%.lib) $(LEAVES:%=build/plan/%.json) \
+  ignel/views/datasheet.py ignel/views/write.py ignel/char.py
+	$(PYTHON) -m ignel views table --out .
 
 reports/order.md: $(LEAVES:%=cells/%.spice) ignel/order.py ignel/enumerate.py reports/height.md
 	$(PYTHON) -m ignel order --all --report $@ --height reports/height.md

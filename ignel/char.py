@@ -732,6 +732,29 @@ def delays(cell: str, lib: Path) -> tuple[float, float, dict[str, dict[str, floa
     return slew, load, found
 
 
+def energies(cell: str, lib: Path) -> dict[str, dict[str, float]]:
+    """Internal energy in fJ per output edge at SPECIFY_AT of a library written here: {pin: {rise, fall}},
+    the largest of the pin's internal_power groups (its side states)."""
+    if not lib.is_file():
+        raise CharError(f"{lib}: missing")
+    found: dict[str, dict[str, float]] = {}
+    for block in re.findall(r"(?ms)^      internal_power \(\) \{\n(.*?)^      \}\n", _cell_text(lib.read_text(), cell)):
+        pin = re.search(r'related_pin : "(\w+)"', block)
+        if not pin:
+            raise CharError(f"{lib}: {cell} has an internal_power group with no related_pin")
+        for edge, body in re.findall(r"(?s)(rise|fall)_power \(\w+\) \{(.*?)\}", block):
+            rows = re.findall(r'"([^"]*)"', body.split("values", 1)[-1])
+            try:
+                value = 1e3 * float(rows[SPECIFY_AT[0]].split(",")[SPECIFY_AT[1]])
+            except (IndexError, ValueError):
+                raise CharError(f"{lib}: {cell} has a {edge}_power table that cannot be read") from None
+            found.setdefault(pin[1], {})[edge] = max(value, found.get(pin[1], {}).get(edge, value))
+    pins = logic(cell).pins
+    if set(found) != set(pins) or any(set(d) != {"rise", "fall"} for d in found.values()):
+        raise CharError(f"{lib}: {cell} lacks a rise or fall energy of some pin")
+    return found
+
+
 def pin_caps(cell: str, lib: Path) -> dict[str, float]:
     """Input pin capacitance in pF of a library written here."""
     text = _cell_text(lib.read_text(), cell)

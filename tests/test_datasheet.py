@@ -45,6 +45,7 @@ LIBS = {c: ROOT / "lib" / f"ignel_ncl__{c}.lib" for c in ("tt", "ss", "ff")}
 
 def test_timing_rows_from_the_liberty() -> None:
     lines = datasheet.timing("ignel_ncl__th22_1", LIBS)
+    lines = lines[:next(i for i, line in enumerate(lines) if line.startswith("Internal energy"))]
     rows = {line.split(" | ")[0][2:]: line for line in lines if line.startswith("| A |") or line.startswith("| B |")}
     assert set(rows) == {"A", "B"}
     for line in rows.values():
@@ -53,6 +54,91 @@ def test_timing_rows_from_the_liberty() -> None:
         assert rise_ss > rise_tt and fall_ss > fall_tt  # ss (1.6 V, 100 C) is the slow corner
         assert rise_ff < rise_tt and fall_ff < fall_tt  # ff (1.95 V, -40 C) is the fast corner
         assert 1 < cap_tt < 10  # a few fF: two or three gates of 0.42 to 0.63 um
+
+
+def test_energy_rows_from_the_liberty() -> None:
+    lines = datasheet.timing("ignel_ncl__th22_1", LIBS)
+    lines = lines[next(i for i, line in enumerate(lines) if line.startswith("Internal energy")):]
+    rows = [line for line in lines if line.startswith("| A |") or line.startswith("| B |")]
+    assert len(rows) == 2
+    for line in rows:
+        rise_tt, fall_tt, rise_ss, fall_ss, rise_ff, fall_ff = (float(x) for x in line.strip("| ").split(" | ")[1:])
+        assert rise_ss + fall_ss < rise_tt + fall_tt < rise_ff + fall_ff  # energy grows with vdd: 1.6, 1.8, 1.95 V
+        assert 1 < rise_tt + fall_tt < 100  # tens of fJ for a gate of some 16 devices
+
+
+ENERGY_LIB = """library (x) {{
+  cell (ignel_ncl__inv_1) {{
+    pin (Y) {{
+      internal_power () {{
+        related_pin : "A";
+        rise_power (t) {{
+          values ( "1, 2", "3, {first}" );
+        }}
+        fall_power (t) {{
+          values ( "1, 2", "3, 0.5" );
+        }}
+      }}
+      internal_power () {{
+        related_pin : "A";
+        rise_power (t) {{
+          values ( "1, 2", "3, {second}" );
+        }}
+        fall_power (t) {{
+          values ( "1, 2", "3, 0.25" );
+        }}
+      }}
+    }}
+  }}
+}}
+"""
+
+
+@pytest.mark.parametrize("first,second", (("0.004", "0.006"), ("0.006", "0.004")))
+def test_energies_take_the_largest_side_state(tmp_path: Path, first: str, second: str,
+                                              monkeypatch: pytest.MonkeyPatch) -> None:
+    from ignel import char
+    monkeypatch.setattr(char, "SPECIFY_AT", (1, 1))
+    lib = tmp_path / "x.lib"
+    lib.write_text(ENERGY_LIB.format(first=first, second=second))
+    assert char.energies("ignel_ncl__inv_1", lib) == {"A": {"rise": pytest.approx(6.0), "fall": pytest.approx(500.0)}}
+
+
+@pytest.mark.parametrize("broken", ("values ( \"1, 2\", \"3, x\" )", "values ( \"1, 2\" )"))
+def test_energies_of_a_garbled_table_fail(tmp_path: Path, broken: str, monkeypatch: pytest.MonkeyPatch) -> None:
+    from ignel import char
+    monkeypatch.setattr(char, "SPECIFY_AT", (1, 1))
+    lib = tmp_path / "x.lib"
+    lib.write_text(ENERGY_LIB.format(first="1", second="2").replace('values ( "1, 2", "3, 0.25" )', broken))
+    with pytest.raises(char.CharError, match="fall_power table that cannot be read"):
+        char.energies("ignel_ncl__inv_1", lib)
+
+
+def test_energies_without_a_fall_table_fail(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    from ignel import char
+    monkeypatch.setattr(char, "SPECIFY_AT", (1, 1))
+    lib = tmp_path / "x.lib"
+    lib.write_text(ENERGY_LIB.format(first="1", second="2").replace("fall_power", "fall_other"))
+    with pytest.raises(char.CharError, match="lacks a rise or fall energy"):
+        char.energies("ignel_ncl__inv_1", lib)
+
+
+def test_lef_size_of_a_missing_or_garbled_lef_fails(tmp_path: Path) -> None:
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.lef_size(tmp_path / "none.lef")
+    bad = tmp_path / "bad.lef"
+    bad.write_text("MACRO x\n  SIZE 1.38 BY ;\nEND x\n")
+    with pytest.raises(datasheet.DatasheetError, match="no SIZE line"):
+        datasheet.lef_size(bad)
+    good = tmp_path / "good.lef"
+    good.write_text("MACRO x\n  SIZE 1.380 BY 3.400 ;\nEND x\n")
+    assert datasheet.lef_size(good) == (1.38, 3.4)
+
+
+def test_committed_leaf_table_is_the_generated_one(tmp_path: Path) -> None:
+    from ignel.views import write
+    made = write.table(ROOT, tmp_path)
+    assert made.read_text() == (ROOT / "reports" / "leaves.md").read_text()
 
 
 def test_timing_fails_without_a_liberty(tmp_path: Path) -> None:

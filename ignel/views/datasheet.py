@@ -116,7 +116,62 @@ def timing(name: str, libs: dict[str, Path]) -> list[str]:
     for pin in points[next(iter(libs))][2]:
         row = [f"{caps[c][pin] * 1e3:.2f} | {points[c][2][pin]['rise']:.3f} | {points[c][2][pin]['fall']:.3f}" for c in libs]
         lines.append(f"| {pin} | " + " | ".join(row) + " |")
+    energy = {corner: char.energies(name, lib) for corner, lib in libs.items()}
+    lines += ["", f"Internal energy per edge of Y at the same point, the largest side state of each arc (Liberty "
+              "internal_power: what VPWR delivers for the edge less the load's C vdd^2 on a rising Y, so rise plus fall "
+              "leaves out the load's switching energy); from the same libraries.", "",
+              "| pin | " + " | ".join(f"rise_{c}_fj | fall_{c}_fj" for c in libs) + " |",
+              "|---|" + "---|---|" * len(libs)]
+    for pin in energy[next(iter(libs))]:
+        row = [f"{energy[c][pin]['rise']:.2f} | {energy[c][pin]['fall']:.2f}" for c in libs]
+        lines.append(f"| {pin} | " + " | ".join(row) + " |")
     return lines + [""]
+
+
+def lef_size(lef: Path) -> tuple[float, float]:
+    """A LEF macro's SIZE (width, height) in um."""
+    import re
+    if not lef.is_file():
+        raise DatasheetError(f"{lef}: missing (make views)")
+    found = re.search(r"^  SIZE ([0-9.]+) BY ([0-9.]+) ;$", lef.read_text(), re.M)
+    if not found:
+        raise DatasheetError(f"{lef}: no SIZE line")
+    return float(found[1]), float(found[2])
+
+
+def table_row(drawn: Drawn, lef: Path, libs: dict[str, Path]) -> dict:
+    """One leaf's row of reports/leaves.md: size, area, columns, breaks, and per corner the slowest delay
+    of Y (ns) and the largest internal energy of one input's rise plus fall of Y (fJ)."""
+    from ignel import char
+    name = drawn.cell.name
+    width, height = lef_size(lef)
+    row = {"cell": name, "width": width, "height": height, "columns": len(drawn.order.columns),
+           "breaks": drawn.order.breaks}
+    for corner, lib in libs.items():
+        delays = char.delays(name, lib)[2]
+        energy = char.energies(name, lib)
+        row[f"delay_{corner}"] = max(max(d["rise"], d["fall"]) for d in delays.values())
+        row[f"energy_{corner}"] = max(e["rise"] + e["fall"] for e in energy.values())
+        row["point"] = char.delays(name, lib)[:2]
+    return row
+
+
+def table_text(rows: list[dict], corners: list[str], generator: str) -> str:
+    """reports/leaves.md from table_row's rows."""
+    slew, load = rows[0]["point"]
+    head = [f"<!-- written by {generator} --out . (ignel.views); do not edit -->",
+            "# Leaves: size, delay and energy", "",
+            f"Size: the committed LEF's SIZE; columns and breaks: the saved plan (order step). delay: the slowest "
+            f"arc to Y (rise or fall, slowest side state) at {slew:g} ns input slew and {load * 1e3:g} fF load; energy: "
+            "the largest internal energy of one input's rise plus fall of Y there (Liberty internal_power, the load's "
+            "C vdd^2 left out); from lib/ignel_ncl__CORNER.lib (`make lib`).", "",
+            "| leaf | size (um) | area (um2) | columns | breaks | "
+            + " | ".join(f"delay_{c} (ns)" for c in corners) + " | " + " | ".join(f"energy_{c} (fJ)" for c in corners) + " |",
+            "|---|---|---|---|---|" + "---|" * (2 * len(corners))]
+    body = [f"| `{r['cell']}` | {r['width']:.2f} x {r['height']:.2f} | {r['width'] * r['height']:.2f} | {r['columns']} | "
+            f"{r['breaks']} | " + " | ".join(f"{r[f'delay_{c}']:.3f}" for c in corners) + " | "
+            + " | ".join(f"{r[f'energy_{c}']:.2f}" for c in corners) + " |" for r in rows]
+    return "\n".join(head + body) + "\n"
 
 
 def _nm(um: float) -> int:

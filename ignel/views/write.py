@@ -16,7 +16,19 @@ def site(out: Path) -> Path:
     r = rules.load()
     path = out / "lef" / f"{lef.SITE}_site.lef"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(lef.site(12 * r.grid("track_um"), r.grid("column_um"), f"{GENERATOR} site"))
+    path.write_text(lef.site(r.row_tracks() * r.grid("track_um"), r.grid("column_um"), f"{GENERATOR} site"))
+    return path
+
+
+def table(root: Path, out: Path) -> Path:
+    """Write OUT/reports/leaves.md: each leaf's size and area (its committed LEF), columns and breaks (its plan),
+    worst delay and energy at each corner's committed Liberty."""
+    from ignel.threshold import LEAVES
+    libs = {corner: root / "lib" / f"{char.LIBRARY}__{corner}.lib" for corner in char.corners(root)}
+    rows = [datasheet.table_row(draw.redraw(name, root), root / "lef" / f"{name}.lef", libs) for name in LEAVES]
+    path = out / "reports" / "leaves.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(datasheet.table_text(rows, list(libs), f"{GENERATOR} table"))
     return path
 
 
@@ -49,8 +61,9 @@ def main(argv: list[str]) -> int:
     if argv[:1] == ["liberty"]:  # fill leaves' Liberty and each corner's library (its own arguments)
         return liberty.main(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m ignel views")
-    parser.add_argument("view", choices=["lef", "cdl", "verilog", "site", "datasheet", "svg"],
-                        help="the view to write (site: the site LEF, needs no cell; svg: the datasheet's layout drawing)")
+    parser.add_argument("view", choices=["lef", "cdl", "verilog", "site", "datasheet", "svg", "table"],
+                        help="the view to write (site: the site LEF, needs no cell; svg: the datasheet's layout drawing; "
+                             "table: OUT/reports/leaves.md, every leaf's size, delays and energy, needs no cell)")
     parser.add_argument("cells", nargs="*", help="leaves to write the view of")
     parser.add_argument("--root", default=".", help="folder where cells/, build/plan/, build/gds/ and lib/ are read (default: .)")
     parser.add_argument("--out", default="build", help="folder where lef/, cdl/, verilog/ and datasheets/ are written (default: build)")
@@ -58,6 +71,13 @@ def main(argv: list[str]) -> int:
     out = Path(args.out)
     if args.view == "site":
         print(site(out))
+        return 0
+    if args.view == "table":
+        try:
+            print(table(Path(args.root), out))
+        except (datasheet.DatasheetError, char.CharError) as error:
+            print(f"views: {error}", file=sys.stderr)
+            return 1
         return 0
     if not args.cells:
         parser.error("name at least one cell")
