@@ -1,4 +1,4 @@
-* ignel_ncl__inv_1: written by ignel.threshold (python -m ignel threshold --all); do not edit
+* ignel_ncl__inv_1: written by ignel.threshold (python -m ignel threshold --all) at sizing today_10 (set 0.42, hold1 0.42, reset 0.63, hold0 0.63, inverter 0.42/0.63 um n/p, for 10 tracks); do not edit
 * inverter: Y = !A, 1 finger(s) of each kind in parallel
 .subckt ignel_ncl__inv_1 A Y VPWR VGND
 XP1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15

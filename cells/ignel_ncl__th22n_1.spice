@@ -1,4 +1,4 @@
-* ignel_ncl__th22n_1: written by ignel.threshold (python -m ignel threshold --all); do not edit
+* ignel_ncl__th22n_1: written by ignel.threshold (python -m ignel threshold --all) at sizing today_10 (set 0.42, hold1 0.42, reset 0.63, hold0 0.63, inverter 0.42/0.63 um n/p, for 10 tracks); do not edit
 * threshold 2, weights {'A': 1, 'B': 1}; set = A&B; hysteresis: set, reset, hold0, hold1
 * RST high forces Y to 0 (NULL); RB = !RST drives the reset devices
 .subckt ignel_ncl__th22n_1 A B RST Y VPWR VGND

@@ -1,4 +1,4 @@
-* ignel_ncl__th44_1: written by ignel.threshold (python -m ignel threshold --all); do not edit
+* ignel_ncl__th44_1: written by ignel.threshold (python -m ignel threshold --all) at sizing today_10 (set 0.42, hold1 0.42, reset 0.63, hold0 0.63, inverter 0.42/0.63 um n/p, for 10 tracks); do not edit
 * threshold 4, weights {'A': 1, 'B': 1, 'C': 1, 'D': 1}; set = A&B&C&D; hysteresis: set, reset, hold0, hold1
 .subckt ignel_ncl__th44_1 A B C D Y VPWR VGND
 XN1 Z A n1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -9,10 +9,83 @@ from pathlib import Path
 
 from ignel import switch
 from ignel.netlist import NFET, PFET, NetlistError, cell_path, read
+from ignel.rules import RuleError, Rules, load as load_rules
 
 L_UM = 0.15
-W_N_UM = 0.42   # every nfet: one row height for the whole n row
-W_P_UM = 0.63   # every pfet: one row height for the whole p row
+W_N_UM = 0.42   # today's nfets: one row height for the whole n row (and the fill leaves' rows)
+W_P_UM = 0.63   # today's pfets: one row height for the whole p row
+
+
+class SizingError(ValueError):
+    """A sizing that is not known, or a width the rule table refuses."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Sizing:
+    """Per-network widths in um, and the leaf height in tracks they are meant for.
+
+    set_n: the set network's nfets (with RST also the series RB nfet); hold_n: hold1 (any input and Y);
+    reset_p: the reset network's pfets (with RST also the parallel RB pfet); hold_p: hold0; inv_n, inv_p:
+    the output inverter (also TH22N's RST inverter and the INV leaves' fingers). A leaf without
+    hysteresis (TH12) has a set network (nfets) and its dual (pfets, the reset widths) only.
+    """
+
+    set_n: float
+    hold_n: float
+    reset_p: float
+    hold_p: float
+    inv_n: float
+    inv_p: float
+    tracks: int
+
+    def widths(self) -> dict[str, float]:
+        """The six widths by field name."""
+        return {f.name: getattr(self, f.name) for f in dataclasses.fields(self) if f.name != "tracks"}
+
+    def rows(self) -> tuple[set[float], set[float]]:
+        """(nfet widths, pfet widths): one width in each is one width a diffusion row."""
+        return {self.set_n, self.hold_n, self.inv_n}, {self.reset_p, self.hold_p, self.inv_p}
+
+    def words(self, name: str) -> str:
+        """The sizing as the netlist's first line names it."""
+        return (f"sizing {name} (set {self.set_n:g}, hold1 {self.hold_n:g}, reset {self.reset_p:g}, hold0 {self.hold_p:g}, "
+                f"inverter {self.inv_n:g}/{self.inv_p:g} um n/p, for {self.tracks} tracks)")
+
+
+def _uniform(wn: float, wp: float, tracks: int) -> Sizing:
+    """One width for every nfet and one for every pfet."""
+    return Sizing(wn, wn, wp, wp, wn, wp, tracks)
+
+
+# Named sizings (the leaf sizing study, reports/sizing.md). One width a row can be drawn (ignel.draw); at
+# 10 tracks the poly contacts keep tracks 4, 5, 6 while nfets <= 0.69 um and pfets <= 0.64 um, at 11
+# tracks while pfets <= 0.98 um (ignel.plan.poly_tracks).
+SIZINGS: dict[str, Sizing] = {
+    "today_12": _uniform(W_N_UM, W_P_UM, 12),  # the committed leaves: the study's baseline
+    "today_10": _uniform(W_N_UM, W_P_UM, 10),
+    "wide_10": _uniform(0.63, 0.64, 10),       # the widest pfets that keep three poly-contact tracks at 10
+    "wide_11": _uniform(0.63, 0.98, 11),       # the widest pfets that keep three poly-contact tracks at 11
+    # the schematic study's widths (Ignel: architecture, section 12): mixed widths in a row are not drawn
+    "schematic": Sizing(set_n=0.63, hold_n=0.42, reset_p=1.00, hold_p=0.42, inv_n=0.63, inv_p=1.00, tracks=12),
+}
+CHOSEN = "today_10"  # the library's sizing: today's widths at the rule table's row_tracks
+
+
+def sizing(name: str) -> Sizing:
+    """A named sizing; an unknown name fails naming the choices."""
+    if name not in SIZINGS:
+        raise SizingError(f"no sizing {name!r} (sizings: {', '.join(SIZINGS)})")
+    return SIZINGS[name]
+
+
+def check_widths(name: str, size: Sizing, r: Rules) -> None:
+    """Refuse a width below difftap.2 or off the manufacturing grid of the rule table."""
+    least, grid = r.value("difftap.2"), r.grid("manufacturing_um")
+    for field, w in size.widths().items():
+        if w < least - 1e-9:
+            raise SizingError(f"sizing {name}: {field} = {w:g} um is below difftap.2 ({least:g} um)")
+        if abs(w / grid - round(w / grid)) > 1e-6:
+            raise SizingError(f"sizing {name}: {field} = {w:g} um is off the {grid:g} um grid")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -76,7 +149,7 @@ LEAVES = FIRST_LEAVES + ("ignel_ncl__th33_1", "ignel_ncl__th44_1", "ignel_ncl__t
 FILLS = {"ignel_ncl__fill_1": 1, "ignel_ncl__fill_2": 2, "ignel_ncl__fill_4": 4}  # leaf -> columns
 RESET_BAR = "RB"  # internal net: RST inverted, for the reset devices
 
-# A network is ("dev", pin) | ("ser", [networks]) | ("par", [networks]).
+# A network is ("dev", pin) | ("dev", pin, width um) | ("ser", [networks]) | ("par", [networks]).
 Network = tuple
 
 
@@ -95,6 +168,13 @@ def factor(terms: list[tuple[str, ...]], order: tuple[str, ...]) -> Network:
     other = factor(without, order)
     parts = [branch] + (other[1] if other[0] == "par" else [other])
     return ("par", parts)
+
+
+def sized(net: Network, w: float) -> Network:
+    """The network with every device at width w (um)."""
+    if net[0] == "dev":
+        return ("dev", net[1], w)
+    return (net[0], [sized(n, w) for n in net[1]])
 
 
 def dual(net: Network) -> Network:
@@ -116,15 +196,15 @@ class _Writer:
         self.nodes += 1
         return f"{kind}{self.nodes}"
 
-    def device(self, kind: str, drain: str, gate: str, source: str) -> None:
+    def device(self, kind: str, drain: str, gate: str, source: str, w: float) -> None:
         self.count[kind] += 1
-        model, w, bulk = (NFET, W_N_UM, "VGND") if kind == "n" else (PFET, W_P_UM, "VPWR")
+        model, bulk = (NFET, "VGND") if kind == "n" else (PFET, "VPWR")
         self.lines.append(f"X{kind.upper()}{self.count[kind]} {drain} {gate} {source} {bulk} {model} w={w:g} l={L_UM:g}")
 
     def network(self, kind: str, net: Network, top: str, bottom: str) -> None:
         """Place a network between top (output side) and bottom (rail side)."""
         if net[0] == "dev":
-            self.device(kind, top, net[1], bottom)
+            self.device(kind, top, net[1], bottom, net[2])
         elif net[0] == "par":
             for part in net[1]:
                 self.network(kind, part, top, bottom)
@@ -136,8 +216,8 @@ class _Writer:
                 top = below
 
 
-def networks(gate: Gate) -> tuple[Network, Network]:
-    """(pull-down nfet network, pull-up pfet network) of the internal node Z.
+def networks(gate: Gate, size: Sizing) -> tuple[Network, Network]:
+    """(pull-down nfet network, pull-up pfet network) of the internal node Z, each device at its network's width.
 
     With RST, the pull-down gets an nfet on RST inverted in series (off while RST is high) and the
     pull-up a pfet on RST inverted in parallel (on while RST is high), so Z rises and Y falls to NULL.
@@ -145,22 +225,25 @@ def networks(gate: Gate) -> tuple[Network, Network]:
     pins = gate.inputs
     set_net = factor(gate.terms(), pins)
     if not gate.hysteresis:
-        return set_net, dual(set_net)
+        return sized(set_net, size.set_n), sized(dual(set_net), size.reset_p)
     any_in = ("par", [("dev", p) for p in pins])
-    hold1 = ("ser", [any_in, ("dev", "Y")])
-    reset = ("ser", [("dev", p) for p in pins])
-    hold0 = ("ser", [dual(set_net), ("dev", "Y")])
-    down, up = ("par", [set_net, hold1]), ("par", [reset, hold0])
+    hold1 = sized(("ser", [any_in, ("dev", "Y")]), size.hold_n)
+    reset = sized(("ser", [("dev", p) for p in pins]), size.reset_p)
+    hold0 = sized(("ser", [dual(set_net), ("dev", "Y")]), size.hold_p)
+    down, up = ("par", [sized(set_net, size.set_n), hold1]), ("par", [reset, hold0])
     if gate.reset:
-        down = ("ser", [down, ("dev", RESET_BAR)])
-        up = ("par", [up, ("dev", RESET_BAR)])
+        down = ("ser", [down, ("dev", RESET_BAR, size.set_n)])
+        up = ("par", [up, ("dev", RESET_BAR, size.reset_p)])
     return down, up
 
 
-def subckt(cell: str) -> str:
-    """The SPICE text of one leaf, with a header naming its generator."""
-    w = _Writer()
-    head = [f"* {cell}: written by ignel.threshold (python -m ignel threshold --all); do not edit"]
+def subckt(cell: str, name: str = CHOSEN) -> str:
+    """The SPICE text of one leaf at a named sizing, with a header naming its generator and the sizing."""
+    size, w = sizing(name), _Writer()
+    command = "python -m ignel threshold --all" + ("" if name == CHOSEN else f" --sizing {name}")
+    head = [f"* {cell}: written by ignel.threshold ({command}); do not edit"]
+    if cell not in FILLS:  # the first line names the sizing, so that an error's line number stays where it was
+        head[0] = f"* {cell}: written by ignel.threshold ({command}) at {size.words(name)}; do not edit"
     if cell in FILLS:
         head.append(f"* fill leaf of {FILLS[cell]} column(s): rails, n-well and plugs, no device")
         return "\n".join(head + [f".subckt {cell} VPWR VGND", ".ends"]) + "\n"
@@ -169,8 +252,8 @@ def subckt(cell: str) -> str:
         fingers = INVERTERS[cell]
         head.append(f"* inverter: Y = !A, {fingers} finger(s) of each kind in parallel")
         for _ in range(fingers):
-            w.device("p", "Y", "A", "VPWR")
-            w.device("n", "Y", "A", "VGND")
+            w.device("p", "Y", "A", "VPWR", size.inv_p)
+            w.device("n", "Y", "A", "VGND", size.inv_n)
     else:
         gate = GATES[cell]
         pins = list(gate.pins)
@@ -180,22 +263,22 @@ def subckt(cell: str) -> str:
         head.append(f"* threshold {gate.threshold}, weights {weights}; set = {terms}; {kind}")
         if gate.reset:
             head.append(f"* RST high forces Y to 0 (NULL); {RESET_BAR} = !RST drives the reset devices")
-            w.device("p", RESET_BAR, "RST", "VPWR")
-            w.device("n", RESET_BAR, "RST", "VGND")
-        down, up = networks(gate)
+            w.device("p", RESET_BAR, "RST", "VPWR", size.inv_p)
+            w.device("n", RESET_BAR, "RST", "VGND", size.inv_n)
+        down, up = networks(gate, size)
         w.network("n", down, "Z", "VGND")
         w.network("p", up, "Z", "VPWR")
-        w.device("p", "Y", "Z", "VPWR")
-        w.device("n", "Y", "Z", "VGND")
+        w.device("p", "Y", "Z", "VPWR", size.inv_p)
+        w.device("n", "Y", "Z", "VGND", size.inv_n)
     body = [f".subckt {cell} {' '.join(pins)} Y VPWR VGND", *w.lines, ".ends"]
     return "\n".join(head + body) + "\n"
 
 
-def write(cell: str, root: Path | str = ".") -> Path:
-    """Write cells/<cell>.spice."""
+def write(cell: str, root: Path | str = ".", name: str = CHOSEN) -> Path:
+    """Write cells/<cell>.spice at a named sizing."""
     path = Path(root) / "cells" / f"{cell}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(subckt(cell))
+    path.write_text(subckt(cell, name))
     return path
 
 
@@ -245,13 +328,15 @@ def check(cell: str, root: Path | str = ".", rounds: int = switch.ROUNDS, states
 
 
 def main(argv: list[str]) -> int:
-    """python -m ignel threshold [--check] (--all | CELL ...) [--root DIR]."""
+    """python -m ignel threshold [--check] (--all | CELL ...) [--sizing NAME] [--root DIR]."""
     parser = argparse.ArgumentParser(prog="python -m ignel threshold",
                                      description="write cells/CELL.spice, or with --check check it at switch level")
     parser.add_argument("cells", nargs="*", help="leaves to write as cells/CELL.spice (or to check)")
     parser.add_argument("--all", action="store_true", help="every leaf and fill leaf of the specification")
     parser.add_argument("--check", action="store_true",
                         help="check each netlist against its threshold function at switch level; write nothing")
+    parser.add_argument("--sizing", default=CHOSEN,
+                        help=f"the named widths to write at, one of {', '.join(SIZINGS)} (default: {CHOSEN})")
     parser.add_argument("--root", default=".", help="folder whose cells/ is written or checked (default: .)")
     args = parser.parse_args(argv)
     chosen = list(LEAVES) + list(FILLS) if args.all else args.cells
@@ -267,6 +352,11 @@ def main(argv: list[str]) -> int:
             else:
                 print(f"{cell_path(cell, args.root)}: ok")
         return 1 if failed else 0
+    try:
+        check_widths(args.sizing, sizing(args.sizing), load_rules())
+    except (SizingError, RuleError) as error:
+        print(f"ignel threshold: {error}", file=sys.stderr)
+        return 1
     for cell in chosen:
-        print(write(cell, args.root))
+        print(write(cell, args.root, args.sizing))
     return 0

@@ -1,6 +1,7 @@
 """Threshold step: each netlist checked at switch level against its threshold function, on a copy."""
 from __future__ import annotations
 
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -11,6 +12,7 @@ import pytest
 
 from ignel import switch, threshold
 from ignel.netlist import Cell, Device, cell_path
+from ignel.rules import load as load_rules
 
 ROOT = Path(__file__).resolve().parent.parent
 TH12, TH22, TH22N, TH34W2 = "ignel_ncl__th12_1", "ignel_ncl__th22_1", "ignel_ncl__th22n_1", "ignel_ncl__th34w2_1"
@@ -272,3 +274,71 @@ def test_command_line_fails_without_traceback(root: Path) -> None:
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1 and "Traceback" not in done.stderr
     assert done.stderr.startswith(f"{cell_path(TH22N, root)}: ") and done.stderr.count("\n") == 1
+
+
+# ---------------------------------------------------------------- sizings
+
+# TH22N's devices by network, written out from reading cells/ignel_ncl__th22n_1.spice
+TH22N_NETWORKS = {
+    "XP1": "inv_p", "XN1": "inv_n",                      # the RST inverter (RB = !RST)
+    "XN2": "set_n", "XN3": "set_n", "XN7": "set_n",      # set: A and B in series, then the series RB nfet
+    "XN4": "hold_n", "XN5": "hold_n", "XN6": "hold_n",   # hold1: A or B, in series with Y
+    "XP2": "reset_p", "XP3": "reset_p", "XP7": "reset_p",  # reset: A and B in series, and the parallel RB pfet
+    "XP4": "hold_p", "XP5": "hold_p", "XP6": "hold_p",   # hold0: A or B, in series with Y
+    "XP8": "inv_p", "XN8": "inv_n",                      # the output inverter
+}
+DISTINCT = threshold.Sizing(set_n=0.5, hold_n=0.55, reset_p=0.6, hold_p=0.65, inv_n=0.7, inv_p=0.75, tracks=12)
+
+
+def test_th22n_devices_take_their_networks_widths(monkeypatch: pytest.MonkeyPatch) -> None:
+    monkeypatch.setitem(threshold.SIZINGS, "distinct", DISTINCT)
+    text = threshold.subckt(TH22N, "distinct")
+    found = {w[0]: float(re.search(r"w=([\d.]+)", line)[1]) for line in text.splitlines() if (w := line.split()) and w[0][0] == "X"}
+    assert found == {name: getattr(DISTINCT, field) for name, field in TH22N_NETWORKS.items()}
+    assert text.splitlines()[0] == (f"* {TH22N}: written by ignel.threshold (python -m ignel threshold --all --sizing distinct) at sizing "
+                                    "distinct (set 0.5, hold1 0.55, reset 0.6, hold0 0.65, inverter 0.7/0.75 um n/p, for 12 tracks); do not edit")
+
+
+def test_cells_written_at_a_sizing_pass_the_switch_check(root: Path) -> None:
+    assert threshold.main(["--sizing", "schematic", "--root", str(root), TH22N, TH34W2]) == 0
+    assert " at sizing schematic (set 0.63, hold1 0.42, reset 1, " in cell_path(TH22N, root).read_text()
+    assert threshold.check(TH22N, root) == [] and threshold.check(TH34W2, root) == []
+
+
+def test_unknown_sizing_fails_naming_the_choices(tmp_path: Path, capsys: pytest.CaptureFixture) -> None:
+    assert threshold.main(["--all", "--sizing", "nokit", "--root", str(tmp_path)]) == 1
+    err = capsys.readouterr().err.splitlines()
+    assert err == [f"ignel threshold: no sizing 'nokit' (sizings: {', '.join(threshold.SIZINGS)})"]
+    assert not (tmp_path / "cells").exists()
+    with pytest.raises(threshold.SizingError, match="sizings: today_12, today_10"):
+        threshold.subckt(TH22N, "nokit")
+
+
+@pytest.mark.parametrize("field", ["set_n", "hold_n", "reset_p", "hold_p", "inv_n", "inv_p"])
+def test_width_just_below_difftap_2_is_refused(field: str) -> None:
+    r = load_rules(ROOT / "rules" / "sky130A.toml")
+    threshold.check_widths("edge", dataclasses.replace(DISTINCT, **{field: 0.42}), r)
+    with pytest.raises(threshold.SizingError, match=re.escape(f"sizing edge: {field} = 0.415 um is below difftap.2 (0.42 um)")):
+        threshold.check_widths("edge", dataclasses.replace(DISTINCT, **{field: 0.415}), r)
+
+
+def test_width_off_the_grid_is_refused() -> None:
+    r = load_rules(ROOT / "rules" / "sky130A.toml")
+    threshold.check_widths("edge", dataclasses.replace(DISTINCT, inv_p=0.635), r)
+    with pytest.raises(threshold.SizingError, match=re.escape("sizing edge: inv_p = 0.632 um is off the 0.005 um grid")):
+        threshold.check_widths("edge", dataclasses.replace(DISTINCT, inv_p=0.632), r)
+
+
+def test_refused_width_writes_nothing(tmp_path: Path, monkeypatch: pytest.MonkeyPatch, capsys: pytest.CaptureFixture) -> None:
+    monkeypatch.setitem(threshold.SIZINGS, "narrow", dataclasses.replace(DISTINCT, set_n=0.4))
+    monkeypatch.chdir(ROOT)
+    assert threshold.main(["--all", "--sizing", "narrow", "--root", str(tmp_path)]) == 1
+    assert capsys.readouterr().err == "ignel threshold: sizing narrow: set_n = 0.4 um is below difftap.2 (0.42 um)\n"
+    assert not (tmp_path / "cells").exists()
+
+
+def test_every_named_sizing_passes_the_rule_table() -> None:
+    r = load_rules(ROOT / "rules" / "sky130A.toml")
+    for name, size in threshold.SIZINGS.items():
+        threshold.check_widths(name, size, r)
+    assert threshold.CHOSEN in threshold.SIZINGS
