@@ -199,3 +199,12 @@ $(CORNERS:%=build/lib/ignel_ncl__%.lib): build/lib/ignel_ncl__%.lib: $(LEAVES:%=
 lib: $(CORNERS:%=build/lib/ignel_ncl__%.lib)
 	@mkdir -p lib
 	cp $^ lib/
+
+# The leaf sizing study (reports/sizing.md): TH23, TH34w2 and TH22N drawn, extracted and characterised at each
+# named sizing of ignel.threshold in its own run folder build/sizing/NAME/; benches/sizing.py runs as many
+# processes at a time (one ngspice or CP-SAT run each) as make's -j gives. Slow, so not part of `all`.
+SIZING_JOBS = $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),1)
+.PHONY: sizing
+sizing:
+	$(PYTHON) benches/sizing.py run --jobs $(SIZING_JOBS)
+	$(PYTHON) benches/sizing.py report --out reports/sizing.md
