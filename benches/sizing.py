@@ -7,8 +7,9 @@ signoff extract signoff/leaves.toml CELL; then from the project root every arc a
 python -m ignel char CELL --corner C --run ARC --root DIR (one ngspice process, one thread, each).
 
 Figures per cell, sizing and corner: area_um2 (the GDS prBoundary), delay_ns and energy_fj (mean over the
-cell's arcs, at the grid point nearest a fan-out of FANOUT leaf inputs and SLEW_TARGET_NS, each arc's value
-the slowest side state, as in its Liberty table) and their product, each as a ratio to BASELINE.
+cell's arcs, each arc's value the slowest side state, as in its Liberty table) and their product, each as a
+ratio to BASELINE, at the grid point of a leaf driving leaves: the load nearest FANOUT leaf inputs and the input
+slew nearest the leaves' own output slew there; and, for comparison, at SECOND (a lighter load).
 
     python3 benches/sizing.py run [--jobs N] [SIZING ...]   prepare, draw, extract, characterise
     python3 benches/sizing.py report [--out reports/sizing.md]
@@ -38,8 +39,9 @@ CELLS = ("ignel_ncl__th23_1", "ignel_ncl__th34w2_1", "ignel_ncl__th22n_1")
 CORNERS = ("tt", "ss")
 BASELINE = "today_12"
 STUDY = Path("build") / "sizing"
-SLEW_TARGET_NS = 0.06   # input slew of the figures: a leaf's own output edge at that load
 FANOUT = 2.5            # leaf inputs on the output: between two and three
+SLEW_SEED_NS = 0.06     # input slew at which the leaves' own output slew is read (it barely moves it)
+SECOND = (0.06, 0.005)  # (slew ns, load pF) of the comparison point
 HAND_CELL, HAND_ARC = "ignel_ncl__th23_1", "A_rise"
 ION_DECK = Path("benches") / "sizing_ion.sp"
 ION_NAMES = ("i_n1_ua", "i_n2_ua", "i_p1_ua", "cgg_n_ff", "cgg_p_ff", "cdd_n_ff", "cdd_p_ff")
@@ -139,13 +141,22 @@ def input_cap_ff(folder: Path, corner: str, vdd: float) -> float:
     return sum(charges) / len(charges) / vdd
 
 
-def point(folder: Path, vdd: float) -> tuple[int, int, float, float, float]:
-    """(slew index, load index, slew ns, load pF, target load pF): the grid point of the figures, from the
-    baseline folder's runs at tt (FANOUT times its mean input capacitance, SLEW_TARGET_NS)."""
+def output_slew_ns(folder: Path, corner: str, slew: int, load: int) -> float:
+    """Mean 20-80% output slew of the study's cells at a grid point (each arc's slowest side state)."""
+    found = [max(state[slew][load] for state in read_arc(arc_file(folder, corner, c, a))["slew_ns"])
+             for c in CELLS for a in arcs_of(c)]
+    return sum(found) / len(found)
+
+
+def point(folder: Path, vdd: float) -> tuple[int, int, float, float]:
+    """(slew index, load index, target slew ns, target load pF) of the figures, from the baseline's runs at tt:
+    the load nearest FANOUT times the mean input capacitance, then the slew nearest the mean output slew
+    there (read at the slew nearest SLEW_SEED_NS)."""
     slews, loads = grid_of(folder, "tt", CELLS[0])
-    target = FANOUT * input_cap_ff(folder, "tt", vdd) * 1e-3
-    i, j = nearest(slews, SLEW_TARGET_NS), nearest(loads, target)
-    return i, j, slews[i], loads[j], target
+    load_target = FANOUT * input_cap_ff(folder, "tt", vdd) * 1e-3
+    j = nearest(loads, load_target)
+    slew_target = output_slew_ns(folder, "tt", nearest(slews, SLEW_SEED_NS), j)
+    return nearest(slews, slew_target), j, slew_target, load_target
 
 
 def figures(folder: Path, cell: str, corner: str, slew: int, load: int, vdd: float) -> Figures:
@@ -387,10 +398,12 @@ def net_load(cell_path: Path, extracted: Path, net: str) -> dict[str, float]:
     return counts
 
 
-def hand(ion_: dict[str, float], folder: Path, vdd: float, load_pf: float) -> dict[str, float]:
+def hand(ion_: dict[str, float], folder: Path, vdd: float, slew_ns: float, load_pf: float) -> dict[str, float]:
     """TH23 A_rise (Y rises): Z falls through two nfets in series, then the inverter's pfet lifts Y.
 
-    delay = C_Z vdd / (2 I_n2) + C_Y vdd / (2 I_p1); energy = C_Y vdd^2 (what VPWR gives to charge Y).
+    Each stage: its step delay C vdd / (2 I), plus half its input's ramp (0-100%): A's ramp is slew / 0.6
+    (ignel.char's straight ramps), Z's the step model's whole fall C_Z vdd / I_n2. Energy: C_Y vdd^2, what
+    VPWR gives to charge Y (Z falls to VGND).
     """
     spice = folder / "cells" / f"{HAND_CELL}.spice"
     extracted = folder / "build" / "extracted" / f"{HAND_CELL}.spice"
@@ -401,8 +414,27 @@ def hand(ion_: dict[str, float], folder: Path, vdd: float, load_pf: float) -> di
            + y["n_gate"] * ion_["cgg_n_ff"] + y["p_gate"] * ion_["cgg_p_ff"] + y["wire_ff"])
     t1 = c_z * 1e-15 * vdd / (2 * ion_["i_n2_ua"] * 1e-6) * 1e9
     t2 = c_y * 1e-15 * vdd / (2 * ion_["i_p1_ua"] * 1e-6) * 1e9
+    ramp_a, ramp_z = slew_ns / char.SLEW_SPAN, 2 * t1
     return {**{f"z_{k}": v for k, v in z.items()}, **{f"y_{k}": v for k, v in y.items()},
-            "c_z_ff": c_z, "c_y_ff": c_y, "t_z_ns": t1, "t_y_ns": t2, "delay_ns": t1 + t2, "energy_fj": c_y * vdd ** 2}
+            "c_z_ff": c_z, "c_y_ff": c_y, "t_z_ns": t1, "t_y_ns": t2, "ramp_a_ns": ramp_a, "ramp_z_ns": ramp_z,
+            "delay_ns": ramp_a / 2 + t1 + ramp_z / 2 + t2, "energy_fj": c_y * vdd ** 2}
+
+
+def products(drawn: list[str], corner: str, vdd: float, slew: int, load: int) -> tuple[dict, dict[str, list[float]]]:
+    """({(cell, sizing): (Figures, ratios)}, {sizing: product ratios in CELLS order}) at one corner and grid point."""
+    found, ratio = {}, {}
+    for cell in CELLS:
+        table = {n: figures(run_folder(n), cell, corner, slew, load, vdd) for n in drawn}
+        rel = ratios(table)
+        for n in drawn:
+            found[cell, n] = (table[n], rel[n])
+            ratio.setdefault(n, []).append(rel[n]["product"])
+    return found, ratio
+
+
+def best(ratio: dict[str, list[float]]) -> str:
+    """The sizing of least geometric-mean product ratio (by name on a tie)."""
+    return min(ratio, key=lambda n: (geomean(ratio[n]), n))
 
 
 def report(names: list[str], command: str) -> str:
@@ -410,13 +442,15 @@ def report(names: list[str], command: str) -> str:
     base = run_folder(BASELINE)
     corners = char.corners(base)
     vdd_tt = corners["tt"].vdd
-    i, j, slew, load, target = point(base, vdd_tt)
     failed = refusals(names)
     drawn = [n for n in names if n not in failed]
     if BASELINE not in drawn:
         raise StudyError(f"the baseline {BASELINE} was not drawn: {failed.get(BASELINE)}")
+    i, j, slew_target, load_target = point(base, vdd_tt)
+    slews, loads = grid_of(base, "tt", CELLS[0])
+    i2, j2 = nearest(slews, SECOND[0]), nearest(loads, SECOND[1])
     cap = input_cap_ff(base, "tt", vdd_tt)
-    out_slew = [max(st[i][j] for st in read_arc(arc_file(base, "tt", c, a))["slew_ns"]) for c in CELLS for a in arcs_of(c)]
+    seed = nearest(slews, SLEW_SEED_NS)
     lines = [f"<!-- generated by benches/sizing.py (`{command}`); do not edit -->", "# Leaf sizing study", "",
              f"Generated by benches/sizing.py: `make -j8 sizing` runs `python3 benches/sizing.py run --jobs 8`, then `{command}`. "
              f"TH23, TH34w2 and TH22N at each named sizing of `ignel.threshold` (SIZINGS), each in its run folder "
@@ -424,87 +458,93 @@ def report(names: list[str], command: str) -> str:
              f"(rules/sky130A.toml with row_tracks = the sizing's tracks) `python -m ignel draw CELL` and "
              f"`signoff extract signoff/leaves.toml CELL`; from the project root every arc at tt and ss with "
              f"`python -m ignel char CELL --corner C --run ARC --root build/sizing/NAME` (one ngspice process, one thread). "
-             f"The run named in each row is that folder's.", "",
+             f"The run of each row is its folder, named in the row. Drawn leaves are extracted, not signed off: signoff drc "
+             f"and lvs have not run on the studied sizings.", "",
              "| figure | what it is |", "|---|---|",
              "| area_um2 | width x height of the leaf's prBoundary in its GDS |",
-             f"| delay_ns | mean over the cell's arcs of the delay (input 50% to Y 50%), each arc's slowest side state (its Liberty value), "
-             f"at input slew {slew:g} ns and load {load:g} pF |",
+             f"| delay_ns | mean over the cell's arcs of the delay (input 50% to Y 50%), each arc's slowest side state (its Liberty value) |",
              f"| energy_fj | mean over the cell's arcs of all that VPWR delivers for the edge, each arc's largest side state: its charge from "
-             f"the edge's start to the end of the run (ramp + 3 ns + 150 ns/pF x load) times vdd, less the standing current over that "
-             f"window; so the load's C vdd^2 on a rising Y, the internal nodes, the short-circuit current and the hold networks' "
-             f"overlap; not the charge the input sources deliver |",
+             f"the edge's start to the end of the run (ramp + 3 ns + 150 ns/pF x load) times vdd, less the standing current times that "
+             f"window; so it holds the load's C vdd^2 on a rising Y, the internal nodes, the short-circuit current and the hold "
+             f"networks' overlap, and not the charge the input sources deliver |",
              "| product | delay_ns x area_um2 x energy_fj (ns um2 fJ) |",
-             f"| ratio | the figure over the baseline's (`{BASELINE}`, today's widths at 12 tracks, the committed leaves) for the same cell and corner |",
-             "",
-             f"Grid point: the char grid's slew nearest {SLEW_TARGET_NS:g} ns and load nearest {FANOUT:g} leaf inputs "
-             f"({FANOUT:g} x {cap:.3f} fF, the mean input capacitance of the three cells' pins in `{BASELINE}` at tt = "
-             f"{target * 1e3:.2f} fF): slew index {i} ({slew:g} ns), load index {j} ({load:g} pF). At that point the baseline's "
-             f"output slews (20-80%) at tt average {sum(out_slew) / len(out_slew):.3f} ns, a leaf's own edge of about the input slew.", ""]
-    best: dict[str, tuple[str, float]] = {}
+             f"| ratio | the figure over the baseline's (`{BASELINE}`, today's widths at 12 tracks, the committed leaves' frame) "
+             f"for the same cell and corner |", "",
+             f"Grid point (the char grid, `ignel.char` SLEWS_NS x LOADS_PF), from the baseline's runs at tt: the load nearest "
+             f"{FANOUT:g} leaf inputs, {FANOUT:g} x {cap:.3f} fF (the mean input capacitance of the three cells' pins, each run's "
+             f"input charge over vdd) = {load_target * 1e3:.2f} fF, is {loads[j]:g} pF (index {j}); the input slew nearest the "
+             f"leaves' own mean output slew there, {slew_target:.3f} ns (20-80%, read at {slews[seed]:g} ns input slew), "
+             f"is {slews[i]:g} ns (index {i}). For comparison, the geometric means are also given at {slews[i2]:g} ns and "
+             f"{loads[j2]:g} pF (about one leaf input).", ""]
+    result = []
     for corner in CORNERS:
-        vdd = corners[corner].vdd
-        lines += [f"## {corner} ({corners[corner].process}, {vdd:g} V, {corners[corner].temp:g} C)", "",
-                  "| sizing | widths (um) | tracks | cell | area_um2 | delay_ns | energy_fj | product | area ratio | delay ratio | energy ratio | product ratio | run |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-        products: dict[str, list[float]] = {}
+        c = corners[corner]
+        found, ratio = products(drawn, corner, c.vdd, i, j)
+        lines += [f"## {corner} ({c.process}, {c.vdd:g} V, {c.temp:g} C), input slew {slews[i]:g} ns, load {loads[j]:g} pF", "",
+                  "| sizing | widths (um) | tracks | cell | area_um2 | delay_ns | energy_fj | product | area ratio | delay ratio | "
+                  "energy ratio | product ratio | run |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for cell in CELLS:
-            table = {n: figures(run_folder(n), cell, corner, i, j, vdd) for n in drawn}
-            rel = ratios(table)
             for n in drawn:
-                f, r = table[n], rel[n]
-                products.setdefault(n, []).append(r["product"])
+                f, r = found[cell, n]
                 lines.append(f"| {n} | {_widths(n)} | {threshold.sizing(n).tracks} | {_short(cell)} | {f.area_um2:.2f} | {f.delay_ns:.4f} | "
-                             f"{f.energy_fj:.2f} | {f.product:.3f} | {r['area']:.3f} | {r['delay']:.3f} | {r['energy']:.3f} | "
+                             f"{f.energy_fj:.2f} | {f.product:.2f} | {r['area']:.3f} | {r['delay']:.3f} | {r['energy']:.3f} | "
                              f"{r['product']:.3f} | build/sizing/{n} |")
-        lines += ["", "| sizing | product ratio, TH23 / TH34w2 / TH22N | geometric mean |", "|---|---|---|"]
+        _, second = products(drawn, corner, c.vdd, i2, j2)
+        lines += ["", f"| sizing | product ratio, TH23 / TH34w2 / TH22N | geometric mean | at {slews[i2]:g} ns, {loads[j2]:g} pF: "
+                      "TH23 / TH34w2 / TH22N | geometric mean |", "|---|---|---|---|---|"]
         for n in drawn:
-            lines.append(f"| {n} | {' / '.join(f'{v:.3f}' for v in products[n])} | {geomean(products[n]):.3f} |")
-        winner = min(drawn, key=lambda n: (geomean(products[n]), n))
-        best[corner] = (winner, geomean(products[winner]))
-        lines += ["", f"Best at {corner} by the product (geometric mean over the three cells): `{winner}`, "
-                      f"{geomean(products[winner]):.3f} of the baseline.", ""]
+            lines.append(f"| {n} | {' / '.join(f'{v:.3f}' for v in ratio[n])} | {geomean(ratio[n]):.3f} | "
+                         f"{' / '.join(f'{v:.3f}' for v in second[n])} | {geomean(second[n]):.3f} |")
+        w, w2 = best(ratio), best(second)
+        result.append(f"- {corner}: `{w}`, {geomean(ratio[w]):.3f} of `{BASELINE}` at {slews[i]:g} ns and {loads[j]:g} pF; "
+                      f"at {slews[i2]:g} ns and {loads[j2]:g} pF `{w2}`, {geomean(second[w2]):.3f}.")
+        lines += ["", f"Best at {corner} by the product (geometric mean over the three cells): `{w}`, {geomean(ratio[w]):.3f} of the "
+                      f"baseline; at {slews[i2]:g} ns and {loads[j2]:g} pF `{w2}`, {geomean(second[w2]):.3f}.", ""]
     lines += ["## Not drawn", "", "| sizing | widths (um) | tracks | cell | step | reason (the command's last line) |", "|---|---|---|---|---|---|"]
     for n, rows in failed.items():
         for cell, step, last in rows:
             lines.append(f"| {n} | {_widths(n)} | {threshold.sizing(n).tracks} | {_short(cell)} | {step} | {last.replace('|', '/')} |")
     if not failed:
         lines.append("| none | | | | | |")
-    lines += ["", "One diffusion width a row is drawn (`ignel.draw`): a width step inside a diffusion strip at the 0.46 um column "
-                  "pitch breaks poly.4 (poly to diff 0.075 um) with the step 0.25 um from the wide gate and poly.7 (diff overhang "
-                  "of a FET 0.25 um) with it at mid-gap: 0.31 um between gates < 0.25 + 0.075 (a two-gate test GDS, Magic's full rules). "
-                  "So a mixed sizing is refused before it is drawn.", ""]
-    lines += _hand_section(base, corners["tt"].vdd, load, i, j)
+    lines += ["", "The drawer draws one diffusion width a row (`ignel.draw`, the refusal above): a width step inside a diffusion "
+                  "strip at the 0.46 um column pitch was found to break poly.4 (poly to diff 0.075 um) with the step 0.25 um from "
+                  "the wide gate, and poly.7 (diff overhang of a FET 0.25 um) with it at mid-gap, 0.31 um between gates being less "
+                  "than 0.25 + 0.075 um (a two-gate test GDS under Magic's full rules, a run outside this repo).", ""]
+    lines += _hand_section(base, vdd_tt, slews[i], loads[j], i, j)
     lines += _runs_section(names)
-    lines += ["## Result", "", *(f"- {c}: `{w}` is best by delay x area x energy, {v:.3f} of `{BASELINE}` (geometric mean over TH23, TH34w2, TH22N)."
-                                for c, (w, v) in best.items()), ""]
+    lines += ["## Result", "", "Best sizing by delay x area x energy (geometric mean of the product ratio over TH23, TH34w2, TH22N):", "",
+              *result, ""]
     return "\n".join(lines)
 
 
-def _hand_section(base: Path, vdd: float, load: float, i: int, j: int) -> list[str]:
+def _hand_section(base: Path, vdd: float, slew: float, load: float, i: int, j: int) -> list[str]:
     """The hand calculation, written out with its numbers, against the simulated arc."""
     ion_ = ion(ROOT / STUDY / "hand")
-    h = hand(ion_, base, vdd, load)
+    h = hand(ion_, base, vdd, slew, load)
     path = arc_file(base, "tt", HAND_CELL, HAND_ARC)
     delay, energy = at_point(read_arc(path), path, i, j, vdd)
     rd, re_ = delay / h["delay_ns"], energy / h["energy_fj"]
     verdict = "agree within a factor of 2" if 0.5 <= rd <= 2 and 0.5 <= re_ <= 2 else "do NOT agree within a factor of 2"
-    return ["## Hand calculation (TH23, A rises, Y rises; baseline, tt)", "",
+    return [f"## Hand calculation (TH23, A rises last, Y rises; `{BASELINE}`, tt, {slew:g} ns, {load:g} pF)", "",
             f"DC run: `python3 benches/sizing.py hand` (benches/sizing_ion.sp, the kit's tt models, {vdd:g} V, 25 C): "
-            f"i_n1_ua = {ion_['i_n1_ua']:.1f} (one nfet 0.42 um), i_n2_ua = {ion_['i_n2_ua']:.1f} (two in series, the set path "
-            f"A then B or C), i_p1_ua = {ion_['i_p1_ua']:.1f} (the inverter's pfet 0.63 um); at vdd/2 cgg_n_ff = {ion_['cgg_n_ff']:.3f}, "
+            f"i_n1_ua = {ion_['i_n1_ua']:.1f} (one nfet 0.42 um), i_n2_ua = {ion_['i_n2_ua']:.1f} (two in series: the set path, "
+            f"A over B or C), i_p1_ua = {ion_['i_p1_ua']:.1f} (the inverter's pfet 0.63 um); at vdd/2 cgg_n_ff = {ion_['cgg_n_ff']:.3f}, "
             f"cgg_p_ff = {ion_['cgg_p_ff']:.3f}, drain junctions cdd_n_ff = {ion_['cdd_n_ff']:.3f}, cdd_p_ff = {ion_['cdd_p_ff']:.3f}. "
-            f"Counts from build/sizing/{BASELINE}/cells/{HAND_CELL}.spice; wiring capacitance: the sum of the extracted "
-            f"capacitors on the net (build/sizing/{BASELINE}/build/extracted/{HAND_CELL}.spice).", "",
+            f"Diffusion and gate counts on Z and Y from build/sizing/{BASELINE}/cells/{HAND_CELL}.spice; wiring: the sum of the "
+            f"extracted capacitors with a terminal on the net (build/sizing/{BASELINE}/build/extracted/{HAND_CELL}.spice). "
+            f"Each stage: its step delay C vdd / (2 I) plus half its input's ramp (0-100%).", "",
             "| step | numbers | result |", "|---|---|---|",
             f"| C_Z | {h['z_n_diff']:g} n diffusions x {ion_['cdd_n_ff']:.3f} + {h['z_p_diff']:g} p diffusions x {ion_['cdd_p_ff']:.3f} + "
             f"{h['z_n_gate']:g} x {ion_['cgg_n_ff']:.3f} + {h['z_p_gate']:g} x {ion_['cgg_p_ff']:.3f} (inverter gates) + {h['z_wire_ff']:.3f} wiring | {h['c_z_ff']:.2f} fF |",
             f"| C_Y | {load * 1e3:g} load + {h['y_n_diff']:g} x {ion_['cdd_n_ff']:.3f} + {h['y_p_diff']:g} x {ion_['cdd_p_ff']:.3f} (inverter drains) + "
             f"{h['y_n_gate']:g} x {ion_['cgg_n_ff']:.3f} + {h['y_p_gate']:g} x {ion_['cgg_p_ff']:.3f} (hold gates on Y) + {h['y_wire_ff']:.3f} wiring | {h['c_y_ff']:.2f} fF |",
+            f"| A's ramp / 2 | {slew:g} ns / 0.6 / 2 (20-80% of a straight ramp is 0.6 of it) | {h['ramp_a_ns'] / 2:.4f} ns |",
             f"| Z falls | C_Z x vdd / (2 x i_n2) = {h['c_z_ff']:.2f} fF x {vdd:g} V / (2 x {ion_['i_n2_ua']:.1f} uA) | {h['t_z_ns']:.4f} ns |",
+            f"| Z's ramp / 2 | C_Z x vdd / i_n2 / 2, the step model's whole fall | {h['ramp_z_ns'] / 2:.4f} ns |",
             f"| Y rises | C_Y x vdd / (2 x i_p1) = {h['c_y_ff']:.2f} fF x {vdd:g} V / (2 x {ion_['i_p1_ua']:.1f} uA) | {h['t_y_ns']:.4f} ns |",
-            f"| delay | sum of the two | {h['delay_ns']:.4f} ns |",
+            f"| delay | sum of the four | {h['delay_ns']:.4f} ns |",
             f"| energy | C_Y x vdd^2 = {h['c_y_ff']:.2f} fF x {vdd:g}^2 V^2 (VPWR charges Y; Z falls to VGND) | {h['energy_fj']:.2f} fJ |",
-            f"| simulated | {HAND_ARC} of {HAND_CELL}, tt, same grid point, slowest side state ({path.relative_to(ROOT)}) | "
+            f"| simulated | {HAND_ARC} of {HAND_CELL}, slowest side state ({path.relative_to(ROOT)}; energy with the load's C vdd^2) | "
             f"{delay:.4f} ns, {energy:.2f} fJ |",
             f"| ratio | simulated / hand | delay {rd:.2f}, energy {re_:.2f} |", "",
             f"The two {verdict}; the edge is the same (Y rising, through the inverter's pfet).", ""]

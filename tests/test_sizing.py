@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import importlib.util
 import json
+import shutil
 import sys
 from pathlib import Path
 
@@ -143,3 +144,65 @@ def test_ratio_without_the_baseline_fails() -> None:
 
 def test_geomean() -> None:
     assert sizing.geomean([0.5, 2.0]) == pytest.approx(1.0) and sizing.geomean([0.81]) == pytest.approx(0.81)
+
+
+# ---------------------------------------------------------------- the grid point from the baseline's runs
+
+
+def test_point_takes_the_fanout_load_and_the_leaves_own_slew(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    # input charge 4 fC at 1 V: 4 fF a pin, 2.5 pins = 10 fF, nearer 0.012 than 0.005 pF; the output slew there
+    # is 0.2 ns, nearer 0.25 than 0.1 ns. At 3 fC: 7.5 fF, nearer 0.005 pF, where the output slew is 0.1 ns.
+    slews, loads = [0.03, 0.06, 0.1, 0.25], [0.002, 0.005, 0.012]
+
+    def run(arc: str, charge: float) -> dict:
+        table = lambda f: [[[f(j) for j in range(len(loads))] for _ in slews]]  # noqa: E731
+        return {"arc": arc, "states": [[0]], "slews_ns": slews, "loads_pf": loads, "delay_ns": table(lambda j: 0.1),
+                "energy_fj": table(lambda j: 1.0), "slew_ns": table(lambda j: [0.05, 0.1, 0.2][j]),
+                "charge_fc": table(lambda j: charge)}
+
+    def write(charge: float) -> Path:
+        folder = tmp_path / str(charge)
+        for cell in sizing.CELLS:
+            for name in sizing.arcs_of(cell):
+                path = sizing.arc_file(folder, "tt", cell, name)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(json.dumps(run(name, charge)))
+        return folder
+
+    assert sizing.point(write(4.0), 1.0)[:2] == (3, 2)   # 10 fF -> 0.012 pF; slew 0.2 ns -> 0.25 ns
+    assert sizing.point(write(3.0), 1.0)[:2] == (2, 1)   # 7.5 fF -> 0.005 pF; slew 0.1 ns -> 0.1 ns
+
+
+# ---------------------------------------------------------------- the hand calculation
+
+
+def test_net_load_counts_diffusions_gates_and_wiring(tmp_path: Path) -> None:
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt c A Y VPWR VGND\nXP1 Z A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15\n"
+                    "XN1 Z A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                    "XP2 Y Z VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15\nXN2 Y Z VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
+    extracted = tmp_path / "x.spice"
+    extracted.write_text("Cw0 z VGND 1e-15\nCw1 A z 5e-16\nCw2 A Y 2e-15\n")
+    z = sizing.net_load(cell, extracted, "Z")
+    assert z == {"n_diff": 1, "p_diff": 1, "n_gate": 1, "p_gate": 1, "wire_ff": pytest.approx(1.5)}
+
+
+def test_hand_sums_the_stages(tmp_path: Path) -> None:
+    ion = {"i_n2_ua": 100.0, "i_p1_ua": 100.0, "cdd_n_ff": 0.5, "cdd_p_ff": 0.0, "cgg_n_ff": 0.0, "cgg_p_ff": 0.0}
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "cells" / f"{TH23}.spice", tmp_path / "cells")
+    extracted = tmp_path / "build" / "extracted" / f"{TH23}.spice"
+    extracted.parent.mkdir(parents=True)
+    extracted.write_text("Cw0 z VGND 1e-15\nCw1 Y VGND 2e-15\n")
+    h = sizing.hand(ion, tmp_path, 1.0, 0.06, 0.001)
+    # TH23: Z has 5 n diffusions (2.5 fF) and 1 fF of wiring; Y 1 n diffusion (0.5 fF), 2 fF of wiring and 1 fF of load
+    assert (h["c_z_ff"], h["c_y_ff"]) == (pytest.approx(3.5), pytest.approx(3.5))
+    assert h["t_z_ns"] == pytest.approx(3.5e-15 / 200e-6 * 1e9) and h["t_y_ns"] == pytest.approx(h["t_z_ns"])
+    assert h["delay_ns"] == pytest.approx(0.1 / 2 + 3 * h["t_z_ns"])  # A's half ramp, Z's step and half ramp, Y's step
+    assert h["energy_fj"] == pytest.approx(3.5)
+
+
+def test_dc_run_without_the_kit_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(sizing.StudyError, match="holds no sky130A models"):
+        sizing.ion(tmp_path)
