@@ -24,7 +24,6 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -313,8 +312,10 @@ def characterise(name: str, cell: str, corner: str, arc: str) -> Run | None:
 def study(names: list[str], jobs: int) -> int:
     """Prepare every run folder, then draw and characterise with `jobs` processes at a time."""
     failed = 0
+    for name in names:
+        prepare(name)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        draws = {pool.submit(draw, name, cell): (name, cell) for name in names for cell in CELLS if prepare(name)}
+        draws = {pool.submit(draw, name, cell): (name, cell) for name in names for cell in CELLS}
         runs = []
         for future in concurrent.futures.as_completed(draws):
             name, cell = draws[future]
@@ -359,8 +360,8 @@ def _widths(name: str) -> str:
     """A sizing's widths in a table cell."""
     s = threshold.sizing(name)
     if len({s.set_n, s.hold_n, s.inv_n}) == 1 and len({s.reset_p, s.hold_p, s.inv_p}) == 1:
-        return f"n {s.set_n:g}, p {s.reset_p:g}"
-    return f"set {s.set_n:g}, hold1 {s.hold_n:g}, reset {s.reset_p:g}, hold0 {s.hold_p:g}, inverter {s.inv_n:g}/{s.inv_p:g}"
+        return f"n {s.set_n:.2f}, p {s.reset_p:.2f}"
+    return f"set {s.set_n:.2f}, hold1 {s.hold_n:.2f}, reset {s.reset_p:.2f}, hold0 {s.hold_p:.2f}, inverter {s.inv_n:.2f}/{s.inv_p:.2f}"
 
 
 def _short(cell: str) -> str:

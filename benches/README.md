@@ -159,3 +159,26 @@ Commands (from the project's root, after `signoff sim signoff/leaves.toml hold -
     .end
 
 (`v(z) = 7.815 mV`, `v(n2) = 3.900 mV`.)
+
+## sizing (`benches/sizing.py`)
+
+The leaf sizing study: TH23, TH34w2 and TH22N drawn, extracted and characterised at each named sizing of
+`ignel.threshold` (SIZINGS: per-network widths and the height in tracks they are meant for). Not a signoff
+bench; `make -j8 sizing` runs it and writes `reports/sizing.md` (figures, the refused sizings, the hand
+calculation, each run's wall time).
+
+| item | value |
+|---|---|
+| run folder | `build/sizing/NAME/`: `cells/` (`python -m ignel threshold --sizing NAME --root build/sizing/NAME CELL ...`), `rules/sky130A.toml` (the project's, `row_tracks` = the sizing's tracks), `signoff/` (copies of `signoff/*.toml`) |
+| steps, per cell | in the run folder `python -m ignel draw CELL`, then `signoff extract signoff/leaves.toml CELL`; from the project root `python -m ignel char CELL --corner C --run ARC --root build/sizing/NAME` for every arc at tt and ss |
+| processes | one a step (CP-SAT on one worker, ngspice on one thread), `--jobs N` at a time (make's `-j`); a cell's char runs start once it is extracted |
+| records | `build/sizing/NAME/runs/CELL.STEP.json` (command, folder, wall time, exit code, last line) beside its `.log`; a refused draw is kept and not tried again until its inputs change |
+| figures | area_um2 (prBoundary), delay_ns and energy_fj (mean over the arcs, each arc's slowest side state) at the grid point of a leaf driving 2.5 leaf inputs, and at 0.06 ns, 0.005 pF; their product and ratios to `today_12` |
+| hand calculation | `python3 benches/sizing.py hand` runs `benches/sizing_ion.sp` (from `$PDK_ROOT`, the kit's tt models): on-currents of one nfet, two nfets in series and one pfet, gate and drain capacitance at vdd/2 |
+
+`signoff extract` needs no `../shared` beside the folder it runs in: in a folder with no `../shared`,
+it wrote the extracted leaf (exit 0, 1.7 s wall time) after, from the project's root with a built leaf:
+
+    mkdir -p /tmp/sx/cells /tmp/sx/build/gds /tmp/sx/signoff && cp signoff/*.toml /tmp/sx/signoff/
+    cp cells/ignel_ncl__inv_1.spice /tmp/sx/cells/ && cp build/gds/ignel_ncl__inv_1.gds /tmp/sx/build/gds/
+    (cd /tmp/sx && time signoff extract signoff/leaves.toml ignel_ncl__inv_1)
