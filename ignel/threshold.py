@@ -42,10 +42,6 @@ class Sizing:
         """The six widths by field name."""
         return {f.name: getattr(self, f.name) for f in dataclasses.fields(self) if f.name != "tracks"}
 
-    def rows(self) -> tuple[set[float], set[float]]:
-        """(nfet widths, pfet widths): one width in each is one width a diffusion row."""
-        return {self.set_n, self.hold_n, self.inv_n}, {self.reset_p, self.hold_p, self.inv_p}
-
     def words(self, name: str) -> str:
         """The sizing as the netlist's first line names it."""
         return (f"sizing {name} (set {self.set_n:g}, hold1 {self.hold_n:g}, reset {self.reset_p:g}, hold0 {self.hold_p:g}, "
