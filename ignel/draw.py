@@ -303,12 +303,15 @@ def draw(cell: netlist.Cell, order: Order | None = None, route: Route | None = N
 
 def draw_fill(name: str, columns: int, r: Rules | None = None) -> Drawn:
     """A fill leaf: rails, plugs where there is room, implant stripes and n-well, no device."""
-    from ignel.threshold import W_N_UM, W_P_UM
+    from ignel.threshold import CHOSEN, sizing
     r = r or load()
     tracks = r.row_tracks()
     frame = Frame(half_columns=2 * columns, tracks=tracks, n_track=2, p_track=tracks - 2,
                   gate_tracks=(), met1_tracks=())
-    g = geometry(frame, r, W_N_UM, W_P_UM)
+    chosen = sizing(CHOSEN)  # rows and n-well where the leaves of the library's sizing have them
+    if chosen.tracks != tracks:
+        raise DrawError(f"the library's sizing {CHOSEN} is for {chosen.tracks} tracks, the rule table's row_tracks is {tracks}")
+    g = geometry(frame, r, *chosen.row_widths())
     c = Canvas()
     c.add("prBoundary", 0, 0, g.width, g.height)
     draw_wells(c, g, r)

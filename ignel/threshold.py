@@ -12,7 +12,7 @@ from ignel.netlist import NFET, PFET, NetlistError, cell_path, read
 from ignel.rules import RuleError, Rules, load as load_rules
 
 L_UM = 0.15
-W_N_UM = 0.42   # today's nfets: one row height for the whole n row (and the fill leaves' rows)
+W_N_UM = 0.42   # today's nfets: one row height for the whole n row
 W_P_UM = 0.63   # today's pfets: one row height for the whole p row
 
 
@@ -41,6 +41,10 @@ class Sizing:
     def widths(self) -> dict[str, float]:
         """The six widths by field name."""
         return {f.name: getattr(self, f.name) for f in dataclasses.fields(self) if f.name != "tracks"}
+
+    def row_widths(self) -> tuple[float, float]:
+        """The widest nfet and the widest pfet (um): the diffusion rows a leaf of this sizing draws."""
+        return max(self.set_n, self.hold_n, self.inv_n), max(self.reset_p, self.hold_p, self.inv_p)
 
     def words(self, name: str) -> str:
         """The sizing as the netlist's first line names it."""

@@ -342,3 +342,25 @@ def test_every_named_sizing_passes_the_rule_table() -> None:
     for name, size in threshold.SIZINGS.items():
         threshold.check_widths(name, size, r)
     assert threshold.CHOSEN in threshold.SIZINGS
+
+
+def test_chosen_sizing_is_for_the_rule_tables_height() -> None:
+    from ignel import rules
+    assert threshold.sizing(threshold.CHOSEN).tracks == rules.load(ROOT / "rules" / "sky130A.toml").row_tracks()
+
+
+@pytest.mark.parametrize("wide", ("set_n", "hold_n", "inv_n"))
+def test_row_widths_take_the_widest_of_each_kind(wide: str) -> None:
+    base = threshold.Sizing(set_n=0.42, hold_n=0.42, reset_p=0.63, hold_p=0.42, inv_n=0.42, inv_p=0.64, tracks=10)
+    assert dataclasses.replace(base, **{wide: 0.69}).row_widths() == (0.69, 0.64)
+    assert dataclasses.replace(base, reset_p=0.98).row_widths() == (0.42, 0.98)
+
+
+def test_fill_of_a_sizing_for_another_height_is_refused(tmp_path: Path) -> None:
+    from ignel import draw, rules
+    table = (ROOT / "rules" / "sky130A.toml").read_text()
+    height = threshold.sizing(threshold.CHOSEN).tracks
+    other = tmp_path / "sky130A.toml"
+    other.write_text(table.replace(f"row_tracks = {height} ", f"row_tracks = {height + 1} "))
+    with pytest.raises(draw.DrawError, match=f"is for {height} tracks, the rule table's row_tracks is {height + 1}"):
+        draw.draw_fill("ignel_ncl__fill_1", 1, rules.load(other))
