@@ -61,6 +61,8 @@ SIZINGS: dict[str, Sizing] = {
     "today_10": _uniform(W_N_UM, W_P_UM, 10),
     "wide_10": _uniform(0.63, 0.64, 10),       # the widest pfets that keep three poly-contact tracks at 10
     "wide_11": _uniform(0.63, 0.98, 11),       # the widest pfets that keep three poly-contact tracks at 11
+    "widest_10": _uniform(0.69, 0.64, 10),     # and the widest nfets as well (at 10 and at 11 tracks)
+    "widest_11": _uniform(0.69, 0.98, 11),
     # the schematic study's widths (Ignel: architecture, section 12): mixed widths in a row are not drawn
     "schematic": Sizing(set_n=0.63, hold_n=0.42, reset_p=1.00, hold_p=0.42, inv_n=0.63, inv_p=1.00, tracks=12),
 }

@@ -21,14 +21,20 @@ Grid point (the char grid, `ignel.char` SLEWS_NS x LOADS_PF), from the baseline'
 | today_10 | n 0.42, p 0.63 | 10 | TH23 | 21.90 | 0.4409 | 41.35 | 399.26 | 0.833 | 0.974 | 0.970 | 0.787 | build/sizing/today_10 |
 | wide_10 | n 0.63, p 0.64 | 10 | TH23 | 21.90 | 0.4098 | 43.86 | 393.61 | 0.833 | 0.905 | 1.028 | 0.776 | build/sizing/wide_10 |
 | wide_11 | n 0.63, p 0.98 | 11 | TH23 | 24.09 | 0.3664 | 49.16 | 433.87 | 0.917 | 0.809 | 1.153 | 0.855 | build/sizing/wide_11 |
+| widest_10 | n 0.69, p 0.64 | 10 | TH23 | 21.90 | 0.4040 | 44.53 | 393.89 | 0.833 | 0.892 | 1.044 | 0.776 | build/sizing/widest_10 |
+| widest_11 | n 0.69, p 0.98 | 11 | TH23 | 24.09 | 0.3585 | 49.83 | 430.26 | 0.917 | 0.792 | 1.168 | 0.848 | build/sizing/widest_11 |
 | today_12 | n 0.42, p 0.63 | 12 | TH34w2 | 31.91 | 0.5721 | 46.80 | 854.33 | 1.000 | 1.000 | 1.000 | 1.000 | build/sizing/today_12 |
 | today_10 | n 0.42, p 0.63 | 10 | TH34w2 | 26.59 | 0.5772 | 47.14 | 723.45 | 0.833 | 1.009 | 1.007 | 0.847 | build/sizing/today_10 |
 | wide_10 | n 0.63, p 0.64 | 10 | TH34w2 | 26.59 | 0.5308 | 49.88 | 703.97 | 0.833 | 0.928 | 1.066 | 0.824 | build/sizing/wide_10 |
 | wide_11 | n 0.63, p 0.98 | 11 | TH34w2 | 29.25 | 0.4563 | 54.82 | 731.57 | 0.917 | 0.797 | 1.171 | 0.856 | build/sizing/wide_11 |
+| widest_10 | n 0.69, p 0.64 | 10 | TH34w2 | 26.59 | 0.5223 | 50.61 | 702.73 | 0.833 | 0.913 | 1.081 | 0.823 | build/sizing/widest_10 |
+| widest_11 | n 0.69, p 0.98 | 11 | TH34w2 | 29.25 | 0.4454 | 55.54 | 723.54 | 0.917 | 0.779 | 1.187 | 0.847 | build/sizing/widest_11 |
 | today_12 | n 0.42, p 0.63 | 12 | TH22N | 26.28 | 0.4055 | 41.98 | 447.21 | 1.000 | 1.000 | 1.000 | 1.000 | build/sizing/today_12 |
 | today_10 | n 0.42, p 0.63 | 10 | TH22N | 21.90 | 0.3989 | 41.62 | 363.60 | 0.833 | 0.984 | 0.992 | 0.813 | build/sizing/today_10 |
 | wide_10 | n 0.63, p 0.64 | 10 | TH22N | 21.90 | 0.3675 | 44.67 | 359.50 | 0.833 | 0.906 | 1.064 | 0.804 | build/sizing/wide_10 |
 | wide_11 | n 0.63, p 0.98 | 11 | TH22N | 24.09 | 0.3288 | 48.30 | 382.50 | 0.917 | 0.811 | 1.151 | 0.855 | build/sizing/wide_11 |
+| widest_10 | n 0.69, p 0.64 | 10 | TH22N | 21.90 | 0.3613 | 45.52 | 360.11 | 0.833 | 0.891 | 1.084 | 0.805 | build/sizing/widest_10 |
+| widest_11 | n 0.69, p 0.98 | 11 | TH22N | 24.09 | 0.3211 | 49.15 | 380.11 | 0.917 | 0.792 | 1.171 | 0.850 | build/sizing/widest_11 |
 
 | sizing | product ratio, TH23 / TH34w2 / TH22N | geometric mean | at 0.06 ns, 0.005 pF: TH23 / TH34w2 / TH22N | geometric mean |
 |---|---|---|---|---|
@@ -36,6 +42,8 @@ Grid point (the char grid, `ignel.char` SLEWS_NS x LOADS_PF), from the baseline'
 | today_10 | 0.787 / 0.847 / 0.813 | 0.815 | 0.771 / 0.850 / 0.807 | 0.809 |
 | wide_10 | 0.776 / 0.824 / 0.804 | 0.801 | 0.786 / 0.853 / 0.819 | 0.819 |
 | wide_11 | 0.855 / 0.856 / 0.855 | 0.856 | 0.891 / 0.895 / 0.891 | 0.892 |
+| widest_10 | 0.776 / 0.823 / 0.805 | 0.801 | 0.793 / 0.858 / 0.827 | 0.826 |
+| widest_11 | 0.848 / 0.847 / 0.850 | 0.848 | 0.888 / 0.889 / 0.889 | 0.889 |
 
 Best at tt by the product (geometric mean over the three cells): `wide_10`, 0.801 of the baseline; at 0.06 ns and 0.005 pF `today_10`, 0.809.
 
@@ -47,14 +55,20 @@ Best at tt by the product (geometric mean over the three cells): `wide_10`, 0.80
 | today_10 | n 0.42, p 0.63 | 10 | TH23 | 21.90 | 0.6804 | 33.23 | 495.04 | 0.833 | 0.974 | 0.970 | 0.787 | build/sizing/today_10 |
 | wide_10 | n 0.63, p 0.64 | 10 | TH23 | 21.90 | 0.6022 | 35.32 | 465.68 | 0.833 | 0.862 | 1.031 | 0.741 | build/sizing/wide_10 |
 | wide_11 | n 0.63, p 0.98 | 11 | TH23 | 24.09 | 0.5327 | 39.79 | 510.58 | 0.917 | 0.763 | 1.161 | 0.812 | build/sizing/wide_11 |
+| widest_10 | n 0.69, p 0.64 | 10 | TH23 | 21.90 | 0.5926 | 35.86 | 465.27 | 0.833 | 0.849 | 1.047 | 0.740 | build/sizing/widest_10 |
+| widest_11 | n 0.69, p 0.98 | 11 | TH23 | 24.09 | 0.5195 | 40.34 | 504.74 | 0.917 | 0.744 | 1.177 | 0.803 | build/sizing/widest_11 |
 | today_12 | n 0.42, p 0.63 | 12 | TH34w2 | 31.91 | 0.9200 | 37.52 | 1101.40 | 1.000 | 1.000 | 1.000 | 1.000 | build/sizing/today_12 |
 | today_10 | n 0.42, p 0.63 | 10 | TH34w2 | 26.59 | 0.9304 | 37.79 | 934.76 | 0.833 | 1.011 | 1.007 | 0.849 | build/sizing/today_10 |
 | wide_10 | n 0.63, p 0.64 | 10 | TH34w2 | 26.59 | 0.8074 | 40.08 | 860.46 | 0.833 | 0.878 | 1.068 | 0.781 | build/sizing/wide_10 |
 | wide_11 | n 0.63, p 0.98 | 11 | TH34w2 | 29.25 | 0.6908 | 44.34 | 895.85 | 0.917 | 0.751 | 1.182 | 0.813 | build/sizing/wide_11 |
+| widest_10 | n 0.69, p 0.64 | 10 | TH34w2 | 26.59 | 0.7917 | 40.67 | 856.19 | 0.833 | 0.861 | 1.084 | 0.777 | build/sizing/widest_10 |
+| widest_11 | n 0.69, p 0.98 | 11 | TH34w2 | 29.25 | 0.6710 | 44.93 | 881.86 | 0.917 | 0.729 | 1.198 | 0.801 | build/sizing/widest_11 |
 | today_12 | n 0.42, p 0.63 | 12 | TH22N | 26.28 | 0.6163 | 33.51 | 542.68 | 1.000 | 1.000 | 1.000 | 1.000 | build/sizing/today_12 |
 | today_10 | n 0.42, p 0.63 | 10 | TH22N | 21.90 | 0.6057 | 33.24 | 440.80 | 0.833 | 0.983 | 0.992 | 0.812 | build/sizing/today_10 |
 | wide_10 | n 0.63, p 0.64 | 10 | TH22N | 21.90 | 0.5319 | 35.73 | 416.13 | 0.833 | 0.863 | 1.066 | 0.767 | build/sizing/wide_10 |
 | wide_11 | n 0.63, p 0.98 | 11 | TH22N | 24.09 | 0.4713 | 38.74 | 439.73 | 0.917 | 0.765 | 1.156 | 0.810 | build/sizing/wide_11 |
+| widest_10 | n 0.69, p 0.64 | 10 | TH22N | 21.90 | 0.5213 | 36.41 | 415.66 | 0.833 | 0.846 | 1.086 | 0.766 | build/sizing/widest_10 |
+| widest_11 | n 0.69, p 0.98 | 11 | TH22N | 24.09 | 0.4584 | 39.39 | 434.84 | 0.917 | 0.744 | 1.175 | 0.801 | build/sizing/widest_11 |
 
 | sizing | product ratio, TH23 / TH34w2 / TH22N | geometric mean | at 0.06 ns, 0.005 pF: TH23 / TH34w2 / TH22N | geometric mean |
 |---|---|---|---|---|
@@ -62,8 +76,10 @@ Best at tt by the product (geometric mean over the three cells): `wide_10`, 0.80
 | today_10 | 0.787 / 0.849 / 0.812 | 0.816 | 0.773 / 0.851 / 0.806 | 0.810 |
 | wide_10 | 0.741 / 0.781 / 0.767 | 0.763 | 0.748 / 0.805 / 0.778 | 0.776 |
 | wide_11 | 0.812 / 0.813 / 0.810 | 0.812 | 0.848 / 0.852 / 0.845 | 0.848 |
+| widest_10 | 0.740 / 0.777 / 0.766 | 0.761 | 0.754 / 0.807 / 0.782 | 0.781 |
+| widest_11 | 0.803 / 0.801 / 0.801 | 0.802 | 0.842 / 0.842 / 0.838 | 0.841 |
 
-Best at ss by the product (geometric mean over the three cells): `wide_10`, 0.763 of the baseline; at 0.06 ns and 0.005 pF `wide_10`, 0.776.
+Best at ss by the product (geometric mean over the three cells): `widest_10`, 0.761 of the baseline; at 0.06 ns and 0.005 pF `wide_10`, 0.776.
 
 ## Not drawn
 
@@ -112,6 +128,12 @@ Wall time of each command (its record: build/sizing/NAME/runs/CELL.STEP.json, be
 | wide_11 | TH23 | 39.2 | 1.1 | 6, 63.2, 13.3 | 6, 73.8, 14.4 |
 | wide_11 | TH34w2 | 75.3 | 1.3 | 8, 124.3, 33.2 | 8, 111.9, 31.4 |
 | wide_11 | TH22N | 37.5 | 1.1 | 6, 51.0, 13.5 | 6, 48.5, 11.7 |
+| widest_10 | TH23 | 36.8 | 1.6 | 6, 70.1, 15.5 | 6, 67.3, 12.7 |
+| widest_10 | TH34w2 | 93.5 | 1.9 | 8, 132.2, 34.0 | 8, 130.0, 37.5 |
+| widest_10 | TH22N | 39.9 | 1.7 | 6, 57.5, 15.9 | 6, 63.8, 15.6 |
+| widest_11 | TH23 | 50.1 | 1.4 | 6, 77.1, 16.0 | 6, 78.0, 15.7 |
+| widest_11 | TH34w2 | 95.8 | 1.3 | 8, 137.2, 34.6 | 8, 115.3, 31.1 |
+| widest_11 | TH22N | 44.2 | 1.3 | 6, 70.8, 14.9 | 6, 58.5, 15.3 |
 | schematic | TH23 | 40.1 (exit 1) | not run | not run | not run |
 | schematic | TH34w2 | 109.0 (exit 1) | not run | not run | not run |
 | schematic | TH22N | 41.8 (exit 1) | not run | not run | not run |
@@ -121,4 +143,4 @@ Wall time of each command (its record: build/sizing/NAME/runs/CELL.STEP.json, be
 Best sizing by delay x area x energy (geometric mean of the product ratio over TH23, TH34w2, TH22N):
 
 - tt: `wide_10`, 0.801 of `today_12` at 0.25 ns and 0.012 pF; at 0.06 ns and 0.005 pF `today_10`, 0.809.
-- ss: `wide_10`, 0.763 of `today_12` at 0.25 ns and 0.012 pF; at 0.06 ns and 0.005 pF `wide_10`, 0.776.
+- ss: `widest_10`, 0.761 of `today_12` at 0.25 ns and 0.012 pF; at 0.06 ns and 0.005 pF `wide_10`, 0.776.
