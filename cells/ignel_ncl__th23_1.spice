@@ -1,24 +1,24 @@
-* ignel_ncl__th23_1: written by ignel.threshold (python -m ignel threshold --all) at sizing today_10 (set 0.42, hold1 0.42, reset 0.63, hold0 0.63, inverter 0.42/0.63 um n/p, for 10 tracks); do not edit
+* ignel_ncl__th23_1: written by ignel.threshold (python -m ignel threshold --all) at sizing wide_10 (set 0.63, hold1 0.63, reset 0.64, hold0 0.64, inverter 0.63/0.64 um n/p, for 10 tracks); do not edit
 * threshold 2, weights {'A': 1, 'B': 1, 'C': 1}; set = A&B | A&C | B&C; hysteresis: set, reset, hold0, hold1
 .subckt ignel_ncl__th23_1 A B C Y VPWR VGND
-XN1 Z A n1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN2 n1 B VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN3 n1 C VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN4 Z B n2 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN5 n2 C VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN6 Z A n3 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN7 Z B n3 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN8 Z C n3 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN9 n3 Y VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP1 Z A p4 VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XP2 p4 B p5 VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XP3 p5 C VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XP4 Z A p7 VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XP5 Z B p8 VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XP6 p8 C p7 VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XP7 p7 B p6 VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XP8 p7 C p6 VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XP9 p6 Y VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XP10 Y Z VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XN10 Y Z VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN1 Z A n1 VGND sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+XN2 n1 B VGND VGND sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+XN3 n1 C VGND VGND sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+XN4 Z B n2 VGND sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+XN5 n2 C VGND VGND sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+XN6 Z A n3 VGND sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+XN7 Z B n3 VGND sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+XN8 Z C n3 VGND sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+XN9 n3 Y VGND VGND sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+XP1 Z A p4 VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XP2 p4 B p5 VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XP3 p5 C VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XP4 Z A p7 VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XP5 Z B p8 VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XP6 p8 C p7 VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XP7 p7 B p6 VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XP8 p7 C p6 VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XP9 p6 Y VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XP10 Y Z VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XN10 Y Z VGND VGND sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 .ends

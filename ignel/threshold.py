@@ -70,7 +70,7 @@ SIZINGS: dict[str, Sizing] = {
     # the schematic study's widths (Ignel: architecture, section 12): mixed widths in a row are not drawn
     "schematic": Sizing(set_n=0.63, hold_n=0.42, reset_p=1.00, hold_p=0.42, inv_n=0.63, inv_p=1.00, tracks=12),
 }
-CHOSEN = "today_10"  # the library's sizing: today's widths at the rule table's row_tracks
+CHOSEN = "wide_10"  # the library's sizing, chosen by the leaf sizing study (reports/sizing.md): nfets 0.63, pfets 0.64 um at 10 tracks
 
 
 def sizing(name: str) -> Sizing:
