@@ -60,7 +60,7 @@ build/mag/%.mag: build/gds/%.gds magic/mag.tcl
 	CELL=$* GDS=$< MAG=$@ magic -dnull -noconsole -norcfile magic/mag.tcl > build/mag/$*.log 2>&1 && test -s $@ || \
 	  { rm -f $@; grep '^mag.tcl: ' build/mag/$*.log >&2 || cat build/mag/$*.log >&2; exit 1; }
 
-build/lef/ignel_ncl_site.lef: rules/sky130A.toml
+build/lef/ignel_ncl_site.lef: rules/sky130A.toml ignel/views/write.py ignel/views/lef.py
 	$(PYTHON) -m ignel views site --out build
 
 build/lef/%.lef: build/plan/%.json ignel/views/lef.py

@@ -510,11 +510,16 @@ def report(names: list[str], command: str) -> str:
     lines += ["", "The drawer draws one diffusion width a row (`ignel.draw`, the refusal above): a width step inside a diffusion "
                   "strip at the 0.46 um column pitch was found to break poly.4 (poly to diff 0.075 um) with the step 0.25 um from "
                   "the wide gate, and poly.7 (diff overhang of a FET 0.25 um) with it at mid-gap, 0.31 um between gates being less "
-                  "than 0.25 + 0.075 um (a two-gate test GDS under Magic's full rules, a run outside this repo).", ""]
+                  "than 0.25 + 0.075 um; with gates a column and a half (0.69 um) apart neither is flagged "
+                  "(`python3 benches/width_step.py`: a two-gate strip under Magic's full rules).", ""]
     lines += _hand_section(base, vdd_tt, slews[i], loads[j], i, j)
     lines += _runs_section(names)
+    chosen = threshold.sizing(threshold.CHOSEN)
     lines += ["## Result", "", "Best sizing by delay x area x energy (geometric mean of the product ratio over TH23, TH34w2, TH22N):", "",
-              *result, ""]
+              *result, "",
+              f"The library takes `{threshold.CHOSEN}` (ignel.threshold CHOSEN: {chosen.words(threshold.CHOSEN)}): best or "
+              "within 0.3% of the best at both corners at the main point, and ahead of the widest nfets (`widest_10`) at "
+              "the lighter one, with narrower nfets (0.63 against 0.69 um).", ""]
     return "\n".join(lines)
 
 

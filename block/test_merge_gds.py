@@ -83,8 +83,8 @@ def test_top_cell_and_leaf(tmp_path: Path) -> None:
     top = layout.top_cells()[0]
     instances = list(top.each_inst())
     assert [one.cell.name for one in instances] == [LEAF]
-    # FS at (2.30, 4.08): mirrored about the x axis, its origin moved up by the 4.08 um height
-    assert instances[0].trans == db.Trans(db.Trans.M0, 2300, 8160)
+    # FS at (2.30, 4.08): mirrored about the x axis, its origin moved up by the leaf's 3.40 um height (its LEF)
+    assert instances[0].trans == db.Trans(db.Trans.M0, 2300, 7480)
 
 
 def test_leaf_is_its_own_gds(tmp_path: Path) -> None:

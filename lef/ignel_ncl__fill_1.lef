@@ -6,7 +6,7 @@ MACRO ignel_ncl__fill_1
   CLASS CORE SPACER ;
   FOREIGN ignel_ncl__fill_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 0.460 BY 4.080 ;
+  SIZE 0.460 BY 3.400 ;
   SYMMETRY X Y ;
   SITE ignel_ncl ;
   PIN VPWR
@@ -15,7 +15,7 @@ MACRO ignel_ncl__fill_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 0.460 4.320 ;
+        RECT 0.000 3.160 0.460 3.640 ;
     END
   END VPWR
   PIN VGND

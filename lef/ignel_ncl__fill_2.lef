@@ -6,7 +6,7 @@ MACRO ignel_ncl__fill_2
   CLASS CORE SPACER ;
   FOREIGN ignel_ncl__fill_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 0.920 BY 4.080 ;
+  SIZE 0.920 BY 3.400 ;
   SYMMETRY X Y ;
   SITE ignel_ncl ;
   PIN VPWR
@@ -15,9 +15,9 @@ MACRO ignel_ncl__fill_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 0.920 4.165 ;
+        RECT 0.000 3.315 0.920 3.485 ;
       LAYER met1 ;
-        RECT 0.000 3.840 0.920 4.320 ;
+        RECT 0.000 3.160 0.920 3.640 ;
     END
   END VPWR
   PIN VGND
@@ -34,7 +34,7 @@ MACRO ignel_ncl__fill_2
   OBS
     LAYER mcon ;
       RECT 0.375 -0.085 0.545 0.085 ;
-      RECT 0.375 3.995 0.545 4.165 ;
+      RECT 0.375 3.315 0.545 3.485 ;
   END
 END ignel_ncl__fill_2
 

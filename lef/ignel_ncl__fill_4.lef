@@ -6,7 +6,7 @@ MACRO ignel_ncl__fill_4
   CLASS CORE SPACER ;
   FOREIGN ignel_ncl__fill_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.840 BY 4.080 ;
+  SIZE 1.840 BY 3.400 ;
   SYMMETRY X Y ;
   SITE ignel_ncl ;
   PIN VPWR
@@ -15,9 +15,9 @@ MACRO ignel_ncl__fill_4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 1.840 4.165 ;
+        RECT 0.000 3.315 1.840 3.485 ;
       LAYER met1 ;
-        RECT 0.000 3.840 1.840 4.320 ;
+        RECT 0.000 3.160 1.840 3.640 ;
     END
   END VPWR
   PIN VGND
@@ -34,11 +34,11 @@ MACRO ignel_ncl__fill_4
   OBS
     LAYER mcon ;
       RECT 0.375 -0.085 0.545 0.085 ;
-      RECT 0.375 3.995 0.545 4.165 ;
+      RECT 0.375 3.315 0.545 3.485 ;
       RECT 0.835 -0.085 1.005 0.085 ;
-      RECT 0.835 3.995 1.005 4.165 ;
+      RECT 0.835 3.315 1.005 3.485 ;
       RECT 1.295 -0.085 1.465 0.085 ;
-      RECT 1.295 3.995 1.465 4.165 ;
+      RECT 1.295 3.315 1.465 3.485 ;
   END
 END ignel_ncl__fill_4
 

@@ -6,60 +6,42 @@ MACRO ignel_ncl__inv_4
   CLASS CORE ;
   FOREIGN ignel_ncl__inv_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.760 BY 4.080 ;
+  SIZE 2.760 BY 3.400 ;
   SYMMETRY X Y ;
   SITE ignel_ncl ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.630000 ;
+    ANTENNAGATEAREA 0.762000 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.875 0.775 2.805 ;
-        RECT 1.065 2.555 1.235 2.885 ;
-        RECT 1.525 1.875 1.695 2.205 ;
-        RECT 1.695 1.875 1.925 2.125 ;
-        RECT 1.755 1.275 1.985 1.525 ;
-        RECT 1.755 1.525 1.925 1.875 ;
-        RECT 1.985 1.195 2.155 1.525 ;
+        RECT 0.525 1.955 1.755 2.125 ;
+        RECT 0.835 1.275 1.315 1.445 ;
+        RECT 0.835 1.445 1.005 1.955 ;
+        RECT 1.755 1.275 2.235 1.445 ;
+        RECT 1.755 1.445 1.925 2.125 ;
       LAYER met1 ;
-        RECT 0.545 1.925 0.835 1.970 ;
-        RECT 0.545 1.970 1.465 2.110 ;
-        RECT 0.545 2.110 0.835 2.155 ;
-        RECT 0.545 2.605 0.835 2.650 ;
-        RECT 0.545 2.650 1.005 2.790 ;
-        RECT 0.545 2.790 0.835 2.835 ;
-        RECT 1.005 2.605 1.295 2.835 ;
-        RECT 1.465 1.925 1.755 2.155 ;
+        RECT 0.390 1.970 0.545 2.110 ;
+        RECT 0.545 1.925 0.835 2.155 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.651000 ;
+    ANTENNADIFFAREA 0.787400 ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.515 1.005 0.845 ;
-        RECT 0.835 3.235 1.005 3.565 ;
-        RECT 1.755 0.515 1.925 0.845 ;
-        RECT 1.755 2.635 1.925 3.565 ;
-        RECT 2.215 1.955 2.385 2.805 ;
+        RECT 0.835 0.435 1.005 0.935 ;
+        RECT 0.835 0.935 2.385 1.105 ;
+        RECT 0.835 2.295 2.215 2.465 ;
+        RECT 0.835 2.465 1.005 2.965 ;
+        RECT 1.755 0.435 1.925 0.935 ;
+        RECT 1.755 2.465 1.925 2.965 ;
+        RECT 2.215 1.615 2.385 2.465 ;
       LAYER met1 ;
-        RECT 0.775 0.565 1.065 0.610 ;
-        RECT 0.775 0.610 2.230 0.750 ;
-        RECT 0.775 0.750 1.065 0.795 ;
-        RECT 0.775 3.285 1.065 3.330 ;
-        RECT 0.775 3.330 1.695 3.470 ;
-        RECT 0.775 3.470 1.065 3.515 ;
-        RECT 1.695 0.565 1.985 0.610 ;
-        RECT 1.695 0.750 1.985 0.795 ;
-        RECT 1.695 2.605 1.985 2.650 ;
-        RECT 1.695 2.650 2.155 2.790 ;
-        RECT 1.695 2.790 1.985 2.835 ;
-        RECT 1.695 3.285 1.985 3.515 ;
-        RECT 2.155 1.925 2.445 2.155 ;
-        RECT 2.155 2.605 2.445 2.835 ;
-        RECT 2.230 0.610 2.370 1.925 ;
+        RECT 2.155 0.905 2.445 1.135 ;
+        RECT 2.155 1.585 2.445 1.815 ;
+        RECT 2.230 1.135 2.370 1.585 ;
     END
   END Y
   PIN VPWR
@@ -68,12 +50,12 @@ MACRO ignel_ncl__inv_4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 2.760 4.165 ;
-        RECT 0.375 3.235 0.545 3.995 ;
-        RECT 1.295 3.235 1.465 3.995 ;
-        RECT 2.215 3.235 2.385 3.995 ;
+        RECT 0.000 3.315 2.760 3.485 ;
+        RECT 0.375 2.635 0.545 3.315 ;
+        RECT 1.295 2.635 1.465 3.315 ;
+        RECT 2.215 2.635 2.385 3.315 ;
       LAYER met1 ;
-        RECT 0.000 3.840 2.760 4.320 ;
+        RECT 0.000 3.160 2.760 3.640 ;
     END
   END VPWR
   PIN VGND
@@ -83,9 +65,9 @@ MACRO ignel_ncl__inv_4
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 2.760 0.085 ;
-        RECT 0.375 0.085 0.545 0.845 ;
-        RECT 1.295 0.085 1.465 0.845 ;
-        RECT 2.215 0.085 2.385 0.845 ;
+        RECT 0.375 0.085 0.545 0.765 ;
+        RECT 1.295 0.085 1.465 0.765 ;
+        RECT 2.215 0.085 2.385 0.765 ;
       LAYER met1 ;
         RECT 0.000 -0.240 2.760 0.240 ;
     END
@@ -93,26 +75,18 @@ MACRO ignel_ncl__inv_4
   OBS
     LAYER mcon ;
       RECT 0.375 -0.085 0.545 0.085 ;
-      RECT 0.375 3.995 0.545 4.165 ;
+      RECT 0.375 3.315 0.545 3.485 ;
       RECT 0.605 1.955 0.775 2.125 ;
-      RECT 0.605 2.635 0.775 2.805 ;
       RECT 0.835 -0.085 1.005 0.085 ;
-      RECT 0.835 0.595 1.005 0.765 ;
       RECT 0.835 3.315 1.005 3.485 ;
-      RECT 0.835 3.995 1.005 4.165 ;
-      RECT 1.065 2.635 1.235 2.805 ;
       RECT 1.295 -0.085 1.465 0.085 ;
-      RECT 1.295 3.995 1.465 4.165 ;
-      RECT 1.525 1.955 1.695 2.125 ;
+      RECT 1.295 3.315 1.465 3.485 ;
       RECT 1.755 -0.085 1.925 0.085 ;
-      RECT 1.755 0.595 1.925 0.765 ;
-      RECT 1.755 2.635 1.925 2.805 ;
       RECT 1.755 3.315 1.925 3.485 ;
-      RECT 1.755 3.995 1.925 4.165 ;
       RECT 2.215 -0.085 2.385 0.085 ;
-      RECT 2.215 1.955 2.385 2.125 ;
-      RECT 2.215 2.635 2.385 2.805 ;
-      RECT 2.215 3.995 2.385 4.165 ;
+      RECT 2.215 0.935 2.385 1.105 ;
+      RECT 2.215 1.615 2.385 1.785 ;
+      RECT 2.215 3.315 2.385 3.485 ;
   END
 END ignel_ncl__inv_4
 

@@ -6,47 +6,47 @@ MACRO ignel_ncl__th12_1
   CLASS CORE ;
   FOREIGN ignel_ncl__th12_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.300 BY 4.080 ;
+  SIZE 2.300 BY 3.400 ;
   SYMMETRY X Y ;
   SITE ignel_ncl ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.157500 ;
+    ANTENNAGATEAREA 0.190500 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 2.555 0.775 2.885 ;
+        RECT 0.525 1.275 0.855 1.445 ;
       LAYER met1 ;
-        RECT 0.545 2.605 0.835 2.835 ;
-        RECT 0.835 2.650 0.990 2.790 ;
+        RECT 0.390 1.290 0.545 1.430 ;
+        RECT 0.545 1.245 0.835 1.475 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.157500 ;
+    ANTENNAGATEAREA 0.190500 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.195 1.235 1.525 ;
+        RECT 0.985 1.955 1.315 2.125 ;
       LAYER met1 ;
-        RECT 1.005 1.245 1.295 1.475 ;
-        RECT 1.295 1.290 1.450 1.430 ;
+        RECT 0.850 1.970 1.005 2.110 ;
+        RECT 1.005 1.925 1.295 2.155 ;
     END
   END B
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.294000 ;
+    ANTENNADIFFAREA 0.355600 ;
     PORT
       LAYER li1 ;
-        RECT 1.755 0.515 1.925 0.845 ;
-        RECT 1.755 3.235 1.925 3.565 ;
-        RECT 1.925 0.595 2.155 0.845 ;
-        RECT 1.925 3.235 2.155 3.485 ;
-        RECT 1.985 0.845 2.155 3.235 ;
+        RECT 1.755 0.435 1.925 0.765 ;
+        RECT 1.755 1.615 2.155 1.785 ;
+        RECT 1.755 1.785 1.925 2.965 ;
+        RECT 1.925 0.595 2.155 0.765 ;
+        RECT 1.985 0.765 2.155 1.615 ;
       LAYER met1 ;
-        RECT 1.770 0.950 1.925 1.090 ;
-        RECT 1.925 0.905 2.215 1.135 ;
+        RECT 1.540 0.610 1.695 0.750 ;
+        RECT 1.695 0.565 1.985 0.795 ;
     END
   END Y
   PIN VPWR
@@ -55,10 +55,10 @@ MACRO ignel_ncl__th12_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 2.300 4.165 ;
-        RECT 1.295 3.235 1.465 3.995 ;
+        RECT 0.000 3.315 2.300 3.485 ;
+        RECT 1.295 2.635 1.465 3.315 ;
       LAYER met1 ;
-        RECT 0.000 3.840 2.300 4.320 ;
+        RECT 0.000 3.160 2.300 3.640 ;
     END
   END VPWR
   PIN VGND
@@ -68,44 +68,33 @@ MACRO ignel_ncl__th12_1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 2.300 0.085 ;
-        RECT 0.375 0.085 0.545 0.845 ;
-        RECT 1.295 0.085 1.465 0.845 ;
+        RECT 0.375 0.085 0.545 0.765 ;
+        RECT 1.295 0.085 1.465 0.765 ;
       LAYER met1 ;
         RECT 0.000 -0.240 2.300 0.240 ;
     END
   END VGND
   OBS
     LAYER li1 ;
-      RECT 0.145 1.275 0.315 3.235 ;
-      RECT 0.145 3.235 0.545 3.485 ;
-      RECT 0.375 3.485 0.545 3.565 ;
-      RECT 0.835 0.515 1.005 0.845 ;
-      RECT 1.525 1.875 1.695 2.205 ;
-    LAYER met1 ;
-      RECT 0.085 1.245 0.375 1.475 ;
-      RECT 0.085 1.925 0.375 1.970 ;
-      RECT 0.085 1.970 1.465 2.110 ;
-      RECT 0.085 2.110 0.375 2.155 ;
-      RECT 0.160 0.610 0.775 0.750 ;
-      RECT 0.160 0.750 0.300 1.245 ;
-      RECT 0.775 0.565 1.065 0.795 ;
-      RECT 1.465 1.925 1.755 2.155 ;
+      RECT 0.145 0.935 1.445 1.105 ;
+      RECT 0.145 1.105 0.315 1.615 ;
+      RECT 0.145 1.615 0.545 1.785 ;
+      RECT 0.375 1.785 0.545 2.965 ;
+      RECT 0.835 0.435 1.005 0.935 ;
+      RECT 1.445 0.935 1.695 1.275 ;
+      RECT 1.445 1.275 1.775 1.445 ;
     LAYER mcon ;
-      RECT 0.145 1.275 0.315 1.445 ;
-      RECT 0.145 1.955 0.315 2.125 ;
       RECT 0.375 -0.085 0.545 0.085 ;
-      RECT 0.375 3.995 0.545 4.165 ;
-      RECT 0.605 2.635 0.775 2.805 ;
+      RECT 0.375 3.315 0.545 3.485 ;
+      RECT 0.605 1.275 0.775 1.445 ;
       RECT 0.835 -0.085 1.005 0.085 ;
-      RECT 0.835 0.595 1.005 0.765 ;
-      RECT 0.835 3.995 1.005 4.165 ;
-      RECT 1.065 1.275 1.235 1.445 ;
+      RECT 0.835 3.315 1.005 3.485 ;
+      RECT 1.065 1.955 1.235 2.125 ;
       RECT 1.295 -0.085 1.465 0.085 ;
-      RECT 1.295 3.995 1.465 4.165 ;
-      RECT 1.525 1.955 1.695 2.125 ;
+      RECT 1.295 3.315 1.465 3.485 ;
       RECT 1.755 -0.085 1.925 0.085 ;
-      RECT 1.755 3.995 1.925 4.165 ;
-      RECT 1.985 0.935 2.155 1.105 ;
+      RECT 1.755 0.595 1.925 0.765 ;
+      RECT 1.755 3.315 1.925 3.485 ;
   END
 END ignel_ncl__th12_1
 

@@ -3,7 +3,7 @@ VERSION 5.7 ;
 SITE ignel_ncl
   SYMMETRY X Y ;
   CLASS CORE ;
-  SIZE 0.460 BY 4.080 ;
+  SIZE 0.460 BY 3.400 ;
 END ignel_ncl
 
 END LIBRARY

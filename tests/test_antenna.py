@@ -103,14 +103,14 @@ def test_committed_lef_antenna_equals_gds_count(cell: str) -> None:
     assert "ANTENNADIFFAREA" in text.split("  PIN Y\n", 1)[1].split("  END Y\n", 1)[0]
 
 
-def test_inverter_by_hand() -> None:
-    """inv_1: A gates 0.42 x 0.15 + 0.63 x 0.15; Y's diffusion is one end piece a row, 0.28 um long
-    (half column 0.23 + licon1 0.17 / 2 + licon.5a 0.04, less half the gate 0.075) by 0.42 and 0.63."""
+def test_inverter_areas_written_out() -> None:
+    """inv_1: A gates 0.63 x 0.15 + 0.64 x 0.15; Y's diffusion is one end piece a row, 0.28 um long
+    (half column 0.23 + licon1 0.17 / 2 + licon.5a 0.04, less half the gate 0.075) by 0.63 and 0.64."""
     gates, diff_y = gds_areas(ROOT / "build" / "gds" / "ignel_ncl__inv_1.gds", "ignel_ncl__inv_1", ["A", "Y"])
-    assert gates == {"A": pytest.approx(0.42 * 0.15 + 0.63 * 0.15, abs=1e-9), "Y": 0.0}
-    assert diff_y == pytest.approx(0.28 * (0.42 + 0.63), abs=1e-9)
+    assert gates == {"A": pytest.approx(0.63 * 0.15 + 0.64 * 0.15, abs=1e-9), "Y": 0.0}
+    assert diff_y == pytest.approx(0.28 * (0.63 + 0.64), abs=1e-9)
     assert lef_areas((ROOT / "lef" / "ignel_ncl__inv_1.lef").read_text()) == {
-        "A": {"ANTENNAGATEAREA": 0.1575}, "Y": {"ANTENNADIFFAREA": 0.294}, "VPWR": {}, "VGND": {}}
+        "A": {"ANTENNAGATEAREA": 0.1905}, "Y": {"ANTENNADIFFAREA": 0.3556}, "VPWR": {}, "VGND": {}}
 
 
 def test_compare_catches_one_step_off_either_way() -> None:

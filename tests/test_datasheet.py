@@ -235,3 +235,16 @@ def test_committed_datasheet_links_its_committed_drawing(name: str) -> None:
     assert drawing.read_text().startswith(f"<!-- {name} layout: written by python -m ignel views svg {name} ")
     assert drawing.stat().st_size < 40_000  # a small text view
     ET.fromstring(drawing.read_text())
+
+
+def test_readme_leaf_table_quotes_the_leaf_report() -> None:
+    """README's size, area, breaks, columns, delays and energy of each leaf are reports/leaves.md's."""
+    def rows(text: str) -> dict[str, list[str]]:
+        return {c[0].strip("`"): c for c in ([x.strip() for x in line.strip("|").split("|")]
+                                             for line in text.splitlines() if line.startswith("| `ignel_ncl__"))}
+    report = rows((ROOT / "reports" / "leaves.md").read_text())
+    readme = {k: v for k, v in rows((ROOT / "README.md").read_text()).items() if "fill" not in k}
+    assert set(readme) == set(report)
+    for name, c in readme.items():
+        r = report[name]  # leaf, size, area, columns, breaks, delay tt, ss, ff, energy tt, ss, ff
+        assert [c[2], c[3], c[4], c[5], c[6], c[7], c[8]] == [r[1], r[2], r[4], r[3], r[5], r[6], r[8]], name

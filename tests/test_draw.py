@@ -77,7 +77,7 @@ def test_inv_is_three_sites_wide() -> None:
 
 def test_diffusion_heights_are_the_netlist_widths(leaf_drawing: Drawn) -> None:
     rows = diffusions(leaf_drawing)
-    for kind, want in (("n", 420), ("p", 630)):
+    for kind, want in (("n", 630), ("p", 640)):
         assert {nm(d.w) for d in leaf_drawing.cell.row(kind)} == {want}
         assert rows[kind] and all(y1 - y0 == want for _, y0, _, y1 in rows[kind]), kind
         assert len(rows[kind]) == leaf_drawing.order.breaks + 1
@@ -168,7 +168,8 @@ def test_contacts_sit_li5_toward_their_rails() -> None:
 
 @pytest.mark.parametrize("tracks,ok", ((7, True), (6, False)))
 def test_nwell_edge_needs_room_between_rows(tracks: int, ok: bool) -> None:
-    frame = route.frame_for(leaf(INV).cell, leaf(INV).order, tracks)
+    """Rows of 0.42 and 0.63 um: at 7 tracks the n-well edge fits between them, at 6 it does not."""
+    frame = plan.Frame(half_columns=6, tracks=tracks, n_track=2, p_track=tracks - 2, gate_tracks=(), met1_tracks=())
     if ok:
         g = draw.geometry(frame, R, 0.42, 0.63)
         assert g.ndiff[1] + nm(R.value("difftap.9")) <= g.nwell_bottom <= g.pdiff[0] - nm(R.value("difftap.8"))

@@ -89,14 +89,14 @@ READERS_TH22 = tuple(args[:-1] + (TH22,) for args in READERS)
 @pytest.mark.parametrize("args", READERS, ids=" ".join)
 def test_width_below_difftap2(tmp_path: Path, args: tuple[str, ...]) -> None:
     folder = copy(tmp_path)
-    edit(folder / "cells" / f"{INV}.spice", "w=0.42", "w=0.30")
+    edit(folder / "cells" / f"{INV}.spice", "w=0.63", "w=0.30")
     refused(folder, args, f"cells/{INV}.spice:5:", "XN1 w=0.3 um", "difftap.2")
 
 
 @pytest.mark.parametrize("args", READERS, ids=" ".join)
 def test_length_not_poly1a(tmp_path: Path, args: tuple[str, ...]) -> None:
     folder = copy(tmp_path)
-    edit(folder / "cells" / f"{INV}.spice", "w=0.63 l=0.15", "w=0.63 l=0.18")
+    edit(folder / "cells" / f"{INV}.spice", "w=0.64 l=0.15", "w=0.64 l=0.18")
     refused(folder, args, f"cells/{INV}.spice:4:", "XP1 l=0.18 um", "poly.1a")
 
 
@@ -312,7 +312,7 @@ def make_refused(run: subprocess.CompletedProcess, *named: str) -> str:
 @pytest.mark.parametrize("target", (f"build/gds/{INV}.gds", f"build/cdl/{INV}.cdl"))
 def test_make_stops_on_a_narrow_device(tmp_path: Path, target: str) -> None:
     folder = make_copy(tmp_path)
-    edit(folder / "cells" / f"{INV}.spice", "w=0.42", "w=0.30")
+    edit(folder / "cells" / f"{INV}.spice", "w=0.63", "w=0.30")
     make_refused(make(folder, target), f"cells/{INV}.spice:5:", "difftap.2")
     assert not (folder / "build").exists() or files(folder / "build") == {}
 

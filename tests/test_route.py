@@ -602,7 +602,7 @@ def test_start_on_a_frame_without_gate_tracks_raises() -> None:
 @pytest.mark.parametrize("tracks", (6, 7))
 def test_solve_with_too_few_tracks_raises(tracks: int) -> None:
     lf = leaf(INV)
-    with pytest.raises(RouteError, match="cannot reach"):
+    with pytest.raises(RouteError, match="cannot reach|overlap"):  # 6 tracks: the rows overlap; 7: no poly track
         route.solve(lf.cell, lf.order, tracks=tracks)
 
 

@@ -144,7 +144,7 @@ def test_cdl_pin_kinds() -> None:
 def test_cdl_of_a_garbled_source_fails(tmp_path: Path) -> None:
     bad = tmp_path / "cells" / f"{INV}.spice"
     bad.parent.mkdir()
-    bad.write_text(netlist.cell_path(INV, ROOT).read_text().replace("w=0.42", "w=wide"))
+    bad.write_text(netlist.cell_path(INV, ROOT).read_text().replace("w=0.63", "w=wide"))
     with pytest.raises(netlist.NetlistError, match="w=wide|wide"):
         write.one("cdl", INV, tmp_path, tmp_path / "out")
     assert not (tmp_path / "out" / "cdl").exists()

@@ -18,7 +18,7 @@ module ignel_ncl__inv_1 (
     assign Y = ~A;
     // (rise, fall) in ns at 0.03 ns input slew, 2 fF load, slowest side state: ignel_ncl__tt.lib
     specify
-        (A => Y) = (0.044, 0.032);
+        (A => Y) = (0.045, 0.026);
     endspecify
 endmodule
 

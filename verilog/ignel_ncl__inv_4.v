@@ -18,7 +18,7 @@ module ignel_ncl__inv_4 (
     assign Y = ~A;
     // (rise, fall) in ns at 0.03 ns input slew, 8 fF load, slowest side state: ignel_ncl__tt.lib
     specify
-        (A => Y) = (0.041, 0.030);
+        (A => Y) = (0.042, 0.024);
     endspecify
 endmodule
 

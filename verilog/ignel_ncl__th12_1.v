@@ -19,8 +19,8 @@ module ignel_ncl__th12_1 (
     assign Y = A | B;
     // (rise, fall) in ns at 0.03 ns input slew, 2 fF load, slowest side state: ignel_ncl__tt.lib
     specify
-        (A => Y) = (0.077, 0.132);
-        (B => Y) = (0.083, 0.148);
+        (A => Y) = (0.069, 0.127);
+        (B => Y) = (0.073, 0.141);
     endspecify
 endmodule
 

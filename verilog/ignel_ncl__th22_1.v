@@ -33,8 +33,8 @@ module ignel_ncl__th22_1 (
     end
     // (rise, fall) in ns at 0.03 ns input slew, 2 fF load, slowest side state: ignel_ncl__tt.lib
     specify
-        (A => Y) = (0.171, 0.228);
-        (B => Y) = (0.170, 0.233);
+        (A => Y) = (0.148, 0.222);
+        (B => Y) = (0.148, 0.225);
     endspecify
 endmodule
 

@@ -38,9 +38,9 @@ module ignel_ncl__th22n_1 (
     end
     // (rise, fall) in ns at 0.03 ns input slew, 2 fF load, slowest side state: ignel_ncl__tt.lib
     specify
-        (A => Y) = (0.234, 0.263);
-        (B => Y) = (0.231, 0.264);
-        (RST => Y) = (0.291, 0.217);
+        (A => Y) = (0.194, 0.250);
+        (B => Y) = (0.191, 0.248);
+        (RST => Y) = (0.259, 0.212);
     endspecify
 endmodule
 

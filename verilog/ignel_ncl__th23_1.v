@@ -34,9 +34,9 @@ module ignel_ncl__th23_1 (
     end
     // (rise, fall) in ns at 0.03 ns input slew, 2 fF load, slowest side state: ignel_ncl__tt.lib
     specify
-        (A => Y) = (0.198, 0.346);
-        (B => Y) = (0.224, 0.380);
-        (C => Y) = (0.220, 0.376);
+        (A => Y) = (0.162, 0.322);
+        (B => Y) = (0.178, 0.355);
+        (C => Y) = (0.178, 0.347);
     endspecify
 endmodule
 

@@ -34,9 +34,9 @@ module ignel_ncl__th33_1 (
     end
     // (rise, fall) in ns at 0.03 ns input slew, 2 fF load, slowest side state: ignel_ncl__tt.lib
     specify
-        (A => Y) = (0.213, 0.310);
-        (B => Y) = (0.215, 0.329);
-        (C => Y) = (0.216, 0.335);
+        (A => Y) = (0.178, 0.295);
+        (B => Y) = (0.183, 0.313);
+        (C => Y) = (0.185, 0.317);
     endspecify
 endmodule
 

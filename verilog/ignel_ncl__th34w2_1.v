@@ -35,10 +35,10 @@ module ignel_ncl__th34w2_1 (
     end
     // (rise, fall) in ns at 0.03 ns input slew, 2 fF load, slowest side state: ignel_ncl__tt.lib
     specify
-        (A => Y) = (0.223, 0.443);
-        (B => Y) = (0.322, 0.515);
-        (C => Y) = (0.316, 0.511);
-        (D => Y) = (0.317, 0.520);
+        (A => Y) = (0.188, 0.442);
+        (B => Y) = (0.264, 0.499);
+        (C => Y) = (0.267, 0.504);
+        (D => Y) = (0.273, 0.528);
     endspecify
 endmodule
 

@@ -35,10 +35,10 @@ module ignel_ncl__th44_1 (
     end
     // (rise, fall) in ns at 0.03 ns input slew, 2 fF load, slowest side state: ignel_ncl__tt.lib
     specify
-        (A => Y) = (0.295, 0.434);
-        (B => Y) = (0.305, 0.480);
-        (C => Y) = (0.306, 0.491);
-        (D => Y) = (0.310, 0.502);
+        (A => Y) = (0.245, 0.469);
+        (B => Y) = (0.253, 0.505);
+        (C => Y) = (0.259, 0.521);
+        (D => Y) = (0.261, 0.530);
     endspecify
 endmodule
 

@@ -5,18 +5,22 @@ from its own leaf cells: static threshold gates whose transistor order, in-cell 
 placement come from solvers. This release holds the leaf flow and the nine leaves of the specification;
 everything the plan holds that is not built yet is listed in `signoff/pending`.
 
-| leaf | function | size (um) | area (um2) | breaks | columns |
-|---|---|---|---|---|---|
-| `ignel_ncl__inv_1` | Y = !A | 1.38 x 4.08 | 5.63 | 0 | 1 |
-| `ignel_ncl__th12_1` | TH12: Y = A or B | 2.30 x 4.08 | 9.38 | 0 | 3 |
-| `ignel_ncl__th22_1` | TH22 (C-element): rises at A and B, falls at neither, holds otherwise | 4.60 x 4.08 | 18.77 | 1 | 8 |
-| `ignel_ncl__th23_1` | TH23: rises at two of A, B, C, falls at none, holds otherwise | 6.44 x 4.08 | 26.28 | 1 | 12 |
-| `ignel_ncl__th34w2_1` | TH34w2: A weighs 2; rises at weight 3, falls at none, holds otherwise | 7.82 x 4.08 | 31.91 | 1 | 15 |
-| `ignel_ncl__th33_1` | TH33: rises at A, B and C, falls at none, holds otherwise | 4.60 x 4.08 | 18.77 | 0 | 8 |
-| `ignel_ncl__th44_1` | TH44: rises at all four inputs, falls at none, holds otherwise | 6.44 x 4.08 | 26.28 | 1 | 12 |
-| `ignel_ncl__th22n_1` | TH22 with RST: RST high forces Y to 0 (NULL) | 6.44 x 4.08 | 26.28 | 2 | 12 |
-| `ignel_ncl__inv_4` | Y = !A, four fingers (the ack driver) | 2.76 x 4.08 | 11.26 | 0 | 4 |
-| `ignel_ncl__fill_1`, `_2`, `_4` | fill: rails, n-well, plugs where there is room | 0.46, 0.92, 1.84 x 4.08 | 1.88, 3.75, 7.51 | | |
+| leaf | function | size (um) | area (um2) | breaks | columns | delay tt (ns) | delay ss (ns) | energy tt (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| `ignel_ncl__inv_1` | Y = !A | 1.38 x 3.40 | 4.69 | 0 | 1 | 0.045 | 0.059 | 5.24 |
+| `ignel_ncl__th12_1` | TH12: Y = A or B | 2.30 x 3.40 | 7.82 | 0 | 3 | 0.141 | 0.207 | 21.72 |
+| `ignel_ncl__th22_1` | TH22 (C-element): rises at A and B, falls at neither, holds otherwise | 4.60 x 3.40 | 15.64 | 1 | 8 | 0.225 | 0.341 | 39.18 |
+| `ignel_ncl__th23_1` | TH23: rises at two of A, B, C, falls at none, holds otherwise | 6.44 x 3.40 | 21.90 | 1 | 12 | 0.355 | 0.550 | 51.78 |
+| `ignel_ncl__th34w2_1` | TH34w2: A weighs 2; rises at weight 3, falls at none, holds otherwise | 7.82 x 3.40 | 26.59 | 1 | 15 | 0.528 | 0.827 | 64.36 |
+| `ignel_ncl__th33_1` | TH33: rises at A, B and C, falls at none, holds otherwise | 4.60 x 3.40 | 15.64 | 0 | 8 | 0.317 | 0.492 | 38.96 |
+| `ignel_ncl__th44_1` | TH44: rises at all four inputs, falls at none, holds otherwise | 6.44 x 3.40 | 21.90 | 1 | 12 | 0.530 | 0.836 | 50.08 |
+| `ignel_ncl__th22n_1` | TH22 with RST: RST high forces Y to 0 (NULL) | 6.44 x 3.40 | 21.90 | 2 | 12 | 0.259 | 0.403 | 66.74 |
+| `ignel_ncl__inv_4` | Y = !A, four fingers (the ack driver) | 2.76 x 3.40 | 9.38 | 0 | 4 | 0.042 | 0.054 | 15.84 |
+| `ignel_ncl__fill_1`, `_2`, `_4` | fill: rails, n-well, plugs where there is room | 0.46, 0.92, 1.84 x 3.40 | 1.56, 3.13, 6.26 | | | | | |
+
+Figures from `reports/leaves.md` (`make reports`: `python -m ignel views table --out .`, from the committed LEF
+and the Liberty of `make -j8 lib`, ff there too): delay is the slowest arc to Y at 0.03 ns input slew and 2 fF
+load, energy the largest internal energy of one input's rise plus fall of Y there (the load's C vdd^2 left out).
 
 `signoff run signoff/leaves.toml` ends SIGNOFF PASS: the nine leaves pass drc, lvs, pex, lef,
 original, abutment, logic, liberty, arcs and rebuilt (the fill leaves: drc, lvs, pex, lef, abutment,
@@ -31,7 +35,7 @@ planted faults of `signoff/leaves.toml` are caught. The Liberty (tt, ss and the 
 fill leaves as area and supply pins) is in `lib/` (method and cross-checks in `lib/README.md`); every
 leaf LEF carries antenna gate and diffusion areas. The library is not released: the slices, the macro, the proof and
 the reference adder of the plan are still rows of `signoff/pending`.
-Sizes are the LEF `SIZE` lines (`make views`); areas are signoff's `area_um2` figures of `signoff run
+Sizes are the LEF `SIZE` lines (`make views`), the same as signoff's `area_um2` figures of `signoff run
 signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` (reports/order.md).
 
 ## Tools this project needs
@@ -109,13 +113,38 @@ on the machine).
 | char | `ignel.char` | `make -j8 lib` | `build/lib/`, `lib/ignel_ncl__{tt,ss,ff}.lib` |
 | plugs | `ignel.plugs` | `python -m ignel plugs CELL` | one line per rail: tap licons under it against the sources tied to it |
 | hold benches | `benches/hold.py` | run by signoff as the benches `hold`, `hold_th44`, `hold_th33_th22n` | `held_*`, `reset_th22n_*`, `worst_droop_mv`, `worst_reset_droop_mv` |
+| leaf table | `ignel.views` | `python -m ignel views table --out .` (`make reports`) | `reports/leaves.md`: size, columns, breaks, delay and energy of each leaf at each corner |
+| height study | `ignel.route` | `make -j8 height` (one `python -m ignel route --study 12,11,10,9 --json ...` a leaf) | `reports/height.md` |
+| sizing study | `benches/sizing.py` | `make -j8 sizing` (draw, extract and characterise TH23, TH34w2, TH22N at each sizing of `ignel.threshold`) | `reports/sizing.md` |
+| width-step probe | `benches/width_step.py` | `python3 benches/width_step.py` | poly.4 and poly.7 flags of a diffusion whose width steps between two gates |
 
 Rules come from `rules/sky130A.toml` of the folder a command runs in, keyed by the kit's rule
 names; every rule in the table is read by the code (a test records them), and the rail width (0.48 um,
-the slice spec's) and the 5 nm grid of `ignel.draw.nm` are the two values typed in the code. The
+the slice spec's) and the 5 nm grid of `ignel.rules.nm` are the two values typed in the code. The
 command line is `python -m ignel --help`; bad input (a netlist, the rule table, `PDK_ROOT`) stops with
-one line naming the file and line or rule, exit 1, and nothing written. The leaf height is 12 tracks of 0.34 um (4.08 um); `reports/height.md` holds the
-study of 10 against 12 tracks (`make height`), quoted in `reports/order.md`.
+one line naming the file and line or rule, exit 1, and nothing written.
+
+## Leaf frame and sizing
+
+The leaves are 10 tracks of 0.34 um (3.40 um) high, the rule table's `row_tracks`, at 0.46 um columns.
+The diffusion rows lie next to their taps (difftap.3); a diffusion contact sits li.5 from its track toward
+its rail, so its li1 pad keeps other nets off the track toward the rail only, and a poly contact's li1 pad
+runs along its track (0.33 x 0.17 um), keeping off nothing above or below; li1 runs along the tracks at the
+price it runs across them, met1 at three times that. Poly contacts take the tracks that keep licon.14 from
+the n row and licon.9 + psd.5a from the p row: 4, 5 and 6 at 10 tracks.
+
+| figure | 12 tracks | 11 | 10 | 9 | run |
+|---|---|---|---|---|---|
+| leaves routed (of 9), today's widths | 9 | 9 | 9 | 1 | `make -j8 height` (reports/height.md) |
+| poly contact tracks | 4-8 | 4-7 | 4-6 | 4-5 | the same |
+
+Every leaf takes one width a row: nfets 0.63 um and pfets 0.64 um (`wide_10` of `ignel.threshold`),
+the sizing with the least delay x area x energy of TH23, TH34w2 and TH22N at tt and within 0.3% of the
+least at ss, extracted, against today's widths at 12 and 10 tracks and the widest rows that fit 10 and 11 tracks
+(`make -j8 sizing`, reports/sizing.md, with its hand calculation). A row with two widths is not drawn: at
+the 0.46 um column pitch a width step inside a diffusion breaks poly.4 or poly.7 (`python3
+benches/width_step.py`), so the schematic study's mixed sizing (set 0.63, reset 1.00, hold 0.42 um) stays a
+row of `signoff/pending` with the rest of the density step not built.
 
 ## Repository
 
@@ -123,10 +152,10 @@ study of 10 against 12 tracks (`make height`), quoted in `reports/order.md`.
     ignel/                             the package, one module a step
     lef/ cdl/ verilog/ datasheets/     committed views, one a leaf (generated; headers say by what)
     lib/                               Liberty tt, ss and ff (generated by `make lib`)
-    reports/                           order, route and leaf height reports (generated)
+    reports/                           order, route, leaf table, height and sizing reports (generated)
     specs/                             the slice spec (add4.toml)
     magic/                             Magic Tcl
-    benches/                           ngspice benches run by signoff (hold)
+    benches/                           ngspice benches run by signoff (hold); the sizing study and width-step probe
     block/                             the routed block of leaves (netlist, OpenROAD Tcl, GDS merge)
     signoff/                           configurations, the locked limits, the open items (pending)
     docs/review.md                     the design review's findings and what shows each fixed

@@ -5,8 +5,8 @@ Function: fill of 2 column(s): rails, n-well and plugs where there is room; no d
 
 | figure | value | made by |
 |---|---|---|
-| size_um | 0.92 x 4.08 | draw (columns x 0.46 um, 12 tracks x 0.34 um) |
-| area_um2 | 3.7536 | draw (width x height) |
+| size_um | 0.92 x 3.40 | draw (columns x 0.46 um, 10 tracks x 0.34 um) |
+| area_um2 | 3.1280 | draw (width x height) |
 | nfets | 0 | cells/ignel_ncl__fill_2.spice |
 | pfets | 0 | cells/ignel_ncl__fill_2.spice |
 | plugs_vpwr | 1 (sources 0) | `python -m ignel plugs ignel_ncl__fill_2` |

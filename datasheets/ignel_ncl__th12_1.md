@@ -5,14 +5,14 @@ Function: threshold 1 over 2 inputs (weights A = 1, B = 1): Y = 1 when the weigh
 
 | figure | value | made by |
 |---|---|---|
-| size_um | 2.30 x 4.08 | draw (columns x 0.46 um, 12 tracks x 0.34 um) |
-| area_um2 | 9.3840 | draw (width x height) |
+| size_um | 2.30 x 3.40 | draw (columns x 0.46 um, 10 tracks x 0.34 um) |
+| area_um2 | 7.8200 | draw (width x height) |
 | nfets | 3 | cells/ignel_ncl__th12_1.spice |
 | pfets | 3 | cells/ignel_ncl__th12_1.spice |
 | columns | 3 | order (CP-SAT, proved optimal) |
 | diffusion_breaks | 0 | order |
-| route_wire_steps | 34 | route (FEASIBLE) |
-| route_vias | 7 | route |
+| route_wire_steps | 28 | route (FEASIBLE) |
+| route_vias | 3 | route |
 | plugs_vpwr | 4 (sources 2) | `python -m ignel plugs ignel_ncl__th12_1` |
 | plugs_vgnd | 4 (sources 3) | `python -m ignel plugs ignel_ncl__th12_1` |
 
@@ -36,12 +36,12 @@ Drawn from build/gds/ignel_ncl__th12_1.gds by `python -m ignel views svg ignel_n
 
 | device | model | drain | gate | source | W (um) | L (um) |
 |---|---|---|---|---|---|---|
-| XN1 | sky130_fd_pr__nfet_01v8 | Z | A | VGND | 0.42 | 0.15 |
-| XN2 | sky130_fd_pr__nfet_01v8 | Z | B | VGND | 0.42 | 0.15 |
-| XP1 | sky130_fd_pr__pfet_01v8 | Z | A | p1 | 0.63 | 0.15 |
-| XP2 | sky130_fd_pr__pfet_01v8 | p1 | B | VPWR | 0.63 | 0.15 |
-| XP3 | sky130_fd_pr__pfet_01v8 | Y | Z | VPWR | 0.63 | 0.15 |
-| XN3 | sky130_fd_pr__nfet_01v8 | Y | Z | VGND | 0.42 | 0.15 |
+| XN1 | sky130_fd_pr__nfet_01v8 | Z | A | VGND | 0.63 | 0.15 |
+| XN2 | sky130_fd_pr__nfet_01v8 | Z | B | VGND | 0.63 | 0.15 |
+| XP1 | sky130_fd_pr__pfet_01v8 | Z | A | p1 | 0.64 | 0.15 |
+| XP2 | sky130_fd_pr__pfet_01v8 | p1 | B | VPWR | 0.64 | 0.15 |
+| XP3 | sky130_fd_pr__pfet_01v8 | Y | Z | VPWR | 0.64 | 0.15 |
+| XN3 | sky130_fd_pr__nfet_01v8 | Y | Z | VGND | 0.63 | 0.15 |
 
 ## Order
 
@@ -59,5 +59,12 @@ Delays to Y at 0.03 ns input slew (20-80 %, as the Liberty states) and 2 fF load
 
 | pin | cap_tt_ff | rise_tt_ns | fall_tt_ns | cap_ss_ff | rise_ss_ns | fall_ss_ns | cap_ff_ff | rise_ff_ns | fall_ff_ns |
 |---|---|---|---|---|---|---|---|---|---|
-| A | 2.01 | 0.077 | 0.132 | 1.98 | 0.114 | 0.201 | 2.04 | 0.056 | 0.094 |
-| B | 2.14 | 0.083 | 0.148 | 2.11 | 0.126 | 0.224 | 2.17 | 0.061 | 0.106 |
+| A | 2.25 | 0.069 | 0.127 | 2.21 | 0.098 | 0.187 | 2.29 | 0.051 | 0.091 |
+| B | 2.27 | 0.073 | 0.141 | 2.23 | 0.104 | 0.207 | 2.31 | 0.054 | 0.101 |
+
+Internal energy per edge of Y at the same point, the largest side state of each arc (Liberty internal_power: what VPWR delivers for the edge less the load's C vdd^2 on a rising Y, so rise plus fall leaves out the load's switching energy); from the same libraries.
+
+| pin | rise_tt_fj | fall_tt_fj | rise_ss_fj | fall_ss_fj | rise_ff_fj | fall_ff_fj |
+|---|---|---|---|---|---|---|
+| A | 5.70 | 13.37 | 4.83 | 10.83 | 6.21 | 15.38 |
+| B | 6.72 | 15.01 | 5.71 | 12.13 | 7.29 | 17.26 |

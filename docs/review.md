@@ -9,7 +9,7 @@ shows the fix holds; "open" names the part not built yet and its row on the pend
 
 Built so far: the package, the ordering solver and exhaustive cross-check, the router,
 drawing and views for the nine leaves (INV, TH12, TH22, TH23, TH34w2, TH33, TH44, TH22N,
-INVX4), each through drc, lvs, pex, lef, original, abutment and logic in signoff, and the
+INVX4) at 10 tracks (3.40 um) with nfets 0.63 and pfets 0.64 um, each through drc, lvs, pex, lef, original, abutment and logic in signoff, and the
 plug check, the switch-level check of every netlist before it is drawn, the hold benches on
 the six gates with hysteresis, the slice spec reader, the routed block of leaves (simulated in
 Icarus and linked in OpenSTA), the Liberty (tt, ss, ff) of the nine leaves and the fill leaves, and
@@ -34,7 +34,7 @@ antenna areas in every leaf LEF; `signoff run signoff/leaves.toml` ends SIGNOFF 
 | R15 | The hold bench visited only some held states | Every state with weighted sum above 0 and below the threshold, entered from DATA and from NULL, test current in each, a held row for each (section 7) | tests/test_hold.py: the held states of each of the six gates, written out in the test from each threshold function and compared with the bench's; `signoff run signoff/leaves.toml`: 68 rows `held_*` met at tt, ss and ff; the fault `th22_hold_drop` fails `held_th22_A_data`, the state the case names (docs/review-cases.md, case 4) |
 | R16 | Proof and reference overran the CI budget (about 410 CPU-min against 360) | Reference proof at tt and ss only, 8 cases a corner; budget counted in CPU-minutes and measured per run (sections 8, 9, 11) | open: no proof or reference yet (`ignel:proof`, `ignel:reference`); the CPU-minutes of today's `.ci/run` are in README.md |
 | R17 | A cut VGND rail passes LVS and the proof (the substrate joins it) | An own connectivity check on metal only: every rail piece of VPWR and VGND reaches its strap; a planted fault deleting one VGND strap via must fail it (section 6) | open: no slice yet (`ignel:check:rail-metal`, `ignel:fault:vgnd_strap_via`) |
-| R18 | The spec accepted a height the leaves do not have (`row_tracks = 10`, `rail_width_um = 0.34`) | The reader takes `row_tracks` and `rail_width_um` only where they equal the built leaves (section 2) | open: the slice spec in full is the slice issue's (`ignel:spec:built-leaves`); today's reader checks 8 to 24 tracks only |
+| R18 | The spec accepted a height the leaves do not have (`row_tracks = 10`, `rail_width_um = 0.34`) | The reader takes `row_tracks` and `rail_width_um` only where they equal the built leaves (section 2) | open: the slice spec in full is the slice issue's (`ignel:spec:built-leaves`); today's reader checks 8 to 24 tracks only. The spec's `row_tracks = 10` now equals the leaves' height (the rule table's `row_tracks`, 3.40 um LEF SIZE), by value, not by a check |
 | R19 | Crossing pins sat between the met2 tracks | Every crossing x on a met2 track (0.23 + k x 0.46 um); the reader checks that grid (sections 2, 6) | open: today's reader checks the 0.46 um column grid (`ignel:spec:met2-grid`) |
 | R20 | Registers' held state unchecked | Hold bench on all six gates with hysteresis (TH22N with RST low), and a planted fault dropping a TH22N hold transistor | `signoff run signoff/leaves.toml`: bench `hold_th33_th22n`, rows `held_th22n_*` (RST low) and `reset_th22n_*` met at tt, ss and ff; the planted fault `th22n_hold_drop` (hold-1 nfet XN4 on A deleted) fails `held_th22n_A_data`, the input register's early-NULL state (faults check) |
 

@@ -155,21 +155,22 @@ status OPTIMAL; model 86 variables, 130 constraints; breaks 0; columns 4; crossi
 
 ## Leaf height
 
-The leaves are 12 tracks of 0.34 um (4.08 um) high: the plan's default (Ignel: architecture,
-section 3), kept unless a smaller height routes INV and TH22. The study below (reports/height.md,
-`python -m ignel route --study 10,12`) routes INV and TH22 at 10 tracks but not every leaf (see
-the table), and a library has one height, so every leaf takes 12. 'not routed' means the
-route step's negotiated start still clashed at its round limit: a finding of this router, not a
-proof that no wiring exists at that height. The 10-track routes were not drawn or signed off.
+The leaves are 10 tracks of 0.34 um (3.40 um) high, the rule table's row_tracks (Ignel: architecture,
+sections 3 and 12). The study below (reports/height.md, `make height`) routes every leaf at 12, 11,
+10 and 9 tracks with the route step; 'not routed' means the negotiated start still clashed at its
+round limit, or a frame with no place for a wire: a finding of this router, not a proof that no
+wiring exists at that height. Only the 10-track leaves are drawn and signed off.
 
-| cell | 10 tracks (3.40 um) | 12 tracks (4.08 um) |
-|---|---|---|
-| ignel_ncl__inv_1 | routed, cost 342, start rounds 5 | routed, cost 410, start rounds 7 |
-| ignel_ncl__th12_1 | routed, cost 1038, start rounds 7 | routed, cost 1174, start rounds 7 |
-| ignel_ncl__th22_1 | routed, cost 3410, start rounds 19 | routed, cost 2851, start rounds 12 |
-| ignel_ncl__th23_1 | not routed: negotiated routing still has 20 clashes after 300 rounds | routed, cost 4596, start rounds 67 |
-| ignel_ncl__th34w2_1 | not routed: negotiated routing still has 27 clashes after 300 rounds | routed, cost 6904, start rounds 58 |
-| ignel_ncl__th33_1 | not routed: negotiated routing still has 10 clashes after 300 rounds | routed, cost 2924, start rounds 21 |
-| ignel_ncl__th44_1 | not routed: negotiated routing still has 10 clashes after 300 rounds | routed, cost 4420, start rounds 26 |
-| ignel_ncl__th22n_1 | not routed: negotiated routing still has 8 clashes after 300 rounds | routed, cost 5306, start rounds 39 |
-| ignel_ncl__inv_4 | routed, cost 1397, start rounds 21 | routed, cost 1452, start rounds 21 |
+| cell | 12 tracks (4.08 um) | 11 tracks (3.74 um) | 10 tracks (3.40 um) | 9 tracks (3.06 um) |
+|---|---|---|---|---|
+| ignel_ncl__inv_1 | routed: li1 3.18 um, met1 0.46 um, 2 vias, 3 rounds | routed: li1 2.84 um, met1 0.46 um, 2 vias, 3 rounds | routed: li1 2.50 um, met1 0.46 um, 2 vias, 3 rounds | routed: li1 2.16 um, met1 0.46 um, 2 vias, 3 rounds |
+| ignel_ncl__th12_1 | routed: li1 7.85 um, met1 0.69 um, 3 vias, 3 rounds | routed: li1 7.17 um, met1 0.69 um, 3 vias, 2 rounds | routed: li1 6.49 um, met1 0.69 um, 3 vias, 2 rounds | not routed: 3 clashes left after 300 rounds with each seed |
+| ignel_ncl__th22_1 | routed: li1 16.54 um, met1 6.90 um, 12 vias, 11 rounds | routed: li1 16.35 um, met1 6.67 um, 9 vias, 7 rounds | routed: li1 14.17 um, met1 7.82 um, 11 vias, 14 rounds | not routed: 6 clashes left after 300 rounds with each seed |
+| ignel_ncl__th23_1 | routed: li1 28.27 um, met1 6.43 um, 15 vias, 8 rounds | routed: li1 21.61 um, met1 13.53 um, 18 vias, 43 rounds | routed: li1 19.90 um, met1 13.09 um, 16 vias, 22 rounds | not routed: 17 clashes left after 300 rounds with each seed |
+| ignel_ncl__th34w2_1 | routed: li1 39.41 um, met1 13.22 um, 21 vias, 12 rounds | routed: li1 34.38 um, met1 17.34 um, 22 vias, 15 rounds | routed: li1 25.31 um, met1 26.64 um, 23 vias, 35 rounds | not routed: 21 clashes left after 300 rounds with each seed |
+| ignel_ncl__th33_1 | routed: li1 16.11 um, met1 3.55 um, 9 vias, 15 rounds | routed: li1 16.20 um, met1 4.94 um, 10 vias, 99 rounds | routed: li1 13.13 um, met1 5.63 um, 10 vias, 25 rounds | not routed: 8 clashes left after 300 rounds with each seed |
+| ignel_ncl__th44_1 | routed: li1 27.33 um, met1 8.16 um, 16 vias, 18 rounds | routed: li1 25.27 um, met1 9.88 um, 15 vias, 13 rounds | routed: li1 22.29 um, met1 13.34 um, 17 vias, 19 rounds | not routed: 9 clashes left after 300 rounds with each seed |
+| ignel_ncl__th22n_1 | routed: li1 24.54 um, met1 18.86 um, 18 vias, 9 rounds | routed: li1 24.55 um, met1 19.09 um, 18 vias, 10 rounds (seed 11) | routed: li1 18.36 um, met1 21.84 um, 18 vias, 34 rounds | not routed: 16 clashes left after 300 rounds with each seed |
+| ignel_ncl__inv_4 | routed: li1 9.01 um, met1 1.15 um, 3 vias, 11 rounds | routed: li1 8.45 um, met1 0.91 um, 3 vias, 16 rounds | routed: li1 7.77 um, met1 0.91 um, 3 vias, 14 rounds | not routed: 4 clashes left after 300 rounds with each seed |
+| leaves routed | 9 of 9 | 9 of 9 | 9 of 9 | 1 of 9 |
+| poly contact tracks | 4,5,6,7,8 | 4,5,6,7 | 4,5,6 | 4,5 |

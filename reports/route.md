@@ -5,12 +5,12 @@ Grid: half columns of 0.23 um by tracks of 0.34 um; li1 runs up and down, met1 a
 
 | cell | tracks | sites | wire steps | vias | start cost | cost | status | start rounds | variables | det_time |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ignel_ncl__inv_1 | 12 | 3 | 14 | 2 | 496 | 496 | OPTIMAL | 7 | 1394 | 9.43 |
-| ignel_ncl__th12_1 | 12 | 5 | 34 | 7 | 1303 | 1303 | FEASIBLE | 7 | 3508 | 10.0 |
-| ignel_ncl__th22_1 | 12 | 10 | 94 | 16 | 2851 | 2851 | FEASIBLE | 12 | 12224 | 10.013 |
-| ignel_ncl__th23_1 | 12 | 14 | 147 | 26 | 4596 | 4596 | FEASIBLE | 67 | 20638 | 10.001 |
-| ignel_ncl__th34w2_1 | 12 | 17 | 227 | 30 | 6904 | 6904 | FEASIBLE | 48 | 33124 | 10.0 |
-| ignel_ncl__th33_1 | 12 | 10 | 81 | 17 | 2967 | 2967 | FEASIBLE | 21 | 11210 | 10.046 |
-| ignel_ncl__th44_1 | 12 | 14 | 141 | 25 | 4302 | 4279 | FEASIBLE | 16 | 20683 | 10.0 |
-| ignel_ncl__th22n_1 | 12 | 14 | 178 | 23 | 5462 | 5462 | FEASIBLE | 12 | 24230 | 10.001 |
-| ignel_ncl__inv_4 | 12 | 6 | 38 | 11 | 1452 | 1452 | FEASIBLE | 21 | 3204 | 10.0 |
+| ignel_ncl__inv_1 | 10 | 3 | 12 | 2 | 428 | 428 | OPTIMAL | 3 | 1070 | 4.574 |
+| ignel_ncl__th12_1 | 10 | 5 | 28 | 3 | 916 | 916 | FEASIBLE | 2 | 2700 | 10.0 |
+| ignel_ncl__th22_1 | 10 | 10 | 91 | 11 | 3983 | 3983 | FEASIBLE | 14 | 9432 | 10.0 |
+| ignel_ncl__th23_1 | 10 | 14 | 136 | 16 | 6657 | 6657 | FEASIBLE | 22 | 15904 | 10.001 |
+| ignel_ncl__th34w2_1 | 10 | 17 | 217 | 23 | 11823 | 11823 | FEASIBLE | 35 | 25594 | 10.056 |
+| ignel_ncl__th33_1 | 10 | 10 | 76 | 10 | 3307 | 3307 | FEASIBLE | 25 | 8638 | 10.0 |
+| ignel_ncl__th44_1 | 10 | 14 | 146 | 17 | 6571 | 6571 | FEASIBLE | 19 | 16017 | 10.0 |
+| ignel_ncl__th22n_1 | 10 | 14 | 164 | 18 | 8958 | 8958 | FEASIBLE | 34 | 18692 | 10.001 |
+| ignel_ncl__inv_4 | 10 | 6 | 38 | 3 | 1320 | 1320 | FEASIBLE | 14 | 2444 | 10.0 |

@@ -89,7 +89,7 @@ Best at ss by the product (geometric mean over the three cells): `widest_10`, 0.
 | schematic | set 0.63, hold1 0.42, reset 1.00, hold0 0.42, inverter 0.63/1.00 | 12 | TH34w2 | draw | ignel draw: ignel_ncl__th34w2_1: n row has widths [0.42, 0.63]; one width a row is drawn |
 | schematic | set 0.63, hold1 0.42, reset 1.00, hold0 0.42, inverter 0.63/1.00 | 12 | TH22N | draw | ignel draw: ignel_ncl__th22n_1: n row has widths [0.42, 0.63]; one width a row is drawn |
 
-The drawer draws one diffusion width a row (`ignel.draw`, the refusal above): a width step inside a diffusion strip at the 0.46 um column pitch was found to break poly.4 (poly to diff 0.075 um) with the step 0.25 um from the wide gate, and poly.7 (diff overhang of a FET 0.25 um) with it at mid-gap, 0.31 um between gates being less than 0.25 + 0.075 um (a two-gate test GDS under Magic's full rules, a run outside this repo).
+The drawer draws one diffusion width a row (`ignel.draw`, the refusal above): a width step inside a diffusion strip at the 0.46 um column pitch was found to break poly.4 (poly to diff 0.075 um) with the step 0.25 um from the wide gate, and poly.7 (diff overhang of a FET 0.25 um) with it at mid-gap, 0.31 um between gates being less than 0.25 + 0.075 um; with gates a column and a half (0.69 um) apart neither is flagged (`python3 benches/width_step.py`: a two-gate strip under Magic's full rules).
 
 ## Hand calculation (TH23, A rises last, Y rises; `today_12`, tt, 0.25 ns, 0.012 pF)
 
@@ -144,3 +144,5 @@ Best sizing by delay x area x energy (geometric mean of the product ratio over T
 
 - tt: `wide_10`, 0.801 of `today_12` at 0.25 ns and 0.012 pF; at 0.06 ns and 0.005 pF `today_10`, 0.809.
 - ss: `widest_10`, 0.761 of `today_12` at 0.25 ns and 0.012 pF; at 0.06 ns and 0.005 pF `wide_10`, 0.776.
+
+The library takes `wide_10` (ignel.threshold CHOSEN: sizing wide_10 (set 0.63, hold1 0.63, reset 0.64, hold0 0.64, inverter 0.63/0.64 um n/p, for 10 tracks)): best or within 0.3% of the best at both corners at the main point, and ahead of the widest nfets (`widest_10`) at the lighter one, with narrower nfets (0.63 against 0.69 um).
