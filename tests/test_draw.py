@@ -364,3 +364,26 @@ def test_gds_keeps_every_rectangle_on_the_grid(tmp_path: Path, name: str) -> Non
         boxes = sorted((b.left, b.bottom, b.right, b.top) for b in (s.bbox() for s in top.shapes(index).each()))
         assert boxes == sorted(rects), layer
         assert all(v % 5 == 0 for box in boxes for v in box), layer
+
+
+def test_li1_pads_by_contact_kind(leaf_drawing: Drawn) -> None:
+    """A poly contact's li1 pad runs along its track (0.33 x 0.17 um); a diffusion contact's runs up and down
+    (0.17 x 0.33 um) around its licon1, which sits li.5 toward the rail: its far edge is a track wire's."""
+    c, g, frame = leaf_drawing.canvas, leaf_drawing.geometry, leaf_drawing.route.frame
+    li, pad = nm(R.value("li.1")), nm(R.value("licon.1")) + 2 * nm(R.value("li.5"))
+
+    def covered(net: str, box: tuple[int, int, int, int]) -> bool:
+        region = kdb.Region()
+        for rect in c.nets[("li1", net)]:
+            region.insert(kdb.Box(*rect))
+        return (kdb.Region(kdb.Box(*box)) - region.merged()).is_empty()
+
+    gates = {col: column.gate for col, column in enumerate(leaf_drawing.order.columns) if column.gate}
+    for col, t in leaf_drawing.route.poly_contacts.items():
+        x, y = frame.gate_x(col) * g.half, t * g.track
+        assert covered(gates[col], (x - pad // 2, y - li // 2, x + pad // 2, y + li // 2)), (col, t)
+    for net, hx, t in leaf_drawing.route.sd_contacts:
+        side = route.rail_side(frame, t)
+        x, y = hx * g.half, plan.contact_y(t, side, R)
+        assert covered(net, (x - li // 2, y - pad // 2, x + li // 2, y + pad // 2)), (net, hx, t)
+        assert y - side * pad // 2 == t * g.track - side * li // 2  # the far edge: a wire's on the track

@@ -37,10 +37,10 @@ Ports: `a0 a1 b0 b1 ci0 ci1 req rst` in, `s0 s1 co0 co1 ack done` out; supply `V
 
 | item | value |
 |---|---|
-| die | 40.48 x 40.80 um |
-| core | 31.28 x 32.64 um: 8 rows of 4.08 um (every second one flipped), 68 columns of 0.46 um |
-| core area | 1,020.98 um2 |
-| leaf area | 506.74 um2 (24 leaves, LEF sizes) |
+| die | 40.48 x 34.00 um |
+| core | 31.28 x 27.20 um: 8 rows of 3.40 um (10 tracks; every second one flipped), 68 columns of 0.46 um |
+| core area | 850.82 um2 |
+| leaf area | 422.28 um2 (24 leaves, LEF sizes) |
 | utilisation | 49.6% |
 | signal pins | met2/met3 on the die edge (`place_pins`) |
 | supply | met1 follow-pins over the leaves' rails, met4 straps 1.20 um wide, pitch 11.04 um, via stacks met1-met4; the straps are the `VPWR`/`VGND` pins; `check_power_grid` on each net |
@@ -56,10 +56,10 @@ Figures of `make routed` (`openroad -no_init -exit block/route.tcl`, then `block
 
 | figure | value |
 |---|---|
-| leaves, fill leaves | 24, 85 |
-| wire length | 894.1 um (OpenROAD); 899.3 um summed from the DEF's NETS by `python3 block/def_length.py build/block/6_final.def`, 0.6% apart (net a0: 45.95 against 46.17 um) |
+| leaves, fill leaves | 24, 81 |
+| wire length | 762.1 um (OpenROAD); 766.4 um summed from the DEF's NETS by `python3 block/def_length.py build/block/6_final.def`, 0.6% apart |
 | router violations | 0 |
-| route and merge | 16 s on one core |
+| route and merge | 12.9 s on one core (`make routed`, timed by /usr/bin/time) |
 | signoff routed: uses | every leaf, as now drawn |
 | signoff routed: lvs | 340 devices match |
 | signoff routed: drc (Magic, KLayout) | no violation |
@@ -71,15 +71,15 @@ landing of its own (a via and one met1 step), and the leaf LEFs carry their mcon
 
 ## Netlist in Icarus and OpenSTA
 
-`make routed-link` (`python3 block/routed_link.py`): `build/block/6_final.v` as OpenROAD wrote it, its 85 fill
+`make routed-link` (`python3 block/routed_link.py`): `build/block/6_final.v` as OpenROAD wrote it, its 81 fill
 instances included, against the committed views. Figures (`build/block/link.txt`):
 
 | figure | value |
 |---|---|
-| routed_instances, routed_fill_instances (counted in the Verilog text) | 109, 85 |
+| routed_instances, routed_fill_instances (counted in the Verilog text) | 105, 81 |
 | bench_waves, bench_mismatches (Icarus: s, co, done and ack after each wave) | 17, 0 |
-| sta_instances, sta_fill_instances (OpenSTA after `link_design`) | 109, 85 |
-| sta_unlinked_ignel_ncl__tt, sta_unlinked_ignel_ncl__ss | 0, 0 |
+| sta_instances, sta_fill_instances (OpenSTA after `link_design`) | 105, 81 |
+| sta_unlinked_ignel_ncl__tt, sta_unlinked_ignel_ncl__ss, sta_unlinked_ignel_ncl__ff | 0, 0, 0 |
 
 It fails on a missing tool or file, any warning or error of iverilog, vvp or OpenSTA (a master missing from the
 first library is OpenSTA's Warning 198, a black box), a bench mismatch, an instance count apart from the Verilog

@@ -19,7 +19,7 @@ antenna areas in every leaf LEF; `signoff run signoff/leaves.toml` ends SIGNOFF 
 |---|---|---|---|
 | R1 | Bit slices with the cin and cout registers inside cannot share width, rows and carry x; placement infeasible | Every bit slice holds the same leaves; cin register in a carry-in slice, cout register in the control slice; rows closed by fill leaves; infeasible placement fails naming its constraints (section 6) | open: bit slice, carry-in and control slices, placement ILP, fill leaves (`ignel:slice`, `ignel:slice:carry-in`, `ignel:slice:control`, `ignel:placement`, `ignel:fill`) |
 | R2 | Diffusion break had no width; 0.95 um gate to gate does not fit one 0.46 um boundary | A break is two empty columns, from the rule table, counted in the width objective and in the cross-check (section 4) | tests/test_order.py: break width from the rule table, 2 empty columns, and the column count of an order with a break; reports/order.md: breaks and columns per leaf |
-| R3 | Routed block rows left 1-2 site gaps; nwell.2a; kit fill and tap cells 2.72 um high | Own fill leaves of 1, 2, 4 columns (rails, n-well, plugs); rows of the `ignel_ncl` site; no kit tap or fill cell (sections 1, 8) | fill leaves ignel_ncl__fill_1, _2, _4 pass drc, lvs, lef and abutment in `signoff run signoff/leaves.toml` (abutment lays them beside every leaf); the routed block: `signoff run signoff/leaves.toml` check routed passes (block/ncl_bit.v, every leaf used, 85 fill leaves, router violations 0, LVS 340 devices, Magic and KLayout DRC clean; block/README.md) |
+| R3 | Routed block rows left 1-2 site gaps; nwell.2a; kit fill and tap cells 2.72 um high | Own fill leaves of 1, 2, 4 columns (rails, n-well, plugs); rows of the `ignel_ncl` site; no kit tap or fill cell (sections 1, 8) | fill leaves ignel_ncl__fill_1, _2, _4 pass drc, lvs, lef and abutment in `signoff run signoff/leaves.toml` (abutment lays them beside every leaf); the routed block: `signoff run signoff/leaves.toml` check routed passes (block/ncl_bit.v, every leaf used, 81 fill leaves, router violations 0, LVS 340 devices, Magic and KLayout DRC clean; block/README.md) |
 | R4 | Proof sampled sums at the input register's ack; `req` never lowered | One four-phase script for bring-up and proof; sample at `done` rising; every wait bounded by a step count (section 7) | open: handshake script, proof bench (`ignel:handshake`, `ignel:proof`) |
 | R5 | Dropped-hold fault survives: charge holds the floating node through a level-only bench | Hold bench draws 1 uA from the internal node in each held state, both polarities, 1 us at ss, 100 C; fault entry names only the check it fails (sections 7, 9) | `signoff run signoff/leaves.toml`: benches `hold`, `hold_th44`, `hold_th33_th22n` (benches/hold.py) with 68 spec rows `held_*` (every held state of the six gates with hysteresis, from DATA and from NULL, tt, ss and ff), 5 rows `reset_th22n_*` and the droop rows; the faults `th22_hold_drop` (XN3 deleted), `th33_hold_drop` (XP7 deleted) and `th22n_hold_drop` (XN4 deleted) are each caught by the one held row their entry names (faults check); figures in benches/README.md |
 | R6 | Cross-check over device subsets: about 4e9 states for TH34w2, cannot finish | One column model for solver and search; devices paired by gate; Euler bound; iterative deepening; merged devices; about 1.2e7 states (sections 4, 11) | `python -m ignel order --all`: breaks_solver = breaks_enum on the five leaves, TH34w2 search state count in reports/order.md; tests/test_enumerate.py: state limit one below the needed count raises |
