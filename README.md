@@ -19,7 +19,7 @@ everything the plan holds that is not built yet is listed in `signoff/pending`.
 | `ignel_ncl__fill_1`, `_2`, `_4` | fill: rails, n-well, plugs where there is room | 0.46, 0.92, 1.84 x 3.40 | 1.56, 3.13, 6.26 | | | | | |
 
 Figures from `reports/leaves.md` (`make reports`: `python -m ignel views table --out .`, from the committed LEF
-and the Liberty of `make -j8 lib`, ff there too): delay is the slowest arc to Y at 0.03 ns input slew and 2 fF
+and the Liberty of `make -j8 lib`, ff there too): delay is the slowest arc to Y at 0.03 ns input slew and 2 fF (8 fF for inv_4)
 load, energy the largest internal energy of one input's rise plus fall of Y there (the load's C vdd^2 left out).
 
 `signoff run signoff/leaves.toml` ends SIGNOFF PASS: the nine leaves pass drc, lvs, pex, lef,
@@ -135,7 +135,7 @@ the n row and licon.9 + psd.5a from the p row: 4, 5 and 6 at 10 tracks.
 
 | figure | 12 tracks | 11 | 10 | 9 | run |
 |---|---|---|---|---|---|
-| leaves routed (of 9), today's widths | 9 | 9 | 9 | 1 | `make -j8 height` (reports/height.md) |
+| leaves routed (of 9), nfets 0.63 and pfets 0.64 um | 9 | 9 | 9 | 1 | `make -j8 height` (reports/height.md) |
 | poly contact tracks | 4-8 | 4-7 | 4-6 | 4-5 | the same |
 
 Every leaf takes one width a row: nfets 0.63 um and pfets 0.64 um (`wide_10` of `ignel.threshold`),
