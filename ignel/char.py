@@ -704,48 +704,71 @@ def _cell_text(text: str, cell: str) -> str:
     return found[1]
 
 
-def delays(cell: str, lib: Path) -> tuple[float, float, dict[str, dict[str, float]]]:
-    """(input slew ns, load pF, {pin: {rise, fall}} in ns) at SPECIFY_AT of a library written here, slowest arc."""
+def _library(lib: Path) -> str:
+    """The text of a library (a missing one fails)."""
     if not lib.is_file():
         raise CharError(f"{lib}: missing")
+    return lib.read_text()
+
+
+TABLES = {"cell": (r"cell_(rise|fall)", "cell_{edge}", "delay"),
+          "transition": (r"(rise|fall)_transition", "{edge}_transition", "slew")}
+
+
+def timing_at(cell: str, lib: Path, kind: str, at: tuple[int, int] | None = None) -> tuple[float, float, dict[str, dict[str, float]]]:
+    """(input slew ns, load pF, {pin: {rise, fall}} in ns) of the cell (delay) or transition (slew) tables at a
+    (slew, load) index, SPECIFY_AT unless named, of a library written here; the slowest of a pin's timing groups."""
+    pattern, table, word = TABLES[kind]
+    row, column = SPECIFY_AT if at is None else at
     found: dict[str, dict[str, float]] = {}
     point = set()
-    for block in re.findall(r"(?ms)^      timing \(\) \{\n(.*?)^      \}\n", _cell_text(lib.read_text(), cell)):
+    for block in re.findall(r"(?ms)^      timing \(\) \{\n(.*?)^      \}\n", _cell_text(_library(lib), cell)):
         pin = re.search(r'related_pin : "(\w+)"', block)
-        for edge, body in re.findall(r"(?s)cell_(rise|fall) \(\w+\) \{(.*?)\}", block):
+        for edge, body in re.findall(rf"(?s){pattern} \(\w+\) \{{(.*?)\}}", block):
             rows = re.findall(r'"([^"]*)"', body.split("values", 1)[-1])
             index = [re.search(rf'index_{k} \("([^"]*)"\)', body) for k in (1, 2)]
             try:
-                value = float(rows[SPECIFY_AT[0]].split(",")[SPECIFY_AT[1]])
-                point.add(tuple(float(i[1].split(",")[at]) for i, at in zip(index, SPECIFY_AT)))
+                value = float(rows[row].split(",")[column])
+                point.add(tuple(float(i[1].split(",")[at_]) for i, at_ in zip(index, (row, column))))
             except (IndexError, ValueError, TypeError):
-                raise CharError(f"{lib}: {cell} has a cell_{edge} table that cannot be read") from None
+                raise CharError(f"{lib}: {cell} has a {table.format(edge=edge)} table that cannot be read") from None
+            if not math.isfinite(value):
+                raise CharError(f"{lib}: {cell} has a {table.format(edge=edge)} table that cannot be read")
             if not pin:
                 raise CharError(f"{lib}: {cell} has a timing group with no related_pin")
             found.setdefault(pin[1], {})[edge] = max(value, found.get(pin[1], {}).get(edge, value))
     pins = logic(cell).pins
     if set(found) != set(pins) or any(set(d) != {"rise", "fall"} for d in found.values()):
-        raise CharError(f"{lib}: {cell} lacks a rise or fall delay of some pin")
+        raise CharError(f"{lib}: {cell} lacks a rise or fall {word} of some pin")
     if len(point) != 1:
         raise CharError(f"{lib}: {cell} has tables on different indexes")
     (slew, load), = point
     return slew, load, found
 
 
-def energies(cell: str, lib: Path) -> dict[str, dict[str, float]]:
-    """Internal energy in fJ per output edge at SPECIFY_AT of a library written here: {pin: {rise, fall}},
+def delays(cell: str, lib: Path, at: tuple[int, int] | None = None) -> tuple[float, float, dict[str, dict[str, float]]]:
+    """(input slew ns, load pF, {pin: {rise, fall}} in ns) at SPECIFY_AT (or at) of a library written here, slowest arc."""
+    return timing_at(cell, lib, "cell", at)
+
+
+def slews(cell: str, lib: Path, at: tuple[int, int] | None = None) -> tuple[float, float, dict[str, dict[str, float]]]:
+    """(input slew ns, load pF, {pin: {rise, fall}} Y's 20-80% slew in ns) at SPECIFY_AT (or at), slowest timing group."""
+    return timing_at(cell, lib, "transition", at)
+
+
+def energies(cell: str, lib: Path, at: tuple[int, int] | None = None) -> dict[str, dict[str, float]]:
+    """Internal energy in fJ per output edge at SPECIFY_AT (or at) of a library written here: {pin: {rise, fall}},
     the largest of the pin's internal_power groups (its side states)."""
-    if not lib.is_file():
-        raise CharError(f"{lib}: missing")
+    row, column = SPECIFY_AT if at is None else at
     found: dict[str, dict[str, float]] = {}
-    for block in re.findall(r"(?ms)^      internal_power \(\) \{\n(.*?)^      \}\n", _cell_text(lib.read_text(), cell)):
+    for block in re.findall(r"(?ms)^      internal_power \(\) \{\n(.*?)^      \}\n", _cell_text(_library(lib), cell)):
         pin = re.search(r'related_pin : "(\w+)"', block)
         if not pin:
             raise CharError(f"{lib}: {cell} has an internal_power group with no related_pin")
         for edge, body in re.findall(r"(?s)(rise|fall)_power \(\w+\) \{(.*?)\}", block):
             rows = re.findall(r'"([^"]*)"', body.split("values", 1)[-1])
             try:
-                value = 1e3 * float(rows[SPECIFY_AT[0]].split(",")[SPECIFY_AT[1]])
+                value = 1e3 * float(rows[row].split(",")[column])
             except (IndexError, ValueError):
                 raise CharError(f"{lib}: {cell} has a {edge}_power table that cannot be read") from None
             found.setdefault(pin[1], {})[edge] = max(value, found.get(pin[1], {}).get(edge, value))
@@ -755,13 +778,61 @@ def energies(cell: str, lib: Path) -> dict[str, dict[str, float]]:
     return found
 
 
+def _number(text: str, lib: Path, what: str) -> float:
+    """A finite number of a library written here; anything else fails, naming what it was."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise CharError(f"{lib}: {what} {text!r} is no number") from None
+    if not math.isfinite(value):
+        raise CharError(f"{lib}: {what} {text!r} is no finite number")
+    return value
+
+
 def pin_caps(cell: str, lib: Path) -> dict[str, float]:
     """Input pin capacitance in pF of a library written here."""
-    text = _cell_text(lib.read_text(), cell)
-    caps = {pin: float(cap) for pin, cap in re.findall(r"(?s)pin \((\w+)\) \{\s*direction : input;.*?capacitance : ([0-9.eE+-]+);", text)}
+    caps = {}
+    for pin, body in re.findall(r"(?ms)^    pin \((\w+)\) \{\n      direction : input;\n(.*?)^    \}\n", _cell_text(_library(lib), cell)):
+        found = re.findall(r"(?m)^      capacitance : (\S+);$", body)
+        if len(found) == 1:
+            caps[pin] = _number(found[0], lib, f"{cell} pin {pin} capacitance")
     if set(caps) != set(logic(cell).pins):
         raise CharError(f"{lib}: {cell} lacks the capacitance of some input pin")
     return caps
+
+
+def _leakage_unit(text: str, lib: Path) -> None:
+    """A library written here states its leakage in nW; any other unit, or none, fails."""
+    if not re.search(r'(?m)^  leakage_power_unit : "1nW";$', text):
+        raise CharError(f"{lib}: no leakage_power_unit of 1nW")
+
+
+def leakage_nw(cell: str, lib: Path) -> float:
+    """cell_leakage_power of a leaf in a library written here, in nW (the mean over its resting states)."""
+    text = _library(lib)
+    _leakage_unit(text, lib)
+    found = re.findall(r"(?m)^    cell_leakage_power : (\S+);$", _cell_text(text, cell))
+    if len(found) != 1:
+        raise CharError(f"{lib}: {cell} has {len(found)} cell_leakage_power lines, not one")
+    return _number(found[0], lib, f"{cell} cell_leakage_power")
+
+
+def leakage_states_nw(cell: str, lib: Path) -> dict[str, float]:
+    """{when: nW} of a leaf's leakage_power groups in a library written here, one a resting state."""
+    text = _library(lib)
+    _leakage_unit(text, lib)
+    found: dict[str, float] = {}
+    for block in re.findall(r"(?ms)^    leakage_power \(\) \{\n(.*?)^    \}\n", _cell_text(text, cell)):
+        when_ = re.findall(r'(?m)^      when : "([^"]*)";$', block)
+        value = re.findall(r"(?m)^      value : (\S+);$", block)
+        if len(when_) != 1 or len(value) != 1:
+            raise CharError(f"{lib}: {cell} has a leakage_power group without one when and one value")
+        if when_[0] in found:
+            raise CharError(f"{lib}: {cell} has two leakage_power groups when {when_[0]}")
+        found[when_[0]] = _number(value[0], lib, f"{cell} leakage_power when {when_[0]}")
+    if not found:
+        raise CharError(f"{lib}: {cell} has no leakage_power group")
+    return found
 
 
 def specify(cell: str, lib: Path) -> list[str]:

@@ -345,3 +345,144 @@ def test_deck_needs_the_kit_models(tmp_path: Path, monkeypatch: pytest.MonkeyPat
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(char.CharError, match="PDK_ROOT is not set"):
         char.header("ignel_ncl__inv_1", corner, tmp_path, "title")
+
+
+def slew_library(rise: tuple[float, float], fall: str = "5") -> str:
+    """A library written here, cut down: INV with two timing groups on A, each with its transition tables."""
+    def group(value: float, fall_value: str) -> str:
+        tables = ""
+        for edge, v in (("rise", f"{value}"), ("fall", fall_value)):
+            tables += (f"        {edge}_transition (ignel_ncl_delay) {{\n          index_1 (\"0.01, 0.03\");\n"
+                       f"          index_2 (\"0.0005, 0.002\");\n          values ( \\\n\"0.1, 0.2\", \\\n\"0.3, {v}\");\n        }}\n")
+        return f'      timing () {{\n        related_pin : "A";\n{tables}      }}\n'
+    body = group(rise[0], fall) + group(rise[1], "4")
+    return f"library (x) {{\n  cell (ignel_ncl__inv_1) {{\n    pin (Y) {{\n{body}    }}\n  }}\n}}\n"
+
+
+def test_slews_take_the_slower_group_in_either_order(tmp_path: Path, monkeypatch: pytest.MonkeyPatch):
+    monkeypatch.setattr(char, "SPECIFY_AT", (1, 1))
+    lib = tmp_path / "x.lib"
+    for rise in ((3.0, 4.5), (4.5, 3.0)):
+        lib.write_text(slew_library(rise))
+        assert char.slews("ignel_ncl__inv_1", lib) == (0.03, 0.002, {"A": {"rise": 4.5, "fall": 5.0}})
+    assert char.slews("ignel_ncl__inv_1", lib, at=(0, 1)) == (0.01, 0.002, {"A": {"rise": 0.2, "fall": 0.2}})
+
+
+def test_slews_missing_or_garbled_fail(tmp_path: Path, monkeypatch: pytest.MonkeyPatch):
+    monkeypatch.setattr(char, "SPECIFY_AT", (1, 1))
+    with pytest.raises(char.CharError, match="missing"):
+        char.slews("ignel_ncl__inv_1", tmp_path / "none.lib")
+    lib = tmp_path / "x.lib"
+    for garbled in ("x", "nan"):
+        lib.write_text(slew_library((3.0, 4.0), fall=garbled))
+        with pytest.raises(char.CharError, match="fall_transition table that cannot be read"):
+            char.slews("ignel_ncl__inv_1", lib)
+    lib.write_text(slew_library((3.0, 4.0)).replace("fall_transition", "fall_other"))
+    with pytest.raises(char.CharError, match="lacks a rise or fall slew"):
+        char.slews("ignel_ncl__inv_1", lib)
+    lib.write_text(slew_library((3.0, 4.0)))
+    with pytest.raises(char.CharError, match="cannot be read"):
+        char.slews("ignel_ncl__inv_1", lib, at=(2, 0))  # a third row the tables do not have
+
+
+def test_delays_at_another_point(tmp_path: Path):
+    lib = tmp_path / "x.lib"
+    lib.write_text(library((3.0, 4.0)))
+    assert char.delays(TH22, lib, at=(0, 0)) == (0.01, 0.0005, {"A": {"rise": 3.0, "fall": 4.0}, "B": {"rise": 5.0, "fall": 6.0}})
+
+
+LEAK_LIB = """library (x) {{
+  leakage_power_unit : "{unit}";
+  cell (ignel_ncl__inv_1) {{
+    cell_leakage_power : {mean};
+    leakage_power () {{
+      when : "!A";
+      value : {low};
+      related_pg_pin : VPWR;
+    }}
+    leakage_power () {{
+      when : "A";
+      value : 0.2;
+      related_pg_pin : VPWR;
+    }}
+  }}
+}}
+"""
+
+
+def leak_lib(tmp_path: Path, unit: str = "1nW", mean: str = "0.1", low: str = "0.004") -> Path:
+    lib = tmp_path / "x.lib"
+    lib.write_text(LEAK_LIB.format(unit=unit, mean=mean, low=low))
+    return lib
+
+
+def test_leakage_reads_the_mean_and_each_state(tmp_path: Path):
+    lib = leak_lib(tmp_path)
+    assert char.leakage_nw("ignel_ncl__inv_1", lib) == 0.1
+    assert char.leakage_states_nw("ignel_ncl__inv_1", lib) == {"!A": 0.004, "A": 0.2}
+
+
+@pytest.mark.parametrize("reader", (char.leakage_nw, char.leakage_states_nw))
+def test_leakage_missing_or_garbled_fails(tmp_path: Path, reader):
+    with pytest.raises(char.CharError, match="missing"):
+        reader("ignel_ncl__inv_1", tmp_path / "none.lib")
+    with pytest.raises(char.CharError, match="no leakage_power_unit of 1nW"):
+        reader("ignel_ncl__inv_1", leak_lib(tmp_path, unit="1pW"))
+    with pytest.raises(char.CharError, match="no cell"):
+        reader("ignel_ncl__inv_4", leak_lib(tmp_path))
+
+
+def test_leakage_mean_missing_twice_or_garbled_fails(tmp_path: Path):
+    lib = leak_lib(tmp_path, mean="0.1x")
+    with pytest.raises(char.CharError, match="cell_leakage_power '0.1x' is no number"):
+        char.leakage_nw("ignel_ncl__inv_1", lib)
+    lib.write_text(LEAK_LIB.format(unit="1nW", mean="0.1", low="0.004").replace("    cell_leakage_power : 0.1;\n", ""))
+    with pytest.raises(char.CharError, match="0 cell_leakage_power lines"):
+        char.leakage_nw("ignel_ncl__inv_1", lib)
+    lib.write_text(LEAK_LIB.format(unit="1nW", mean="0.1;\n    cell_leakage_power : 0.2", low="0.004"))
+    with pytest.raises(char.CharError, match="2 cell_leakage_power lines"):
+        char.leakage_nw("ignel_ncl__inv_1", lib)
+
+
+def test_leakage_states_garbled_doubled_or_missing_fail(tmp_path: Path):
+    with pytest.raises(char.CharError, match="when !A 'inf' is no finite number"):
+        char.leakage_states_nw("ignel_ncl__inv_1", leak_lib(tmp_path, low="inf"))
+    lib = leak_lib(tmp_path)
+    lib.write_text(lib.read_text().replace('when : "A";', 'when : "!A";'))
+    with pytest.raises(char.CharError, match="two leakage_power groups when !A"):
+        char.leakage_states_nw("ignel_ncl__inv_1", lib)
+    lib.write_text(leak_lib(tmp_path).read_text().replace("      value : 0.2;\n", ""))
+    with pytest.raises(char.CharError, match="without one when and one value"):
+        char.leakage_states_nw("ignel_ncl__inv_1", lib)
+    lib.write_text(leak_lib(tmp_path).read_text().replace("leakage_power ()", "other_power ()"))
+    with pytest.raises(char.CharError, match="no leakage_power group"):
+        char.leakage_states_nw("ignel_ncl__inv_1", lib)
+
+
+CAP_LIB = """library (x) {{
+  cell (ignel_ncl__inv_1) {{
+    pin (A) {{
+      direction : input;
+{cap}      related_power_pin : VPWR;
+    }}
+    pin (Y) {{
+      direction : output;
+      max_capacitance : 0.05;
+    }}
+  }}
+}}
+"""
+
+
+def test_pin_caps_missing_or_garbled_fail(tmp_path: Path):
+    lib = tmp_path / "x.lib"
+    lib.write_text(CAP_LIB.format(cap="      capacitance : 0.00213716;\n"))
+    assert char.pin_caps("ignel_ncl__inv_1", lib) == {"A": 0.00213716}
+    with pytest.raises(char.CharError, match="missing"):
+        char.pin_caps("ignel_ncl__inv_1", tmp_path / "none.lib")
+    lib.write_text(CAP_LIB.format(cap="      capacitance : 0.0021.3;\n"))
+    with pytest.raises(char.CharError, match="pin A capacitance '0.0021.3' is no number"):
+        char.pin_caps("ignel_ncl__inv_1", lib)
+    lib.write_text(CAP_LIB.format(cap=""))  # Y's max_capacitance is not A's
+    with pytest.raises(char.CharError, match="lacks the capacitance of some input pin"):
+        char.pin_caps("ignel_ncl__inv_1", lib)

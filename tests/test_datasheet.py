@@ -104,6 +104,14 @@ def test_energies_take_the_largest_side_state(tmp_path: Path, first: str, second
     assert char.energies("ignel_ncl__inv_1", lib) == {"A": {"rise": pytest.approx(6.0), "fall": pytest.approx(500.0)}}
 
 
+def test_energies_at_another_point(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    from ignel import char
+    monkeypatch.setattr(char, "SPECIFY_AT", (1, 1))
+    lib = tmp_path / "x.lib"
+    lib.write_text(ENERGY_LIB.format(first="0.004", second="0.006"))
+    assert char.energies("ignel_ncl__inv_1", lib, at=(0, 0)) == {"A": {"rise": pytest.approx(1000.0), "fall": pytest.approx(1000.0)}}
+
+
 @pytest.mark.parametrize("broken", ("values ( \"1, 2\", \"3, x\" )", "values ( \"1, 2\" )"))
 def test_energies_of_a_garbled_table_fail(tmp_path: Path, broken: str, monkeypatch: pytest.MonkeyPatch) -> None:
     from ignel import char
