@@ -250,9 +250,49 @@ def test_readme_leaf_table_quotes_the_leaf_report() -> None:
     def rows(text: str) -> dict[str, list[str]]:
         return {c[0].strip("`"): c for c in ([x.strip() for x in line.strip("|").split("|")]
                                              for line in text.splitlines() if line.startswith("| `ignel_ncl__"))}
-    report = rows((ROOT / "reports" / "leaves.md").read_text())
+    report = rows((ROOT / "reports" / "leaves.md").read_text().split("\n## ")[0])  # the first table
     readme = {k: v for k, v in rows((ROOT / "README.md").read_text()).items() if "fill" not in k}
     assert set(readme) == set(report)
     for name, c in readme.items():
         r = report[name]  # leaf, size, area, columns, breaks, delay tt, ss, ff, energy tt, ss, ff
         assert [c[2], c[3], c[4], c[5], c[6], c[7], c[8]] == [r[1], r[2], r[4], r[3], r[5], r[6], r[8]], name
+
+
+def report_row(cell: str, load: float, corners: tuple[str, ...] = ("tt", "ss", "ff")) -> dict:
+    """A made-up row of table_row, its figures in the Liberty's units."""
+    row = {"cell": cell, "width": 1.38, "height": 3.4, "columns": 1, "breaks": 0, "point": (0.03, load),
+           "caps": {"A": 0.00213716, "B": 0.0021}}
+    for k, c in enumerate(corners):
+        row |= {f"delay_{c}": 0.045 + k, f"energy_{c}": 5.24, f"rise_{c}": 0.0452552 + k, f"fall_{c}": 0.0255596,
+                f"slew_{c}": 0.041054, f"leak_{c}": 0.10061}
+    return row
+
+
+def test_leaf_report_names_each_load_and_its_liberty_figures() -> None:
+    rows = [report_row("ignel_ncl__inv_1", 0.002), report_row("ignel_ncl__th12_1", 0.002), report_row("ignel_ncl__inv_4", 0.008)]
+    text = datasheet.table_text(rows, ["tt", "ss", "ff"], "test")
+    assert "at 0.03 ns input slew and 2 fF load (8 fF for ignel_ncl__inv_4);" in text
+    assert text.count("| `ignel_ncl__inv_4` |") == 2
+    assert ("| `ignel_ncl__inv_1` | 4.69 | A 2.14, B 2.10 | 0.045 / 1.045 / 2.045 | 0.026 / 0.026 / 0.026 "
+            "| 0.041 / 0.041 / 0.041 | 0.1006 / 0.1006 / 0.1006 |") in text
+
+
+def test_leaf_report_at_two_slews_fails() -> None:
+    rows = [report_row("ignel_ncl__inv_1", 0.002), report_row("ignel_ncl__inv_4", 0.008) | {"point": (0.06, 0.008)}]
+    with pytest.raises(datasheet.DatasheetError, match="different input slews"):
+        datasheet.table_text(rows, ["tt", "ss", "ff"], "test")
+
+
+def test_leaf_row_read_at_two_points_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    from types import SimpleNamespace
+    from ignel import char
+    points = {"tt": (0.03, 0.002), "ss": (0.03, 0.008)}
+    monkeypatch.setattr(char, "delays", lambda name, lib: (*points[lib.stem], {"A": {"rise": 1.0, "fall": 1.0}}))
+    monkeypatch.setattr(char, "energies", lambda name, lib: {"A": {"rise": 1.0, "fall": 1.0}})
+    monkeypatch.setattr(char, "slews", lambda name, lib: (*points[lib.stem], {"A": {"rise": 1.0, "fall": 1.0}}))
+    monkeypatch.setattr(char, "leakage_nw", lambda name, lib: 0.1)
+    lef = tmp_path / "x.lef"
+    lef.write_text("MACRO x\n  SIZE 1.380 BY 3.400 ;\nEND x\n")
+    drawn = SimpleNamespace(cell=SimpleNamespace(name="ignel_ncl__inv_1"), order=SimpleNamespace(columns=[0], breaks=0))
+    with pytest.raises(datasheet.DatasheetError, match="read at different points"):
+        datasheet.table_row(drawn, lef, {c: tmp_path / f"{c}.lib" for c in points})

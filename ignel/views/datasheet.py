@@ -140,29 +140,50 @@ def lef_size(lef: Path) -> tuple[float, float]:
 
 
 def table_row(drawn: Drawn, lef: Path, libs: dict[str, Path]) -> dict:
-    """One leaf's row of reports/leaves.md: size, area, columns, breaks, and per corner the slowest delay
-    of Y (ns) and the largest internal energy of one input's rise plus fall of Y (fJ)."""
+    """One leaf's rows of reports/leaves.md: size, area, columns, breaks, and per corner the slowest delay of Y (ns)
+    and the largest internal energy of one input's rise plus fall of Y (fJ); then the figures of the Liberty at
+    SPECIFY_AT: each pin's capacitance at the first corner (fF), Y's rise, fall and rise slew from A (ns, slowest
+    timing group) and cell_leakage_power (nW) per corner."""
     from ignel import char
     name = drawn.cell.name
     width, height = lef_size(lef)
     row = {"cell": name, "width": width, "height": height, "columns": len(drawn.order.columns),
            "breaks": drawn.order.breaks}
+    points = set()
     for corner, lib in libs.items():
-        delays = char.delays(name, lib)[2]
+        slew, load, delays = char.delays(name, lib)
         energy = char.energies(name, lib)
         row[f"delay_{corner}"] = max(max(d["rise"], d["fall"]) for d in delays.values())
         row[f"energy_{corner}"] = max(e["rise"] + e["fall"] for e in energy.values())
-        row["point"] = char.delays(name, lib)[:2]
+        row[f"rise_{corner}"], row[f"fall_{corner}"] = delays["A"]["rise"], delays["A"]["fall"]
+        row[f"slew_{corner}"] = char.slews(name, lib)[2]["A"]["rise"]
+        row[f"leak_{corner}"] = char.leakage_nw(name, lib)
+        points.add((slew, load))
+    if len(points) != 1:
+        raise DatasheetError(f"{name}: the corners' Liberty tables are read at different points {sorted(points)}")
+    row["point"], = points
+    row["caps"] = char.pin_caps(name, next(iter(libs.values())))
     return row
+
+
+def _point_words(rows: list[dict]) -> str:
+    """The table's slew and loads in words: the load of most leaves, and those of the others by name."""
+    slews = {r["point"][0] for r in rows}
+    if len(slews) != 1:
+        raise DatasheetError(f"the leaves are read at different input slews {sorted(slews)}")
+    loads = [r["point"][1] for r in rows]
+    common = max(set(loads), key=loads.count)
+    others = ", ".join(f"{r['point'][1] * 1e3:g} fF for {r['cell']}" for r in rows if r["point"][1] != common)
+    return f"{slews.pop():g} ns input slew and {common * 1e3:g} fF load" + (f" ({others})" if others else "")
 
 
 def table_text(rows: list[dict], corners: list[str], generator: str) -> str:
     """reports/leaves.md from table_row's rows."""
-    slew, load = rows[0]["point"]
+    at, first = _point_words(rows), corners[0]
     head = [f"<!-- written by {generator} --out . (ignel.views); do not edit -->",
-            "# Leaves: size, delay and energy", "",
+            "# Leaves: size, delay, energy and Liberty figures", "",
             f"Size: the committed LEF's SIZE; columns and breaks: the saved plan (order step). delay: the slowest "
-            f"arc to Y (rise or fall, slowest side state) at {slew:g} ns input slew and {load * 1e3:g} fF load; energy: "
+            f"arc to Y (rise or fall, slowest side state) at {at}; energy: "
             "the largest internal energy of one input's rise plus fall of Y there (Liberty internal_power, the load's "
             "C vdd^2 left out); from lib/ignel_ncl__CORNER.lib (`make lib`).", "",
             "| leaf | size (um) | area (um2) | columns | breaks | "
@@ -171,7 +192,21 @@ def table_text(rows: list[dict], corners: list[str], generator: str) -> str:
     body = [f"| `{r['cell']}` | {r['width']:.2f} x {r['height']:.2f} | {r['width'] * r['height']:.2f} | {r['columns']} | "
             f"{r['breaks']} | " + " | ".join(f"{r[f'delay_{c}']:.3f}" for c in corners) + " | "
             + " | ".join(f"{r[f'energy_{c}']:.2f}" for c in corners) + " |" for r in rows]
-    return "\n".join(head + body) + "\n"
+    each = " / ".join(corners)
+    figures = ["", "## Liberty figures at one point", "",
+               f"At {at}, slowest side state (ignel.char's SPECIFY_AT, the Verilog specify point); from "
+               f"lib/ignel_ncl__CORNER.lib (`make lib`). Input capacitance: each pin's `capacitance` at {first}. Rise and "
+               "fall: Y's delay from pin A (`cell_rise`, `cell_fall`); rise slew: Y's 20-80% `rise_transition` from A; "
+               "each the slowest of A's timing groups at the point. Leakage: `cell_leakage_power`, the mean over the "
+               "resting states.", "",
+               f"| leaf | area (um2) | input capacitance {first} (fF) | Y rise from A {each} (ns) | Y fall from A {each} (ns) "
+               f"| Y rise slew from A {each} (ns) | leakage {each} (nW) |",
+               "|---|---|---|---|---|---|---|"]
+    figures += [f"| `{r['cell']}` | {r['width'] * r['height']:.2f} | "
+                + ", ".join(f"{pin} {cap * 1e3:.2f}" for pin, cap in r["caps"].items()) + " | "
+                + " | ".join(" / ".join(f"{r[f'{k}_{c}']:.3f}" for c in corners) for k in ("rise", "fall", "slew")) + " | "
+                + " / ".join(f"{r[f'leak_{c}']:.4f}" for c in corners) + " |" for r in rows]
+    return "\n".join(head + body + figures) + "\n"
 
 
 def _nm(um: float) -> int:

@@ -22,7 +22,8 @@ def site(out: Path) -> Path:
 
 def table(root: Path, out: Path) -> Path:
     """Write OUT/reports/leaves.md: each leaf's size and area (its committed LEF), columns and breaks (its plan),
-    worst delay and energy at each corner's committed Liberty."""
+    worst delay and energy at each corner's committed Liberty; then pin capacitance, Y's delays and rise slew
+    from A and leakage at the Verilog specify point."""
     from ignel.threshold import LEAVES
     libs = {corner: root / "lib" / f"{char.LIBRARY}__{corner}.lib" for corner in char.corners(root)}
     rows = [datasheet.table_row(draw.redraw(name, root), root / "lef" / f"{name}.lef", libs) for name in LEAVES]
@@ -63,7 +64,7 @@ def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(prog="python -m ignel views")
     parser.add_argument("view", choices=["lef", "cdl", "verilog", "site", "datasheet", "svg", "table"],
                         help="the view to write (site: the site LEF, needs no cell; svg: the datasheet's layout drawing; "
-                             "table: OUT/reports/leaves.md, every leaf's size, delays and energy, needs no cell)")
+                             "table: OUT/reports/leaves.md, every leaf's size, delays, energy, pin capacitance, slew and leakage, needs no cell)")
     parser.add_argument("cells", nargs="*", help="leaves to write the view of")
     parser.add_argument("--root", default=".", help="folder where cells/, build/plan/, build/gds/ and lib/ are read (default: .)")
     parser.add_argument("--out", default="build", help="folder where lef/, cdl/, verilog/ and datasheets/ are written (default: build)")
