@@ -125,3 +125,20 @@ def test_a_saved_output_without_a_measure_exits_1(tmp_path: Path) -> None:
     log.write_text(OUTPUT.replace("cycle_energy_fj = 5.641425e+00\n", ""))
     run = subprocess.run([sys.executable, "benches/lib_xcheck.py", "--log", str(log)], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1 and "cycle_energy_fj" in run.stderr and not run.stdout
+
+
+def test_lib_readme_cross_check_quotes_a_fresh_run() -> None:
+    """Each row of lib/README.md's cross-check table holds the Liberty, second and apart figures of a fresh run."""
+    run = subprocess.run([sys.executable, "benches/lib_xcheck.py"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines()[1:])
+    section = (ROOT / "lib" / "README.md").read_text().split("\n## Cross-check")[1].split("\n## ")[0]
+    table = [[c.strip() for c in line.strip("|").split("|")] for line in section.splitlines()
+             if line.startswith("| ") and not line.startswith("| figure |")]
+    assert len(table) == 9
+    for figure, _, liberty, second, _, apart, name in table:
+        row = name.split("`")[1].removesuffix("_*")
+        mine = {k.removeprefix(row + "_"): v for k, v in printed.items() if k.startswith(row + "_")}
+        first = next(v for k, v in mine.items() if k.startswith("liberty_"))
+        other = next(v for k, v in mine.items() if k.startswith(("deck_", "hand_")))
+        assert liberty.split()[0] == first and second.split()[0] == other and apart == mine["apart_pct"] + "%", figure

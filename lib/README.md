@@ -1,12 +1,14 @@
 # lib: Liberty of the Ignel leaves
 
-| file | corner | models (sky130A, libs.tech/combined) | supply | temperature |
-|---|---|---|---|---|
-| `ignel_ncl__tt.lib` | tt | section `tt` | 1.80 V | 25 C |
-| `ignel_ncl__ss.lib` | ss | section `ss` | 1.60 V | 100 C |
+| file | corner | models (sky130A, libs.tech/combined) | supply | temperature | from |
+|---|---|---|---|---|---|
+| `ignel_ncl__tt.lib` | tt | section `tt` | 1.80 V | 25 C | the locked limits |
+| `ignel_ncl__ss.lib` | ss | section `ss` | 1.60 V | 100 C | the locked limits |
+| `ignel_ncl__ff.lib` | ff | section `ff` | 1.95 V | -40 C | the project's addition, `[[corner]]` ff of `signoff/leaves.toml` (Ignel: architecture, section 5) |
 
-Both are made by `make -j8 lib` (per leaf and corner `python -m ignel char CELL --corner C --run RUN` for
-each run, `python -m ignel char CELL --corner C` for the fragment `build/lib/CELL.C.lib`; per fill leaf
+Corners as `ignel.char` reads them: `python -m ignel char --help` (its `--corner` line), and each file's
+head. All three are made by `make -j8 lib` (per leaf and corner `python -m ignel char CELL --corner C --run RUN`
+for each run, `python -m ignel char CELL --corner C` for the fragment `build/lib/CELL.C.lib`; per fill leaf
 `python -m ignel views liberty FILL --corner C`; then `python -m ignel views liberty --merge --corner C`, which
 puts `ignel.char`'s library head over the nine leaves' fragments and the fill leaves'), and copied here; do not edit.
 
@@ -15,18 +17,22 @@ its area (from its built LEF's SIZE, as a leaf's) and its pg_pins VPWR (primary_
 no signal pin, no function, no timing, no leakage figure (it has no device; the library's
 `default_cell_leakage_power` is 0). The fill groups do not depend on the corner.
 
-| fill leaf | area um2 | (columns x 0.46 um x 4.08 um) |
+| fill leaf | area um2 | LEF SIZE (columns x 0.46 um by 3.40 um) |
 |---|---|---|
-| ignel_ncl__fill_1 | 1.8768 | 1 x 0.46 x 4.08 |
-| ignel_ncl__fill_2 | 3.7536 | 2 x 0.46 x 4.08 |
-| ignel_ncl__fill_4 | 7.5072 | 4 x 0.46 x 4.08 |
+| ignel_ncl__fill_1 | 1.5640 | 0.460 BY 3.400 |
+| ignel_ncl__fill_2 | 3.1280 | 0.920 BY 3.400 |
+| ignel_ncl__fill_4 | 6.2560 | 1.840 BY 3.400 |
+
+Areas: the `area` lines of the three files (`grep -A3 'cell (ignel_ncl__fill' lib/ignel_ncl__tt.lib`); SIZE:
+`lef/ignel_ncl__fill_*.lef`. `signoff run signoff/leaves.toml` in `make -j8 test` prints the same areas
+(`fill_1.area_um2=1.564`, `fill_2` 3.128, `fill_4` 6.256).
 
 ## How the figures are made
 
 | item | value |
 |---|---|
 | netlist | `build/extracted/CELL.spice`, written by `signoff extract signoff/leaves.toml CELL` (the one signoff simulates) |
-| runs | one ngspice process per leaf, corner and arc (46 arcs) plus one for the leakage states: 110 processes; each steps side state x slew x load in one session (`alter` on the sources and the load, `tran`, `meas`), one thread (`set num_threads=1` in its `.spiceinit`) |
+| runs | one ngspice process per leaf, corner and run: `python -m ignel char --list` prints 55 runs a corner, 46 arcs and one leakage run per leaf (9), so 165 processes over tt, ss and ff; each steps side state x slew x load in one session (`alter` on the sources and the load, `tran`, `meas`), one thread (`set num_threads=1` in its `.spiceinit`) |
 | grid | input slew 0.01, 0.03, 0.06, 0.1, 0.25, 0.6, 1.5 ns (20-80%) x load 0.5, 2, 5, 12, 25, 50 fF; inv_4 four times those loads; 7 x 6 |
 | input edge | straight ramp, full swing = slew / 0.6 (no `driver_waveform`: the default ramp) |
 | thresholds | delay 50% in to 50% out; slew 20-80%, `slew_derate_from_library : 1` |
@@ -41,111 +47,66 @@ no signal pin, no function, no timing, no leakage figure (it has no device; the 
 Verilog `specify` delays: `python -m ignel char CELL --specify lib/ignel_ncl__tt.lib` prints the block (each
 pin's rise and fall at 0.03 ns, 2 fF, 8 fF for inv_4, slowest side state), for the Verilog view.
 
-## Figures (from the three files; slew 0.03 ns, load 2 fF, 8 fF for inv_4; slowest side state)
+## Figures
 
-| leaf | area um2 | input capacitance fF, tt | Y rise from A ns, tt / ss / ff | Y fall from A ns, tt / ss / ff | Y rise slew ns, tt / ss / ff | leakage nW (mean), tt / ss / ff |
-|---|---|---|---|---|---|---|
-| ignel_ncl__inv_1 | 5.63 | A 1.90 | 0.044 / 0.057 / 0.036 | 0.032 / 0.047 / 0.023 | 0.040 / 0.055 / 0.032 | 0.096 / 0.685 / 0.020 |
-| ignel_ncl__th12_1 | 9.38 | A 2.01, B 2.14 | 0.077 / 0.114 / 0.056 | 0.132 / 0.201 / 0.094 | 0.042 / 0.058 / 0.032 | 0.128 / 0.970 / 0.031 |
-| ignel_ncl__th22_1 | 18.77 | A 4.31, B 4.21 | 0.171 / 0.276 / 0.119 | 0.228 / 0.358 / 0.157 | 0.082 / 0.122 / 0.061 | 0.196 / 1.461 / 0.056 |
-| ignel_ncl__th23_1 | 26.28 | A 4.59, B 6.25, C 6.20 | 0.198 / 0.325 / 0.136 | 0.346 / 0.561 / 0.234 | 0.091 / 0.136 / 0.067 | 0.161 / 1.182 / 0.060 |
-| ignel_ncl__th34w2_1 | 31.91 | A 4.75, B 7.10, C 6.87, D 6.20 | 0.223 / 0.365 / 0.153 | 0.443 / 0.729 / 0.297 | 0.105 / 0.157 / 0.077 | 0.154 / 1.094 / 0.065 |
-| ignel_ncl__th33_1 | 18.77 | A 3.87, B 4.19, C 4.06 | 0.213 / 0.355 / 0.144 | 0.310 / 0.500 / 0.210 | 0.094 / 0.144 / 0.068 | 0.194 / 1.407 / 0.064 |
-| ignel_ncl__th44_1 | 26.28 | A 3.81, B 4.43, C 4.50, D 4.39 | 0.295 / 0.503 / 0.196 | 0.434 / 0.714 / 0.288 | 0.116 / 0.197 / 0.080 | 0.196 / 1.365 / 0.073 |
-| ignel_ncl__th22n_1 | 26.28 | A 4.87, B 4.35, RST 2.11 | 0.234 / 0.394 / 0.157 | 0.263 / 0.414 / 0.182 | 0.102 / 0.156 / 0.075 | 0.334 / 2.389 / 0.085 |
-| ignel_ncl__inv_4 | 11.26 | A 7.21 | 0.041 / 0.053 / 0.034 | 0.030 / 0.044 / 0.022 | 0.036 / 0.048 / 0.028 | 0.382 / 2.733 / 0.081 |
-
-Delays and input capacitances are those of each leaf's datasheet (`python -m ignel views datasheet CELL`,
-which reads them with `ignel.char.delays` and `pin_caps`); the rise slew is the `rise_transition` entry of
-pin A's slowest timing group at that point, the leakage each cell's `cell_leakage_power`. At ff, delays and
-slews in this table are 1.21 to 1.51 times shorter than at tt, and leakage at -40 C is 0.21 to 0.42 of tt's.
-
-The side states spread a set delay widely: in signoff's arcs check, TH34w2's B to Y rise at ss, 0.06 ns,
-2 fF runs from 359 to 568 ps over its two side states; the table holds 567 ps.
+`reports/leaves.md`, section "Liberty figures at one point" (`python -m ignel views table --out .`, in
+`make reports`; its test compares the committed report with a fresh run): per leaf its area, each input
+pin's capacitance at tt, Y rise and Y fall from A, Y's rise slew from A (`rise_transition`) and
+`cell_leakage_power`, at tt, ss and ff, all at 0.03 ns input slew and 2 fF load (8 fF for inv_4), the
+slowest of A's timing groups. The readers are `ignel.char`'s `delays`, `slews`, `pin_caps` and
+`leakage_nw`; the leaf datasheets (`python -m ignel views datasheet CELL`) give every pin's delays and
+energies at the same point.
 
 ## Cross-check: one figure of each kind against a second simulation or a hand calculation
 
-tt, 1.8 V, 25 C. Liberty figures read from `ignel_ncl__tt.lib` at the stated point. The second
-simulation is the deck below, apart from `ignel.char` (its own sources, loads and measures), run as
-`SPICE_USERINIT_DIR=build/char/tt/ignel_ncl__inv_1/spiceinit ngspice -b build/xcheck.sp` after `make lib`.
+Run: `python3 benches/lib_xcheck.py` (after `make lib`; `$PDK_ROOT` set). It runs `benches/lib_xcheck.sp`,
+a plain ngspice deck apart from `ignel.char` (its own sources, loads and measures), on
+`build/extracted/ignel_ncl__th22_1.spice` and `ignel_ncl__inv_1.spice` with the kit's `tt` models, 1.8 V,
+25 C, in one ngspice process (one thread); reads `lib/ignel_ncl__tt.lib` at the same points with
+`ignel.char`'s readers; and prints each figure as `name = value` with the percentage apart (Liberty less
+the second figure, over the second figure). Every figure below is a line of that run's output, named in
+the last column.
 
-| figure | point | Liberty | second figure | how | apart |
-|---|---|---|---|---|---|
-| delay, TH22 A to Y rise (B = 1) | 0.1 ns, 12 fF | 0.2865 ns | 0.2875 ns | deck: `rise_delay_ns` | -0.4% |
-| delay, TH22 A to Y fall (B = 0) | 0.1 ns, 12 fF | 0.3295 ns | 0.3267 ns | deck: `fall_delay_ns` | +0.9% |
-| slew, TH22 Y rise from A | 0.1 ns, 12 fF | 0.2025 ns | 0.2041 ns | deck: `rise_slew_ns` | -0.8% |
-| pin capacitance, INV A | 0.01 ns, 0.5 fF | 1.90 fF | 1.72 fF (A = 0), 1.55 fF (A = 1) | deck: AC at 1 MHz, `cin_a0_ff`, `cin_a1_ff` (no Miller charge at rest) | +11%, +23% |
-| pin capacitance, INV A | | 1.90 fF | 1.80 fF | hand: gate (0.42 + 0.63) x 0.15 um2 x 8.3 fF/um2 (tox 4.15 nm) = 1.31 fF, plus 0.49 fF of extracted wiring on A | +6% |
-| leakage, INV when A | | 0.1879 nW | 187.9 pW | deck: operating point, `leak_a1_pw` (the same method in a separate deck) | 0.0% |
-| energy, INV rise + fall from A | 0.01 ns, 0.5 fF | 4.855 fJ (5.528 - 0.673) | 5.051 fJ | deck: VPWR over a whole 20 ns period, less C V^2, `cycle_energy_fj` | -3.9% |
+| figure | point | Liberty | second figure | how | apart | printed as |
+|---|---|---|---|---|---|---|
+| delay, TH22 A to Y rise (B = 1) | 0.1 ns, 12 fF | 0.26061 ns | 0.26022 ns | deck: `rise_delay_ns` | +0.15% | `th22_a_y_rise_delay_*` |
+| delay, TH22 A to Y fall (B = 0) | 0.1 ns, 12 fF | 0.305 ns | 0.3016 ns | deck: `fall_delay_ns` | +1.13% | `th22_a_y_fall_delay_*` |
+| slew, TH22 Y rise from A | 0.1 ns, 12 fF | 0.19945 ns | 0.20175 ns | deck: `rise_slew_ns` (20-80%) | -1.14% | `th22_a_y_rise_slew_*` |
+| pin capacitance, INV A | 0.01 ns, 0.5 fF | 2.1372 fF | 1.8154 fF (A = 0) | deck: AC at 1 MHz, `cin_a0_ff` (no Miller charge at rest) | +17.73% | `inv_a_cap_ac_a0_*` |
+| pin capacitance, INV A | 0.01 ns, 0.5 fF | 2.1372 fF | 1.7766 fF (A = 1) | deck: AC at 1 MHz, `cin_a1_ff` | +20.29% | `inv_a_cap_ac_a1_*` |
+| pin capacitance, INV A | | 2.1372 fF | 1.9639 fF | hand: gate 1.5704 fF plus 0.39347 fF of extracted wiring on A (below) | +8.82% | `inv_a_cap_gate_wiring_*`, `inv_a_hand_*` |
+| leakage, INV when A | | 0.19779 nW | 0.19779 nW | deck: operating point, `leak_a1_pw` (the same method in a separate deck) | +0.00% | `inv_leak_when_a_*` |
+| leakage, INV mean (`cell_leakage_power`) | | 0.10061 nW | 0.10061 nW | deck: mean of `leak_a0_pw` and `leak_a1_pw` | +0.00% | `inv_leak_mean_*` |
+| energy, INV rise + fall from A | 0.01 ns, 0.5 fF | 5.3959 fJ (6.1047 - 0.70878) | 5.6414 fJ | deck: VPWR over a whole 20 ns period, less C V^2, `cycle_energy_fj` | -4.35% | `inv_a_energy_rise_plus_fall_*`, `inv_a_energy_rise_liberty_fj`, `inv_a_energy_fall_liberty_fj` |
 
-A factor of 2 or a swapped edge (TH22's rise and fall from A differ by 15%, INV's rise and fall
-energies by sign) would stand out in each row. INV's `fall_power` is negative: as A rises, the
-pfet's gate-source overlap drives charge back into VPWR.
+Hand calculation of INV's pin capacitance (same run, lines `inv_a_hand_*`): the gate area of the two
+devices on A in the extracted netlist, nfet 0.63 x 0.15 = 0.0945 um2 and pfet 0.64 x 0.15 = 0.096 um2,
+times epsrox x eps0 / toxe, with toxe and epsrox read from every bin of `sky130_fd_pr__nfet_01v8` and
+`sky130_fd_pr__pfet_01v8` in the kit's `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`
+(nfet toxe 4.148 nm, 8.3248 fF/um2; pfet toxe 4.23 nm, 8.1634 fF/um2; epsrox 3.9): 1.5704 fF; plus the
+extracted capacitors on A (to VGND, VPWR and Y, each counted once), 0.39347 fF: 1.9639 fF.
 
-```
-* lib cross-check: TH22 delay and slew, INV pin capacitance (AC), leakage, energy over a whole period; tt, 1.8 V, 25 C
-* ($PDK_ROOT is /opt/pdk here)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/extracted/ignel_ncl__th22_1.spice
-.include build/extracted/ignel_ncl__inv_1.spice
-.temp 25
-* TH22: B rises at 1 ns, A rises at 5 ns (slew 100 ps 20-80%, full ramp 166.7 ps), B falls at 9 ns, A at 12 ns; load 12 fF
-xg a b y vdd 0 ignel_ncl__th22_1
-vb b 0 pwl(0 0 1n 0 1.0833n 1.8 9n 1.8 9.0833n 0)
-va a 0 pwl(0 0 5n 0 5.16667n 1.8 12n 1.8 12.16667n 0)
-cy y 0 12f
-* INV for energy: a 20 ns period of 10 ps slews (full ramp 16.67 ps), load 0.5 fF
-xi ai yi vddi 0 ignel_ncl__inv_1
-vai ai 0 pwl(0 0 20n 0 20.01667n 1.8 30n 1.8 30.01667n 0 40n 0)
-cyi yi 0 0.5f
-vdd vdd 0 1.8
-vddi vddi 0 1.8
-* INV for capacitance (AC, at A = 0 and A = 1) and leakage (operating point at A = 1)
-xc0 ac0 yc0 vddc0 0 ignel_ncl__inv_1
-vac0 ac0 0 dc 0 ac 1
-vddc0 vddc0 0 1.8
-cyc0 yc0 0 0.5f
-xc1 ac1 yc1 vddc1 0 ignel_ncl__inv_1
-vac1 ac1 0 dc 1.8 ac 1
-vddc1 vddc1 0 1.8
-cyc1 yc1 0 0.5f
-.control
-op
-let leak_a1_pw = -1.8 * i(vddc1) * 1e12
-print leak_a1_pw
-ac lin 1 1meg 1meg
-let cin_a0_ff = -imag(i(vac0)) / (2 * pi * 1e6) * 1e15
-let cin_a1_ff = -imag(i(vac1)) / (2 * pi * 1e6) * 1e15
-print cin_a0_ff cin_a1_ff
-tran 1p 45n 0 0.05n
-meas tran rise_s trig v(a) val=0.9 rise=1 td=4.9n targ v(y) val=0.9 rise=1 td=4.9n
-meas tran rslew_s trig v(y) val=0.36 rise=1 td=4.9n targ v(y) val=1.44 rise=1 td=4.9n
-meas tran fall_s trig v(a) val=0.9 fall=1 td=11.9n targ v(y) val=0.9 fall=1 td=11.9n
-meas tran qcycle_c integ i(vddi) from=19.5n to=39.5n
-let rise_delay_ns = rise_s * 1e9
-let rise_slew_ns = rslew_s * 1e9
-let fall_delay_ns = fall_s * 1e9
-let cycle_energy_fj = (-1.8 * qcycle_c - 0.5e-15 * 1.8 * 1.8) * 1e15
-print rise_delay_ns rise_slew_ns fall_delay_ns cycle_energy_fj
-.endc
-.end
-```
+A factor of 2 or a swapped edge would stand out in each row: TH22's rise and fall delays from A (0.26061
+and 0.305 ns in the Liberty) are each within 1.13% of the deck's figure for the same edge, and INV's
+rise and fall energies differ in sign (6.1047 and -0.70878 fJ). INV's `fall_power` is negative: as A
+rises, the pfet's gate-source overlap drives charge back into VPWR. The Liberty's capacitance counts the
+charge of a switching edge, in which Y moves the other way across the gate-drain overlap and the A-Y
+wiring (Miller charge); the AC figures and the hand calculation leave that charge out, and all three lie
+below it. The runner sets no bound; it fails (exit 1, naming what) on a missing netlist, library, model
+file or measure. `tests/test_lib_xcheck.py` runs it and compares this table with its output.
 
 ## Sign-off and cost
 
-`signoff run signoff/leaves.toml` (in `make -j8 test`) with these files as the corners' `lib`: arcs 471
-of 471 items (delay and slew of every arc at one grid point and at the sharpest bends, at tt, ss and ff;
-pin capacitance, leakage, energy) all within bounds, the largest gap of a delay or slew to the slowest
-side state in ngspice 0.65% at tt (TH23 A to Y fall slew: 154.8 ps against 153.8 ps), 1.08% at ss (TH34w2
-C to Y fall slew: 301.4 ps against 304.7 ps), 0.75% at ff (TH34w2 A to Y fall slew, 0.1 ns, 25 fF: 268.5 ps
-against 266.5 ps); logic 55 of 55 (18 a corner); liberty 183 of 183: OpenSTA and Yosys read the three
-files with no complaint; its `specify` items need the Verilog view's specify block (above).
+`signoff run signoff/leaves.toml` in `make -j8 test` (`build/test/leaves.signoff.txt`), with these files as
+the corners' `lib`: arcs 471 of 471 items passed, liberty 183 of 183, logic 55 of 55; SIGNOFF PASS. That
+output prints item counts and seconds only: the largest gap of a Liberty delay or slew to signoff's own
+ngspice run is not in it, so it is not re-measured here for the 10-track leaves. The `specify` items of
+the liberty check need the Verilog view's specify block (above).
 
-`make -j8 lib` with every run to make (after a change to `ignel/char.py`): 5 min 34 s on 8 cores, 25
-CPU-minutes (165 ngspice processes, 2,500 points a corner), with other jobs on the machine (load average
-6 to 14); the ff runs alone, `make -j8 build/lib/ignel_ncl__ff.lib` (55 processes): 1 min 47 s, 9.5
-CPU-minutes. A change to one leaf remakes its runs, its three fragments and the three merged files
-(design review, finding R11). Each run depends on `build/corner/CORNER.txt`, which `python -m ignel char
---corner C --stamp` rewrites only when the corner's process, vdd or temp change, so an edit elsewhere in
-`signoff/leaves.toml` remakes no run.
+Cost: `make -j8 lib` with every run to make is 165 ngspice processes (above); its wall and CPU time for the
+10-track leaves were not measured (the Liberty was not rebuilt for this document). A change to one leaf
+remakes its runs, its three fragments and the three merged files (design review, finding R11). Each run
+depends on its extracted netlist, `ignel/char.py`, `ignel/threshold.py` and `build/corner/CORNER.txt`,
+which `python -m ignel char --corner C --stamp` rewrites only when the corner's process, vdd or temp
+change, so an edit elsewhere in `signoff/leaves.toml` remakes no run; an edit to `ignel/char.py`, its
+Liberty readers included, remakes every run.
