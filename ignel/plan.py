@@ -188,7 +188,7 @@ class Frame:
     """Where things lie on the grid of one leaf."""
 
     half_columns: int          # cell width in half columns (the edges are 0 and this)
-    tracks: int                # top rail track (12 for a 12-track leaf)
+    tracks: int                # top rail track (10 for a 10-track leaf)
     n_track: int               # track of the n-row diffusion contacts
     p_track: int               # track of the p-row diffusion contacts
     gate_tracks: tuple[int, ...]  # tracks where a poly contact may sit
