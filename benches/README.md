@@ -29,37 +29,51 @@ leaf with hysteresis:
 A Z held only by charge flips within nanoseconds under 1 uA; one held by the hold network moves by
 the hold path's on-resistance times 1 uA, and Y, behind the output inverter, by far less.
 
+Leaves measured: the 10-track leaves (3.40 um high; nfets 0.63 um, pfets 0.64 um), extracted. Run, called
+"the run above" from here on: `signoff run signoff/leaves.toml --only spec,faults -v -j 2`, 8 min 38 s
+wall time; spec 77 of 77 items (157 s), faults 7 of 7 (361 s). Other work shared the machine's 8 cores:
+load average 9.4 at the start, 12.3 during the faults check, 4.6 at the end (`uptime`). A figure from
+another run names its command.
+
 Gear integration: under the trapezoidal rule, ngspice's default, a Y that RST has just taken to 0 rings
-from step to step at the window's 1 ns steps, a figure of the method and not of the leaf. On the same
-deck (`hold_th33_th22n`) without the Gear line, `worst_reset_droop_mv` is 43.18 mV at tt and 16.53 mV at
-ss, against 0.0138 and 0.0327 mV with it; the held figures move by 10 uV at most (`worst_droop_mv` 0.0570 and
-0.1150 mV without, 0.0560 and 0.1250 mV with). Commands, after the run below:
+from step to step, a figure of the method and not of the leaf. On the same deck (`hold_th33_th22n`)
+without the Gear line, `worst_reset_droop_mv` is 49.67 mV at tt, 36.35 mV at ss and 31.04 mV at ff,
+against 0.0087, 0.0203 and 0.0048 mV with it; the held figures move by 3 uV at most (`worst_droop_mv`
+0.0390, 0.0760, 0.0210 mV without, 0.0370, 0.0790, 0.0200 mV with), and all 21 `held_*` and `reset_*`
+figures are 1 either way. ngspice: 18.2, 17.4 and 19.2 s a run without the Gear line (`Total elapsed
+time` in `trap.log`), tt, ss and ff side by side. Commands, after the run above:
 
     D=build/signoff/leaves/spec/hold_th33_th22n/tt
     (cd $D && sed '/method=gear/d' hold.sp > trap.sp && SPICE_USERINIT_DIR=$OLDPWD/build/signoff/leaves/spice ngspice -b trap.sp > trap.log)
     python3 benches/hold.py ignel_ncl__th33_1 ignel_ncl__th22n_1 --log $D/trap.log --vdd 1.8
 
-(ss: `D=.../ss`, `--vdd 1.6`.)
+(ss: `D=.../ss`, `--vdd 1.6`; ff: `D=.../ff`, `--vdd 1.95`.) The ringing, at tt: with
+`.print tran v(y_th22n_ab_data_reset_draw)` added to `trap.sp`, that Y falls from 1.8 V to 0 between
+20.2 and 20.4 ns, then changes sign at every step: -91 mV at 20.4 ns, +80, -69, ... +50 mV at 30 ns
+(the worst of the window), then 2.7, -2.4, 2.2, -2.1 mV, and 0.14 mV at most from 31.1 ns on.
 
 ### Run time: three benches, not one
 
 ngspice's time on a deck grows faster than the deck: one deck of all six leaves (146 instances) takes
-298 s at tt, 65 s of it the transient, while the three benches take 43, 58 and 18 s (17, 18 and 7 s of
+241 s at tt, 48 s of it the transient, while the three benches take 35, 52 and 16 s (10, 16 and 6 s of
 transient); most of the rest is set-up. signoff runs the benches and corners side by side, as many at
-once as its `-j` allows, so the spec check takes about the sum of the six runs over `-j`. Seconds are
-ngspice's `Total elapsed time` (and `Total analysis time`, the transient) in each run's `hold.log`:
+once as its `-j` allows, so the spec check takes about the sum of the nine runs over `-j` (301 s over 2
+against 157 s in the run above). Seconds are ngspice's `Total elapsed time` (and `Total analysis time`,
+the transient) in each run's `hold.log`:
 
-| deck | instances | tt (s) | ss (s) | run |
-|---|---|---|---|---|
-| `hold` | 48 | 42.6 (16.6) | 38.2 (14.0) | `signoff run signoff/leaves.toml --only spec,faults -v -j 2`: spec check 124 s, faults 340 s |
-| `hold_th44` | 56 | 58.4 (18.1) | 56.5 (22.3) | same run |
-| `hold_th33_th22n` | 42 | 18.0 (7.0) | 21.0 (9.2) | same run |
-| all six leaves in one deck | 146 | 297.8 (64.5) | 301.6 (68.7) | run outside signoff, commands below, tt and ss side by side |
+| deck | instances | tt (s) | ss (s) | ff (s) | run |
+|---|---|---|---|---|---|
+| `hold` | 48 | 34.9 (10.3) | 37.4 (13.4) | 34.8 (13.8) | `signoff run signoff/leaves.toml --only spec,faults -v -j 2`: spec check 157 s, faults 361 s |
+| `hold_th44` | 56 | 52.3 (15.8) | 47.9 (13.1) | 49.5 (15.0) | same run |
+| `hold_th33_th22n` | 42 | 15.8 (5.6) | 17.4 (6.5) | 11.4 (4.5) | same run |
+| all six leaves in one deck | 146 | 241.4 (48.1) | 256.6 (53.2) | not run | run outside signoff, commands below, tt and ss side by side; load average 5.1 at the start, 10.1 at the end |
 
-Without `-j` (signoff's default, all six runs at once, machine load 6 to 8) the spec check took 52 s, the
-runs 38.0, 47.5, 21.3 s at tt and 41.8, 50.3, 22.8 s at ss. One deck of the six would make the spec check
-at least 300 s, at any `-j`, and each hold fault would simulate all six leaves at both corners; split in
-three, `th22_hold_drop` runs `hold`, the other two run `hold_th33_th22n`, the shortest bench.
+Without `-j` (signoff's default, all nine runs at once; load average 4.6 before the run and 5.8 after)
+the spec check took 46 s, the runs 43.6, 38.6, 14.6 s at tt, 30.5, 38.3, 16.9 s at ss and 33.7, 40.9,
+9.6 s at ff (`signoff run signoff/leaves.toml --only spec -v --out DIR`; its `values.csv` equals the run
+above's). One deck of the six would make the spec check at least 240 s, at any `-j`, and each hold fault
+would simulate all six leaves at all three corners; split in three, `th22_hold_drop` runs `hold`, the
+other two run `hold_th33_th22n`, the shortest bench.
 
     mkdir -p /tmp/six && cat build/extracted/ignel_ncl__th{22,23,34w2,33,44,22n}_1.spice > /tmp/six/cells.spice
     SPICE_USERINIT_DIR=build/signoff/leaves/spice SIGNOFF_DIR=/tmp/six SIGNOFF_NETLIST=/tmp/six/cells.spice \
@@ -68,41 +82,44 @@ three, `th22_hold_drop` runs `hold`, the other two run `hold_th33_th22n`, the sh
       ignel_ncl__th33_1 ignel_ncl__th44_1 ignel_ncl__th22n_1
     grep 'Total elapsed' /tmp/six/hold.log
 
-(ss: the `ss` header and `SIGNOFF_VDD=1.6`; the folders exist after a `signoff run` of the spec check.)
+(ss: a folder of its own, the `ss` header and `SIGNOFF_VDD=1.6`; the folders exist after a `signoff run`
+of the spec check.) The one deck gives the three benches' figures: all 73 `held_*` and `reset_*` 1,
+`worst_droop_mv` 0.0414 (tt) and 0.0827 mV (ss), `worst_reset_droop_mv` 0.0087 and 0.0203 mV;
+`worst_z_shift_mv` 26.11 and 34.36 mV, within 0.03 mV of `hold`'s.
 
 ### Figures
 
-Run: `signoff run signoff/leaves.toml --only spec,faults -v -j 2` (spec rows on the extracted leaves;
-spec 77 of 77 items, faults 5 of 5). An earlier run without `-j` gave the same figures. signoff runs each
-row at every corner of the configuration, so with the project's ff corner (1.95 V, -40 C; Ignel:
-architecture, section 5) the rows run at ff too: the ff column is from `signoff run signoff/leaves.toml`
-in `make -j8 test` (spec 77 of 77 items, `build/signoff/leaves/spec/values.csv`), whose tt and ss figures
-equal those of the run above.
+Run: the run above (spec rows on the extracted leaves, `build/signoff/leaves/spec/values.csv`). signoff
+runs each row at every corner of the configuration, so with the project's ff corner (1.95 V, -40 C;
+Ignel: architecture, section 5) the rows run at tt, ss and ff.
 
 | figure | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) | ff (1.95 V, -40 C) | row |
 |---|---|---|---|---|
 | `held_*`, all 68 | 1 | 1 | 1 | min 1 |
 | `reset_th22n_*`, all 5 | 1 | 1 | 1 | min 1 |
-| `hold.worst_droop_mv` (TH22, TH23, TH34w2) | 0.0573 mV | 0.1195 mV | 0.0317 mV | `worst_droop_mv`, max 160 mV |
-| `hold_th44.worst_droop_mv` | 0.0280 mV | 0.0600 mV | 0.0150 mV | `worst_droop_th44_mv`, max 160 mV |
-| `hold_th33_th22n.worst_droop_mv` | 0.0560 mV | 0.1250 mV | 0.0300 mV | `worst_droop_th33_th22n_mv`, max 160 mV |
-| `hold_th33_th22n.worst_reset_droop_mv` | 0.0138 mV | 0.0327 mV | 0.0074 mV | `worst_reset_droop_th22n_mv`, max 160 mV |
-| `worst_z_shift_mv`: `hold`, `hold_th44`, `hold_th33_th22n` | 26.51, 12.06, 12.05 mV | 34.82, 15.80, 15.79 mV | 21.24, 9.70, 9.70 mV | printed, no row |
+| `hold.worst_droop_mv` (TH22, TH23, TH34w2) | 0.0414 mV | 0.0827 mV | 0.0225 mV | `worst_droop_mv`, max 160 mV |
+| `hold_th44.worst_droop_mv` | 0.0200 mV | 0.0430 mV | 0.0110 mV | `worst_droop_th44_mv`, max 160 mV |
+| `hold_th33_th22n.worst_droop_mv` | 0.0370 mV | 0.0790 mV | 0.0200 mV | `worst_droop_th33_th22n_mv`, max 160 mV |
+| `hold_th33_th22n.worst_reset_droop_mv` | 0.0087 mV | 0.0203 mV | 0.0048 mV | `worst_reset_droop_th22n_mv`, max 160 mV |
+| `worst_z_shift_mv`: `hold`, `hold_th44`, `hold_th33_th22n` | 26.09, 11.87, 11.84 mV | 34.34, 15.57, 15.52 mV | 20.95, 9.56, 9.55 mV | printed, no row |
 
 Worst window per leaf, from the `hold.log` of the same run, read again by the bench:
 `python3 benches/hold.py CELL ... --log build/signoff/leaves/spec/BENCH/CORNER/hold.log --vdd VDD`.
 
 | leaf | Y droop tt / ss / ff (mV) | Z shift tt / ss / ff (mV) | window of the worst Z shift (tt / ss / ff) |
 |---|---|---|---|
-| TH22 | 0.0290 / 0.0630 / 0.0160 | 12.04 / 15.77 / 9.69 | B from NULL, draw / A from NULL, draw / B from NULL, draw |
-| TH23 | 0.0523 / 0.1117 / 0.0292 | 21.27 / 28.06 / 17.04 | A from NULL, draw |
-| TH34w2 | 0.0573 / 0.1195 / 0.0317 | 26.51 / 34.82 / 21.24 | A from NULL, draw |
-| TH33 | 0.0330 / 0.0740 / 0.0180 | 12.03 / 15.77 / 9.68 | BC from NULL, draw / AB from NULL, draw / BC from NULL, draw |
-| TH44 | 0.0280 / 0.0600 / 0.0150 | 12.06 / 15.80 / 9.70 | ABC from NULL, draw / ABC from NULL, draw / BCD from NULL, draw |
-| TH22N, held (RST low) | 0.0560 / 0.1250 / 0.0300 | 12.05 / 15.79 / 9.70 | B from NULL, draw |
-| TH22N, reset (RST high) | 0.0138 / 0.0327 / 0.0074 | 6.00 / 7.87 / 4.83 | AB from DATA, draw |
+| TH22 | 0.0190 / 0.0390 / 0.0100 | 11.84 / 15.51 / 9.54 | B from NULL, draw / A from NULL, draw / B from NULL, draw |
+| TH23 | 0.0292 / 0.0605 / 0.0160 | 20.93 / 27.60 / 16.78 | A from NULL, draw |
+| TH34w2 | 0.0414 / 0.0827 / 0.0225 | 26.09 / 34.34 / 20.95 | A from NULL, draw |
+| TH33 | 0.0200 / 0.0430 / 0.0110 | 11.83 / 15.52 / 9.53 | BC from NULL, draw / AB from NULL, draw / BC from NULL, draw |
+| TH44 | 0.0200 / 0.0430 / 0.0110 | 11.87 / 15.57 / 9.56 | ABC from NULL, draw |
+| TH22N, held (RST low) | 0.0370 / 0.0790 / 0.0200 | 11.84 / 15.52 / 9.55 | B from NULL, draw |
+| TH22N, reset (RST high) | 0.0087 / 0.0203 / 0.0048 | 5.90 / 7.75 / 4.77 | AB from DATA, draw |
 
-Y before RST rises (19 ns) is within 1 uV (tt) and 3.6 uV (ss) of its entry rail in every reset window.
+Every leaf's worst held Z shift is in a window entered from NULL (Z high, 1 uA drawn), where the hold0
+pfets, 0.64 um, hold Z; TH22's nfet hold path, 0.63 um, moves Z by 4.83 mV at ss (hand check below).
+Y before RST rises (19 ns) is within 1 uV (tt, ff) and 2.6 uV (ss) of its entry rail in every reset
+window (`grep ypre_ build/signoff/leaves/spec/hold_th33_th22n/CORNER/hold.log`, printed to 1 uV).
 The droop rows' bar, 160 mV, is 10% of the ss vdd, the plan's bar at ss; at tt and ff it is tighter than 10%.
 The droops are printed in mV as named (`as_printed`), three orders under the bar.
 
@@ -110,61 +127,57 @@ The droops are printed in mV as named (`as_printed`), three orders under the bar
 
 Each patch deletes one hold transistor; the leaf is drawn again from the patched netlist
 (`make build/gds/CELL.gds build/lef/CELL.lef`). "Seen" is the faults check of the run above (signoff
-runs the named row alone, at tt and ss); the other columns are the bench's figures in that run
-(`build/signoff/leaves/faults/NAME/run/spec/BENCH/CORNER/command.log`); lvs and drc are from a copy of
-the project with the patch applied and the leaf drawn again, then `signoff run signoff/leaves.toml --only lvs,drc,spec -j 2`.
-The ff figures are from the faults check of `signoff run signoff/leaves.toml` in `make -j8 test` with the
-ff corner (faults 7 of 7), which runs each named row at tt, ss and ff; its tt and ss figures equal these.
+runs the named row alone, at tt, ss and ff); the next two columns are the bench's figures in that run
+(`build/signoff/leaves/faults/NAME/run/spec/BENCH/CORNER/command.log`). The faulted leaf's size is the
+draw step's line in that check's `build/signoff/leaves/faults/NAME/build.log` (`ignel_ncl__th33_1: 5.52 x
+3.4 um`) and the SIZE of its LEF; lvs and drc are from a copy of the project with the patch applied and
+the leaf drawn again, then `signoff run signoff/leaves.toml --only lvs,drc,spec -j 2` (lvs 24 of 24 and
+drc 12 of 12 items in each copy).
 
 | fault | deleted | seen | rows at 0 (tt, ss and ff) | `worst_droop_mv` tt / ss / ff | faulted leaf |
 |---|---|---|---|---|---|
-| `th22_hold_drop` | TH22 XN3, hold1 nfet on A | `spec:held_th22_A_data` | `held_th22_A_data` alone | 1805.4 / 1608.0 / 1953.7 | lvs, drc pass |
-| `th33_hold_drop` | TH33 XP7, hold0 pfet on Y (p6 to VPWR) | `spec:held_th33_A_null` | the six `held_th33_*_null` (A, B, C, AB, AC, BC) | 1867.4 / 1613.1 / 2017.5 | 5.52 x 4.08 um; lvs (15 devices), drc pass |
-| `th22n_hold_drop` | TH22N XN4, hold1 nfet on A (Z to n3) | `spec:held_th22n_A_data` | `held_th22n_A_data` alone; the five `reset_*` stay 1 | 1806.9 / 1609.7 / 1954.7 | lvs (15 devices), drc pass |
+| `th22_hold_drop` | TH22 XN3, hold1 nfet on A | `spec:held_th22_A_data` | `held_th22_A_data` alone | 1803.8 / 1605.8 / 1952.6 | 4.60 x 3.40 um, as drawn without the fault; lvs (11 devices), drc pass |
+| `th33_hold_drop` | TH33 XP7, hold0 pfet on Y (p6 to VPWR) | `spec:held_th33_A_null` | the six `held_th33_*_null` (A, B, C, AB, AC, BC) | 1821.3 / 1644.6 / 1969.7 | 5.52 x 3.40 um (4.60 x 3.40 without the fault); lvs (15 devices), drc pass |
+| `th22n_hold_drop` | TH22N XN4, hold1 nfet on A (Z to n3) | `spec:held_th22n_A_data` | `held_th22n_A_data` alone; the five `reset_*` stay 1 | 1804.4 / 1606.4 / 1952.8 | 6.44 x 3.40 um, as drawn without the fault; lvs (15 devices), drc pass |
 
 Which rows each fault loses follows from the netlist: without XP7, XP4 to XP6 no longer reach VPWR, so in
 no held state entered from NULL does anything tie Z high; without XN4, in A = 1, B = 0 from DATA XN5 and the
 set stack (XN2, XN3) are off and hold0 waits for Y = 0. `tests/test_hold.py` checks the same at switch
 level on the patched netlists, and that each `[[fault]]` names a row its patch loses. Each fault's row
 is the first of the rows it loses; the copies' spec runs show every other row of the three benches met,
-apart from the droop row of the faulted leaf's bench.
+apart from the droop row of the faulted leaf's bench (spec 75, 70 and 75 of 77 items). The faulted TH33
+is two columns wider: without XP7, XN7 has no pfet to share its column, and the order puts it alone at
+the cell's edge behind a diffusion break (draw step, in the faults check and in the copy: `order optimal,
+10 columns, 1 diffusion break(s)`; without the fault 8 columns and none; `build/plan/ignel_ncl__th33_1.json`).
 
 ### Hand check: TH22, A held from DATA, 1 uA pushed into Z, ss 100 C
 
 | quantity | value | made by |
 |---|---|---|
-| Z shift, bench (window `th22_a_data_push`) | 7.88 mV | bench run, `zmax_th22_a_data_push` in `hold.log` |
-| Z shift, 0 uA | 0.02 mV | second simulation, `--current-ua 0` |
-| hold path alone (XN3 over XN5, gates at vdd, 1 uA) | 7.82 mV, so 3.9 kOhm a device | `.op` deck below |
-| Y departure, bench | 0.063 mV, at 30.7 ns | `ymin`, `ymax` of `th22_a_data_push` |
+| Z shift, bench (window `th22_a_data_push`) | 4.83 mV | bench run, `zmax_th22_a_data_push` in `hold.log` |
+| Z shift, 0 uA | 0.013 mV | second simulation, `--current-ua 0` |
+| hold path alone (XN3 over XN5, 0.63 um, gates at vdd, 1 uA) | 4.80 mV, so 2.40 kOhm a device | `benches/hold_path.py` on `benches/hold_path.sp` |
+| Y departure, bench | 0.039 mV, at 30.7 ns | `ymin`, `ymax` of `th22_a_data_push` |
 | Y departure, 0 uA | 0.001 mV | second simulation |
 
-The Z shift is the hold path's on-resistance times 1 uA to within 1%. At Z = 8 mV the output
-inverter's nfet is far below threshold; Y's largest departure falls in the 1 ns ramp of the test
-current, coupled through the Y-Z capacitance, and without the current Y stays within 1 uV.
+The Z shift is the hold path's on-resistance times 1 uA to within 1% (4.83 against 4.80 mV). At Z = 5 mV
+the output inverter's nfet is far below threshold; Y's largest departure falls in the 1 ns ramp of the
+test current, coupled through the Y-Z capacitance, and without the current Y stays within 1 uV.
 
-Commands (from the project's root, after `signoff sim signoff/leaves.toml hold --corner ss`):
+Commands (from the project's root; `signoff sim` took 41 s wall time, the other two 2.4 and 0.7 s):
 
+    signoff sim signoff/leaves.toml hold --corner ss
     R=build/signoff/leaves.sim.hold/spec/hold/ss
     mkdir -p /tmp/hand0
     SPICE_USERINIT_DIR=build/signoff/leaves.sim.hold/spice SIGNOFF_DIR=/tmp/hand0 \
       SIGNOFF_HEADER=$PWD/$R/header.spice SIGNOFF_NETLIST=$PWD/$R/cells.spice SIGNOFF_VDD=1.6 \
       python3 benches/hold.py ignel_ncl__th22_1 --current-ua 0
+    python3 benches/hold_path.py --header $R/header.spice
 
-    * TH22 hold1 path alone: XN3 (gate A) over XN5 (gate Y), 1 uA pushed into Z, ss 100 C
-    .include "build/signoff/leaves.sim.hold/spec/hold/ss/header.spice"
-    vg g 0 {vdd}
-    xn3 z g n2 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-    xn5 n2 g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-    i1 0 z 1u
-    .op
-    .control
-    run
-    print v(z) v(n2)
-    .endc
-    .end
-
-(`v(z) = 7.815 mV`, `v(n2) = 3.900 mV`.)
+`benches/hold_path.py` copies the header into its run folder (`build/hold_path/`), runs the deck once (one
+thread) and prints `z_mv = 4.8003`, `n2_mv = 2.3974`, `r_xn3_kohm = 2.4029`, `r_xn5_kohm = 2.3974`; it
+fails where the deck's `w_um` is not the width of XN3 and XN5 in the committed TH22 netlist
+(`tests/test_hold_path.py`).
 
 ## sizing (`benches/sizing.py`)
 
@@ -183,7 +196,7 @@ calculation, each run's wall time).
 | hand calculation | `python3 benches/sizing.py hand` runs `benches/sizing_ion.sp` (from `$PDK_ROOT`, the kit's tt models): on-currents of one nfet, two nfets in series and one pfet, gate and drain capacitance at vdd/2 |
 
 `signoff extract` needs no `../shared` beside the folder it runs in: in a folder with no `../shared`,
-it wrote the extracted leaf (exit 0, 1.7 s wall time) after, from the project's root with a built leaf:
+it wrote the extracted leaf (exit 0, 1.4 s wall time) after, from the project's root with a built leaf:
 
     mkdir -p /tmp/sx/cells /tmp/sx/build/gds /tmp/sx/signoff && cp signoff/*.toml /tmp/sx/signoff/
     cp cells/ignel_ncl__inv_1.spice /tmp/sx/cells/ && cp build/gds/ignel_ncl__inv_1.gds /tmp/sx/build/gds/
