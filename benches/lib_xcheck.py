@@ -10,10 +10,10 @@ measure fails (exit 1, naming it). No bound: the rows are read against a factor 
 from __future__ import annotations
 
 import argparse
+import contextlib
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -71,18 +71,15 @@ def inputs(root: Path) -> None:
 
 
 def simulate(root: Path, folder: Path) -> str:
-    """One ngspice process on the deck from the project's root (one thread); its output, also in folder/lib_xcheck.log."""
+    """One ngspice process on the deck from the project's root, as ignel.char runs its decks (one thread, its
+    .spiceinit); its output, also in folder/lib_xcheck.log."""
     inputs(root)
     models(os.environ.get("PDK_ROOT"))
-    env = os.environ | {"SPICE_USERINIT_DIR": str(char.spiceinit(folder).resolve())}
-    done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=root, capture_output=True, text=True, env=env)
-    log = folder / "lib_xcheck.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise XcheckError(f"ngspice exit {done.returncode}; see {log}")
-    if "Compatibility modes selected: hs a" not in done.stdout:
-        raise XcheckError(f"ngspice did not read the .spiceinit (ngbehavior=hsa, one thread); see {log}")
-    return done.stdout
+    try:
+        with contextlib.chdir(root):
+            return char.simulate((root / DECK).read_text(), (folder / "lib_xcheck").resolve())
+    except char.CharError as error:
+        raise XcheckError(str(error)) from None
 
 
 def measures(text: str) -> dict[str, float]:

@@ -182,7 +182,7 @@ def draw_wires(c: Canvas, g: Geometry, rt: Route, order: Order, r: Rules) -> tup
     # a diffusion contact sits li.5 toward its rail, its pad running up and down; a poly contact's pad
     # runs along its track (route.pad_zone)
     for net, hx, t in rt.sd_contacts:
-        x, y = hx * g.half, contact_y(t, -1 if t == rt.frame.n_track else 1, r)
+        x, y = hx * g.half, contact_y(t, route_mod.rail_side(rt.frame, t), r)
         c.box("licon1", x, y, licon, licon)
         li_box(net, x, y, li, li_pad)
     gates = {}

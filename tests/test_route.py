@@ -10,7 +10,7 @@ from pathlib import Path
 import networkx as nx
 import pytest
 
-from ignel import draw, netlist, order as order_mod, plan, route
+from ignel import draw, netlist, order as order_mod, plan, route, rules
 from ignel.plan import Column, Node, Order, Route, Slot
 from ignel.route import LI1, MET1, RouteError
 
@@ -599,11 +599,21 @@ def test_start_on_a_frame_without_gate_tracks_raises() -> None:
 # ---------------------------------------------------------------- solve
 
 
-@pytest.mark.parametrize("tracks", (6, 7))
-def test_solve_with_too_few_tracks_raises(tracks: int) -> None:
-    lf = leaf(INV)
-    with pytest.raises(RouteError, match="cannot reach|overlap"):  # 6 tracks: the rows overlap; 7: no poly track
+@pytest.mark.parametrize("tracks,reason", ((6, "overlap"), (7, "cannot reach")))
+def test_solve_with_too_few_tracks_raises(tracks: int, reason: str) -> None:
+    lf = leaf(INV)  # 6 tracks: the n and p rows overlap; 7: no track for a poly contact
+    with pytest.raises(RouteError, match=reason):
         route.solve(lf.cell, lf.order, tracks=tracks)
+
+
+@pytest.mark.parametrize("n_top,p_bottom,tracks", (
+    (1085, 2360, (4, 5, 6)),   # licon.14 from the n row and licon.9 + psd.5a from the p row, both met exactly
+    (1090, 2360, (5, 6)),      # the n row 5 nm higher: track 4's licon1 is 0.185 um from it
+    (1085, 2355, (4, 5)),      # the p row 5 nm lower: track 6's licon1 is 0.230 um from it
+))
+def test_poly_tracks_just_past_each_spacing(n_top: int, p_bottom: int, tracks: tuple[int, ...]) -> None:
+    r = rules.load(ROOT / "rules" / "sky130A.toml")
+    assert plan.poly_tracks(10, r, (395, n_top), (p_bottom, 3005)) == tracks
 
 
 def test_solve_at_eight_tracks_routes_inv() -> None:

@@ -195,7 +195,7 @@ calculation, each run's wall time).
 | figures | area_um2 (prBoundary), delay_ns and energy_fj (mean over the arcs, each arc's slowest side state) at the grid point of a leaf driving 2.5 leaf inputs, and at 0.06 ns, 0.005 pF; their product and ratios to `today_12` |
 | hand calculation | `python3 benches/sizing.py hand` runs `benches/sizing_ion.sp` (from `$PDK_ROOT`, the kit's tt models): on-currents of one nfet, two nfets in series and one pfet, gate and drain capacitance at vdd/2 |
 
-`signoff extract` needs no `../shared` beside the folder it runs in: in a folder with no `../shared`,
+`signoff extract` needs no lock folder beside the folder it runs in: in a folder with none beside it,
 it wrote the extracted leaf (exit 0, 1.4 s wall time) after, from the project's root with a built leaf:
 
     mkdir -p /tmp/sx/cells /tmp/sx/build/gds /tmp/sx/signoff && cp signoff/*.toml /tmp/sx/signoff/
