@@ -75,26 +75,26 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
     make routed-link   # its netlist simulated in Icarus and linked by OpenSTA with the Liberty
     make -j8 lib    # characterise the leaves (one ngspice process a cell, corner and arc) into lib/
     make build/gds/ignel_ncl__th22_1.gds   # one leaf (each leaf has its own targets)
+    make reports    # reports/order.md, route.md and leaves.md (the leaf table above)
+    make -j8 height # the height study, reports/height.md (slow: not part of make or make test)
+    make -j8 sizing # the sizing study, reports/sizing.md (slow: not part of make or make test)
 
 `make -j"$(nproc)" test` is the test command; `.ci/run` calls it as written here.
 
 ## CI time
 
-`.ci/run` from nothing: a fresh clone of commit 77af11a beside the lock folder, an empty `HOME`,
+`.ci/run` from nothing: a fresh clone of commit 1b7705a beside the lock folder, an empty `HOME`,
 `CI=true`, timed by `/usr/bin/time -v env HOME=$(mktemp -d) CI=true bash .ci/run` (2 cores: the same
-under `taskset -c 0,1`, so `make -j2`). Later commits changed docs, comments and test wording only.
+under `taskset -c 0,1`, so `make -j2`). The leaves at 10 tracks, Liberty at tt, ss and ff. Later commits
+change docs only.
 
 | cores | wall time | CPU time (user + sys) | peak memory of one process | result |
 |---|---|---|---|---|
-| 8 | 10 min 36 s | 2,946 s (49 CPU-min) | 1.18 GB | exit 0, pytest 761 passed, SIGNOFF PASS |
-| 2 | 26 min 36 s | 2,989 s (50 CPU-min) | 1.18 GB | exit 0, pytest 761 passed, SIGNOFF PASS |
+| 8 | 12 min 56 s | 3,732 s (62 CPU-min) | 1.18 GB | exit 0, pytest 893 passed, SIGNOFF PASS |
+| 2 | 26 min 53 s | 3,022 s (50 CPU-min) | 1.18 GB | exit 0, pytest 893 passed, SIGNOFF PASS |
 
-Budget (Ignel: architecture, section 11): 45 min on 8 cores, under 110 min on 2.
-
-Not timed again since the ff corner was added: it adds 55 ngspice runs to `make lib` (1 min 47 s, 9.5
-CPU-minutes in `make -j8 build/lib/ignel_ncl__ff.lib`) and a third corner to signoff's logic, arcs, spec
-and faults checks (`make -j8 test` with the Liberty already built: 8 min 17 s, 20 CPU-minutes, other jobs
-on the machine).
+Budget (Ignel: architecture, section 11): 45 min on 8 cores, under 110 min on 2. The 8-core run spends
+more CPU time than the 2-core one on the same work (more processes at once on shared cores).
 
 ## The flow
 
