@@ -24,7 +24,7 @@ antenna areas in every leaf LEF; `signoff run signoff/leaves.toml` ends SIGNOFF 
 | R5 | Dropped-hold fault survives: charge holds the floating node through a level-only bench | Hold bench draws 1 uA from the internal node in each held state, both polarities, 1 us at ss, 100 C; fault entry names only the check it fails (sections 7, 9) | `signoff run signoff/leaves.toml`: benches `hold`, `hold_th44`, `hold_th33_th22n` (benches/hold.py) with 68 spec rows `held_*` (every held state of the six gates with hysteresis, from DATA and from NULL, tt, ss and ff), 5 rows `reset_th22n_*` and the droop rows; the faults `th22_hold_drop` (XN3 deleted), `th33_hold_drop` (XP7 deleted) and `th22n_hold_drop` (XN4 deleted) are each caught by the one held row their entry names (faults check); figures in benches/README.md |
 | R6 | Cross-check over device subsets: about 4e9 states for TH34w2, cannot finish | One column model for solver and search; devices paired by gate; Euler bound; iterative deepening; merged devices; about 1.2e7 states (sections 4, 11) | `python -m ignel order --all`: breaks_solver = breaks_enum on the five leaves, TH34w2 search state count in reports/order.md; tests/test_enumerate.py: state limit one below the needed count raises |
 | R7 | `rows = 3` puts VPWR on the next slice's VGND | Spec reader rejects odd `rows`, carry x off the 0.46 um grid, fields out of range, naming the field (section 6) | tests/test_spec.py: `ignel.spec` rejects rows = 3 and 5 with "field rows = 3 must be even", a carry x of 0.925 um (off the column grid), two nets on one x, and each field just past its limit, while the values at each limit read; `python -m ignel spec` exits 1 on such a file |
-| R8 | One ngspice process per point: 2,900 processes, 217 CPU-min | One process per cell, corner and arc, points stepped with `alterparam` in `.control`; about 45 CPU-min (section 5) | Makefile: one target a run, build/char/CORNER/CELL/RUN.json (an arc or the leakage states), 110 ngspice processes in all; `make -j8 lib` from nothing: 3 min 5 s on 8 cores, 23.5 CPU-min (this session); signoff arcs check: 313 of 313 items pass |
+| R8 | One ngspice process per point: 2,900 processes, 217 CPU-min | One process per cell, corner and arc, points stepped with `alterparam` in `.control`; about 45 CPU-min (section 5) | Makefile: one target a run, build/char/CORNER/CELL/RUN.json (an arc or the leakage states), 165 ngspice processes in all (55 a corner, tt, ss and ff); `make -j8 lib` from no run (build/char, build/lib removed, the leaves built, commit 1b7705a): 3 min 22 s on 8 cores, 26.6 CPU-min; signoff arcs check: 471 of 471 items pass |
 | R9 | 64 ss cases in one run: about 34 min, over the 30 min run limit; reference not budgeted | 8 runs of 8 cases per corner, each from reset, in parallel; reference budgeted the same (sections 7, 11) | open: proof bench, reference adder (`ignel:proof`, `ignel:reference`) |
 | R10 | Six proof runs keeping every vector: about 14 GB | `.save` pins and supply current only, no raw file; runs scheduled by memory (sections 7, 11) | open: proof bench (`ignel:proof`) |
 | R11 | One `make lib` per fault: 3 faults x 45 CPU-min | Per-cell Make targets for layout, extraction, Liberty fragment; a fault rebuilds what it touches (sections 5, 10) | Makefile per-cell pattern targets build/gds/%.gds, build/mag/%.mag, build/lef/%.lef, build/extracted/%.spice, build/char/CORNER/CELL/RUN.json and build/lib/%.CORNER.lib; the faults th34w2_weight_swap, th22_hold_drop, th33_hold_drop and th22n_hold_drop rebuild only their leaf (`make build/gds/CELL.gds build/lef/CELL.lef`, or the draw step for the weight swap, which make's check refuses); the faults check of `signoff run signoff/leaves.toml` passes 7 of 7 |
