@@ -1,7 +1,6 @@
 """Hold bench (benches/hold.py): held states, reset windows, deck, log parsing, the 10% bar, spec rows, dropped-hold faults."""
 from __future__ import annotations
 
-import importlib.util
 import os
 import re
 import subprocess
@@ -11,6 +10,8 @@ from pathlib import Path
 
 import networkx as nx
 import pytest
+
+import bench_module
 
 from ignel import netlist
 from ignel.threshold import GATES
@@ -24,15 +25,7 @@ HYSTERESIS = ["ignel_ncl__th22_1", "ignel_ncl__th23_1", "ignel_ncl__th34w2_1", T
 VDD = 1.6
 
 
-def _load_hold():
-    spec = importlib.util.spec_from_file_location("hold_bench", ROOT / "benches" / "hold.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules["hold_bench"] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-hold = _load_hold()
+hold = bench_module.load("hold")
 
 
 # the case of the second review (case 4): every state with weighted sum above 0 and below the threshold,

@@ -1,7 +1,6 @@
 """Hold path hand check (benches/hold_path.py, benches/hold_path.sp): width check, log parsing, figures, script."""
 from __future__ import annotations
 
-import importlib.util
 import os
 import subprocess
 import sys
@@ -9,19 +8,13 @@ from pathlib import Path
 
 import pytest
 
+import bench_module
+
 ROOT = Path(__file__).resolve().parent.parent
 LOG = "Circuit: * TH22 hold1 path alone\nz_mv = 4.800256e+00\nn2_mv = 2.397361e+00\n"
 
 
-def _load():
-    spec = importlib.util.spec_from_file_location("hold_path_bench", ROOT / "benches" / "hold_path.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules["hold_path_bench"] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-hold_path = _load()
+hold_path = bench_module.load("hold_path")
 
 
 def test_deck_is_plain_ngspice_with_the_kit_nfet() -> None:

@@ -1,28 +1,20 @@
 """Sizing study (benches/sizing.py): the grid point, the arc figures, missing or garbled runs, the ratios."""
 from __future__ import annotations
 
-import importlib.util
 import json
 import shutil
-import sys
 from pathlib import Path
 
 import gdstk
 import pytest
 
+import bench_module
+
 ROOT = Path(__file__).resolve().parent.parent
 TH23 = "ignel_ncl__th23_1"
 
 
-def _load():
-    spec = importlib.util.spec_from_file_location("sizing_bench", ROOT / "benches" / "sizing.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules["sizing_bench"] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-sizing = _load()
+sizing = bench_module.load("sizing")
 SLEWS, LOADS = [0.03, 0.06], [0.002, 0.005]
 
 
