@@ -17,7 +17,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from ignel import cli, draw, netlist, order as order_mod, route, rules
+from ignel import cli, draw, netlist, order as order_mod, route, rules, spec
 from ignel.views import write
 from test_route import INV, LEAVES, ROOT, TH22, leaf
 
@@ -222,7 +222,8 @@ def test_rule_error_reads_plainly() -> None:
 
 
 def test_every_rule_in_the_table_is_read(monkeypatch: pytest.MonkeyPatch, tmp_path: Path) -> None:
-    """The names asked of Rules while leaves are read, checked against their order, drawn, and the fills and site drawn."""
+    """The names asked of Rules while leaves are read, checked against their order, drawn, the fills and site drawn,
+    and the slice spec read."""
     with (ROOT / TABLE).open("rb") as handle:
         table = tomllib.load(handle)
     listed = {name for group in table.values() for name in group}
@@ -240,6 +241,7 @@ def test_every_rule_in_the_table_is_read(monkeypatch: pytest.MonkeyPatch, tmp_pa
         netlist.read(netlist.cell_path(name, ROOT), empty=True)
         draw.draw_fill(name, int(name[-1]))
     write.site(tmp_path)
+    spec.read(ROOT / "specs" / "add4.toml", ROOT / "lef")
     assert asked - listed == set()
     assert listed - asked == set(), "rules in the table that no code reads"
 
