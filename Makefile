@@ -27,7 +27,7 @@ COMMITTED_LIBS := $(CORNERS:%=lib/ignel_ncl__%.lib)
 .PHONY: all leaves views cells order reports height plugs signoff test extracted clean routed lib routed-link
 .SECONDARY:
 
-all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) reports
+all: leaves $(MAG) $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) slices reports
 
 leaves: $(GDS)
 
@@ -106,6 +106,35 @@ routed-link: build/block/6_final.v block/routed_link.py block/routed_bench.v blo
   $(DRAWN:%=verilog/%.v) $(COMMITTED_LIBS)
 	$(PYTHON) block/routed_link.py
 
+# The bit slice (architecture, section 6): its netlist views from the adder's logic, the placement ILP, the placed
+# DEF and GDS, the placed GDS judged by signoff in drc only (a throwaway configuration written beside it), and
+# reports/slice.md. `make slices`; the slice's routing and sign-off are not built yet (signoff/pending).
+SLICE := ignel_add4_bit
+SPEC_SRC := specs/add4.toml ignel/spec.py rules/sky130A.toml $(DRAWN:%=lef/%.lef)
+
+.PHONY: slices slice-views
+slices: slice-views build/slices/$(SLICE).def build/slices/drc.txt build/slices/slice.md
+slice-views: build/verilog/$(SLICE).v build/cdl/$(SLICE).cdl
+
+build/verilog/$(SLICE).v build/cdl/$(SLICE).cdl &: ignel/slice.py $(SPEC_SRC)
+	$(PYTHON) -m ignel slice --out build
+
+build/slices/$(SLICE).place.json: ignel/place.py ignel/slice.py $(SPEC_SRC)
+	$(PYTHON) -m ignel place --out $@
+
+build/slices/$(SLICE).def build/slices/$(SLICE).placed.gds build/slices/placed.toml &: \
+  build/slices/$(SLICE).place.json ignel/views/placed.py signoff/adder.limits.toml $(GDS)
+	$(PYTHON) -m ignel views placed --placement $< --out build/slices
+
+# signoff's drc of the placed leaves and fills (leaves abut, rows share rails); the verdict line is kept
+build/slices/drc.txt: build/slices/$(SLICE).placed.gds build/slices/placed.toml build/cdl/$(SLICE).cdl
+	set -o pipefail && signoff run build/slices/placed.toml --only drc -v 2>&1 | tee $@.part
+	mv $@.part $@
+
+# the slice report; `make reports` copies it to reports/slice.md (signoff's rebuilt check compares the two)
+build/slices/slice.md: build/slices/$(SLICE).place.json build/slices/$(SLICE).def ignel/place.py
+	$(PYTHON) -m ignel place --report $@ --placement build/slices/$(SLICE).place.json --def build/slices/$(SLICE).def
+
 # the netlist signoff simulates (architecture, section 5)
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	signoff extract signoff/leaves.toml $*
@@ -113,17 +142,18 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 extracted: $(DRAWN:%=build/extracted/%.spice)
 
 # committed views: copies of the built ones (signoff's rebuilt check compares them)
-views: $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS)
+views: $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) slice-views
 	@mkdir -p lef cdl verilog datasheets
 	cp $(LEF) lef/
-	cp $(CDL) cdl/
-	cp $(VERILOG) verilog/
+	cp $(CDL) build/cdl/$(SLICE).cdl cdl/
+	cp $(VERILOG) build/verilog/$(SLICE).v verilog/
 	cp $(SHEETS) $(SVGS) datasheets/
 
 cells:
 	$(PYTHON) -m ignel threshold --all
 
-reports: reports/order.md reports/route.md reports/leaves.md
+reports: reports/order.md reports/route.md reports/leaves.md build/slices/slice.md
+	cp build/slices/slice.md reports/slice.md
 
 # every leaf's size, delay and energy (README's leaf table), from the committed LEF and Liberty and the saved plans
 reports/leaves.md: $(LEAVES:%=lef/%.lef) $(CORNERS:%=lib/ignel_ncl__%.lib) $(LEAVES:%=build/plan/%.json) \
@@ -148,12 +178,12 @@ reports/route.md: $(LEAVES:%=build/plan/%.json)
 plugs: $(GDS) $(CDL)
 	@for c in $(DRAWN); do $(PYTHON) -m ignel plugs $$c --gds build/gds/$$c.gds --cdl build/cdl/$$c.cdl || exit 1; done
 
-signoff: $(GDS) $(LEF) $(CDL) $(VERILOG) build/block/6_final.odb build/block/6_final.gds $(LIBS)
+signoff: $(GDS) $(LEF) $(CDL) $(VERILOG) slices build/block/6_final.odb build/block/6_final.gds $(LIBS)
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 # pytest and each signoff run are teed into build/test/ (emptied first), and ignel.summary reads them
 # back; pipefail keeps a failing pytest or signoff failing the target through the tee
-test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) build/block/6_final.odb build/block/6_final.gds $(LIBS)
+test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) slices build/block/6_final.odb build/block/6_final.gds $(LIBS)
 	@rm -rf build/test && mkdir -p build/test
 	set -o pipefail && $(PYTHON) -m pytest -q 2>&1 | tee build/test/pytest.txt
 	$(MAKE) --no-print-directory plugs

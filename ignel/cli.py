@@ -13,6 +13,8 @@ STEPS = {
     "plugs": "ignel.plugs",
     "spec": "ignel.spec",
     "char": "ignel.char",
+    "slice": "ignel.slice",
+    "place": "ignel.place",
 }
 
 
@@ -59,6 +61,7 @@ USER_ERRORS = (
     ("ignel.order", "OrderError"), ("ignel.enumerate", "SearchLimit"), ("ignel.route", "RouteError"),
     ("ignel.draw", "DrawError"), ("ignel.views.verilog", "ViewError"), ("ignel.plugs", "PlugError"),
     ("ignel.spec", "SpecError"), ("ignel.char", "CharError"),
+    ("ignel.slice", "SliceError"), ("ignel.place", "PlaceError"),
 )
 
 

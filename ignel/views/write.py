@@ -61,6 +61,9 @@ def main(argv: list[str]) -> int:
     """python -m ignel views {lef,cdl,verilog,site,datasheet,svg} CELL ... [--root DIR] [--out DIR], or views liberty ..."""
     if argv[:1] == ["liberty"]:  # fill leaves' Liberty and each corner's library (its own arguments)
         return liberty.main(argv[1:])
+    if argv[:1] == ["placed"]:  # a placed slice's DEF and GDS (its own arguments)
+        from ignel.views import placed
+        return placed.main(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m ignel views")
     parser.add_argument("view", choices=["lef", "cdl", "verilog", "site", "datasheet", "svg", "table"],
                         help="the view to write (site: the site LEF, needs no cell; svg: the datasheet's layout drawing; "
