@@ -13,6 +13,7 @@ STEPS = {
     "plugs": "ignel.plugs",
     "spec": "ignel.spec",
     "char": "ignel.char",
+    "slice": "ignel.slice",
 }
 
 
@@ -59,6 +60,7 @@ USER_ERRORS = (
     ("ignel.order", "OrderError"), ("ignel.enumerate", "SearchLimit"), ("ignel.route", "RouteError"),
     ("ignel.draw", "DrawError"), ("ignel.views.verilog", "ViewError"), ("ignel.plugs", "PlugError"),
     ("ignel.spec", "SpecError"), ("ignel.char", "CharError"),
+    ("ignel.slice", "SliceError"),
 )
 
 
