@@ -19,10 +19,9 @@ from pathlib import Path
 
 from ortools.sat.python import cp_model
 
-from ignel import slice as slice_mod
+from ignel import rules, slice as slice_mod
 from ignel import spec as spec_mod
 
-UNIT_UM = 0.005             # model unit: the manufacturing grid
 SEED = 7
 DETERMINISTIC_LIMIT = 20.0  # CP-SAT deterministic time of one stage (a count, not seconds)
 FILL_COLUMNS = (4, 2, 1)    # ignel_ncl__fill_4, _2, _1
@@ -192,8 +191,9 @@ class Model:
     def __init__(self, built: slice_mod.Slice, spec: spec_mod.SliceSpec, leaves: dict[str, LeafView],
                  columns: int) -> None:
         self.built, self.spec, self.views, self.columns = built, spec, leaves, columns
-        self.unit = round(spec.column_um / UNIT_UM)
-        self.height = round(spec.row_tracks * spec.met1_pitch_um / UNIT_UM)
+        self.unit_um = rules.load().grid("manufacturing_um")  # the model's unit
+        self.unit = round(spec.column_um / self.unit_um)
+        self.height = round(spec.row_tracks * spec.met1_pitch_um / self.unit_um)
         self.m = cp_model.CpModel()
         self.row: dict[str, list[cp_model.IntVar]] = {}
         self.column: dict[str, cp_model.IntVar] = {}
@@ -225,11 +225,11 @@ class Model:
         """The pin's x span in model units."""
         view = self.views[leaf.cell].pins[pin]
         base = self.unit * self.column[leaf.name]
-        return base + round(view.x_lo / UNIT_UM), base + round(view.x_hi / UNIT_UM)
+        return base + round(view.x_lo / self.unit_um), base + round(view.x_hi / self.unit_um)
 
     def _pin_y(self, leaf: slice_mod.Leaf, pin: str) -> cp_model.LinearExpr:
         """The pin's y in model units: row r from r x height, odd rows flipped."""
-        y = round(self.views[leaf.cell].pins[pin].y / UNIT_UM)
+        y = round(self.views[leaf.cell].pins[pin].y / self.unit_um)
         return sum(var * (r * self.height + ((self.height - y) if r % 2 else y))
                    for r, var in enumerate(self.row[leaf.name]))
 
@@ -245,7 +245,7 @@ class Model:
             elif port.edge == "right":
                 spots.append((right, None))
             for edge, crossing in port.crossings():
-                spots.append((round(self.spec.carry_x_um[crossing] / UNIT_UM), 0 if edge == "bottom" else top))
+                spots.append((round(self.spec.carry_x_um[crossing] / self.unit_um), 0 if edge == "bottom" else top))
         return points
 
     def _crossings(self) -> cp_model.LinearExpr:
@@ -263,7 +263,7 @@ class Model:
             self.m.AddMinEquality(lo, [s[0] for s in spans])
             self.m.AddMaxEquality(hi, [s[1] for s in spans])
             for _, crossing in port.crossings():
-                x = round(self.spec.carry_x_um[crossing] / UNIT_UM)
+                x = round(self.spec.carry_x_um[crossing] / self.unit_um)
                 gap = self.m.NewIntVar(0, big, f"gap_{port.name}_{crossing}")
                 self.m.Add(gap >= x - hi)
                 self.m.Add(gap >= lo - x)
@@ -353,8 +353,8 @@ def solve(built: slice_mod.Slice, spec: spec_mod.SliceSpec, leaves: dict[str, Le
             raise PlaceError(f"{built.name}: stage {stage}: CP-SAT status {_status(status)} within "
                              f"max_deterministic_time {DETERMINISTIC_LIMIT:g} (no placement found)")
         value = round(solver.ObjectiveValue())
-        stages.append({"stage": stage, "status": _status(status), "objective_um": round(value * UNIT_UM, 3),
-                       "bound_um": round(solver.BestObjectiveBound() * UNIT_UM, 3),
+        stages.append({"stage": stage, "status": _status(status), "objective_um": round(value * model.unit_um, 3),
+                       "bound_um": round(solver.BestObjectiveBound() * model.unit_um, 3),
                        "deterministic_time": round(solver.deterministic_time, 3)})
         model.m.Add(objective <= value)
         hint = {var: solver.Value(var) for var in [*model.column.values(),

@@ -18,9 +18,11 @@ import argparse
 import dataclasses
 from pathlib import Path
 
+from ignel import spec
+from ignel.spec import LANES_PER_BIT
+
 NAME = "ignel_add4_bit"
 GENERATOR = "python -m ignel slice (ignel.slice)"
-LANES_PER_BIT = 3  # done_a, done_b, done_s
 DONE = ("done_a", "done_b", "done_s")
 RAILS = ("VPWR", "VGND")
 TH12, TH22N, TH23, TH34W2 = "ignel_ncl__th12_1", "ignel_ncl__th22n_1", "ignel_ncl__th23_1", "ignel_ncl__th34w2_1"
@@ -209,7 +211,6 @@ def main(argv: list[str]) -> int:
                         help="the slice spec; its bits fix the lane count (default specs/add4.toml)")
     parser.add_argument("--out", default="build", help="folder that gets verilog/ and cdl/ (default build)")
     args = parser.parse_args(argv)
-    from ignel import spec  # imported here, not at the top, so that ignel.spec may import this module
     bits = spec.read(args.spec).bits
     for path in write(bit_slice(bits), Path(args.out)):
         print(path)

@@ -15,8 +15,9 @@ import tomllib
 from pathlib import Path
 
 from ignel import rules
-from ignel.slice import LANES_PER_BIT
 from ignel.threshold import FILLS, LEAVES
+
+LANES_PER_BIT = 3  # completion lanes a bit slice adds: its TH12 outputs on a, b and s (architecture, section 6)
 
 LIMITS = {"bits": (1, 64), "rows": (2, 8), "row_tracks": (8, 24)}
 RAIL_LAYERS = ("met1",)

@@ -38,8 +38,8 @@ def _leaf_y(placed: dict, leaves: dict[str, place.LeafView], built: slice_mod.Sl
 
 
 def side_tracks(wanted: dict[str, float], pitch: float, tracks: int) -> dict[str, int]:
-    """A track (y = pitch / 2 + k x pitch) for each side pin of one edge: the nearest free one to its leaf pin,
-    pins taken from the lowest y up (ties by name)."""
+    """A track (y = pitch / 2 + k x pitch) for each side pin of one edge: the nearest free one to its leaf pin (the
+    lower of two equally near), pins taken from the lowest y up (ties by name)."""
     taken: dict[str, int] = {}
     for name, y in sorted(wanted.items(), key=lambda item: (item[1], item[0])):
         want = round((y - pitch / 2) / pitch)
