@@ -1,7 +1,7 @@
 """Slice sim: the bit slice alone and four stacked, in Icarus, every printed line against a Python reference.
 
 `python3 benches/slice_sim.py` compiles benches/slice_tb.v and benches/stack4_tb.v, each with the built slice
-(build/verilog/ignel_add4_bit.v, python -m ignel slice) and the leaves' views (verilog/*.v), runs each in vvp and
+(build/verilog/ignel_add4_bit.v, python -m ignel slice) and the leaves' views (verilog/ignel_ncl__*.v), runs each in vvp and
 judges every line: sums and carries against a full adder (a dual-rail one with NULL inputs for the stack's hold
 cases), lanes against the positions worked out here from ignel.slice's lane ports (Ignel: architecture, section 6).
 Prints name = value figures (also in OUT/figures.txt; the tools' output in OUT/*.log). Fails (exit 1) on a missing
@@ -354,7 +354,7 @@ def main(argv: list[str]) -> int:
     problems: list[str] = []
     try:
         for bench in args.bench or list(BENCHES):
-            text = simulate(bench, args.slice.resolve(), sorted(args.verilog.resolve().glob("*.v")),
+            text = simulate(bench, args.slice.resolve(), sorted(args.verilog.resolve().glob("ignel_ncl__*.v")),
                             args.out.resolve())
             verdict = JUDGES[bench](text)
             figures |= verdict.figures

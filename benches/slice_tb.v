@@ -1,5 +1,5 @@
 // slice_tb: Icarus bench of one bit slice (build/verilog/ignel_add4_bit.v, python -m ignel slice) on the leaves'
-// Verilog views (verilog/*.v); written directly (no generator). Run by benches/slice_sim.py, which judges every line.
+// Verilog views (verilog/ignel_ncl__*.v); written directly (no generator). Run by benches/slice_sim.py, which judges every line.
 // Ignel: architecture, section 6. Four-phase environment: reset (rst high, every input NULL), then for each of the
 // 8 (a, b, cin) cases a DATA phase (req and ki high, then a, b and cin on their rails; wait for done_a, done_b,
 // done_s and one carry rail) and a NULL phase (inputs and cin NULL, ki and req low; wait for every done and both

@@ -1,5 +1,5 @@
 // stack4_tb: Icarus bench of four bit slices (build/verilog/ignel_add4_bit.v, python -m ignel slice) stacked as in
-// the macro, on the leaves' Verilog views (verilog/*.v); written directly (no generator). Run by
+// the macro, on the leaves' Verilog views (verilog/ignel_ncl__*.v); written directly (no generator). Run by
 // benches/slice_sim.py, which judges every line. Ignel: architecture, section 6.
 // Stack: bit i's ci0, ci1 are bit i-1's co0, co1 (bit 0's the bench's carry-in rails); bit i's bottom lane k is bit
 // i-1's top lane k, and a slice's top lanes are its done_a, done_b, done_s, then its lane bus (lane[k] in top lane

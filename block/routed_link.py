@@ -1,6 +1,6 @@
 """The routed block's netlist, fill leaves included, simulated in Icarus and linked in OpenSTA (make routed-link).
 
-Icarus compiles build/block/6_final.v with block/routed_bench.v and the leaves' Verilog views (verilog/*.v),
+Icarus compiles build/block/6_final.v with block/routed_bench.v and the leaves' Verilog views (verilog/ignel_ncl__*.v),
 and vvp runs the bench (every operand case, a DATA and a NULL wave each). OpenSTA (block/link.tcl) reads the
 Liberty of each corner and links the netlist. Fails on a missing tool or file, any warning or error of a tool,
 a bench mismatch, a figure that is missing, or an instance that some library lacks. Prints name = value figures
@@ -193,7 +193,7 @@ def main(argv: list[str]) -> int:
     args = parser.parse_args(argv)
     try:
         libs = args.lib or default_libs()
-        result = check(args.netlist, Path(__file__).with_name("routed_bench.v"), sorted(args.verilog.glob("*.v")),
+        result = check(args.netlist, Path(__file__).with_name("routed_bench.v"), sorted(args.verilog.glob("ignel_ncl__*.v")),
                        libs, Path(__file__).with_name("link.tcl"), args.out)
     except LinkError as error:
         print(f"routed-link: {error}", file=sys.stderr)

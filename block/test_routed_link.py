@@ -15,7 +15,7 @@ NETLIST = ROOT / "build" / "block" / "6_final.v"
 BENCH = ROOT / "block" / "routed_bench.v"
 SCRIPT = ROOT / "block" / "link.tcl"
 LIBS = [ROOT / "lib" / f"ignel_ncl__{c}.lib" for c in ("tt", "ss", "ff")]
-VIEWS = sorted((ROOT / "verilog").glob("*.v"))
+VIEWS = sorted((ROOT / "verilog").glob("ignel_ncl__*.v"))
 FILLS = ("ignel_ncl__fill_1", "ignel_ncl__fill_2", "ignel_ncl__fill_4")
 STA_OK = "sta_instances = 3\nsta_fill_instances = 2\nsta_unlinked_ignel_ncl__tt = 0\n"
 COUNTED = {"ignel_ncl__inv_1": 1, "ignel_ncl__fill_1": 2}

@@ -2,8 +2,9 @@
 
 Ignel draws a pitch-matched dual-rail NULL Convention Logic (NCL) adder macro for sky130A
 from its own leaf cells: static threshold gates whose transistor order, in-cell wiring and
-placement come from solvers. This release holds the leaf flow and the nine leaves of the specification;
-everything the plan holds that is not built yet is listed in `signoff/pending`.
+placement come from solvers. This release holds the leaf flow, the nine leaves of the specification and the
+bit slice placed by the placement ILP (not routed yet); everything the plan holds that is not built yet is
+listed in `signoff/pending`.
 
 | leaf | function | size (um) | area (um2) | breaks | columns | delay tt (ns) | delay ss (ns) | energy tt (fJ) |
 |---|---|---|---|---|---|---|---|---|
@@ -33,7 +34,7 @@ switch level before it is drawn (`python -m ignel threshold --check`). A full-ad
 check (block/README.md), simulates in Icarus and links in OpenSTA (`make routed-link`); the seven
 planted faults of `signoff/leaves.toml` are caught. The Liberty (tt, ss and the project's ff; the
 fill leaves as area and supply pins) is in `lib/` (method and cross-checks in `lib/README.md`); every
-leaf LEF carries antenna gate and diffusion areas. The library is not released: the slices, the macro, the proof and
+leaf LEF carries antenna gate and diffusion areas. The library is not released: the routed slices, the macro, the proof and
 the reference adder of the plan are still rows of `signoff/pending`.
 Sizes are the LEF `SIZE` lines (`make views`), the same as signoff's `area_um2` figures of `signoff run
 signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` (reports/order.md).
@@ -75,9 +76,12 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
     make routed-link   # its netlist simulated in Icarus and linked by OpenSTA with the Liberty
     make -j8 lib    # characterise the leaves (one ngspice process a cell, corner and arc) into lib/
     make build/gds/ignel_ncl__th22_1.gds   # one leaf (each leaf has its own targets)
-    make reports    # reports/order.md, route.md and leaves.md (the leaf table above)
+    make reports    # reports/order.md, route.md, leaves.md (the leaf table above) and slice.md
     make -j8 height # the height study, reports/height.md (slow: not part of make or make test)
     make -j8 sizing # the sizing study, reports/sizing.md (slow: not part of make or make test)
+    make slices     # the bit slice: netlist views, placement ILP, placed DEF and GDS, signoff drc of the
+                    # placed GDS, build/slices/slice.md (make reports copies it to reports/slice.md)
+    python3 benches/slice_sim.py   # the bit slice and four stacked in Icarus (after make slices)
 
 `make -j"$(nproc)" test` is the test command; `.ci/run` calls it as written here.
 
@@ -117,10 +121,15 @@ more CPU time than the 2-core one on the same work (more processes at once on sh
 | height study | `ignel.route` | `make -j8 height` (one `python -m ignel route --study 12,11,10,9 --json ...` a leaf) | `reports/height.md` |
 | sizing study | `benches/sizing.py` | `make -j8 sizing` (draw, extract and characterise TH23, TH34w2, TH22N at each sizing of `ignel.threshold`) | `reports/sizing.md` |
 | width-step probe | `benches/width_step.py` | `python3 benches/width_step.py` | poly.4 and poly.7 flags of a diffusion whose width steps between two gates |
+| slice | `ignel.slice` | `python -m ignel slice --out build` (`make slice-views`) | `build/verilog/ignel_add4_bit.v`, `build/cdl/ignel_add4_bit.cdl`: the bit slice's leaf instances |
+| place | `ignel.place` | `python -m ignel place --out build/slices/ignel_add4_bit.place.json`; `--report` | the placement (row, column, orientation of each leaf and fill leaf); `build/slices/slice.md` |
+| placed views | `ignel.views.placed` | `python -m ignel views placed --placement ...` (`make slices`) | `build/slices/ignel_add4_bit.def` (leaves FIXED, crossing pins at their x), `ignel_add4_bit.placed.gds`, `placed.toml` (signoff drc of the placed GDS) |
+| slice sim | `benches/slice_sim.py` | `python3 benches/slice_sim.py` | the slice's 8 cases and four slices' 512, DATA then NULL, against a Python reference (`name = value` figures) |
 
 Rules come from `rules/sky130A.toml` of the folder a command runs in, keyed by the kit's rule
-names; every rule in the table is read by the code (a test records them), and the rail width (0.48 um,
-the slice spec's) and the 5 nm grid of `ignel.rules.nm` are the two values typed in the code. The
+names; every rule in the table is read by the code (a test records them). Values typed in the code: the
+rail width of `ignel.draw` (0.48 um, which the slice spec reader checks against the built LEFs), the 5 nm grid
+of `ignel.rules.nm` and the kit's tap distance bar of `ignel.spec` (15 um). The
 command line is `python -m ignel --help`; bad input (a netlist, the rule table, `PDK_ROOT`) stops with
 one line naming the file and line or rule, exit 1, and nothing written.
 
@@ -146,16 +155,49 @@ the 0.46 um column pitch a width step inside a diffusion breaks poly.4 or poly.7
 benches/width_step.py`), so the schematic study's mixed sizing (set 0.63, reset 1.00, hold 0.42 um) stays a
 row of `signoff/pending` with the rest of the density step not built.
 
+## Bit slice
+
+`ignel_add4_bit`, one dual-rail bit (Ignel: architecture, section 6), the same cell for every bit: the input
+register (TH22N on a0 a1 b0 b1, Ki = `ki`), the carry (TH23 a rail), the sum (TH34w2 a rail, the opposite carry
+rail on A), the output register (TH22N on s0 s1, Ki = `req`) and a TH12 on a, b and s. Its netlist is written by
+`ignel.slice` (`cdl/ignel_add4_bit.cdl`, `verilog/ignel_add4_bit.v`); the placement ILP of `ignel.place` puts
+each leaf in a row and a column. Placed only: the inter-leaf wiring, strap vias and the slice's sign-off are
+rows of `signoff/pending`.
+
+Crossings (the slice spec, `specs/add4.toml`, each x on a sky130hd met2 track, 0.23 + k x 0.46 um): the carry
+`c0`, `c1` (carry in at the bottom edge, carry out at the top), `ki`, `req`, `rst` straight through, and 13
+completion lanes (3 x bits + 1): the slice's three TH12 outputs leave in lanes 0-2 at the top, and lane k at the
+bottom leaves in lane k + 3 at the top. The spec reader refuses an x off that grid, two met2 shapes on the edge
+closer than m2.2, a crossing or strap outside the width, a lane count other than 3 x bits + 1, and a `row_tracks`
+or `rail_width_um` other than the built leaves' (their LEF), naming the field (tests/test_spec.py).
+
+| figure | value | run |
+|---|---|---|
+| leaves | 13: TH22N 6, TH23 2, TH34w2 2, TH12 3 (161 columns) | `python -m ignel slice` |
+| rows | 2, the upper one flipped: VGND at both edges, VPWR shared in the middle | `make slices` (reports/slice.md) |
+| size | 37.26 x 6.80 um, 81 columns: the least width that closes the two rows | the same |
+| fill | one `ignel_ncl__fill_1` (1 column) | the same |
+| leaf utilisation | 99.4% (leaf area 251.80 of 253.37 um2); not routed yet | the same |
+| crossing distance | 1.295 um: lane0's x to comp_a's Y, every other crossing x inside its net's leaf pins | the same |
+| half-perimeter wire length | 406.155 um, edge pins counted (81.8 um of it the ten lanes' fixed runs) | the same |
+| CP-SAT | both stages OPTIMAL (one worker, random_seed 7, max_deterministic_time 20) | the same |
+| second count | width, height, leaf area, fill, crossing distance and wire length counted again from the DEF: equal | the same |
+| drc of the placed GDS | no violation (signoff drc: Magic full rules and the kit's KLayout deck) | `signoff run build/slices/placed.toml --only drc` (in `make slices`) |
+| Icarus, one slice | 8 cases, DATA then NULL, 0 mismatches, 0 lane mismatches | `python3 benches/slice_sim.py` |
+| Icarus, four stacked | 512 cases of 4-bit words and 9 cases with one operand held NULL: 0 mismatches, 13 lanes told apart | the same |
+
 ## Repository
 
     cells/ rules/                      inputs (cells/ written by ignel.threshold)
     ignel/                             the package, one module a step
-    lef/ cdl/ verilog/ datasheets/     committed views, one a leaf (generated; headers say by what)
+    lef/ cdl/ verilog/ datasheets/     committed views, one a leaf, and the bit slice's CDL and Verilog
+                                       (generated; headers say by what)
     lib/                               Liberty tt, ss and ff (generated by `make lib`)
-    reports/                           order, route, leaf table, height and sizing reports (generated)
+    reports/                           order, route, leaf table, height, sizing and slice reports (generated)
     specs/                             the slice spec (add4.toml)
     magic/                             Magic Tcl
-    benches/                           ngspice benches run by signoff (hold); the sizing study and width-step probe
+    benches/                           ngspice benches run by signoff (hold); the sizing study and width-step probe;
+                                       the bit slice's Icarus benches (slice_sim.py, slice_tb.v, stack4_tb.v)
     block/                             the routed block of leaves (netlist, OpenROAD Tcl, GDS merge)
     signoff/                           configurations, the locked limits, the open items (pending)
     docs/review.md                     the design review's findings and what shows each fixed

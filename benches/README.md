@@ -201,3 +201,28 @@ it wrote the extracted leaf (exit 0, 1.4 s wall time) after, from the project's 
     mkdir -p /tmp/sx/cells /tmp/sx/build/gds /tmp/sx/signoff && cp signoff/*.toml /tmp/sx/signoff/
     cp cells/ignel_ncl__inv_1.spice /tmp/sx/cells/ && cp build/gds/ignel_ncl__inv_1.gds /tmp/sx/build/gds/
     (cd /tmp/sx && time signoff extract signoff/leaves.toml ignel_ncl__inv_1)
+
+## slice sim (`benches/slice_sim.py`)
+
+The bit slice in Icarus (Ignel: architecture, section 6): `benches/slice_tb.v` runs one slice, and
+`benches/stack4_tb.v` four slices stacked as in the macro (carry from bit i to bit i + 1, lanes shifted three
+positions a slice, bit 0's lane 0 a TH12 on the carry-in rails because the carry-in slice is not built yet).
+Both drive a four-phase environment (reset; DATA with `ki` and `req` high, then NULL with both low), each wait
+bounded by a count of steps. `benches/slice_sim.py` compiles each with the built slice
+(`build/verilog/ignel_add4_bit.v`) and the leaves' views (`verilog/ignel_ncl__*.v`, specify delays on: `-gspecify`), runs
+vvp, and judges every printed line against a Python reference: a full adder (dual-rail, NULL in, NULL out for
+the held cases) and the lane positions worked out from `ignel.slice`'s lane ports. Any tool warning, an
+unparsed line, a missing or extra case, a wait that ran out or a mismatch fails the run.
+
+| figure | value |
+|---|---|
+| slice_cases, slice_null_waves | 8, 8 |
+| slice_mismatches, slice_lane_mismatches, slice_timeouts | 0, 0, 0 |
+| stack_cases (all 256 x 2 of a, b, cin) | 512 |
+| stack_hold_cases (a0-a3, b0-b3 and cin each held NULL, the rest DATA) | 9 |
+| stack_lanes, stack_lanes_told_apart (every lane's pattern over the 9 held cases differs from every other's) | 13, 13 |
+| stack_mismatches, stack_lane_mismatches, stack_timeouts | 0, 0, 0 |
+
+Run: `python3 benches/slice_sim.py` after `make slice-views` (both benches in about 0.5 s); tests/test_slice_sim.py
+runs it and feeds the parser made-up lines (a garbled line, a missing case, a wrong sum, carry or lane, a timeout,
+no iverilog).

@@ -11,7 +11,7 @@ for signoff's [routed] check (architecture, section 8).
 | `figures.tcl` | router violations and wire length read from OpenROAD's reports | sourced by `route.tcl` |
 | `merge_gds.py` | `6_final.gds`: the DEF's wires, vias and pins over `build/gds/LEAF.gds` (KLayout) | `python3 block/merge_gds.py` |
 | `def_length.py` | a second count of the wire length: the DEF's routed segments summed | `python3 block/def_length.py build/block/6_final.def` |
-| `routed_link.py` | `6_final.v` (fill leaves included) compiled by Icarus with `routed_bench.v` and `verilog/*.v` and run; linked by OpenSTA (`link.tcl`) against `lib/*.lib` | `make routed-link` |
+| `routed_link.py` | `6_final.v` (fill leaves included) compiled by Icarus with `routed_bench.v` and `verilog/ignel_ncl__*.v` and run; linked by OpenSTA (`link.tcl`) against `lib/*.lib` | `make routed-link` |
 | `routed_bench.v` | Icarus bench of `6_final.v`: reset, then a DATA and a NULL wave for each of the 8 operand cases (written directly, no generator) | run by `routed_link.py` |
 | `link.tcl` | OpenSTA: read the libraries, `link_design ncl_bit`, count instances, fill instances and, per library, instances it lacks | run by `routed_link.py` |
 | `test_*.py` | pytest of `figures.tcl`, `merge_gds.py`, `def_length.py` and `routed_link.py` | `python -m pytest -q block` |
