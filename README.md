@@ -87,17 +87,17 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
 
 ## CI time
 
-`.ci/run` from nothing: a fresh clone of commit 1b7705a beside the lock folder, an empty `HOME`,
-`CI=true`, timed by `/usr/bin/time -v env HOME=$(mktemp -d) CI=true bash .ci/run` (2 cores: the same
-under `taskset -c 0,1`, so `make -j2`). The leaves at 10 tracks, Liberty at tt, ss and ff. Later commits
-change docs only.
+`.ci/run` from nothing: a fresh clone beside the lock folder, an empty `HOME`, `CI=true`, timed by
+`/usr/bin/time -v env HOME=$(mktemp -d) CI=true bash .ci/run` (2 cores: the same under `taskset -c 0,1`, so
+`make -j2`).
 
-| cores | wall time | CPU time (user + sys) | peak memory of one process | result |
-|---|---|---|---|---|
-| 8 | 12 min 56 s | 3,732 s (62 CPU-min) | 1.18 GB | exit 0, pytest 893 passed, SIGNOFF PASS |
-| 2 | 26 min 53 s | 3,022 s (50 CPU-min) | 1.18 GB | exit 0, pytest 893 passed, SIGNOFF PASS |
+| commit | cores | wall time | CPU time (user + sys) | peak memory of one process | result |
+|---|---|---|---|---|---|
+| 8d98956 (the placed bit slice) | 8 | 11 min 39 s | 3,279 s (55 CPU-min) | 1.18 GB | exit 0, pytest 1032 passed, SIGNOFF PASS |
+| 1b7705a (the leaves at 10 tracks) | 8 | 12 min 56 s | 3,732 s (62 CPU-min) | 1.18 GB | exit 0, pytest 893 passed, SIGNOFF PASS |
+| 1b7705a | 2 | 26 min 53 s | 3,022 s (50 CPU-min) | 1.18 GB | exit 0, pytest 893 passed, SIGNOFF PASS |
 
-Budget (Ignel: architecture, section 11): 45 min on 8 cores, under 110 min on 2. The 8-core run spends
+The 2-core run was not repeated at 8d98956. Budget (Ignel: architecture, section 11): 45 min on 8 cores, under 110 min on 2. The 8-core run spends
 more CPU time than the 2-core one on the same work (more processes at once on shared cores).
 
 ## The flow
