@@ -10,7 +10,7 @@ LEAVES := ignel_ncl__inv_1 ignel_ncl__th12_1 ignel_ncl__th22_1 ignel_ncl__th23_1
 FILLS := ignel_ncl__fill_1 ignel_ncl__fill_2 ignel_ncl__fill_4
 # leaves drawn: the specification's nine and the fill leaves
 DRAWN := $(LEAVES) $(FILLS)
-CONFIGS := signoff/leaves.toml
+CONFIGS := signoff/leaves.toml signoff/adder.toml
 
 GDS := $(DRAWN:%=build/gds/%.gds)
 MAG := $(DRAWN:%=build/mag/%.mag)
@@ -110,14 +110,24 @@ routed-link: build/block/6_final.v block/routed_link.py block/routed_bench.v blo
 # DEF and GDS, the placed GDS judged by signoff in drc only (a throwaway configuration written beside it), and
 # reports/slice.md. `make slices`; the slice's routing and sign-off are not built yet (signoff/pending).
 SLICE := ignel_add4_bit
+# the two-bit stack: two bit slices abutted, the upper one not flipped (signoff/adder.toml judges both)
+STACK := ignel_add4_bit2
 SPEC_SRC := specs/add4.toml ignel/spec.py rules/sky130A.toml $(DRAWN:%=lef/%.lef)
 
 .PHONY: slices slice-views
 slices: slice-views build/slices/$(SLICE).def build/slices/drc.txt build/slices/slice.md
-slice-views: build/verilog/$(SLICE).v build/cdl/$(SLICE).cdl
+slice-views: build/verilog/$(SLICE).v build/cdl/$(SLICE).cdl build/verilog/$(STACK).v build/cdl/$(STACK).cdl
 
-build/verilog/$(SLICE).v build/cdl/$(SLICE).cdl &: ignel/slice.py $(SPEC_SRC)
+build/verilog/$(SLICE).v build/cdl/$(SLICE).cdl build/verilog/$(STACK).v build/cdl/$(STACK).cdl &: ignel/slice.py $(SPEC_SRC)
 	$(PYTHON) -m ignel slice --out build
+
+# the schematics signoff's lvs compares with: each cell's subcircuit and every one under it, the leaves' from cells/
+build/lvs/$(SLICE).spice build/lvs/$(STACK).spice &: ignel/slice.py $(SPEC_SRC) $(LEAVES:%=cells/%.spice)
+	$(PYTHON) -m ignel slice --schematic --out build
+
+# the stack's GDS: two references of a label-free copy of the routed slice, the stack's labels in its top cell
+build/slices/$(STACK).gds: build/slices/$(SLICE).gds ignel/views/stack.py ignel/slice.py $(SPEC_SRC)
+	$(PYTHON) -m ignel slice stack-gds --slice $< --out $@
 
 build/slices/$(SLICE).place.json: ignel/place.py ignel/slice.py $(SPEC_SRC)
 	$(PYTHON) -m ignel place --out $@
@@ -145,8 +155,8 @@ extracted: $(DRAWN:%=build/extracted/%.spice)
 views: $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) slice-views
 	@mkdir -p lef cdl verilog datasheets
 	cp $(LEF) lef/
-	cp $(CDL) build/cdl/$(SLICE).cdl cdl/
-	cp $(VERILOG) build/verilog/$(SLICE).v verilog/
+	cp $(CDL) build/cdl/$(SLICE).cdl build/cdl/$(STACK).cdl cdl/
+	cp $(VERILOG) build/verilog/$(SLICE).v build/verilog/$(STACK).v verilog/
 	cp $(SHEETS) $(SVGS) datasheets/
 
 cells:

@@ -1,0 +1,122 @@
+"""Views of a stack of bit slices: its GDS, references of the routed slice abutted bottom to top, labelled in its top cell.
+
+Ignel: architecture, section 6. Bit j of the stack is a reference at y = j x the slice height, none flipped: each
+slice runs VGND ... VGND, so the VGND rail between two bits and the strap vias on it are the same shapes in both.
+The references are of a copy of the slice's top cell without its labels (the leaves under it keep theirs): flattened,
+bit 0's "a0" and bit 1's "a0" would be two nets of one name. The stack's own labels stand in its top cell, each on
+the slice's pin shape, with the stack's port name (a0[1] is bit 1's a0): a side pin of every bit, a crossing pin on
+the bottom edge of bit 0 and on the top edge of the top bit, and every VPWR and VGND strap label of every bit.
+"""
+from __future__ import annotations
+
+import argparse
+from pathlib import Path
+
+import gdstk
+
+from ignel import slice as slice_mod, spec as spec_mod
+from ignel.slice import SliceError
+
+GENERATOR = "python -m ignel slice stack-gds (ignel.views.stack)"
+UNLABELLED = "_unlabelled"  # the suffix of the label-free copy of the slice's top cell
+EDGE_UM = 0.5  # a crossing label lies within this of the bottom (y = 0) or top (y = height) edge of the slice
+
+
+def label_edge(label: gdstk.Label, height: float) -> str:
+    """'bottom' or 'top': the edge of the slice a crossing label stands on; a label far from both fails."""
+    y = label.origin[1]
+    if abs(y) <= EDGE_UM:
+        return "bottom"
+    if abs(y - height) <= EDGE_UM:
+        return "top"
+    raise SliceError(f"label {label.text} at y = {y:.3f} um is on neither edge of a slice {height} um tall")
+
+
+def stack_labels(top: gdstk.Cell, bit: slice_mod.Slice, built: slice_mod.Slice, height: float) -> list[gdstk.Label]:
+    """The stack's labels: each of the slice's labels on the stack's edges, moved to its bit and named by the stack."""
+    count = len(built.leaves)
+    found = []
+    for j, instance in enumerate(built.leaves):
+        pins = dict(instance.pins)
+        for label in top.labels:
+            if label.text in slice_mod.RAILS:
+                name = label.text
+            else:
+                port = bit.port(label.text)
+                if port.edge not in ("left", "right"):
+                    edge = label_edge(label, height)
+                    if (edge, j) not in (("bottom", 0), ("top", count - 1)):
+                        continue
+                name = pins[label.text]
+            x, y = label.origin
+            found.append(gdstk.Label(name, (x, y + j * height), label.anchor, label.rotation, label.magnification,
+                                     label.x_reflection, label.layer, label.texttype))
+    return found
+
+
+def check_labels(labels: list[gdstk.Label], built: slice_mod.Slice, height: float) -> None:
+    """Every port of the stack labelled on each of its pins (a side pin, or each edge it crosses), and both
+    supplies labelled; the stack's height is len(built.leaves) x height."""
+    total = len(built.leaves) * height
+    seen: dict[str, set[str]] = {}
+    for label in labels:
+        port = next((p for p in built.ports if p.name == label.text), None)
+        side = port is not None and port.edge in ("left", "right")
+        seen.setdefault(label.text, set()).add("side" if side or port is None else label_edge(label, total))
+    for rail in slice_mod.RAILS:
+        if rail not in seen:
+            raise SliceError(f"{built.name}: no {rail} label in the slice's top cell")
+    for port in built.ports:
+        want = {"side"} if port.edge in ("left", "right") else {edge for edge, _ in port.crossings()}
+        missing = want - seen.get(port.name, set())
+        if missing:
+            raise SliceError(f"{built.name}: port {port.name} has no label on its {', '.join(sorted(missing))} pin "
+                             "(the slice's top cell lacks it)")
+
+
+def stack_gds(source: gdstk.Library, bit: slice_mod.Slice, built: slice_mod.Slice, height: float) -> gdstk.Library:
+    """The stack's GDS from the routed slice's library: the slice's cells, its label-free copy, the stack's top cell."""
+    tops = [cell for cell in source.top_level() if cell.name == bit.name]
+    if not tops:
+        found = ", ".join(cell.name for cell in source.top_level()) or "none"
+        raise SliceError(f"no top cell {bit.name} in the slice's GDS (top cells: {found})")
+    top = tops[0]
+    body = top.copy(bit.name + UNLABELLED)
+    body.remove(*body.labels)
+    library = gdstk.Library(built.name, unit=source.unit, precision=source.precision)
+    for cell in top.dependencies(True):
+        library.add(cell)
+    stacked = gdstk.Cell(built.name)
+    for j in range(len(built.leaves)):
+        stacked.add(gdstk.Reference(body, (0, j * height)))
+    labels = stack_labels(top, bit, built, height)
+    check_labels(labels, built, height)
+    stacked.add(*labels)
+    library.add(body, stacked)
+    return library
+
+
+def main(argv: list[str]) -> int:
+    """python -m ignel slice stack-gds [--slice GDS] [--spec FILE] [--out GDS]: write the two-bit stack's GDS."""
+    parser = argparse.ArgumentParser(prog="python -m ignel slice stack-gds")
+    parser.add_argument("--slice", default="build/slices/ignel_add4_bit.gds",
+                        help="the routed slice's GDS, top cell ignel_add4_bit (default build/slices/ignel_add4_bit.gds)")
+    parser.add_argument("--spec", default="specs/add4.toml",
+                        help="the slice spec: bits and the slice height (default specs/add4.toml)")
+    parser.add_argument("--out", default="build/slices/ignel_add4_bit2.gds", help="the stack's GDS")
+    args = parser.parse_args(argv)
+    path = Path(args.slice)
+    if not path.is_file():
+        raise SliceError(f"{path}: no GDS of the routed slice (make slices)")
+    try:
+        source = gdstk.read_gds(str(path))
+    except Exception as error:  # gdstk raises plain RuntimeError or OSError on a file it cannot read
+        raise SliceError(f"{path}: not a GDS file gdstk can read ({error})") from error
+    spec = spec_mod.read(args.spec)
+    bit = slice_mod.bit_slice(spec.bits)
+    built = slice_mod.stack(bit)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    stack_gds(source, bit, built, spec.height_um).write_gds(str(out))
+    print(out)
+    return 0
