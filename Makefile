@@ -114,14 +114,16 @@ SLICE := ignel_add4_bit
 STACK := ignel_add4_bit2
 SPEC_SRC := specs/add4.toml ignel/spec.py rules/sky130A.toml $(DRAWN:%=lef/%.lef)
 
-.PHONY: slices slice-views
-slices: slice-views build/slices/$(SLICE).def build/slices/drc.txt build/slices/slice.md
+.PHONY: slices slice-views slice-lvs
+slices: slice-views slice-lvs build/slices/$(SLICE).def build/slices/drc.txt build/slices/slice.md
 slice-views: build/verilog/$(SLICE).v build/cdl/$(SLICE).cdl build/verilog/$(STACK).v build/cdl/$(STACK).cdl
 
 build/verilog/$(SLICE).v build/cdl/$(SLICE).cdl build/verilog/$(STACK).v build/cdl/$(STACK).cdl &: ignel/slice.py $(SPEC_SRC)
 	$(PYTHON) -m ignel slice --out build
 
 # the schematics signoff's lvs compares with: each cell's subcircuit and every one under it, the leaves' from cells/
+slice-lvs: build/lvs/$(SLICE).spice build/lvs/$(STACK).spice
+
 build/lvs/$(SLICE).spice build/lvs/$(STACK).spice &: ignel/slice.py $(SPEC_SRC) $(LEAVES:%=cells/%.spice)
 	$(PYTHON) -m ignel slice --schematic --out build
 
