@@ -131,6 +131,10 @@ build/lvs/$(SLICE).spice build/lvs/$(STACK).spice &: ignel/slice.py $(SPEC_SRC) 
 build/slices/$(STACK).gds: build/slices/$(SLICE).gds ignel/views/stack.py ignel/slice.py $(SPEC_SRC)
 	$(PYTHON) -m ignel slice stack-gds --slice $< --out $@
 
+# the slice's extracted netlist that its benches simulate (flat, the schematic's port order; architecture, section 5)
+build/extracted/$(SLICE).spice: build/slices/$(SLICE).gds build/lvs/$(SLICE).spice signoff/adder.toml
+	signoff extract signoff/adder.toml $(SLICE)
+
 build/slices/$(SLICE).place.json: ignel/place.py ignel/slice.py $(SPEC_SRC)
 	$(PYTHON) -m ignel place --out $@
 
