@@ -13,13 +13,13 @@ from ignel.views import stack as stack_view
 ROOT = Path(__file__).resolve().parent.parent
 HEIGHT = 6.8  # two rows of 3.4 um (specs/add4.toml)
 SIDE_Y = {"a0": 1.0, "a1": 1.5, "b0": 2.0, "b1": 2.5, "s0": 4.0, "s1": 4.5}
-M2, M2_LABEL = (69, 20), (69, 5)
+M2, M2_PIN, M2_LABEL = (69, 20), (69, 16), (69, 5)
 
 
-def slice_library(drop: tuple[str, float] | None = None) -> gdstk.Library:
-    """A made-up routed slice: a leaf with its own label, a met2 pin shape and label for every port pin (crossing x
-    from the spec, on the edge it stands on), VPWR and VGND labelled on their straps; drop leaves one label out
-    (its text and y)."""
+def slice_library(drop: tuple[str, float] | None = None, no_pin: tuple[str, float] | None = None) -> gdstk.Library:
+    """A made-up routed slice: a leaf with its own label, met2 drawn and pin shapes and a label for every port pin
+    (crossing x from the spec, on the edge it stands on), VPWR and VGND labelled on their straps; drop leaves one
+    label out, no_pin one pin shape (each by its text and y)."""
     x_of = spec.read(ROOT / "specs" / "add4.toml").carry_x_um
     leaf = gdstk.Cell("leafx")
     leaf.add(gdstk.rectangle((0, 0), (1, 1), layer=67, datatype=20), gdstk.Label("A", (0.5, 0.5), layer=67, texttype=5))
@@ -34,6 +34,8 @@ def slice_library(drop: tuple[str, float] | None = None) -> gdstk.Library:
     pins += [("VGND", 9.43, 3.0), ("VPWR", 29.67, 3.0)]
     for name, x, y in pins:
         top.add(gdstk.rectangle((x - 0.07, y - 0.07), (x + 0.07, y + 0.07), layer=M2[0], datatype=M2[1]))
+        if (name, y) != no_pin:
+            top.add(gdstk.rectangle((x - 0.07, y - 0.07), (x + 0.07, y + 0.07), layer=M2_PIN[0], datatype=M2_PIN[1]))
         if (name, y) != drop:
             top.add(gdstk.Label(name, (x, y), layer=M2_LABEL[0], texttype=M2_LABEL[1]))
     library = gdstk.Library()
@@ -56,7 +58,8 @@ def test_two_references_of_the_label_free_copy() -> None:
     body = found[bitslice.NAME + stack_view.UNLABELLED]
     assert [(ref.cell.name, tuple(ref.origin), ref.rotation, ref.x_reflection) for ref in top.references] == \
         [(body.name, (0.0, 0.0), 0.0, False), (body.name, (0.0, HEIGHT), 0.0, False)]
-    assert body.labels == [] and len(body.polygons) == len(cells(slice_library())[bitslice.NAME].polygons)
+    drawn = [p for p in cells(slice_library())[bitslice.NAME].polygons if (p.layer, p.datatype) == M2]
+    assert body.labels == [] and len(body.polygons) == len(drawn)  # no pin shape: the stack draws its own
     assert [label.text for label in found["leafx"].labels] == ["A"]  # the leaves keep their own
     assert bitslice.NAME not in found
 
@@ -87,6 +90,15 @@ def test_the_stack_labels_every_port_on_its_edges() -> None:
     assert labels == {(text, round(x, 3), round(y, 3)) for text, x, y in expected_labels()}
     assert {(label.layer, label.texttype) for label in top.labels} == {M2_LABEL}
     assert len(top.labels) == len(labels)
+    # each label over its own copy of the slice's pin shape, moved with its bit
+    assert {(p.layer, p.datatype) for p in top.polygons} == {M2_PIN} and len(top.polygons) == len(top.labels)
+    for label in top.labels:
+        assert sum(p.contain(label.origin) for p in top.polygons) == 1, label.text
+
+
+def test_a_label_on_no_pin_shape_fails() -> None:
+    with pytest.raises(bitslice.SliceError, match=re.escape("label ki at (3.910, 6.730) um stands on no met2 pin")):
+        built_stack(slice_library(no_pin=("ki", HEIGHT - 0.07)))
 
 
 @pytest.mark.parametrize("drop, port, edge", [

@@ -2,10 +2,11 @@
 
 Ignel: architecture, section 6. Bit j of the stack is a reference at y = j x the slice height, none flipped: each
 slice runs VGND ... VGND, so the VGND rail between two bits and the strap vias on it are the same shapes in both.
-The references are of a copy of the slice's top cell without its labels (the leaves under it keep theirs): flattened,
-bit 0's "a0" and bit 1's "a0" would be two nets of one name. The stack's own labels stand in its top cell, each on
-the slice's pin shape, with the stack's port name (a0[1] is bit 1's a0): a side pin of every bit, a crossing pin on
-the bottom edge of bit 0 and on the top edge of the top bit, and every VPWR and VGND strap label of every bit.
+The references are of a copy of the slice's top cell without its labels and pin shapes (the leaves under it keep
+theirs): flattened by KLayout or gdstk, bit 0's "a0" and bit 1's "a0" would be two nets of one name. The stack's own
+labels stand in its top cell with the stack's port name (a0[1] is bit 1's a0), each over a copy of the slice's pin
+shape it stood on: a side pin of every bit, a crossing pin on the bottom edge of bit 0 and on the top edge of the top
+bit, and every VPWR and VGND strap of every bit.
 """
 from __future__ import annotations
 
@@ -20,6 +21,8 @@ from ignel.slice import SliceError
 GENERATOR = "python -m ignel slice stack-gds (ignel.views.stack)"
 UNLABELLED = "_unlabelled"  # the suffix of the label-free copy of the slice's top cell
 EDGE_UM = 0.5  # a crossing label lies within this of the bottom (y = 0) or top (y = height) edge of the slice
+METALS = {67: "li1", 68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}  # sky130A GDS layer numbers
+PIN = 16  # the pin purpose's GDS datatype on each metal (met2 pin: 69/16)
 
 
 def label_edge(label: gdstk.Label, height: float) -> str:
@@ -32,8 +35,20 @@ def label_edge(label: gdstk.Label, height: float) -> str:
     raise SliceError(f"label {label.text} at y = {y:.3f} um is on neither edge of a slice {height} um tall")
 
 
-def stack_labels(top: gdstk.Cell, bit: slice_mod.Slice, built: slice_mod.Slice, height: float) -> list[gdstk.Label]:
-    """The stack's labels: each of the slice's labels on the stack's edges, moved to its bit and named by the stack."""
+def pin_shapes(top: gdstk.Cell, label: gdstk.Label) -> list[gdstk.Polygon]:
+    """The pin shapes of the label's metal in the slice's top cell that hold the label; a label on none fails."""
+    found = [p for p in top.polygons if p.layer == label.layer and p.datatype == PIN and p.contain(label.origin)]
+    if not found:
+        x, y = label.origin
+        raise SliceError(f"label {label.text} at ({x:.3f}, {y:.3f}) um stands on no {METALS.get(label.layer, label.layer)}"
+                         f" pin shape ({label.layer}/{PIN}) of the slice's top cell")
+    return found
+
+
+def stack_labels(top: gdstk.Cell, bit: slice_mod.Slice, built: slice_mod.Slice,
+                 height: float) -> list[tuple[gdstk.Label, list[gdstk.Polygon]]]:
+    """The stack's labels and their pin shapes: each of the slice's labels on the stack's edges, with its pin
+    shapes, moved to its bit and named by the stack."""
     count = len(built.leaves)
     found = []
     for j, instance in enumerate(built.leaves):
@@ -49,8 +64,9 @@ def stack_labels(top: gdstk.Cell, bit: slice_mod.Slice, built: slice_mod.Slice, 
                         continue
                 name = pins[label.text]
             x, y = label.origin
-            found.append(gdstk.Label(name, (x, y + j * height), label.anchor, label.rotation, label.magnification,
-                                     label.x_reflection, label.layer, label.texttype))
+            shapes = [shape.copy().translate(0, j * height) for shape in pin_shapes(top, label)]
+            found.append((gdstk.Label(name, (x, y + j * height), label.anchor, label.rotation, label.magnification,
+                                      label.x_reflection, label.layer, label.texttype), shapes))
     return found
 
 
@@ -82,16 +98,17 @@ def stack_gds(source: gdstk.Library, bit: slice_mod.Slice, built: slice_mod.Slic
         raise SliceError(f"no top cell {bit.name} in the slice's GDS (top cells: {found})")
     top = tops[0]
     body = top.copy(bit.name + UNLABELLED)
-    body.remove(*body.labels)
+    body.remove(*body.labels, *(p for p in body.polygons if p.layer in METALS and p.datatype == PIN))
     library = gdstk.Library(built.name, unit=source.unit, precision=source.precision)
     for cell in top.dependencies(True):
         library.add(cell)
     stacked = gdstk.Cell(built.name)
     for j in range(len(built.leaves)):
         stacked.add(gdstk.Reference(body, (0, j * height)))
-    labels = stack_labels(top, bit, built, height)
-    check_labels(labels, built, height)
-    stacked.add(*labels)
+    pins = stack_labels(top, bit, built, height)
+    check_labels([label for label, _ in pins], built, height)
+    for label, shapes in pins:
+        stacked.add(*shapes, label)
     library.add(body, stacked)
     return library
 
