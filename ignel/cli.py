@@ -15,6 +15,7 @@ STEPS = {
     "char": "ignel.char",
     "slice": "ignel.slice",
     "place": "ignel.place",
+    "rails": "ignel.rails",
 }
 
 
@@ -62,6 +63,7 @@ USER_ERRORS = (
     ("ignel.draw", "DrawError"), ("ignel.views.verilog", "ViewError"), ("ignel.plugs", "PlugError"),
     ("ignel.spec", "SpecError"), ("ignel.char", "CharError"),
     ("ignel.slice", "SliceError"), ("ignel.place", "PlaceError"),
+    ("ignel.rails", "RailsError"),
 )
 
 
