@@ -226,3 +226,114 @@ unparsed line, a missing or extra case, a wait that ran out or a mismatch fails 
 Run: `python3 benches/slice_sim.py` after `make slice-views` (both benches in about 0.5 s); tests/test_slice_sim.py
 runs it and feeds the parser made-up lines (a garbled line, a missing case, a wrong sum, carry or lane, a timeout,
 no iverilog).
+
+## slice bench (`benches/slice_bench.py`)
+
+The bench on the extracted bit slice (Ignel: architecture, section 6), a signoff `[[bench]]` command run once a
+corner (`python3 benches/slice_bench.py`, one ngspice process, one thread). Its entries for `signoff/adder.toml` are
+in `benches/slice_bench.toml`. The environment is the macro's, for one bit:
+
+| item | value |
+|---|---|
+| netlist | `$SIGNOFF_NETLIST` (signoff's extracted `ignel_add4_bit`, flat, the schematic's port order), or `--netlist PATH`; every port is mapped by name, an unknown or missing one fails |
+| ki | the input register's Ki is the output register's Ko: `ignel_ncl__inv_1` on done_s, from `build/extracted/ignel_ncl__inv_1.spice` (`make extracted`); a netlist that defines that leaf itself fails |
+| req | high to ask for DATA; low once done_s rises (the sample); high again once done_s falls |
+| cin | unregistered, on ci0/ci1, with a and b |
+| lanes | `lane[0..9]` tied to ground |
+| reset | rst high, every rail NULL, req high; rst falls at 1 ns; the script starts at 2 ns |
+| cases | the eight (a, b, cin), in the order 000, 001, ... 111, each DATA then NULL |
+| edges | straight ramps of 0.1 ns (20-80% slew 0.06 ns, a Liberty index); DATA starts 1 ns after the step before |
+| waits, per case | DATA: done_a and done_b rise, then done_s; sample s and co, req low, NULL; done_a and done_b fall, then done_s; req high |
+| bound | each wait stops at its condition or after 2000 time points (`stop after`), whichever comes first; one that runs out ends the script (the case is a mismatch, later cases are not run) |
+| transient | ngspice `.control` script (`stop when`, `alter` of the sources' pwl, `resume`), steps of 10 ps at most, Gear integration |
+| mismatch | a wait that ran out; at the sample, the full adder's sum or carry rail not above vdd/2, or the other rail of the pair above it; a rail above vdd/2 once NULL has returned; both rails of s or of co above vdd/2 together anywhere in the case |
+| figures | `cases` (cases run), `mismatches`, `sum_delay_ns` and `carry_delay_ns` (the worst over the cases, from the a rail's 50% crossing, which the b and cin rails share, to the 50% crossing of the sum rail's and the carry-out rail's rise), `longest_wait_points` (no row) |
+| rows | `slice_cases` min 8, `slice_mismatches` max 0, at tt, ss and ff (the corners of `signoff/adder.limits.toml`); `slice_sum_delay`, `slice_carry_delay` stretch rows without a bound |
+| fails (exit 1) | a missing netlist, inverter or header; a netlist without `.subckt ignel_add4_bit`; ngspice's exit code; an error line in its log; a missing, repeated, unknown or unparsed figure; a supply 1 mV off `$SIGNOFF_VDD`; ngspice not reading the run folder's `.spiceinit` (one thread, after signoff's own lines) |
+
+The routed slice and `signoff/adder.toml` are being built now, so the figures below are from a stand-in with the
+same subcircuit and ports: the `.SUBCKT ignel_add4_bit` of `cdl/ignel_add4_bit.cdl` with the leaves' extracted
+netlists. It has no inter-leaf wiring, so its delays are the leaves' alone; the extracted slice adds its wires.
+Header and supply are the leaves' sign-off headers of the same corners (tt 1.8 V 25 C, ss 1.6 V 100 C, ff 1.95 V
+-40 C, as in `signoff/adder.limits.toml`):
+
+    mkdir -p build/slice_bench
+    (sed -n '/^\.SUBCKT/,/^\.ENDS/p' cdl/ignel_add4_bit.cdl; cat build/extracted/ignel_ncl__{th22n,th23,th34w2,th12}_1.spice) \
+      > build/slice_bench/stand_in.spice
+    mkdir -p build/slice_bench/tt
+    SPICE_USERINIT_DIR=build/signoff/leaves/spice SIGNOFF_DIR=build/slice_bench/tt SIGNOFF_VDD=1.8 \
+      SIGNOFF_HEADER=$PWD/build/signoff/leaves/spec/hold/tt/header.spice \
+      python3 benches/slice_bench.py --netlist build/slice_bench/stand_in.spice
+
+(ss: `ss` folders and `SIGNOFF_VDD=1.6`; ff: `ff` and `1.95`; the headers exist after a `signoff run` of
+`signoff/leaves.toml`'s spec check.) The same bench through signoff itself, in a scratch project holding
+`signoff/adder.limits.toml`, `benches/slice_bench.py`, the inverter's extracted netlist, and a configuration of
+that include, one `[[cell]]` `ignel_add4_bit` (schematic: the stand-in, `row = false`) and the entries of
+`benches/slice_bench.toml`, gave the same figures to the last digit: `signoff sim signoff/try.toml slice --corner C
+--schematic`, 9.2, 10.8 and 9.9 s wall time at tt, ss and ff, each row met or printed.
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| `cases` | 8 | 8 | 8 | min 8 |
+| `mismatches` | 0 | 0 | 0 | max 0 |
+| `sum_delay_ns` | 1.0881 (case 0 1 1) | 1.6748 (0 1 1) | 0.7542 (0 1 1) | stretch, no bound |
+| `carry_delay_ns` | 0.6098 (case 1 0 0) | 0.9310 (1 0 0) | 0.4268 (0 1 1) | stretch, no bound |
+| `longest_wait_points` | 148 | 171 | 135 | none; the bound is 2000 |
+| wall time (s) | 8.6 | 12.8 | 7.1 | tt and ss side by side, then ff; load average 1.5 to 1.7 (`uptime`) |
+
+Each case's delays: `python3 benches/slice_bench.py --log build/slice_bench/C/slice_bench.log --vdd V`. The two
+slowest cases at every corner are (0, 1, 1) and (1, 0, 0): the carry rail is set by cin, there from the start, and
+b's input register, which arrives last (rb drives 16.0 fF of pins against ra's 14.4 fF, and in the Liberty sum
+below TH23 takes 0.2838 ns from B against 0.2585 ns from A, at tt); (0, 0, 0) and (1, 1, 1), where all three
+inputs set the carry, are the fastest (0.49 ns at tt).
+
+Time steps: the script's ramps are no breakpoints of ngspice's, so the step ceiling sets how well a ramp is seen.
+At 5 ps instead of 10 ps the tt delays move by 1.3 and 0.6 ps (1.0868 and 0.6092 ns; 15 s of ngspice), and
+`longest_wait_points` doubles to 295:
+
+    (cd build/slice_bench/tt && sed 's/^tran 10p \([0-9.]*\)n 0 0.01n$/tran 10p \1n 0 0.005n/' slice_bench.sp > fine.sp \
+      && ngspice -b fine.sp > fine.log 2> fine.err)
+    python3 benches/slice_bench.py --log build/slice_bench/tt/fine.log --vdd 1.8
+
+Two broken stand-ins show what the bench counts (tt, same commands with `--netlist` the changed file):
+
+| stand-in | change | figures |
+|---|---|---|
+| sum rails swapped | `sed 's/^Xout_s0 sm0 /Xout_s0 sm1 /; s/^Xout_s1 sm1 /Xout_s1 sm0 /'` | cases 8, mismatches 8 (each case: the wanted s rail low, the other high), exit 0 |
+| done_s stuck | `sed 's/^Xcomp_s s0 s1 /Xcomp_s s0 s0 /'` | cases 2, mismatches 1: case 1 (sum 1) waits 2000 points for done_s and ends the script; exit 0, 4.9 s |
+
+### Liberty comparison
+
+The bench's delays against the Liberty's, summed along the same path: the operand's input register (TH22N A to
+Y, ki high), the carry (TH23; A from a, B from b), the other rail's sum gate (TH34w2 A, the weight-2 carry input)
+and output register (TH22N A to Y, req high), every output rising. Each stage is read by bilinear interpolation in
+the Liberty's tables (the slowest of the arc's side states) at the bench's input slew, 0.06 ns, for the first
+stage and the stage before's output slew after it; each net's load is the Liberty pin capacitance of every leaf
+input on it in the slice's schematic (the stand-in has no wiring either). Of the four paths (a or b, rail 0 or 1),
+the worst: b's, as in the bench.
+
+| corner | bench sum (ns) | Liberty sum (ns) | Liberty - bench | bench carry (ns) | Liberty carry (ns) | Liberty - bench |
+|---|---|---|---|---|---|---|
+| tt | 1.0881 | 1.0975 | +0.9% | 0.6098 | 0.6152 | +0.9% |
+| ss | 1.6748 | 1.6826 | +0.5% | 0.9310 | 0.9290 | -0.2% |
+| ff | 0.7542 | 0.7620 | +1.0% | 0.4268 | 0.4311 | +1.0% |
+| tt, falling tables instead (a swapped edge) | 1.0881 | 1.5466 | +42% | 0.6098 | 0.7537 | +24% |
+
+The tt path, b1 to s0 (`python3 benches/slice_bench.py --liberty lib/ignel_ncl__tt.lib`):
+
+| stage | arc | input slew (ns) | load (fF) | delay (ns) | output slew (ns) |
+|---|---|---|---|---|---|
+| input register | TH22N A to Y (rb1) | 0.0600 | 15.999 | 0.3314 | 0.2603 |
+| carry | TH23 B to Y (co1) | 0.2603 | 5.017 | 0.2838 | 0.1234 |
+| sum | TH34w2 A to Y (sm0) | 0.1234 | 5.372 | 0.2525 | 0.1385 |
+| output register | TH22N A to Y (s0) | 0.1385 | 2.255 | 0.2298 | 0.0979 |
+
+Commands: `python3 benches/slice_bench.py --liberty lib/ignel_ncl__C.lib` (C = tt, ss, ff; it prints every stage
+of the four paths, then `lib_carry_delay_ns` and `lib_sum_delay_ns`); the swapped-edge row adds `--edge fall`. The
+bench's figures are the runs above. Within 1% at each corner, where a factor of 2 would be 50% or 100% off and a
+swapped edge 24% and 42%.
+
+Not yet run: the bench on the extracted slice (`build/extracted/ignel_add4_bit.spice`, from `signoff extract
+signoff/adder.toml ignel_add4_bit`), which needs the routed slice and `signoff/adder.toml`; then `signoff sim
+signoff/adder.toml slice` (or the commands above with `--netlist` that file) gives the figures with the slice's
+wiring, and the Liberty sum leaves that wiring out.
