@@ -107,13 +107,18 @@ routed-link: build/block/6_final.v block/routed_link.py block/routed_bench.v blo
 	$(PYTHON) block/routed_link.py
 
 # The bit slice (architecture, section 6): its netlist views from the adder's logic, the placement ILP, the placed
-# DEF and GDS, the placed GDS judged by signoff in drc only (a throwaway configuration written beside it), and
-# reports/slice.md. `make slices`; the slice's routing and sign-off are not built yet (signoff/pending).
+# DEF and GDS (the placed GDS judged by signoff in drc only), the routed slice (slices/route.tcl: OpenROAD on the
+# fixed placement, the straps via'd to every rail), its GDS (the leaves' GDS under the DEF's wires, every port
+# labelled), .mag and LEF, the routed GDS judged by signoff in drc only (throwaway configurations written beside
+# them), and reports/slice.md. `make slices`; the slice's sign-off configuration is not written yet (signoff/pending).
 SLICE := ignel_add4_bit
 SPEC_SRC := specs/add4.toml ignel/spec.py rules/sky130A.toml $(DRAWN:%=lef/%.lef)
+ROUTED_SLICE := build/slices/$(SLICE).routed.def build/slices/$(SLICE).routed.odb build/slices/route_figures.txt
 
 .PHONY: slices slice-views
-slices: slice-views build/slices/$(SLICE).def build/slices/drc.txt build/slices/slice.md
+slices: slice-views build/slices/$(SLICE).def build/slices/drc.txt build/slices/slice.md \
+  build/slices/route_check.txt build/slices/$(SLICE).gds build/mag/$(SLICE).mag build/lef/$(SLICE).lef \
+  build/slices/routed_drc.txt
 slice-views: build/verilog/$(SLICE).v build/cdl/$(SLICE).cdl
 
 build/verilog/$(SLICE).v build/cdl/$(SLICE).cdl &: ignel/slice.py $(SPEC_SRC)
@@ -122,13 +127,48 @@ build/verilog/$(SLICE).v build/cdl/$(SLICE).cdl &: ignel/slice.py $(SPEC_SRC)
 build/slices/$(SLICE).place.json: ignel/place.py ignel/slice.py $(SPEC_SRC)
 	$(PYTHON) -m ignel place --out $@
 
-build/slices/$(SLICE).def build/slices/$(SLICE).placed.gds build/slices/placed.toml &: \
+build/slices/$(SLICE).def build/slices/$(SLICE).placed.gds build/slices/placed.toml build/slices/routed.toml &: \
   build/slices/$(SLICE).place.json ignel/views/placed.py signoff/adder.limits.toml $(GDS)
 	$(PYTHON) -m ignel views placed --placement $< --out build/slices
 
 # signoff's drc of the placed leaves and fills (leaves abut, rows share rails); the verdict line is kept
 build/slices/drc.txt: build/slices/$(SLICE).placed.gds build/slices/placed.toml build/cdl/$(SLICE).cdl
 	set -o pipefail && signoff run build/slices/placed.toml --only drc -v 2>&1 | tee $@.part
+	mv $@.part $@
+
+# OpenROAD routes the placed DEF on the committed leaf LEFs (lef/, so `make views` first when a leaf changes);
+# route.tcl exits 1 on any router violation, before writing the routed DEF and ODB
+$(ROUTED_SLICE) &: build/slices/$(SLICE).def slices/route.tcl slices/figures.tcl block/figures.tcl \
+  lef/ignel_ncl_site.lef $(DRAWN:%=lef/%.lef)
+	openroad -no_init -exit slices/route.tcl > build/slices/route.log 2>&1 || (tail -30 build/slices/route.log; exit 1)
+
+# the run's figures beside their second count from the routed DEF (fails where they part)
+build/slices/route_check.txt: build/slices/route_figures.txt build/slices/$(SLICE).routed.def slices/figures.py
+	$(PYTHON) slices/figures.py build/slices/route_figures.txt build/slices/$(SLICE).routed.def > $@.part
+	mv $@.part $@
+	@cat $@
+
+# the leaves' own GDS under the routed DEF's wires, vias and straps; pins labelled by net, the straps by VPWR, VGND
+build/slices/$(SLICE).gds: build/slices/$(SLICE).routed.def block/merge_gds.py $(GDS) lef/ignel_ncl_site.lef \
+  $(DRAWN:%=lef/%.lef)
+	$(PYTHON) block/merge_gds.py --def $< --gds-folder build/gds --out $@ --supply-pins met2
+
+# Magic's view of the routed slice, as the leaves' (the .mag uses the leaves' .mag beside it)
+build/mag/$(SLICE).mag: build/slices/$(SLICE).gds magic/mag.tcl $(MAG)
+	@test -n "$(PDK_ROOT)" || { echo "$@: PDK_ROOT is not set (the folder that holds sky130A)" >&2; exit 1; }
+	@test -f "$(MAGIC_RC)" || { echo "$@: PDK_ROOT=$(PDK_ROOT) holds no sky130A (no $(MAGIC_RC))" >&2; exit 1; }
+	@mkdir -p build/mag
+	@rm -f $@
+	CELL=$(SLICE) GDS=$< MAG=$@ magic -dnull -noconsole -norcfile magic/mag.tcl > build/mag/$(SLICE).log 2>&1 && test -s $@ || \
+	  { rm -f $@; grep '^mag.tcl: ' build/mag/$(SLICE).log >&2 || cat build/mag/$(SLICE).log >&2; exit 1; }
+
+# the routed slice's LEF (CLASS BLOCK) read from its GDS; `make views` copies it to lef/
+build/lef/$(SLICE).lef: build/slices/$(SLICE).gds ignel/views/block_lef.py ignel/slice.py specs/add4.toml
+	$(PYTHON) -m ignel.views.block_lef --gds $< --spec specs/add4.toml --out $@
+
+# signoff's drc of the routed slice (a throwaway configuration in drc only); the verdict line is kept
+build/slices/routed_drc.txt: build/slices/$(SLICE).gds build/slices/routed.toml build/cdl/$(SLICE).cdl
+	set -o pipefail && signoff run build/slices/routed.toml --only drc -v 2>&1 | tee $@.part
 	mv $@.part $@
 
 # the slice report; `make reports` copies it to reports/slice.md (signoff's rebuilt check compares the two)
@@ -142,9 +182,9 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 extracted: $(DRAWN:%=build/extracted/%.spice)
 
 # committed views: copies of the built ones (signoff's rebuilt check compares them)
-views: $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) slice-views
+views: $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) slice-views build/lef/$(SLICE).lef
 	@mkdir -p lef cdl verilog datasheets
-	cp $(LEF) lef/
+	cp $(LEF) build/lef/$(SLICE).lef lef/
 	cp $(CDL) build/cdl/$(SLICE).cdl cdl/
 	cp $(VERILOG) build/verilog/$(SLICE).v verilog/
 	cp $(SHEETS) $(SVGS) datasheets/

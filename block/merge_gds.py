@@ -1,10 +1,16 @@
-"""GDS of the routed block: the DEF's wires, vias and pins over the leaves' own GDS (KLayout)."""
+"""GDS of the routed block: the DEF's wires, vias and pins over the leaves' own GDS (KLayout).
+
+Each pin is labelled with its net's name (a net with two pins, as the slice's ki and ki_top, carries one label on
+each). With --supply-pins LAYER, every special-net wire on that layer (the slice's supply straps) is drawn as a pin
+of its net too, labelled with the net's name.
+"""
 
 from __future__ import annotations
 
 import argparse
 import glob
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -36,6 +42,7 @@ def reader_options(lefs: list[str]) -> db.LoadLayoutOptions:
     config.labels_suffix = ".LABEL"
     config.produce_pins = True
     config.pins_suffix = ".PIN"
+    config.produce_blockages = False  # routing keep-outs are no layout
     return options
 
 
@@ -63,6 +70,50 @@ def purpose(name: str) -> tuple[str, int]:
     if suffix == "LABEL":
         return base, LABEL_DATATYPE
     raise SystemExit(f"merge_gds: the DEF has shapes on {name}, a purpose this script does not map")
+
+
+def pin_nets(text: str) -> dict[str, str]:
+    """The net of each pin in the DEF's PINS section (pin name to net name)."""
+    section = re.search(r"(?ms)^PINS \d+ ;(.*?)^END PINS", text)
+    if not section:
+        raise SystemExit("merge_gds: the DEF has no PINS section")
+    found = dict(re.findall(r"^\s*-\s+(\S+)\s+\+\s+NET\s+(\S+)", section[1], flags=re.M))
+    if not found:
+        raise SystemExit("merge_gds: the DEF's PINS section names no pin")
+    return found
+
+
+def special_wires(text: str, layer: str) -> list[tuple[str, db.Box]]:
+    """Each special net's routed wires on one layer (net, box): '( x y ) ( x y )' paths of a width, flush ends."""
+    section = re.search(r"(?ms)^SPECIALNETS \d+ ;(.*?)^END SPECIALNETS", text)
+    if not section:
+        return []
+    wires = []
+    for block in section[1].split(";"):
+        net = re.search(r"^\s*-\s+(\S+)", block)
+        if not net:
+            continue
+        for width, x0, y0, x1, y1 in re.findall(
+                rf"(?:\+ ROUTED|NEW)\s+{re.escape(layer)}\s+(\d+)(?:\s+\+\s+SHAPE\s+\w+)?"
+                r"\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\(\s*(-?\d+|\*)\s+(-?\d+|\*)\s*\)", block):
+            x1, y1 = (x0 if x1 == "*" else x1), (y0 if y1 == "*" else y1)
+            half = int(width) // 2
+            if int(width) == 0 or (x0 != x1 and y0 != y1):
+                raise SystemExit(f"merge_gds: special net {net[1]} has a {layer} wire that is no straight path of a width")
+            vertical = x0 == x1
+            box = db.Box(int(x0) - half * vertical, int(y0) - half * (not vertical),
+                         int(x1) + half * vertical, int(y1) + half * (not vertical))
+            wires.append((net[1], box))
+    return wires
+
+
+def supply_pins(block: db.Cell, target: db.Layout, wires: list[tuple[str, db.Box]], layer: str) -> None:
+    """Each special wire drawn as a pin of its net, with the net's label at its centre."""
+    number = DRAWING[layer][0]
+    for net, box in wires:
+        block.shapes(target.layer(number, PIN_DATATYPE)).insert(box)
+        block.shapes(target.layer(*DRAWING[layer])).insert(box)
+        block.shapes(target.layer(number, LABEL_DATATYPE)).insert(db.Text(net, db.Trans(box.center())))
 
 
 def leaf_cells(top: db.Cell) -> dict[str, list[db.CellInstArray]]:
@@ -94,8 +145,9 @@ def copy_leaf(target: db.Layout, name: str, gds: str) -> db.Cell:
     return cell
 
 
-def wiring(layout: db.Layout, top: db.Cell, target: db.Layout, block: db.Cell) -> None:
-    """Wires, vias, pin shapes and labels of the DEF, flat in the block's top cell; a pin is also drawn metal."""
+def wiring(layout: db.Layout, top: db.Cell, target: db.Layout, block: db.Cell, nets: dict[str, str]) -> None:
+    """Wires, vias, pin shapes and labels of the DEF, flat in the block's top cell; a pin is also drawn metal, and
+    labelled with its net's name."""
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         shapes = top.begin_shapes_rec(index)
@@ -110,15 +162,21 @@ def wiring(layout: db.Layout, top: db.Cell, target: db.Layout, block: db.Cell) -
             shape, trans = shapes.shape(), shapes.trans()
             for layer in layers:
                 if shape.is_text():
-                    block.shapes(layer).insert(shape.text.transformed(trans))
+                    text = shape.text.transformed(trans)
+                    if text.string not in nets:
+                        raise SystemExit(f"merge_gds: the DEF labels {text.string}, which its PINS section lacks")
+                    text.string = nets[text.string]
+                    block.shapes(layer).insert(text)
                 else:
                     block.shapes(layer).insert(shape.polygon.transformed(trans))
             shapes.next()
 
 
-def merge(def_path: str, lefs: list[str], gds_folder: str, out: str) -> None:
-    """Write the block's GDS: leaves from their GDS, the rest from the DEF."""
+def merge(def_path: str, lefs: list[str], gds_folder: str, out: str, supply_layer: str = "") -> None:
+    """Write the block's GDS: leaves from their GDS, the rest from the DEF (supply_layer: see --supply-pins)."""
     layout = read_def(def_path, lefs)
+    text = Path(def_path).read_text()
+    nets = pin_nets(text)
     top = layout.top_cells()[0]
     placed = leaf_cells(top)
     if not placed:
@@ -136,7 +194,14 @@ def merge(def_path: str, lefs: list[str], gds_folder: str, out: str) -> None:
     # what is left in the DEF's top cell: vias (as cells), wires, pins, labels
     for name in placed:
         layout.delete_cell(layout.cell(name).cell_index())
-    wiring(layout, top, target, block)
+    wiring(layout, top, target, block, nets)
+    if supply_layer:
+        if supply_layer not in DRAWING:
+            raise SystemExit(f"merge_gds: --supply-pins {supply_layer} is no sky130A routing layer here")
+        wires = special_wires(text, supply_layer)
+        if not wires:
+            raise SystemExit(f"merge_gds: {def_path} has no special-net wire on {supply_layer}")
+        supply_pins(block, target, wires, supply_layer)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     target.write(out)
     print(f"merge_gds: {out}, top cell {block.name}, {sum(len(a) for a in placed.values())} leaves of {len(placed)} kinds")
@@ -148,6 +213,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--def", dest="def_path", default="build/block/6_final.def")
     parser.add_argument("--gds-folder", default="build/gds")
     parser.add_argument("--out", default="build/block/6_final.gds")
+    parser.add_argument("--supply-pins", default="", metavar="LAYER",
+                        help="draw and label every special-net wire on LAYER as a pin of its net (the slice's straps)")
     parser.add_argument("--lef", nargs="+", default=None,
                         help="technology LEF first, then the site and leaf LEFs (default: sky130hd's and lef/)")
     args = parser.parse_args(argv)
@@ -158,7 +225,7 @@ def main(argv: list[str] | None = None) -> int:
             raise SystemExit(f"merge_gds: no LEF at {lef}")
     if not Path(args.def_path).is_file():
         raise SystemExit(f"merge_gds: no DEF at {args.def_path} (openroad -no_init -exit block/route.tcl)")
-    merge(args.def_path, lefs, args.gds_folder, args.out)
+    merge(args.def_path, lefs, args.gds_folder, args.out, args.supply_pins)
     return 0
 
 

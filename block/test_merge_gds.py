@@ -139,3 +139,67 @@ def test_purposes() -> None:
 def test_unknown_layer_fails(name: str) -> None:
     with pytest.raises(SystemExit):
         merge_gds.purpose(name)
+
+
+# two pins of one net (as the slice's ki and ki_top) and a met2 strap of VGND as a special net
+TWO_PINS = DEF.replace("""PINS 1 ;
+    - a + NET a + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER met3 ( -150 -150 ) ( 150 150 )
+        + PLACED ( 8900 6120 ) N ;
+END PINS""", """PINS 2 ;
+    - a + NET a + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER met3 ( -150 -150 ) ( 150 150 )
+        + PLACED ( 8900 6120 ) N ;
+    - a_top + NET a + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER met3 ( -150 -150 ) ( 150 150 )
+        + PLACED ( 8900 11000 ) N ;
+END PINS
+SPECIALNETS 1 ;
+    - VGND ( * VGND ) + USE GROUND
+      + ROUTED met2 1200 ( 600 0 ) ( 600 12240 ) ;
+END SPECIALNETS""").replace("( PIN a ) ( u1 A )", "( PIN a ) ( PIN a_top ) ( u1 A )")
+
+
+def test_each_pin_labelled_by_its_net(tmp_path: Path) -> None:
+    layout = merged(tmp_path, TWO_PINS)
+    top = layout.top_cells()[0]
+    labels = sorted((s.text_string, s.text.y) for s in top.shapes(layout.layer(70, 5)).each() if s.is_text())
+    assert labels == [("a", 6120), ("a", 11000)]
+
+
+def test_supply_pins_on_the_special_wires(tmp_path: Path) -> None:
+    (tmp_path / "tiny.def").write_text(TWO_PINS)
+    leaf_gds(tmp_path)
+    out = tmp_path / "tiny.gds"
+    merge_gds.merge(str(tmp_path / "tiny.def"), lefs(), str(tmp_path), str(out), "met2")
+    layout = db.Layout()
+    layout.read(str(out))
+    top = layout.top_cells()[0]
+    strap = db.Box(0, 0, 1200, 12240)  # flush ends, the path's width across
+    assert same(region(layout, top, (69, 16)), db.Region(strap))
+    assert (db.Region(strap) - region(layout, top, (69, 20))).is_empty()
+    labels = [(s.text_string, s.text.x, s.text.y) for s in top.shapes(layout.layer(69, 5)).each() if s.is_text()]
+    assert labels == [("VGND", 600, 6120)]
+
+
+def test_special_wires_read() -> None:
+    assert merge_gds.special_wires(TWO_PINS, "met2") == [("VGND", db.Box(0, 0, 1200, 12240))]
+    assert merge_gds.special_wires(TWO_PINS, "met3") == []
+
+
+def test_supply_pins_on_a_layer_with_no_special_wire_fail(tmp_path: Path) -> None:
+    (tmp_path / "tiny.def").write_text(TWO_PINS)
+    leaf_gds(tmp_path)
+    with pytest.raises(SystemExit, match="no special-net wire on met3"):
+        merge_gds.merge(str(tmp_path / "tiny.def"), lefs(), str(tmp_path), str(tmp_path / "x.gds"), "met3")
+    with pytest.raises(SystemExit, match="--supply-pins met9 is no sky130A routing layer"):
+        merge_gds.merge(str(tmp_path / "tiny.def"), lefs(), str(tmp_path), str(tmp_path / "x.gds"), "met9")
+
+
+def test_pin_nets_read() -> None:
+    assert merge_gds.pin_nets(TWO_PINS) == {"a": "a", "a_top": "a"}
+    with pytest.raises(SystemExit, match="no PINS section"):
+        merge_gds.pin_nets("VERSION 5.8 ;\nEND DESIGN\n")

@@ -3,13 +3,25 @@
 The DEF is what the slice router starts from: rows of the ignel_ncl site (every second row flipped), the leaves and
 fill leaves FIXED where the placement put them, the crossing pins on met2 at their spec x on the bottom and top
 edges (FIXED), the operand and sum pins on met2 at the left and right edges (PLACED, at the track nearest their
-first leaf pin: the router may move them), the supply straps as met2 SPECIALNETS, and every signal net. The GDS
-holds the placed leaves' own GDS under one top cell, rails joined along each row by abutment (no wire yet).
+first leaf pin: the router may move them), the supply straps as met2 SPECIALNETS joined by vias to every met1 rail
+they cross, and every signal net. The GDS holds the placed leaves' own GDS under one top cell, rails joined along
+each row by abutment (no wire yet).
+
+Strap vias (finding R12): the rails lie at y = k x row height (k = 0 .. rows), VGND at even k, VPWR at odd k; each
+strap has a via on every rail of its net, as many via cuts across the strap as via.1a, via.2 and m2.4 allow and as
+many along the rail as via.1a, via.2 and via.4a allow. A via on an edge rail (k = 0 or rows) is centred on the slice
+edge, so the slice that abuts there draws the same shapes.
+
+Edge keep-outs: the router draws no met2 within m2.2 / 2 of the top and bottom edges, and no met3 within m3.2 / 2,
+but over the crossing pins and the straps, which the abutting slice draws alike; so two slices stacked keep m2.2 and
+m3.2 between their wires (DEF BLOCKAGES).
 """
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import json
+import math
 import re
 from pathlib import Path
 
@@ -23,6 +35,101 @@ GENERATOR = "python -m ignel views placed (ignel.views.placed)"
 
 def _dbu(um: float) -> int:
     return round(um * DBU)
+
+
+@dataclasses.dataclass(frozen=True)
+class StrapVia:
+    """A via of one strap (met1 rail to met2 strap): its cut array and its metal, in DEF units about its centre."""
+
+    name: str
+    columns: int     # cuts across the strap (x)
+    rows: int        # cuts along the rail's width (y)
+    cuts: tuple[tuple[int, int, int, int], ...]
+    met1: tuple[int, int, int, int]
+    met2: tuple[int, int, int, int]
+
+
+def cuts_across(span_um: float, enclosure_um: float, kit: rules.Rules) -> int:
+    """Via cuts (via.1a square, via.2 apart) that fit in a span with enclosure_um of metal at each end."""
+    cut, space = kit.value("via.1a"), kit.value("via.2")
+    return max(0, math.floor((span_um - 2 * enclosure_um + space) / (cut + space) + 1e-9))
+
+
+def strap_via(net: str, strap_width_um: float, rail_width_um: float, kit: rules.Rules) -> StrapVia:
+    """The via of a strap of strap_width_um onto a met1 rail of rail_width_um: as many cuts across the strap as
+    m2.4 leaves room for (the strap runs on past the cuts, and the via's met2 keeps m2.5 along it), as many along the
+    rail as via.4a does (the rail runs on past, and the via's met1 keeps via.5a along it)."""
+    columns = cuts_across(strap_width_um, kit.value("m2.4"), kit)
+    rows = cuts_across(rail_width_um, kit.value("via.4a"), kit)
+    if columns < 1 or rows < 1:
+        raise place.PlaceError(f"strap {net}: no via cut fits a {strap_width_um:g} um strap on a {rail_width_um:g} um "
+                               "rail (via.1a, via.2, m2.4, via.4a)")
+    cut, pitch = rules.nm(kit.value("via.1a")), rules.nm(kit.value("via.1a") + kit.value("via.2"))
+    half_x, half_y = ((columns - 1) * pitch + cut) // 2, ((rows - 1) * pitch + cut) // 2
+    if ((columns - 1) * pitch + cut) % 2 or ((rows - 1) * pitch + cut) % 2:
+        raise place.PlaceError(f"strap {net}: the cut array's half width is off the 1 nm grid")
+    cuts = tuple((-half_x + i * pitch, -half_y + j * pitch, -half_x + i * pitch + cut, -half_y + j * pitch + cut)
+                 for j in range(rows) for i in range(columns))
+    met1_x, met1_y = half_x + rules.nm(kit.value("via.5a")), half_y + rules.nm(kit.value("via.4a"))
+    met2_x, met2_y = rules.nm(strap_width_um) // 2, half_y + rules.nm(kit.value("m2.5"))
+    return StrapVia(f"strap_via_{net}", columns, rows, cuts, (-met1_x, -met1_y, met1_x, met1_y),
+                    (-met2_x, -met2_y, met2_x, met2_y))
+
+
+def rail_ys(rows: int, height_um: float) -> dict[str, list[float]]:
+    """y of each supply's met1 rails in a slice of rows (the lowest row upright): VGND at even k, VPWR at odd k."""
+    return {"VGND": [k * height_um for k in range(0, rows + 1, 2)],
+            "VPWR": [k * height_um for k in range(1, rows + 1, 2)]}
+
+
+def edge_keepouts(spans: list[tuple[int, int]], width: int) -> list[tuple[int, int]]:
+    """x intervals of a band along an edge, from 0 to width, that leave out the spans (pins, straps) on that edge."""
+    free, x = [], 0
+    for lo, hi in sorted(spans):
+        if lo > x:
+            free.append((x, lo))
+        x = max(x, hi)
+    if x < width:
+        free.append((x, width))
+    return free
+
+
+def blockages(built: slice_mod.Slice, spec: spec_mod.SliceSpec, width: int, top: int,
+               kit: rules.Rules) -> list[str]:
+    """The BLOCKAGES section: met2 and met3 keep-outs along the top and bottom edges, open over pins and straps."""
+    half = _dbu(kit.value("m2.1") / 2)
+    spans: dict[str, list[tuple[int, int]]] = {"bottom": [], "top": []}
+    for port in built.ports:
+        for edge, crossing in port.crossings():
+            x = _dbu(spec.carry_x_um[crossing])
+            spans[edge].append((x - half, x + half))
+    for strap in spec.straps.values():
+        x, w = _dbu(strap.x_um), _dbu(strap.width_um / 2)
+        spans["bottom"].append((x - w, x + w))
+        spans["top"].append((x - w, x + w))
+    lines = []
+    for layer, rule in (("met2", "m2.2"), ("met3", "m3.2")):
+        band = _dbu(kit.value(rule) / 2)
+        for edge, (y0, y1) in (("bottom", (0, band)), ("top", (top - band, top))):
+            rects = " ".join(f"RECT ( {lo} {y0} ) ( {hi} {y1} )"
+                             for lo, hi in edge_keepouts(spans[edge] if layer == "met2" else [], width))
+            lines.append(f"    - LAYER {layer} {rects} ;")
+    return [f"BLOCKAGES {len(lines)} ;", *lines, "END BLOCKAGES"]
+
+
+def _box(box: tuple[int, int, int, int]) -> str:
+    return f"( {box[0]} {box[1]} ) ( {box[2]} {box[3]} )"
+
+
+def _vias(vias: list[StrapVia]) -> list[str]:
+    """The VIAS section: each strap's via, its metal and cuts as rectangles."""
+    lines = [f"VIAS {len(vias)} ;"]
+    for via in vias:
+        lines.append(f"    - {via.name}")
+        lines.append(f"      + RECT met1 {_box(via.met1)}")
+        lines += [f"      + RECT via {_box(cut)}" for cut in via.cuts]
+        lines.append(f"      + RECT met2 {_box(via.met2)} ;")
+    return [*lines, "END VIAS"]
 
 
 def _leaf_y(placed: dict, leaves: dict[str, place.LeafView], built: slice_mod.Slice, net: str, height: float) -> float:
@@ -102,17 +209,24 @@ def def_text(placed: dict, built: slice_mod.Slice, spec: spec_mod.SliceSpec,
         lines.append(f"ROW ROW_{r} ignel_ncl 0 {r * height} {'FS' if r % 2 else 'N'} "
                      f"DO {placed['columns']} BY 1 STEP {column} 0 ;")
     every = placed["leaves"] + placed["fills"]
+    kit = rules.load()
+    vias = {net: strap_via(net, spec.straps[net].width_um, spec.rail_width_um, kit) for net in ("VPWR", "VGND")}
+    lines += _vias(list(vias.values()))
     lines.append(f"COMPONENTS {len(every)} ;")
     for p in every:
         lines.append(f"    - {p['name']} {p['cell']} + FIXED ( {p['column'] * column} {p['row'] * height} ) {p['orient']} ;")
     lines.append("END COMPONENTS")
     lines += _pins(placed, built, spec, leaves)
+    lines += blockages(built, spec, width, top, kit)
     lines.append("SPECIALNETS 2 ;")
+    rails = rail_ys(placed["rows"], placed["row_height_um"])
     for net, use in (("VPWR", "POWER"), ("VGND", "GROUND")):
         strap = spec.straps[net]
         x = _dbu(strap.x_um)
         lines.append(f"    - {net} ( * {net} ) + USE {use}")
-        lines.append(f"      + ROUTED met2 {_dbu(strap.width_um)} ( {x} 0 ) ( {x} {top} ) ;")
+        lines.append(f"      + ROUTED met2 {_dbu(strap.width_um)} ( {x} 0 ) ( {x} {top} )")
+        lines += [f"      NEW met1 0 ( {x} {_dbu(y)} ) {vias[net].name}" for y in rails[net]]
+        lines[-1] += " ;"
     lines.append("END SPECIALNETS")
     nets = built.nets()
     names = sorted(set(nets) | {p.name for p in built.ports})
@@ -150,19 +264,21 @@ def gds(placed: dict, gds_folder: Path, name: str) -> gdstk.Library:
     return library
 
 
-def drc_config(limits: Path, name: str, out: Path) -> str:
-    """A throwaway signoff configuration that judges the placed GDS in drc only (kind, kit, corners: the adder's)."""
+def drc_config(limits: Path, name: str, out: Path, layout: str = "{cell}.placed.gds",
+               what: str = "the placed slice (leaves and fills, no wire yet)") -> str:
+    """A throwaway signoff configuration that judges one GDS of the slice (layout, in out's folder) in drc only
+    (kind, kit, corners: the adder's)."""
     import tomllib
     if not limits.is_file():
         raise place.PlaceError(f"{limits}: no limits file (the adder's kind, kit and corners)")
     with limits.open("rb") as handle:
         table = tomllib.load(handle)
     lines = [f"# throwaway configuration: written by {GENERATOR}; do not edit",
-             f"# the placed slice (leaves and fills, no wire yet) in drc only: signoff run {out} --only drc",
+             f"# {what} in drc only: signoff run {out} --only drc",
              f"# kind, kit and corners are those of {limits}", f'kind = "{table["kind"]}"', f'kit = "{table["kit"]}"']
     for corner in table["corner"]:
         lines += ["", "[[corner]]"] + [f"{key} = {json.dumps(value)}" for key, value in corner.items()]
-    lines += ["", "[library]", f'cells = ["{name}"]', f'layout = "{out.parent}/{{cell}}.placed.gds"',
+    lines += ["", "[library]", f'cells = ["{name}"]', f'layout = "{out.parent}/{layout}"',
               'schematic = "build/cdl/{cell}.cdl"', ""]
     return "\n".join(lines)
 
@@ -174,7 +290,8 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--spec", default="specs/add4.toml", help="the slice spec (default specs/add4.toml)")
     parser.add_argument("--lef", default="lef", help="folder of the leaves' LEF (default lef)")
     parser.add_argument("--gds", default="build/gds", help="folder of the leaves' GDS (default build/gds)")
-    parser.add_argument("--out", default="build/slices", help="folder for NAME.def and NAME.placed.gds")
+    parser.add_argument("--out", default="build/slices",
+                        help="folder for NAME.def, NAME.placed.gds and the drc configurations placed.toml, routed.toml")
     args = parser.parse_args(argv)
     path = Path(args.placement)
     if not path.is_file():
@@ -191,6 +308,9 @@ def main(argv: list[str]) -> int:
     gds(placed, Path(args.gds), built.name).write_gds(str(out / f"{built.name}.placed.gds"))
     config = out / "placed.toml"
     config.write_text(drc_config(Path("signoff/adder.limits.toml"), built.name, config))
-    for path in (out / f"{built.name}.def", out / f"{built.name}.placed.gds", config):
+    routed = out / "routed.toml"
+    routed.write_text(drc_config(Path("signoff/adder.limits.toml"), built.name, routed, "{cell}.gds",
+                                 "the routed slice (slices/route.tcl, block/merge_gds.py)"))
+    for path in (out / f"{built.name}.def", out / f"{built.name}.placed.gds", config, routed):
         print(path)
     return 0
