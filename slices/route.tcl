@@ -36,9 +36,8 @@ set_routing_layers -signal met1-met3
 # net's horizontal run in the one row's met1 and met3 edges (overflow on met3).
 # For the global router alone, met1 and met3 take tracks k times finer (0.17 um: k = 2 and 4), so the middle pitch is
 # 0.17 um and the gcell 2.55 um (14 columns, two rows: 2.55 um and the rest, 4.25 um); a layer adjustment of 1 - 1/k
-# takes each gcell edge
-# back to the capacity of the real tracks. The real tracks are laid again before the detailed router, which routes
-# on them and on the gcells' guides.
+# takes each gcell edge back to the capacity of the real tracks. The real tracks are laid again before the detailed
+# router, which routes on them and on the gcells' guides.
 set fine_tracks {met1 2 met3 4}
 proc lay_tracks {layer k} {
     set block [ord::get_db_block]
