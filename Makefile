@@ -164,7 +164,7 @@ build/mag/$(SLICE).mag: build/slices/$(SLICE).gds magic/mag.tcl $(MAG)
 
 # the routed slice's LEF (CLASS BLOCK) read from its GDS; `make views` copies it to lef/
 build/lef/$(SLICE).lef: build/slices/$(SLICE).gds ignel/views/block_lef.py ignel/slice.py specs/add4.toml
-	$(PYTHON) -m ignel.views.block_lef --gds $< --spec specs/add4.toml --out $@
+	$(PYTHON) -m ignel views blocklef --gds $< --spec specs/add4.toml --out $@
 
 # signoff's drc of the routed slice (a throwaway configuration in drc only); the verdict line is kept
 build/slices/routed_drc.txt: build/slices/$(SLICE).gds build/slices/routed.toml build/cdl/$(SLICE).cdl

@@ -63,7 +63,7 @@ USER_ERRORS = (
     ("ignel.draw", "DrawError"), ("ignel.views.verilog", "ViewError"), ("ignel.plugs", "PlugError"),
     ("ignel.spec", "SpecError"), ("ignel.char", "CharError"),
     ("ignel.slice", "SliceError"), ("ignel.place", "PlaceError"),
-    ("ignel.rails", "RailsError"),
+    ("ignel.rails", "RailsError"), ("ignel.views.block_lef", "LefError"),
 )
 
 

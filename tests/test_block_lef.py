@@ -58,7 +58,7 @@ def pin(text: str, name: str) -> str:
 def test_size_and_class(tmp_path: Path) -> None:
     text = lef(block_gds(tmp_path / "blk.gds"))
     assert "  CLASS BLOCK ;" in text and "  SIZE 10.000 BY 6.800 ;" in text and "  ORIGIN 0.000 0.000 ;" in text
-    assert text.startswith("# blk: written by python -m ignel.views.block_lef")
+    assert text.startswith("# blk: written by python -m ignel views blocklef")
     assert text.rstrip().endswith("END LIBRARY")
 
 
@@ -123,7 +123,7 @@ def test_a_stray_label_fails(tmp_path: Path) -> None:
 
 
 def test_the_command_fails_in_one_line_on_a_missing_gds(tmp_path: Path) -> None:
-    run = subprocess.run([sys.executable, "-m", "ignel.views.block_lef", "--gds", str(tmp_path / "none.gds"),
+    run = subprocess.run([sys.executable, "-m", "ignel", "views", "blocklef", "--gds", str(tmp_path / "none.gds"),
                           "--out", str(tmp_path / "x.lef")], cwd=ROOT, capture_output=True, text=True, check=False)
-    assert run.returncode == 1 and run.stderr.startswith("ignel views block_lef: ") and "no GDS" in run.stderr
+    assert run.returncode == 1 and run.stderr.startswith("ignel views: ") and "no GDS" in run.stderr
     assert not (tmp_path / "x.lef").exists()

@@ -241,7 +241,12 @@ def test_every_rule_in_the_table_is_read(monkeypatch: pytest.MonkeyPatch, tmp_pa
         netlist.read(netlist.cell_path(name, ROOT), empty=True)
         draw.draw_fill(name, int(name[-1]))
     write.site(tmp_path)
-    spec.read(ROOT / "specs" / "add4.toml", ROOT / "lef")
+    slice_spec = spec.read(ROOT / "specs" / "add4.toml", ROOT / "lef")
+    from ignel import slice as bitslice
+    from ignel.views import placed
+    for net, strap in slice_spec.straps.items():  # the strap vias and edge keep-outs of the placed DEF
+        placed.strap_via(net, strap.width_um, slice_spec.rail_width_um, rules.load())
+    placed.blockages(bitslice.bit_slice(slice_spec.bits), slice_spec, 37260, 6800, rules.load())
     assert asked - listed == set()
     assert listed - asked == set(), "rules in the table that no code reads"
 

@@ -10,14 +10,13 @@ them) is kept in OBS as drawn.
 from __future__ import annotations
 
 import argparse
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
 from ignel import slice as slice_mod, spec as spec_mod
 
-GENERATOR = "python -m ignel.views.block_lef"
+GENERATOR = "python -m ignel views blocklef"
 # sky130A GDS layer numbers of the metals a block's LEF describes; datatypes: drawing, pin, label
 METALS = {"li1": 67, "met1": 68, "met2": 69, "met3": 70}
 DRAWING, PIN, LABEL = 20, 16, 5
@@ -139,8 +138,8 @@ def slice_lef(gds: Path, spec: spec_mod.SliceSpec) -> str:
 
 
 def main(argv: list[str]) -> int:
-    """python -m ignel.views.block_lef [--gds FILE] [--spec FILE] [--out FILE]."""
-    parser = argparse.ArgumentParser(prog="python -m ignel.views.block_lef", description=__doc__.splitlines()[0])
+    """python -m ignel views blocklef [--gds FILE] [--spec FILE] [--out FILE]."""
+    parser = argparse.ArgumentParser(prog="python -m ignel views blocklef", description=__doc__.splitlines()[0])
     parser.add_argument("--gds", default="build/slices/ignel_add4_bit.gds", help="the routed slice's GDS")
     parser.add_argument("--spec", default="specs/add4.toml", help="the slice spec (default specs/add4.toml)")
     parser.add_argument("--out", default="build/lef/ignel_add4_bit.lef", help="the LEF to write")
@@ -152,10 +151,3 @@ def main(argv: list[str]) -> int:
     print(out)
     return 0
 
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except (LefError, spec_mod.SpecError) as error:
-        print(f"ignel views block_lef: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -64,6 +64,9 @@ def main(argv: list[str]) -> int:
     if argv[:1] == ["placed"]:  # a placed slice's DEF and GDS (its own arguments)
         from ignel.views import placed
         return placed.main(argv[1:])
+    if argv[:1] == ["blocklef"]:  # a routed slice's LEF, CLASS BLOCK (its own arguments)
+        from ignel.views import block_lef
+        return block_lef.main(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m ignel views")
     parser.add_argument("view", choices=["lef", "cdl", "verilog", "site", "datasheet", "svg", "table"],
                         help="the view to write (site: the site LEF, needs no cell; svg: the datasheet's layout drawing; "

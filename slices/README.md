@@ -22,7 +22,7 @@ Tests: `tests/test_slice_route.py` (strap vias, keep-outs, labels, both figure r
 | second count of the figures | `python3 slices/figures.py ...` | `build/slices/route_check.txt` |
 | GDS, top cell `ignel_add4_bit` | `python3 block/merge_gds.py --def build/slices/ignel_add4_bit.routed.def --supply-pins met2` | `build/slices/ignel_add4_bit.gds` |
 | .mag | Magic, `magic/mag.tcl` (as the leaves) | `build/mag/ignel_add4_bit.mag` |
-| LEF, CLASS BLOCK | `python -m ignel.views.block_lef` (from the GDS); `make views` copies it to `lef/` | `build/lef/ignel_add4_bit.lef` |
+| LEF, CLASS BLOCK | `python -m ignel views blocklef` (from the GDS); `make views` copies it to `lef/` | `build/lef/ignel_add4_bit.lef` |
 | drc of the routed GDS | `signoff run build/slices/routed.toml --only drc -v` (a throwaway configuration) | `build/slices/routed_drc.txt` |
 
 ## Strap vias (finding R12)
