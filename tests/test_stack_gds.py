@@ -152,3 +152,33 @@ def test_a_missing_or_garbled_slice_gds_fails(tmp_path: Path, monkeypatch: pytes
     err = capsys.readouterr().err.strip()
     assert err.startswith(f"ignel slice: {path}: {says}") and "\n" not in err
     assert not (tmp_path / "stack.gds").exists()
+
+
+def lef_of(tmp_path: Path, library: gdstk.Library) -> str:
+    """The stack's LEF from a stack GDS written under tmp_path."""
+    path = tmp_path / f"{bitslice.STACK}.gds"
+    library.write_gds(str(path))
+    return stack_view.stack_lef(path, spec.read(ROOT / "specs" / "add4.toml", ROOT / "lef"))
+
+
+def test_the_stack_lef(tmp_path: Path) -> None:
+    text = lef_of(tmp_path, built_stack(slice_library()))
+    lines = text.splitlines()
+    assert lines[0] == f"# {bitslice.STACK}: written by {stack_view.LEF_GENERATOR} from {tmp_path / bitslice.STACK}.gds; do not edit"
+    assert "  CLASS BLOCK ;" in lines and "  SIZE 37.260 BY 13.600 ;" in lines
+    pins = re.findall(r"^  PIN (\S+)$", text, re.M)
+    assert pins == [p.name for p in bitslice.stack(bitslice.bit_slice(4)).ports] + ["VPWR", "VGND"]
+    ki = text.split("  PIN ki\n")[1].split("  END ki")[0]
+    assert ki.count("    PORT") == 2 and "RECT 3.840 0.000 3.980 0.140 ;" in ki and "RECT 3.840 13.460 3.980 13.600 ;" in ki
+    lane9 = text.split("  PIN lane[9]\n")[1].split("  END lane[9]")[0]
+    assert lane9.count("    PORT") == 1  # bit 0's lane[9] leaves bit 0 in lane 12, where bit 1 has no net
+    assert text.split("  PIN VGND\n")[1].split("  END VGND")[0].count("    PORT") == 2  # a strap in each bit
+
+
+def test_a_missing_stack_gds_fails_in_one_line(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
+                                               capsys: pytest.CaptureFixture) -> None:
+    monkeypatch.chdir(ROOT)
+    path = tmp_path / "none.gds"
+    assert cli.main(["slice", "stack-lef", "--gds", str(path), "--out", str(tmp_path / "x.lef")]) == 1
+    assert capsys.readouterr().err.strip() == f"ignel slice: {path}: no GDS (make slices)"
+    assert not (tmp_path / "x.lef").exists()

@@ -1,4 +1,4 @@
-"""Views of a stack of bit slices: its GDS, references of the routed slice abutted bottom to top, labelled in its top cell.
+"""Views of a stack of bit slices: its GDS (the routed slice's references abutted, labelled in its top cell) and LEF.
 
 Ignel: architecture, section 6. Bit j of the stack is a reference at y = j x the slice height, none flipped: each
 slice runs VGND ... VGND, so the VGND rail between two bits and the strap vias on it are the same shapes in both.
@@ -6,7 +6,8 @@ The references are of a copy of the slice's top cell without its labels and pin 
 theirs): flattened by KLayout or gdstk, bit 0's "a0" and bit 1's "a0" would be two nets of one name. The stack's own
 labels stand in its top cell with the stack's port name (a0[1] is bit 1's a0), each over a copy of the slice's pin
 shape it stood on: a side pin of every bit, a crossing pin on the bottom edge of bit 0 and on the top edge of the top
-bit, and every VPWR and VGND strap of every bit.
+bit, and every VPWR and VGND strap of every bit. Its LEF (CLASS BLOCK) is read from that GDS by the block LEF
+writer (ignel.views.block_lef), SIZE the slice's width by bits x its height.
 """
 from __future__ import annotations
 
@@ -19,6 +20,7 @@ from ignel import slice as slice_mod, spec as spec_mod
 from ignel.slice import SliceError
 
 GENERATOR = "python -m ignel slice stack-gds (ignel.views.stack)"
+LEF_GENERATOR = "python -m ignel slice stack-lef (ignel.views.stack, ignel.views.block_lef)"
 UNLABELLED = "_unlabelled"  # the suffix of the label-free copy of the slice's top cell
 EDGE_UM = 0.5  # a crossing label lies within this of the bottom (y = 0) or top (y = height) edge of the slice
 METALS = {67: "li1", 68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}  # sky130A GDS layer numbers
@@ -111,6 +113,34 @@ def stack_gds(source: gdstk.Library, bit: slice_mod.Slice, built: slice_mod.Slic
         stacked.add(*shapes, label)
     library.add(body, stacked)
     return library
+
+
+def stack_lef(gds: Path, spec: spec_mod.SliceSpec) -> str:
+    """The LEF of the stack in gds: its ports in order with their directions, the pins and OBS of its GDS."""
+    from ignel.views import block_lef
+    built = slice_mod.stack(slice_mod.bit_slice(spec.bits))
+    layout, top = block_lef.read_top(gds, built.name)
+    taken = block_lef.pins(layout, top, gds)
+    ports = [(port.name, port.direction.upper()) for port in built.ports]
+    text = block_lef.macro(built.name, spec.width_um, round(len(built.leaves) * spec.height_um, 6), ports, taken,
+                           block_lef.obstructions(layout, top, taken), str(gds))
+    head, _, rest = text.partition("\n")
+    return f"# {built.name}: written by {LEF_GENERATOR} from {gds}; do not edit\n{rest}"
+
+
+def lef_main(argv: list[str]) -> int:
+    """python -m ignel slice stack-lef [--gds GDS] [--spec FILE] [--out LEF]: write the two-bit stack's LEF."""
+    parser = argparse.ArgumentParser(prog="python -m ignel slice stack-lef")
+    parser.add_argument("--gds", default="build/slices/ignel_add4_bit2.gds", help="the stack's GDS")
+    parser.add_argument("--spec", default="specs/add4.toml", help="the slice spec (default specs/add4.toml)")
+    parser.add_argument("--out", default="build/lef/ignel_add4_bit2.lef", help="the LEF to write")
+    args = parser.parse_args(argv)
+    text = stack_lef(Path(args.gds), spec_mod.read(args.spec))
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(out)
+    return 0
 
 
 def main(argv: list[str]) -> int:
