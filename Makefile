@@ -121,7 +121,7 @@ ROUTED_SLICE := build/slices/$(SLICE).routed.def build/slices/$(SLICE).routed.od
 .PHONY: slices slice-views slice-lvs
 slices: slice-views slice-lvs build/slices/$(SLICE).def build/slices/drc.txt build/slices/slice.md \
   build/slices/route_check.txt build/slices/$(SLICE).gds build/mag/$(SLICE).mag build/lef/$(SLICE).lef \
-  build/slices/routed_drc.txt build/slices/$(STACK).gds build/lef/$(STACK).lef
+  build/slices/$(STACK).gds build/lef/$(STACK).lef
 slice-views: build/verilog/$(SLICE).v build/cdl/$(SLICE).cdl build/verilog/$(STACK).v build/cdl/$(STACK).cdl
 
 build/verilog/$(SLICE).v build/cdl/$(SLICE).cdl build/verilog/$(STACK).v build/cdl/$(STACK).cdl &: ignel/slice.py $(SPEC_SRC)
@@ -148,7 +148,7 @@ build/extracted/$(SLICE).spice: build/slices/$(SLICE).gds build/lvs/$(SLICE).spi
 build/slices/$(SLICE).place.json: ignel/place.py ignel/slice.py $(SPEC_SRC)
 	$(PYTHON) -m ignel place --out $@
 
-build/slices/$(SLICE).def build/slices/$(SLICE).placed.gds build/slices/placed.toml build/slices/routed.toml &: \
+build/slices/$(SLICE).def build/slices/$(SLICE).placed.gds build/slices/placed.toml &: \
   build/slices/$(SLICE).place.json ignel/views/placed.py signoff/adder.limits.toml $(GDS)
 	$(PYTHON) -m ignel views placed --placement $< --out build/slices
 
@@ -187,10 +187,12 @@ build/mag/$(SLICE).mag: build/slices/$(SLICE).gds magic/mag.tcl $(MAG)
 build/lef/$(SLICE).lef: build/slices/$(SLICE).gds ignel/views/block_lef.py ignel/slice.py specs/add4.toml
 	$(PYTHON) -m ignel views blocklef --gds $< --spec specs/add4.toml --out $@
 
-# signoff's drc of the routed slice (a throwaway configuration in drc only); the verdict line is kept
-build/slices/routed_drc.txt: build/slices/$(SLICE).gds build/slices/routed.toml build/cdl/$(SLICE).cdl
-	set -o pipefail && signoff run build/slices/routed.toml --only drc -v 2>&1 | tee $@.part
-	mv $@.part $@
+# the metal-only supply check (finding R17): every VPWR and VGND rail piece of the routed slice and the two-bit
+# stack reaches its strap on li1, mcon, met1, via and met2 alone (no licon: no path through a tap or the substrate)
+.PHONY: rails
+rails: build/slices/$(SLICE).gds build/slices/$(STACK).gds ignel/rails.py
+	$(PYTHON) -m ignel rails build/slices/$(SLICE).gds --cell $(SLICE)
+	$(PYTHON) -m ignel rails build/slices/$(STACK).gds --cell $(STACK)
 
 # the slice report; `make reports` copies it to reports/slice.md (signoff's rebuilt check compares the two)
 build/slices/slice.md: build/slices/$(SLICE).place.json build/slices/$(SLICE).def ignel/place.py
@@ -248,6 +250,7 @@ test: $(GDS) $(LEF) $(CDL) $(VERILOG) $(SHEETS) $(SVGS) slices build/block/6_fin
 	@rm -rf build/test && mkdir -p build/test
 	set -o pipefail && $(PYTHON) -m pytest -q 2>&1 | tee build/test/pytest.txt
 	$(MAKE) --no-print-directory plugs
+	$(MAKE) --no-print-directory rails
 	$(MAKE) --no-print-directory routed-link
 	$(PYTHON) -m ignel order --all
 	@set -o pipefail && for c in $(CONFIGS); do signoff run $$c 2>&1 | tee build/test/$$(basename $$c .toml).signoff.txt || exit 1; done

@@ -1,5 +1,5 @@
 """Slice bench (benches/slice_bench.py): case table, deck, log parsing and judgement, the script's failures, the
-Liberty path sum, and the [[bench]] and [[spec]] entries of benches/slice_bench.toml."""
+Liberty path sum, and the [[bench]] and [[spec]] entries of signoff/adder.toml."""
 from __future__ import annotations
 
 import os
@@ -470,13 +470,12 @@ def test_missing_liberty_or_bad_edge_fails(tmp_path: Path) -> None:
         bench.path_sum(ROOT / "lib" / "ignel_ncl__tt.lib", ROOT, 0, "a", "both")
 
 
-# ---- the entries for signoff/adder.toml ------------------------------------------------------------------------
+# ---- the entries in signoff/adder.toml ---------------------------------------------------------------------------
 
 def test_toml_entries() -> None:
     """One [[bench]] running this script on the slice; cases >= 8, mismatches <= 0 at every corner; the delays
     as stretch rows without a bound; every row's figure one the bench prints."""
-    entries = tomllib.loads((ROOT / "benches" / "slice_bench.toml").read_text())
-    assert set(entries) == {"bench", "spec"}
+    entries = tomllib.loads((ROOT / "signoff" / "adder.toml").read_text())
     (entry,) = entries["bench"]
     assert entry == {"name": "slice", "command": "python3 benches/slice_bench.py", "cell": "ignel_add4_bit"}
     rows = {row["figure"]: row for row in entries["spec"]}

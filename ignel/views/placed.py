@@ -264,21 +264,20 @@ def gds(placed: dict, gds_folder: Path, name: str) -> gdstk.Library:
     return library
 
 
-def drc_config(limits: Path, name: str, out: Path, layout: str = "{cell}.placed.gds",
-               what: str = "the placed slice (leaves and fills, no wire yet)") -> str:
-    """A throwaway signoff configuration that judges one GDS of the slice (layout, in out's folder) in drc only
-    (kind, kit, corners: the adder's)."""
+def drc_config(limits: Path, name: str, out: Path) -> str:
+    """A throwaway signoff configuration that judges the placed GDS (leaves and fills, no wire) in drc only (kind,
+    kit, corners: the adder's); the routed slice is judged in full by signoff/adder.toml."""
     import tomllib
     if not limits.is_file():
         raise place.PlaceError(f"{limits}: no limits file (the adder's kind, kit and corners)")
     with limits.open("rb") as handle:
         table = tomllib.load(handle)
     lines = [f"# throwaway configuration: written by {GENERATOR}; do not edit",
-             f"# {what} in drc only: signoff run {out} --only drc",
+             f"# the placed slice (leaves and fills, no wire) in drc only: signoff run {out} --only drc",
              f"# kind, kit and corners are those of {limits}", f'kind = "{table["kind"]}"', f'kit = "{table["kit"]}"']
     for corner in table["corner"]:
         lines += ["", "[[corner]]"] + [f"{key} = {json.dumps(value)}" for key, value in corner.items()]
-    lines += ["", "[library]", f'cells = ["{name}"]', f'layout = "{out.parent}/{layout}"',
+    lines += ["", "[library]", f'cells = ["{name}"]', f'layout = "{out.parent}/{{cell}}.placed.gds"',
               'schematic = "build/cdl/{cell}.cdl"', ""]
     return "\n".join(lines)
 
@@ -291,7 +290,7 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--lef", default="lef", help="folder of the leaves' LEF (default lef)")
     parser.add_argument("--gds", default="build/gds", help="folder of the leaves' GDS (default build/gds)")
     parser.add_argument("--out", default="build/slices",
-                        help="folder for NAME.def, NAME.placed.gds and the drc configurations placed.toml, routed.toml")
+                        help="folder for NAME.def, NAME.placed.gds and the drc configuration placed.toml")
     args = parser.parse_args(argv)
     path = Path(args.placement)
     if not path.is_file():
@@ -308,9 +307,6 @@ def main(argv: list[str]) -> int:
     gds(placed, Path(args.gds), built.name).write_gds(str(out / f"{built.name}.placed.gds"))
     config = out / "placed.toml"
     config.write_text(drc_config(Path("signoff/adder.limits.toml"), built.name, config))
-    routed = out / "routed.toml"
-    routed.write_text(drc_config(Path("signoff/adder.limits.toml"), built.name, routed, "{cell}.gds",
-                                 "the routed slice (slices/route.tcl, block/merge_gds.py)"))
-    for path in (out / f"{built.name}.def", out / f"{built.name}.placed.gds", config, routed):
+    for path in (out / f"{built.name}.def", out / f"{built.name}.placed.gds", config):
         print(path)
     return 0

@@ -230,8 +230,8 @@ no iverilog).
 ## slice bench (`benches/slice_bench.py`)
 
 The bench on the extracted bit slice (Ignel: architecture, section 6), a signoff `[[bench]]` command run once a
-corner (`python3 benches/slice_bench.py`, one ngspice process, one thread). Its entries for `signoff/adder.toml` are
-in `benches/slice_bench.toml`. The environment is the macro's, for one bit:
+corner (`python3 benches/slice_bench.py`, one ngspice process, one thread), with its `[[spec]]` rows in
+`signoff/adder.toml`. The environment is the macro's, for one bit:
 
 | item | value |
 |---|---|
@@ -268,8 +268,8 @@ Header and supply are the leaves' sign-off headers of the same corners (tt 1.8 V
 (ss: `ss` folders and `SIGNOFF_VDD=1.6`; ff: `ff` and `1.95`; the headers exist after a `signoff run` of
 `signoff/leaves.toml`'s spec check.) The same bench through signoff itself, in a scratch project holding
 `signoff/adder.limits.toml`, `benches/slice_bench.py`, the inverter's extracted netlist, and a configuration of
-that include, one `[[cell]]` `ignel_add4_bit` (schematic: the stand-in, `row = false`) and the entries of
-`benches/slice_bench.toml`, gave the same figures to the last digit: `signoff sim signoff/try.toml slice --corner C
+that include, one `[[cell]]` `ignel_add4_bit` (schematic: the stand-in, `row = false`) and the bench's entries (now
+in `signoff/adder.toml`), gave the same figures to the last digit: `signoff sim signoff/try.toml slice --corner C
 --schematic`, 9.2, 10.8 and 9.9 s wall time at tt, ss and ff, each row met or printed.
 
 | figure | tt | ss | ff | row |

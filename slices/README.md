@@ -23,7 +23,7 @@ Tests: `tests/test_slice_route.py` (strap vias, keep-outs, labels, both figure r
 | GDS, top cell `ignel_add4_bit` | `python3 block/merge_gds.py --def build/slices/ignel_add4_bit.routed.def --supply-pins met2` | `build/slices/ignel_add4_bit.gds` |
 | .mag | Magic, `magic/mag.tcl` (as the leaves) | `build/mag/ignel_add4_bit.mag` |
 | LEF, CLASS BLOCK | `python -m ignel views blocklef` (from the GDS); `make views` copies it to `lef/` | `build/lef/ignel_add4_bit.lef` |
-| drc of the routed GDS | `signoff run build/slices/routed.toml --only drc -v` (a throwaway configuration) | `build/slices/routed_drc.txt` |
+| sign-off: drc, lvs, pex, lef of the slice and the two-bit stack | `signoff run signoff/adder.toml` (in `make test`) | `build/signoff/adder/` |
 
 ## Strap vias (finding R12)
 
@@ -95,4 +95,4 @@ OpenROAD's length of a net falls short of the DEF's centre lines by half a wire 
 
 | check | verdict | run |
 |---|---|---|
-| signoff drc of the routed GDS (Magic full rules, the kit's KLayout deck) | no violation | `signoff run build/slices/routed.toml --only drc -v` |
+| signoff drc of the routed GDS (Magic full rules, the kit's KLayout deck) | no violation | `signoff run build/slices/routed.toml --only drc -v` (a throwaway configuration of that run, since replaced by `signoff/adder.toml`) |
