@@ -2,9 +2,9 @@
 
 Ignel draws a pitch-matched dual-rail NULL Convention Logic (NCL) adder macro for sky130A
 from its own leaf cells: static threshold gates whose transistor order, in-cell wiring and
-placement come from solvers. This release holds the leaf flow, the nine leaves of the specification and the
-bit slice placed by the placement ILP (not routed yet); everything the plan holds that is not built yet is
-listed in `signoff/pending`.
+placement come from solvers. This release holds the leaf flow, the nine leaves of the specification, and the
+bit slice placed by the placement ILP, routed by OpenROAD and signed off alone and as a two-bit stack;
+everything the plan holds that is not built yet is listed in `signoff/pending`.
 
 | leaf | function | size (um) | area (um2) | breaks | columns | delay tt (ns) | delay ss (ns) | energy tt (fJ) |
 |---|---|---|---|---|---|---|---|---|
@@ -23,7 +23,8 @@ Figures from `reports/leaves.md` (`make reports`: `python -m ignel views table -
 and the Liberty of `make -j8 lib`, ff there too): delay is the slowest arc to Y at 0.03 ns input slew and 2 fF (8 fF for inv_4)
 load, energy the largest internal energy of one input's rise plus fall of Y there (the load's C vdd^2 left out).
 
-`signoff run signoff/leaves.toml` ends SIGNOFF PASS: the nine leaves pass drc, lvs, pex, lef,
+`signoff run signoff/adder.toml` ends SIGNOFF PASS on the bit slice and the two-bit stack (the macro, not built,
+has no layout and is a row of `signoff/pending`). `signoff run signoff/leaves.toml` ends SIGNOFF PASS: the nine leaves pass drc, lvs, pex, lef,
 original, abutment, logic, liberty, arcs and rebuilt (the fill leaves: drc, lvs, pex, lef, abutment,
 liberty and rebuilt; logic and arcs find no output to simulate). The hold benches (`benches/hold.py`,
 figures in `benches/README.md`) hold every held state of the six gates with hysteresis (TH22, TH23,
@@ -57,7 +58,7 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
   | KLayout | signoff drc (the kit's deck); the plug check and the GDS merge (klayout module) |
   | ngspice | `make lib` (ignel.char), the hold bench; signoff logic, arcs, spec |
   | Icarus Verilog (iverilog, vvp) | tests/test_verilog.py; signoff logic |
-  | OpenROAD | `make routed` (block/route.tcl); signoff routed |
+  | OpenROAD | `make routed` (block/route.tcl); `make slices` (slices/route.tcl); signoff routed |
   | OpenSTA (sta), Yosys | signoff liberty |
   | the sky130A kit under `$PDK_ROOT` | every step that reads the kit's rules, models or Magic tech file |
 
@@ -79,8 +80,10 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
     make reports    # reports/order.md, route.md, leaves.md (the leaf table above) and slice.md
     make -j8 height # the height study, reports/height.md (slow: not part of make or make test)
     make -j8 sizing # the sizing study, reports/sizing.md (slow: not part of make or make test)
-    make slices     # the bit slice: netlist views, placement ILP, placed DEF and GDS, signoff drc of the
-                    # placed GDS, build/slices/slice.md (make reports copies it to reports/slice.md)
+    make slices     # the bit slice: netlist views, placement ILP, placed DEF and GDS (signoff drc of the
+                    # placed GDS), the routed slice (OpenROAD), its GDS, .mag and LEF, the two-bit stack,
+                    # the LVS schematics, build/slices/slice.md (make reports copies it to reports/slice.md)
+    make rails      # the metal-only supply check on the routed slice and the two-bit stack
     python3 benches/slice_sim.py   # the bit slice and four stacked in Icarus (after make slices)
 
 `make -j"$(nproc)" test` is the test command; `.ci/run` calls it as written here.
@@ -125,6 +128,11 @@ more CPU time than the 2-core one on the same work (more processes at once on sh
 | place | `ignel.place` | `python -m ignel place --out build/slices/ignel_add4_bit.place.json`; `--report` | the placement (row, column, orientation of each leaf and fill leaf); `build/slices/slice.md` |
 | placed views | `ignel.views.placed` | `python -m ignel views placed --placement ...` (`make slices`) | `build/slices/ignel_add4_bit.def` (leaves FIXED, crossing pins at their x), `ignel_add4_bit.placed.gds`, `placed.toml` (signoff drc of the placed GDS) |
 | slice sim | `benches/slice_sim.py` | `python3 benches/slice_sim.py` | the slice's 8 cases and four slices' 512, DATA then NULL, against a Python reference (`name = value` figures) |
+| slice route | `slices/route.tcl` | `openroad -no_init -exit slices/route.tcl` (`make slices`) | `build/slices/ignel_add4_bit.routed.def`, `route_figures.txt`; `block/merge_gds.py` then writes `build/slices/ignel_add4_bit.gds` |
+| block LEF | `ignel.views.block_lef` | `python -m ignel views blocklef --gds GDS` | `build/lef/ignel_add4_bit.lef` (CLASS BLOCK: pins, OBS) |
+| stack | `ignel.slice`, `ignel.views.stack` | `python -m ignel slice stack-gds`, `stack-lef`; `--schematic` | `build/slices/ignel_add4_bit2.gds`, `build/lef/ignel_add4_bit2.lef`, `build/lvs/CELL.spice` |
+| rails | `ignel.rails` | `python -m ignel rails GDS --cell TOP` (`make rails`) | every VPWR and VGND rail piece on its strap through li1, mcon, met1, via, met2 alone (finding R17) |
+| slice bench | `benches/slice_bench.py` | run by signoff as the bench `slice` (signoff/adder.toml) | `cases`, `mismatches`, `sum_delay_ns`, `carry_delay_ns` on the extracted slice at tt, ss, ff |
 
 Rules come from `rules/sky130A.toml` of the folder a command runs in, keyed by the kit's rule
 names; every rule in the table is read by the code (a test records them). Values typed in the code: the
@@ -161,8 +169,10 @@ row of `signoff/pending` with the rest of the density step not built.
 register (TH22N on a0 a1 b0 b1, Ki = `ki`), the carry (TH23 a rail), the sum (TH34w2 a rail, the opposite carry
 rail on A), the output register (TH22N on s0 s1, Ki = `req`) and a TH12 on a, b and s. Its netlist is written by
 `ignel.slice` (`cdl/ignel_add4_bit.cdl`, `verilog/ignel_add4_bit.v`); the placement ILP of `ignel.place` puts
-each leaf in a row and a column. Placed only: the inter-leaf wiring, strap vias and the slice's sign-off are
-rows of `signoff/pending`.
+each leaf in a row and a column; OpenROAD routes it on that fixed placement (`slices/route.tcl`, method and
+figures in slices/README.md), with met2 supply straps via'd to every rail. `signoff run signoff/adder.toml` judges
+the slice and the two-bit stack `ignel_add4_bit2` (two slices abutted, no filler); the macro is a row of
+`signoff/pending`.
 
 Crossings (the slice spec, `specs/add4.toml`, each x on a sky130hd met2 track, 0.23 + k x 0.46 um): the carry
 `c0`, `c1` (carry in at the bottom edge, carry out at the top), `ki`, `req`, `rst` straight through, and 13
@@ -177,7 +187,7 @@ or `rail_width_um` other than the built leaves' (their LEF), naming the field (t
 | rows | 2, the upper one flipped: VGND at both edges, VPWR shared in the middle | `make slices` (reports/slice.md) |
 | size | 37.26 x 6.80 um, 81 columns: the least width that closes the two rows | the same |
 | fill | one `ignel_ncl__fill_1` (1 column) | the same |
-| leaf utilisation | 99.4% (leaf area 251.80 of 253.37 um2); not routed yet | the same |
+| leaf utilisation | 99.4% (leaf area 251.80 of 253.37 um2), before and after routing (the router adds no area) | the same |
 | crossing distance | 1.295 um: lane0's x to comp_a's Y, every other crossing x inside its net's leaf pins | the same |
 | half-perimeter wire length | 406.155 um, edge pins counted (81.8 um of it the ten lanes' fixed runs) | the same |
 | CP-SAT | both stages OPTIMAL (one worker, random_seed 7, max_deterministic_time 20) | the same |
@@ -185,6 +195,24 @@ or `rail_width_um` other than the built leaves' (their LEF), naming the field (t
 | drc of the placed GDS | no violation (signoff drc: Magic full rules and the kit's KLayout deck) | `signoff run build/slices/placed.toml --only drc` (in `make slices`) |
 | Icarus, one slice | 8 cases, DATA then NULL, 0 mismatches, 0 lane mismatches | `python3 benches/slice_sim.py` |
 | Icarus, four stacked | 512 cases of 4-bit words and 9 cases with one operand held NULL: 0 mismatches, 13 lanes told apart | the same |
+
+Routed and signed off (`make -j8 test` at commit 50c4d13, in a worktree with a copy of the built folder; figures from
+`build/slices/route_figures.txt`, `route_check.txt` and `build/signoff/adder/report.json`):
+
+| figure | value | run |
+|---|---|---|
+| size | 37.26 x 6.80 um (the placement's; signoff's area_um2 272.0 counts the rails and strap vias reaching 0.24 um past the top and bottom edges) | `make slices`; `signoff run signoff/adder.toml` |
+| leaves, fill columns | 13, 1 | `make slices` (reports/slice.md) |
+| leaf utilisation | 99.4% of the slice's 253.37 um2 | the same |
+| router violations | 0 (detailed_route, `-or_seed 42`, at most 64 iterations) | `openroad -no_init -exit slices/route.tcl` |
+| wire length | 516.87 um (met1 85.36, met2 223.04, met3 208.47); 521.87 um counted again from the routed DEF | the same; `python3 slices/figures.py ...` |
+| vias | 110 signal vias, 3 strap vias of 3 cuts (VGND at y 0 and 6.80 um, VPWR at 3.40 um) | the same |
+| wiring capacitance | 177.1 fF (slice), 352.3 fF (two-bit stack) | signoff pex |
+| lvs | slice 206 devices, 28 ports; two-bit stack 412 devices, 37 ports; VPWR and VGND in no `joined` | signoff lvs |
+| drc, lef | no violation; pins and OBS cover all metal, on both cells | signoff drc, lef |
+| supply on metal alone | every rail piece on its strap, no short, on the slice and the stack | `make rails` |
+| bench on the extracted slice | 8 cases, 0 mismatches at tt, ss and ff; sum 1.351 / 2.070 / 0.940 ns, carry 0.717 / 1.093 / 0.503 ns (tt / ss / ff) | signoff bench `slice` (benches/slice_bench.py) |
+| planted faults | slice_shift (comp_a one column left) fails drc; vgnd_strap_via (a VGND strap via left out) fails the supply check | signoff faults |
 
 ## Repository
 
@@ -199,6 +227,7 @@ or `rail_width_um` other than the built leaves' (their LEF), naming the field (t
     benches/                           ngspice benches run by signoff (hold); the sizing study and width-step probe;
                                        the bit slice's Icarus benches (slice_sim.py, slice_tb.v, stack4_tb.v)
     block/                             the routed block of leaves (netlist, OpenROAD Tcl, GDS merge)
+    slices/                            the bit slice's routing (OpenROAD Tcl, figures; slices/README.md)
     signoff/                           configurations, the locked limits, the open items (pending)
     docs/review.md                     the design review's findings and what shows each fixed
     docs/review-cases.md               cases of the second review of the plan (R12 to R15)

@@ -251,8 +251,8 @@ corner (`python3 benches/slice_bench.py`, one ngspice process, one thread), with
 | rows | `slice_cases` min 8, `slice_mismatches` max 0, at tt, ss and ff (the corners of `signoff/adder.limits.toml`); `slice_sum_delay`, `slice_carry_delay` stretch rows without a bound |
 | fails (exit 1) | a missing netlist, inverter or header; a netlist without `.subckt ignel_add4_bit`; ngspice's exit code; an error line in its log; a missing, repeated, unknown or unparsed figure; a supply 1 mV off `$SIGNOFF_VDD`; ngspice not reading the run folder's `.spiceinit` (one thread, after signoff's own lines) |
 
-The routed slice and `signoff/adder.toml` are being built now, so the figures below are from a stand-in with the
-same subcircuit and ports: the `.SUBCKT ignel_add4_bit` of `cdl/ignel_add4_bit.cdl` with the leaves' extracted
+The figures below are from a stand-in with the same subcircuit and ports (the extracted slice's are after the
+Liberty comparison): the `.SUBCKT ignel_add4_bit` of `cdl/ignel_add4_bit.cdl` with the leaves' extracted
 netlists. It has no inter-leaf wiring, so its delays are the leaves' alone; the extracted slice adds its wires.
 Header and supply are the leaves' sign-off headers of the same corners (tt 1.8 V 25 C, ss 1.6 V 100 C, ff 1.95 V
 -40 C, as in `signoff/adder.limits.toml`):
@@ -333,7 +333,18 @@ of the four paths, then `lib_carry_delay_ns` and `lib_sum_delay_ns`); the swappe
 bench's figures are the runs above. Within 1% at each corner, where a factor of 2 would be 50% or 100% off and a
 swapped edge 24% and 42%.
 
-Not yet run: the bench on the extracted slice (`build/extracted/ignel_add4_bit.spice`, from `signoff extract
-signoff/adder.toml ignel_add4_bit`), which needs the routed slice and `signoff/adder.toml`; then `signoff sim
-signoff/adder.toml slice` (or the commands above with `--netlist` that file) gives the figures with the slice's
-wiring, and the Liberty sum leaves that wiring out.
+On the extracted slice (signoff's `build/extracted/ignel_add4_bit.spice`, the routed slice with its 177.1 fF of
+wiring, pex "c"), run by signoff as the bench `slice` in `make -j8 test` at commit 50c4d13 (`signoff run
+signoff/adder.toml`, its spec check; the figures from `build/signoff/adder/report.json`):
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| `cases` | 8 | 8 | 8 | min 8: met |
+| `mismatches` | 0 | 0 | 0 | max 0: met |
+| `sum_delay_ns` | 1.3507 | 2.0695 | 0.9403 | stretch, no bound |
+| `carry_delay_ns` | 0.7174 | 1.0934 | 0.5028 | stretch, no bound |
+
+Against the Liberty sum above (which counts the leaf pins on each net and no wire), the extracted slice is slower by
+23% (sum) and 17% (carry) at tt, 23% and 18% at ss, 23% and 17% at ff: the wiring's capacitance, about 5.5 fF a net
+on average (177.1 fF over 32 nets), on nets whose pin loads are 2 to 16 fF. The stand-in's within-1% match is the
+comparison of the bench with the Liberty; this row shows what the routing adds.
