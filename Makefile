@@ -135,11 +135,11 @@ build/lvs/$(SLICE).spice build/lvs/$(STACK).spice &: ignel/slice.py $(SPEC_SRC) 
 
 # the stack's GDS: two references of a label-free copy of the routed slice, the stack's labels in its top cell
 build/slices/$(STACK).gds: build/slices/$(SLICE).gds ignel/views/stack.py ignel/slice.py $(SPEC_SRC)
-	$(PYTHON) -m ignel slice stack-gds --slice $< --out $@
+	$(PYTHON) -m ignel views stack-gds --slice $< --out $@
 
 # the stack's LEF (CLASS BLOCK) read from its GDS by the block LEF writer; `make views` copies it to lef/
 build/lef/$(STACK).lef: build/slices/$(STACK).gds ignel/views/stack.py ignel/views/block_lef.py ignel/slice.py $(SPEC_SRC)
-	$(PYTHON) -m ignel slice stack-lef --gds $< --out $@
+	$(PYTHON) -m ignel views stack-lef --gds $< --out $@
 
 # the slice's extracted netlist that its benches simulate (flat, the schematic's port order; architecture, section 5)
 build/extracted/$(SLICE).spice: build/slices/$(SLICE).gds build/lvs/$(SLICE).spice signoff/adder.toml

@@ -393,11 +393,7 @@ def write_schematics(cells: list[Slice], folder: Path, out: Path) -> list[Path]:
 
 def main(argv: list[str]) -> int:
     """python -m ignel slice [--spec FILE] [--out DIR] [--schematic [--cells DIR]]: write the bit slice's and the
-    two-bit stack's Verilog and CDL (or, with --schematic, their LVS schematics); python -m ignel slice stack-gds
-    ... and stack-lef ...: the stack's GDS and LEF (ignel.views.stack)."""
-    if argv[:1] in (["stack-gds"], ["stack-lef"]):
-        from ignel.views import stack as stack_view
-        return (stack_view.main if argv[0] == "stack-gds" else stack_view.lef_main)(argv[1:])
+    two-bit stack's Verilog and CDL (or, with --schematic, their LVS schematics)."""
     parser = argparse.ArgumentParser(prog="python -m ignel slice")
     parser.add_argument("--spec", default="specs/add4.toml",
                         help="the slice spec; its bits fix the lane count (default specs/add4.toml)")

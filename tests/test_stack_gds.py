@@ -137,7 +137,7 @@ def test_the_command_writes_the_stack(tmp_path: Path, monkeypatch: pytest.Monkey
     monkeypatch.chdir(ROOT)
     slice_library().write_gds(str(tmp_path / "slice.gds"))
     out = tmp_path / "stack.gds"
-    assert cli.main(["slice", "stack-gds", "--slice", str(tmp_path / "slice.gds"), "--out", str(out)]) == 0
+    assert cli.main(["views", "stack-gds", "--slice", str(tmp_path / "slice.gds"), "--out", str(out)]) == 0
     assert [cell.name for cell in gdstk.read_gds(str(out)).top_level()] == [bitslice.STACK]
 
 
@@ -148,9 +148,9 @@ def test_a_missing_or_garbled_slice_gds_fails(tmp_path: Path, monkeypatch: pytes
     path = tmp_path / "slice.gds"
     if text is not None:
         path.write_bytes(text)
-    assert cli.main(["slice", "stack-gds", "--slice", str(path), "--out", str(tmp_path / "stack.gds")]) == 1
+    assert cli.main(["views", "stack-gds", "--slice", str(path), "--out", str(tmp_path / "stack.gds")]) == 1
     err = capsys.readouterr().err.strip()
-    assert err.startswith(f"ignel slice: {path}: {says}") and "\n" not in err
+    assert err.startswith(f"ignel views: {path}: {says}") and "\n" not in err
     assert not (tmp_path / "stack.gds").exists()
 
 
@@ -179,6 +179,6 @@ def test_a_missing_stack_gds_fails_in_one_line(tmp_path: Path, monkeypatch: pyte
                                                capsys: pytest.CaptureFixture) -> None:
     monkeypatch.chdir(ROOT)
     path = tmp_path / "none.gds"
-    assert cli.main(["slice", "stack-lef", "--gds", str(path), "--out", str(tmp_path / "x.lef")]) == 1
-    assert capsys.readouterr().err.strip() == f"ignel slice: {path}: no GDS (make slices)"
+    assert cli.main(["views", "stack-lef", "--gds", str(path), "--out", str(tmp_path / "x.lef")]) == 1
+    assert capsys.readouterr().err.strip() == f"ignel views: {path}: no GDS (make slices)"
     assert not (tmp_path / "x.lef").exists()

@@ -19,8 +19,8 @@ import gdstk
 from ignel import slice as slice_mod, spec as spec_mod
 from ignel.slice import SliceError
 
-GENERATOR = "python -m ignel slice stack-gds (ignel.views.stack)"
-LEF_GENERATOR = "python -m ignel slice stack-lef (ignel.views.stack, ignel.views.block_lef)"
+GENERATOR = "python -m ignel views stack-gds (ignel.views.stack)"
+LEF_GENERATOR = "python -m ignel views stack-lef (ignel.views.stack, ignel.views.block_lef)"
 UNLABELLED = "_unlabelled"  # the suffix of the label-free copy of the slice's top cell
 EDGE_UM = 0.5  # a crossing label lies within this of the bottom (y = 0) or top (y = height) edge of the slice
 METALS = {67: "li1", 68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}  # sky130A GDS layer numbers
@@ -129,8 +129,8 @@ def stack_lef(gds: Path, spec: spec_mod.SliceSpec) -> str:
 
 
 def lef_main(argv: list[str]) -> int:
-    """python -m ignel slice stack-lef [--gds GDS] [--spec FILE] [--out LEF]: write the two-bit stack's LEF."""
-    parser = argparse.ArgumentParser(prog="python -m ignel slice stack-lef")
+    """python -m ignel views stack-lef [--gds GDS] [--spec FILE] [--out LEF]: write the two-bit stack's LEF."""
+    parser = argparse.ArgumentParser(prog="python -m ignel views stack-lef")
     parser.add_argument("--gds", default="build/slices/ignel_add4_bit2.gds", help="the stack's GDS")
     parser.add_argument("--spec", default="specs/add4.toml", help="the slice spec (default specs/add4.toml)")
     parser.add_argument("--out", default="build/lef/ignel_add4_bit2.lef", help="the LEF to write")
@@ -144,8 +144,8 @@ def lef_main(argv: list[str]) -> int:
 
 
 def main(argv: list[str]) -> int:
-    """python -m ignel slice stack-gds [--slice GDS] [--spec FILE] [--out GDS]: write the two-bit stack's GDS."""
-    parser = argparse.ArgumentParser(prog="python -m ignel slice stack-gds")
+    """python -m ignel views stack-gds [--slice GDS] [--spec FILE] [--out GDS]: write the two-bit stack's GDS."""
+    parser = argparse.ArgumentParser(prog="python -m ignel views stack-gds")
     parser.add_argument("--slice", default="build/slices/ignel_add4_bit.gds",
                         help="the routed slice's GDS, top cell ignel_add4_bit (default build/slices/ignel_add4_bit.gds)")
     parser.add_argument("--spec", default="specs/add4.toml",

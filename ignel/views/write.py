@@ -67,6 +67,9 @@ def main(argv: list[str]) -> int:
     if argv[:1] == ["blocklef"]:  # a routed slice's LEF, CLASS BLOCK (its own arguments)
         from ignel.views import block_lef
         return block_lef.main(argv[1:])
+    if argv[:1] in (["stack-gds"], ["stack-lef"]):  # the two-bit stack's GDS and LEF (their own arguments)
+        from ignel.views import stack
+        return (stack.main if argv[0] == "stack-gds" else stack.lef_main)(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m ignel views")
     parser.add_argument("view", choices=["lef", "cdl", "verilog", "site", "datasheet", "svg", "table"],
                         help="the view to write (site: the site LEF, needs no cell; svg: the datasheet's layout drawing; "

@@ -130,7 +130,7 @@ more CPU time than the 2-core one on the same work (more processes at once on sh
 | slice sim | `benches/slice_sim.py` | `python3 benches/slice_sim.py` | the slice's 8 cases and four slices' 512, DATA then NULL, against a Python reference (`name = value` figures) |
 | slice route | `slices/route.tcl` | `openroad -no_init -exit slices/route.tcl` (`make slices`) | `build/slices/ignel_add4_bit.routed.def`, `route_figures.txt`; `block/merge_gds.py` then writes `build/slices/ignel_add4_bit.gds` |
 | block LEF | `ignel.views.block_lef` | `python -m ignel views blocklef --gds GDS` | `build/lef/ignel_add4_bit.lef` (CLASS BLOCK: pins, OBS) |
-| stack | `ignel.slice`, `ignel.views.stack` | `python -m ignel slice stack-gds`, `stack-lef`; `--schematic` | `build/slices/ignel_add4_bit2.gds`, `build/lef/ignel_add4_bit2.lef`, `build/lvs/CELL.spice` |
+| stack | `ignel.slice`, `ignel.views.stack` | `python -m ignel views stack-gds`, `stack-lef`; `python -m ignel slice --schematic` | `build/slices/ignel_add4_bit2.gds`, `build/lef/ignel_add4_bit2.lef`, `build/lvs/CELL.spice` |
 | rails | `ignel.rails` | `python -m ignel rails GDS --cell TOP` (`make rails`) | every VPWR and VGND rail piece on its strap through li1, mcon, met1, via, met2 alone (finding R17) |
 | slice bench | `benches/slice_bench.py` | run by signoff as the bench `slice` (signoff/adder.toml) | `cases`, `mismatches`, `sum_delay_ns`, `carry_delay_ns` on the extracted slice at tt, ss, ff |
 
