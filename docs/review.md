@@ -37,7 +37,7 @@ antenna areas in every leaf LEF; `signoff run signoff/leaves.toml` ends SIGNOFF 
 | R14 | Identical slices could not carry each bit's completion | Completion lanes shifting one slice's worth of positions a slice; rst, req, ki straight through; every crossing in `carry_x_um`; judged on the macro's LVS (sections 2, 6) | the bit slice's lane ports (ignel.slice: done_a, done_b, done_s into lanes 0-2 at the top, lane k at the bottom to lane k + 3) and the crossings ki, req, rst straight through; `python3 benches/slice_sim.py`: four slices stacked in Icarus, 512 cases with 0 lane mismatches, and 9 cases with one operand held NULL that tell all 13 lanes apart at the top of bit 3 (tests/test_slice_sim.py); `signoff run signoff/adder.toml`: the two-bit stack's lvs matches bit 0's completion outputs in lanes 3-5 at the top edge and bit 1's in lanes 0-2, each net of its own (412 devices, 37 ports); open: the macro's LVS (`ignel:review2:completion-lanes`, `ignel:macro`) |
 | R15 | The hold bench visited only some held states | Every state with weighted sum above 0 and below the threshold, entered from DATA and from NULL, test current in each, a held row for each (section 7) | tests/test_hold.py: the held states of each of the six gates, written out in the test from each threshold function and compared with the bench's; `signoff run signoff/leaves.toml`: 68 rows `held_*` met at tt, ss and ff; the fault `th22_hold_drop` fails `held_th22_A_data`, the state the case names (docs/review-cases.md, case 4) |
 | R16 | Proof and reference overran the CI budget (about 410 CPU-min against 360) | Reference proof at tt and ss only, 8 cases a corner; budget counted in CPU-minutes and measured per run (sections 8, 9, 11) | open: no proof or reference yet (`ignel:proof`, `ignel:reference`); the CPU-minutes of today's `.ci/run` are in README.md |
-| R17 | A cut VGND rail passes LVS and the proof (the substrate joins it) | An own connectivity check on metal only: every rail piece of VPWR and VGND reaches its strap; a planted fault deleting one VGND strap via must fail it (section 6) | `make rails` (in `make test`): `python -m ignel rails` joins li1, mcon, met1, via and met2 only and passes on the routed bit slice and the two-bit stack (every rail piece on its strap, no short); tests/test_rails.py (23 cases on drawn GDS: a deleted VGND via, a cut rail in both orders, a path only through licon and tap, a short, missing or garbled input); the planted fault `vgnd_strap_via` (the VGND strap's via on the bottom rail left out) is caught by that check in signoff's faults check (`signoff run signoff/adder.toml`) |
+| R17 | A cut VGND rail passes LVS and the proof (the substrate joins it) | An own connectivity check on metal only: every rail piece of VPWR and VGND reaches its strap; a planted fault deleting one VGND strap via must fail it (section 6) | `make rails` (in `make test`): `python -m ignel rails` joins li1, mcon, met1, via and met2 only and passes on the routed bit slice and the two-bit stack (every rail piece on its strap, no short); tests/test_rails.py (23 cases on drawn GDS: a deleted VGND via, a cut rail in both orders, a path only through licon and tap, a short, missing or garbled input); the planted fault `vgnd_strap_via` (the VGND strap's via on the bottom rail left out) is caught by that check in signoff's faults check (`signoff run signoff/adder.toml`). Seen since: signoff's own lvs also fails that faulted copy ("the device at (36.57, 0.71) reaches the rest of its net only through the well or substrate", `signoff run signoff/adder.toml --only lvs` on a copy with the patch applied and the slice rebuilt), so the finding's failing case does not pass this signoff's LVS; the metal-only check stays as the plan's |
 | R18 | The spec accepted a height the leaves do not have (`row_tracks = 10`, `rail_width_um = 0.34`) | The reader takes `row_tracks` and `rail_width_um` only where they equal the built leaves (section 2) | tests/test_spec.py: the reader reads the built leaves' LEF (SIZE height, met1 rail of VPWR and VGND) and refuses `row_tracks = 11` and `rail_width_um = 0.34`, naming the field and the built value and LEF; a missing or garbled LEF and two LEFs that disagree fail, naming the LEF |
 | R19 | Crossing pins sat between the met2 tracks | Every crossing x on a met2 track (0.23 + k x 0.46 um); the reader checks that grid (sections 2, 6) | tests/test_spec.py: every crossing and strap x on the met2 track grid (0.23 + k x 0.46 um, the rule table's [grid]); 0.235 is refused, 0.69 reads; a strap edge 0.005 um closer than m2.2 to a crossing pin or another strap is refused; the committed spec's 18 crossings and 2 straps read; the placed DEF puts each crossing pin at its x (tests/test_place.py) |
 | R20 | Registers' held state unchecked | Hold bench on all six gates with hysteresis (TH22N with RST low), and a planted fault dropping a TH22N hold transistor | `signoff run signoff/leaves.toml`: bench `hold_th33_th22n`, rows `held_th22n_*` (RST low) and `reset_th22n_*` met at tt, ss and ff; the planted fault `th22n_hold_drop` (hold-1 nfet XN4 on A deleted) fails `held_th22n_A_data`, the input register's early-NULL state (faults check) |
