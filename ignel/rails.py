@@ -1,7 +1,8 @@
 """Rails step: every rail piece of VPWR and VGND joined to its strap on metal alone (finding R17).
 
-Ignel: architecture, section 6. Extraction joins every p+ plug through the one substrate, so LVS cannot see a VGND
-rail cut from its strap. This check reads li1, mcon, met1, via and met2 only (drawing and pin purposes; no licon, so
+Ignel: architecture, section 6. Extraction joins every p+ plug through the one substrate, so an extracted netlist
+alone can join a VGND rail cut from its strap (finding R17; signoff's lvs did flag the planted case, a device reaching
+its net only through the well or substrate). This check reads li1, mcon, met1, via and met2 only (drawing and pin purposes; no licon, so
 no path through a tap or the substrate) from the flattened top cell and joins them into metal pieces: a cut joins the
 li1, met1 or met2 shapes it overlaps by some area. A rail piece is a merged met1 shape that covers a rail line
 y = k x row height (k = 0 .. rows; VGND at even k, VPWR at odd k, every second row flipped); a strap is a merged met2
