@@ -96,11 +96,13 @@ signoff/leaves.toml`; breaks and columns are from `python -m ignel order --all` 
 
 | commit | cores | wall time | CPU time (user + sys) | peak memory of one process | result |
 |---|---|---|---|---|---|
+| 1d193d5 (the routed and signed-off bit slice, the two-bit stack) | 8 | 18 min 39 s | 4,481 s (75 CPU-min) | 1.18 GB | exit 0, pytest 1215 passed, SIGNOFF PASS (leaves and adder) |
 | 8d98956 (the placed bit slice) | 8 | 11 min 39 s | 3,279 s (55 CPU-min) | 1.18 GB | exit 0, pytest 1032 passed, SIGNOFF PASS |
 | 1b7705a (the leaves at 10 tracks) | 8 | 12 min 56 s | 3,732 s (62 CPU-min) | 1.18 GB | exit 0, pytest 893 passed, SIGNOFF PASS |
 | 1b7705a | 2 | 26 min 53 s | 3,022 s (50 CPU-min) | 1.18 GB | exit 0, pytest 893 passed, SIGNOFF PASS |
 
-The 2-core run was not repeated at 8d98956. Budget (Ignel: architecture, section 11): 45 min on 8 cores, under 110 min on 2. The 8-core run spends
+The 2-core run was not repeated at 8d98956 or 1d193d5; the 1d193d5 run shared its first half-minute with another
+clone's run, stopped then. Later commits change comments and docs only. Budget (Ignel: architecture, section 11): 45 min on 8 cores, under 110 min on 2. The 8-core run spends
 more CPU time than the 2-core one on the same work (more processes at once on shared cores).
 
 ## The flow
