@@ -25,12 +25,12 @@ import itertools
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # the project's ignel, also in a copy
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # the project's ignel and benches, also in a copy
 
+from benches import spice_run  # noqa: E402
 from ignel.threshold import GATES, Gate  # noqa: E402
 
 TEST_CURRENT_A = 1e-6
@@ -369,29 +369,14 @@ def worst_by_leaf(chosen: list[Window], values: dict[str, float], vdd: float) ->
 ONE_THREAD = "ignel_hold_one_thread"  # echoed by the .spiceinit, so the log shows ngspice read it
 
 
-def one_thread(folder: Path) -> Path:
-    """A .spiceinit in the deck's folder that sets one thread (ngspice reads it before the deck); other lines kept."""
-    path = folder / ".spiceinit"
-    old = path.read_text() if path.is_file() else ""
-    if ONE_THREAD not in old:
-        path.write_text(old + ("" if not old or old.endswith("\n") else "\n") + f"set num_threads=1\necho {ONE_THREAD}\n")
-    return path
+def one_thread(folder: Path, user: Path | None = None) -> Path:
+    """The deck folder's .spiceinit: one thread after its own and signoff's lines (benches/spice_run.py)."""
+    return spice_run.one_thread(folder, ONE_THREAD, user)
 
 
 def simulate(deck_path: Path) -> str:
     """Run ngspice once in batch mode, one thread, in the deck's folder; the log's text."""
-    log, err = deck_path.with_suffix(".log"), deck_path.with_suffix(".err")
-    one_thread(deck_path.parent)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as out, open(err, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=out, stderr=errors,
-                              env=environment, check=False)
-    text = log.read_text(errors="replace") + "\n" + err.read_text(errors="replace")
-    if done.returncode != 0:
-        raise HoldError(f"ngspice exited with {done.returncode}; see {log}")
-    if ONE_THREAD not in text:
-        raise HoldError(f"ngspice did not read {deck_path.parent / '.spiceinit'}, which sets one thread")
-    return text
+    return spice_run.simulate(deck_path, ONE_THREAD, HoldError)
 
 
 def _environment(name: str) -> str:

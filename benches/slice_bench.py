@@ -34,9 +34,12 @@ import itertools
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # the project's benches, also in a copy
+
+from benches import spice_run  # noqa: E402
 
 CELL = "ignel_add4_bit"
 INVERTER = Path("build") / "extracted" / "ignel_ncl__inv_1.spice"
@@ -382,33 +385,13 @@ ONE_THREAD = "ignel_slice_bench_one_thread"  # echoed by the .spiceinit, so the 
 
 
 def one_thread(folder: Path, user: Path | None = None) -> Path:
-    """A .spiceinit in the deck's folder that sets one thread, after the lines of signoff's own (user, from
-    $SPICE_USERINIT_DIR), which ngspice no longer reads once the folder has one; the folder's other lines kept."""
-    path = folder / ".spiceinit"
-    old = path.read_text() if path.is_file() else ""
-    if ONE_THREAD in old:
-        return path
-    given = user.read_text() if user is not None and user.is_file() and user.resolve() != path.resolve() else ""
-    lines = [text if not text or text.endswith("\n") else text + "\n" for text in (old, given)]
-    path.write_text("".join(lines) + f"set num_threads=1\necho {ONE_THREAD}\n")
-    return path
+    """The deck folder's .spiceinit: one thread after its own and signoff's lines (benches/spice_run.py)."""
+    return spice_run.one_thread(folder, ONE_THREAD, user)
 
 
 def simulate(deck_path: Path) -> str:
     """Run ngspice once in batch mode, one thread, in the deck's folder; the log's text."""
-    log, err = deck_path.with_suffix(".log"), deck_path.with_suffix(".err")
-    user = os.environ.get("SPICE_USERINIT_DIR")
-    one_thread(deck_path.parent, Path(user) / ".spiceinit" if user else None)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as out, open(err, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=out, stderr=errors,
-                              env=environment, check=False)
-    text = log.read_text(errors="replace") + "\n" + err.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
-    if ONE_THREAD not in text:
-        raise BenchError(f"ngspice did not read {deck_path.parent / '.spiceinit'}, which sets one thread")
-    return text
+    return spice_run.simulate(deck_path, ONE_THREAD, BenchError)
 
 
 def _environment(name: str) -> str:

@@ -557,3 +557,15 @@ def test_one_thread_spiceinit_keeps_other_lines(tmp_path: Path) -> None:
 def test_script_fails_when_ngspice_skips_the_spiceinit(tmp_path: Path) -> None:
     done = _script(tmp_path, _log(_values(hold.windows([TH22]))), reads_init=False)
     assert done.returncode != 0 and "which sets one thread" in done.stderr
+
+
+def test_one_thread_spiceinit_takes_signoffs_lines_first(tmp_path: Path) -> None:
+    """signoff's own .spiceinit (ngbehavior=hsa and the rest) is kept before the one-thread line, which ngspice would
+    otherwise lose: it reads the deck folder's .spiceinit instead of $SPICE_USERINIT_DIR's."""
+    user = tmp_path / "signoff"
+    user.mkdir()
+    (user / ".spiceinit").write_text("set ngbehavior=hsa")
+    run = tmp_path / "run"
+    run.mkdir()
+    text = hold.one_thread(run, user / ".spiceinit").read_text()
+    assert text == f"set ngbehavior=hsa\nset num_threads=1\necho {hold.ONE_THREAD}\n"

@@ -25,6 +25,7 @@ leaf with hysteresis:
 | rows | 77 in `signoff/leaves.toml`: `held_*` and `reset_*` min 1; `worst_droop_mv`, `worst_droop_th44_mv`, `worst_droop_th33_th22n_mv`, `worst_reset_droop_th22n_mv` max 160 mV |
 | Z | the net that gates the output inverter; the run's copy of the netlist (`hold_cells.spice`) adds it to the `.subckt` port list |
 | transient | 1037 ns, steps of 1 ns at most, Gear integration (`.option method=gear`) |
+| ngspice init | the run folder's `.spiceinit` (benches/spice_run.py, shared with the slice bench): signoff's own lines (`ngbehavior=hsa` and the rest, from `$SPICE_USERINIT_DIR`), then one thread; before, it held the one-thread line alone, and ngspice, which then skips signoff's, logged "No compatibility mode selected!". With signoff's lines kept, `signoff run signoff/leaves.toml --only spec -v` printed the same worst droops as the table below (0.0827, 0.043, 0.079, 0.0203 mV) |
 
 A Z held only by charge flips within nanoseconds under 1 uA; one held by the hold network moves by
 the hold path's on-resistance times 1 uA, and Y, behind the output inverter, by far less.
