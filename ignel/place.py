@@ -476,7 +476,7 @@ def recount(def_path: Path, lef: Path, column_um: float) -> dict:
 
 
 TOLERANCE_UM = 0.01  # the ILP's figures and the second count agree within rounding to the 0.005 um grid
-FLAT_UTILISATION_PCT = 90.0  # the figure for these leaves placed and routed flat by OpenROAD (not run here)
+FLAT_UTILISATION_PCT = 90.0  # the bar set for the slice: these leaves placed and routed flat by OpenROAD (not run here)
 
 
 def compare(placed: dict, again: dict) -> list[tuple[str, float, float]]:
@@ -523,8 +523,9 @@ def report_text(placed: dict, pairs: list[tuple[str, float, float]], spec: spec_
               f"| least width that closes the rows | {placed['least_columns']} columns |",
               f"| fill leaves | {', '.join(f'{n} x {c}' for c, n in sorted(sizes.items())) or 'none'} "
               f"({placed['fill_columns']} columns) |",
-              f"| leaf utilisation (leaf area / slice area) | {utilisation:.1f}% (the flat OpenROAD figure to "
-              f"beat, about {FLAT_UTILISATION_PCT:.0f}%, is after routing; this slice is not routed yet) |", "",
+              f"| leaf utilisation (leaf area / slice area) | {utilisation:.1f}% (the bar: about "
+              f"{FLAT_UTILISATION_PCT:.0f}% for the same leaves placed and routed flat by OpenROAD, a figure given "
+              "with the slice's task, not run here; slices/route.tcl routes this placement in the same area) |", "",
               "| stage | objective | status | objective (um) | bound (um) | deterministic time |",
               "|---|---|---|---|---|---|"]
     meaning = {"crossing": "distance from each crossing x to its net's leaf pins",

@@ -18,7 +18,7 @@ The placement ILP of Ignel: architecture, section 6 (CP-SAT, one worker, random_
 | width | 81 columns, 37.26 um (spec width_um) |
 | least width that closes the rows | 81 columns |
 | fill leaves | 1 x ignel_ncl__fill_1 (1 columns) |
-| leaf utilisation (leaf area / slice area) | 99.4% (the flat OpenROAD figure to beat, about 90%, is after routing; this slice is not routed yet) |
+| leaf utilisation (leaf area / slice area) | 99.4% (the bar: about 90% for the same leaves placed and routed flat by OpenROAD, a figure given with the slice's task, not run here; slices/route.tcl routes this placement in the same area) |
 
 | stage | objective | status | objective (um) | bound (um) | deterministic time |
 |---|---|---|---|---|---|
