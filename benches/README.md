@@ -232,7 +232,8 @@ no iverilog).
 
 The bench on the extracted bit slice (Ignel: architecture, section 6), a signoff `[[bench]]` command run once a
 corner (`python3 benches/slice_bench.py`, one ngspice process, one thread), with its `[[spec]]` rows in
-`signoff/adder.toml`. The environment is the macro's, for one bit:
+`signoff/adder.toml`. The environment follows the macro's handshake for one bit, with the operand and carry-in
+rails from ideal sources:
 
 | item | value |
 |---|---|
@@ -244,6 +245,7 @@ corner (`python3 benches/slice_bench.py`, one ngspice process, one thread), with
 | reset | rst high, every rail NULL, req high; rst falls at 1 ns; the script starts at 2 ns |
 | cases | the eight (a, b, cin), in the order 000, 001, ... 111, each DATA then NULL |
 | edges | straight ramps of 0.1 ns (20-80% slew 0.06 ns, a Liberty index); DATA starts 1 ns after the step before |
+| loads | none on s0, s1, co0 and co1 beyond the slice's own leaves (no next bit on the carry-out) |
 | waits, per case | DATA: done_a and done_b rise, then done_s; sample s and co, req low, NULL; done_a and done_b fall, then done_s; req high |
 | bound | each wait stops at its condition or after 2000 time points (`stop after`), whichever comes first; one that runs out ends the script (the case is a mismatch, later cases are not run) |
 | transient | ngspice `.control` script (`stop when`, `alter` of the sources' pwl, `resume`), steps of 10 ps at most, Gear integration |
