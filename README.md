@@ -213,7 +213,7 @@ Routed and signed off (`make -j8 test` at commit 50c4d13, in a worktree with a c
 | lvs | slice 206 devices, 28 ports; two-bit stack 412 devices, 37 ports; VPWR and VGND in no `joined` | signoff lvs |
 | drc, lef | no violation; pins and OBS cover all metal, on both cells | signoff drc, lef |
 | supply on metal alone | every rail piece on its strap, no short, on the slice and the stack | `make rails` |
-| bench on the extracted slice | 8 cases, 0 mismatches at tt, ss and ff; sum 1.351 / 2.070 / 0.940 ns, carry 0.717 / 1.093 / 0.503 ns (tt / ss / ff), with ideal input edges of 0.06 ns and nothing on the sum and carry-out rails beyond the slice's own leaves, so a carry-out that drives the next bit is slower | signoff bench `slice` (benches/slice_bench.py) |
+| bench on the extracted slice | 8 cases, 0 mismatches at tt, ss and ff; sum 1.351 / 2.070 / 0.940 ns, carry 0.717 / 1.093 / 0.503 ns (tt / ss / ff), with ideal operand and carry-in edges of 0.06 ns and nothing on the sum and carry-out rails beyond the slice's own leaves, so a carry-out that drives the next bit is slower | signoff bench `slice` (benches/slice_bench.py) |
 | planted faults | slice_shift (comp_a one column left) fails drc; vgnd_strap_via (a VGND strap via left out) fails the supply check | signoff faults |
 
 ## Repository
